@@ -1,0 +1,20 @@
+cunsc_tg on-resistance over the signal range
+* The gate is on at the corner's supply; 10 uA is forced through the switch at each signal level
+* from AGND - 0.9 V to AGND + 0.9 V (AGND = VDD/2); prints the largest on-resistance.
+X1 a b on onb vdd 0 cunsc_tg
+Vdd vdd 0 {vdd}
+Von on 0 {vdd}
+Vonb onb 0 0
+Vb b 0 {vdd/2}
+Ia 0 a 10u
+.control
+set num_threads=1
+op
+let vlo = v(vdd)/2 - 0.9
+let vhi = v(vdd)/2 + 0.9
+dc Vb $&vlo $&vhi 0.02
+let r = (v(a) - v(b)) / 10u / 1000
+let rmax = vecmax(r)
+echo "ron_max_kohm = $&rmax"
+.endc
+.end
