@@ -242,9 +242,11 @@ proc ::capgen::bilinear_db {t lad f} {
     set h [::ell::ladder_h $el [::ell::c 0 $W]]
     expr {20.0*log10([::ell::cabs $h]*[dict get $lad k])}
 }
-# Step response by the same charge equations in time: u(n) = 1 for n >= 0. Odd integrators solve together
-# (their unswitched couplings act in the same phase); even ones follow from the odd values of that period.
-proc ::capgen::step {lad nsteps} {
+# Step response by the same charge equations in time: u(n) = 1 for n >= 0, or the input samples U when given
+# (one a period; OUT's sample n follows input sample n). Odd integrators solve together (their unswitched
+# couplings act in the same phase); even ones follow from the odd values of that period.
+proc ::capgen::step {lad nsteps {u {}}} {
+    if {$u ne {} && [llength $u] < $nsteps} { error "step: [llength $u] input samples, $nsteps needed" }
     set ci [dict get $lad ci]
     # odd block: rows/cols 1,3,5 -> 0,1,2
     set idx {1 0 3 1 5 2}
@@ -290,7 +292,7 @@ proc ::capgen::step {lad nsteps} {
         foreach e $ev {
             lassign $e dst src c
             set r [dict get $idx $dst]
-            set v [expr {$src eq "in" ? 1.0 : [lindex $x [expr {$src-1}]]}]
+            set v [expr {$src eq "in" ? ($u eq {} ? 1.0 : [lindex $u $n]) : [lindex $x [expr {$src-1}]]}]
             lset rhs $r [expr {[lindex $rhs $r] + $c*$v}]
         }
         set sol [rsolve $A0 $rhs]
@@ -769,7 +771,161 @@ proc ::capgen::main {argv} {
     lassign [write_loads $lad [file join $out spice cunsc_loads.sp]] heavy light
     write_svh $lad [file join $out model cunsc_caps.svh]
     write_step [drawn $lad] [file join $out model cunsc_step_ideal.txt] 140
+    write_modes [drawn $lad] [file join $out model cunsc_modes.txt]
     write_report $d [file join $out design capgen_report.txt] $heavy $light
+}
+
+
+# ---- noise gains for the noise bench (benches/noise.tcl) -----------------------------------------------------
+# An OTA's input-referred noise e_k acts on the sampled ladder as the charge that its integrator's switched
+# capacitors (sum C_sw,k) carry on each transfer; referred to the OTA's output in the integrating phase it is
+# e_k / beta_k. So for the OTA's output noise v_k: g_white = charge_gain_k * C_sw,k * beta_k (in-band rms at OUT per
+# volt rms of noise that the sampling folds, white to fclk/2), g_peak = max in band |H_qk| * C_sw,k * beta_k (for
+# its 1/f part, already in band). ktc_uv: the folded kT/C of every switched capacitor at temperature temp_c.
+proc ::capgen::noise_gains {lad temp_c} {
+    variable fclk
+    set kT [expr {1.380649e-23*(273.15 + $temp_c)}]
+    set r {}
+    foreach k {1 2 3 4 5} {
+        set csw 0.0
+        foreach b [dict get $lad branches] {
+            lassign $b dst src kind c
+            if {$dst == $k && $kind ne "uns"} { set csw [expr {$csw + $c}] }
+        }
+        set beta [dict get [case_figures $lad $k [int_phase $k]] beta]
+        set g [charge_gain $lad $k]
+        set pk 0.0
+        foreach f [fgrid 20.0 3200.0 200] {
+            set pk [expr {max($pk, [::ell::cabs [lindex [resp $lad $f $k] 4]])}]
+        }
+        dict set r g_white $k [expr {$g*$csw*$beta}]
+        dict set r g_peak $k [expr {$pk*$csw*$beta}]
+        dict set r charge $k $g
+        dict set r csw $k $csw
+        dict set r beta $k $beta
+    }
+    set s 0.0
+    foreach b [dict get $lad branches] {
+        lassign $b dst src kind c name
+        if {$kind eq "uns"} continue
+        set q [expr {sqrt(2.0*$kT*$c*1e-12)*1e12}]
+        set s [expr {$s + pow($q*[dict get $r charge $dst], 2)}]
+    }
+    dict set r ktc_uv [expr {sqrt($s)*1e6}]
+    return $r
+}
+
+# ---- 8. natural modes ----------------------------------------------------------------------------------------
+# The ladder's poles in z, one period a step: the roots of q(z) = z^m det A(z) (the m odd rows carry 1/z), a
+# polynomial of degree n (n integrators) whose coefficients come from its values at the 16th roots of unity
+# (inverse DFT). Roots by Durand-Kerner, each polished by the secant method on det A(z). Returns {r theta} for
+# each pole with theta >= 0 (one entry a complex pair), slowest first.
+proc ::capgen::det {A} {
+    set n [llength $A]
+    set d [::ell::c 1]
+    for {set k 0} {$k < $n} {incr k} {
+        set p $k
+        for {set i [expr {$k+1}]} {$i < $n} {incr i} {
+            if {[::ell::cabs [lindex $A $i $k]] > [::ell::cabs [lindex $A $p $k]]} { set p $i }
+        }
+        if {$p != $k} {
+            set t [lindex $A $k]; lset A $k [lindex $A $p]; lset A $p $t
+            set d [::ell::cscale $d -1.0]
+        }
+        set piv [lindex $A $k $k]
+        set d [::ell::cmul $d $piv]
+        if {[::ell::cabs $piv] == 0.0} { return [::ell::c 0] }
+        for {set i [expr {$k+1}]} {$i < $n} {incr i} {
+            set f [::ell::cdiv [lindex $A $i $k] $piv]
+            for {set j $k} {$j < $n} {incr j} {
+                lset A $i $j [::ell::csub [lindex $A $i $j] [::ell::cmul $f [lindex $A $k $j]]]
+            }
+        }
+    }
+    return $d
+}
+proc ::capgen::modes {lad} {
+    set N 16
+    set n [dict size [dict get $lad ci]]
+    set m [llength [lmap k [dict keys [dict get $lad ci]] {expr {$k % 2 ? $k : [continue]}}]]
+    if {$n < 1 || $n >= $N} { error "modes: $n integrators" }
+    set pi [expr {acos(-1)}]
+    set vals {}
+    for {set j 0} {$j < $N} {incr j} {
+        set z [::ell::c [expr {cos(2*$pi*$j/$N)}] [expr {sin(2*$pi*$j/$N)}]]
+        lassign [matrix $lad $z] A b
+        set v [det $A]
+        for {set i 0} {$i < $m} {incr i} { set v [::ell::cmul $v $z] }
+        lappend vals $v
+    }
+    set coef {}
+    for {set k 0} {$k < $N} {incr k} {
+        set s [::ell::c 0]
+        for {set j 0} {$j < $N} {incr j} {
+            set w [::ell::c [expr {cos(-2*$pi*$k*$j/$N)}] [expr {sin(-2*$pi*$k*$j/$N)}]]
+            set s [::ell::cadd $s [::ell::cmul $w [lindex $vals $j]]]
+        }
+        lappend coef [::ell::cscale $s [expr {1.0/$N}]]
+    }
+    set big [::ell::cabs [lindex $coef $n]]
+    if {!($big > 0)} { error "modes: q(z) has no z^$n term" }
+    for {set k [expr {$n+1}]} {$k < $N} {incr k} {
+        if {[::ell::cabs [lindex $coef $k]] > 1e-9*$big} { error "modes: q(z) is not of degree $n" }
+    }
+    # monic polynomial of degree n, Durand-Kerner
+    set a {}
+    for {set k 0} {$k <= $n} {incr k} { lappend a [::ell::cdiv [lindex $coef $k] [lindex $coef $n]] }
+    set r {}
+    for {set i 0} {$i < $n} {incr i} { lappend r [::ell::c [expr {0.9*cos(0.4+1.2*$i)}] [expr {0.9*sin(0.4+1.2*$i)}]] }
+    for {set it 0} {$it < 5000} {incr it} {
+        set moved 0.0
+        for {set i 0} {$i < $n} {incr i} {
+            set z [lindex $r $i]
+            set p [::ell::c 1]
+            for {set k [expr {$n-1}]} {$k >= 0} {incr k -1} { set p [::ell::cadd [::ell::cmul $p $z] [lindex $a $k]] }
+            set q [::ell::c 1]
+            for {set j 0} {$j < $n} {incr j} {
+                if {$j != $i} { set q [::ell::cmul $q [::ell::csub $z [lindex $r $j]]] }
+            }
+            set dz [::ell::cdiv $p $q]
+            lset r $i [::ell::csub $z $dz]
+            set moved [expr {max($moved, [::ell::cabs $dz])}]
+        }
+        if {$moved < 1e-14} break
+    }
+    if {$moved >= 1e-8} { error "modes: the roots did not converge (last move $moved)" }
+    # polish each root by the secant method on det A(z) itself (the coefficients lose digits near z = 1)
+    set rp {}
+    foreach z $r {
+        set z0 [::ell::cadd $z [::ell::c 1e-7 1e-7]]
+        lassign [matrix $lad $z0] A b; set f0 [det $A]
+        for {set it 0} {$it < 50} {incr it} {
+            lassign [matrix $lad $z] A b; set f1 [det $A]
+            set den [::ell::csub $f1 $f0]
+            if {[::ell::cabs $den] == 0.0} break
+            set dz [::ell::cmul $f1 [::ell::cdiv [::ell::csub $z $z0] $den]]
+            set z0 $z; set f0 $f1
+            set z [::ell::csub $z $dz]
+            if {[::ell::cabs $dz] < 1e-15} break
+        }
+        lappend rp $z
+    }
+    set out {}
+    foreach z $rp {
+        set th [::ell::carg $z]
+        if {$th < -1e-9} continue
+        lappend out [list [::ell::cabs $z] [expr {abs($th) < 1e-9 ? 0.0 : $th}]]
+    }
+    lsort -real -decreasing -index 0 $out
+}
+proc ::capgen::write_modes {lad path} {
+    set f [open $path w]
+    foreach l [header "cunsc_modes.txt: the ideal ladder's natural modes (drawn capacitor values), slowest first." "make caps"] { puts $f "# $l" }
+    puts $f "# One pole a line, as r theta: z = r exp(j theta) per clock period (theta = 0: a real pole; theta > 0: a"
+    puts $f "# complex pair). meas/tone.tcl fits them beside the tones, so a window that starts while they still"
+    puts $f "# ring reads the tones alone (design/tone_window.tcl gives what that leaves)."
+    foreach m [modes $lad] { puts $f [format "%.12f %.12f" {*}$m] }
+    close $f
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

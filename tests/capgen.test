@@ -122,6 +122,45 @@ test caps-1 {a unit is 0.5 pF within 0.1 % and every array is within 0.05 % of i
     set ok
 } -result 1
 
+
+# ---- natural modes --------------------------------------------------------------------------------------------
+# Known answer: the two-integrator ladder's poles are the bilinear images z = (1 + s/2)/(1 - s/2) of the analog
+# poles s^2 + s/C1 + 1/(L2 C1) = 0 (T = 1).
+test modes-1 {two-integrator ladder: poles are the bilinear images of the analog poles} -body {
+    set c1 8.0; set l2 12.0
+    set m [::capgen::modes [bp_sc $c1 $l2]]
+    set b [expr {1.0/$c1}]; set c [expr {1.0/($l2*$c1)}]
+    set sr [expr {-$b/2}]; set si [expr {sqrt($c - $b*$b/4)}]
+    set z [::ell::cdiv [::ell::c [expr {1 + $sr/2}] [expr {$si/2}]] [::ell::c [expr {1 - $sr/2}] [expr {-$si/2}]]]
+    lassign [lindex $m 0] r th
+    list [llength $m] [expr {abs($r - [::ell::cabs $z]) < 1e-9 && abs($th - [::ell::carg $z]) < 1e-9}]
+} -result {1 1}
+# Consistency of two code paths: the drawn ladder's step response (time-domain charge equations) minus its final
+# value is a sum of the modes found from det A(z); with theta doubled the fit leaves a large residual.
+source [file join $root meas lib.tcl]
+proc modes_residual {y modes} {
+    set n [llength $y]
+    set cols [list [lrepeat $n 1.0]]
+    foreach md $modes {
+        lassign $md r th
+        set cc {}; set ss {}
+        for {set k 0} {$k < $n} {incr k} {
+            lappend cc [expr {pow($r,$k)*cos($th*$k)}]; lappend ss [expr {pow($r,$k)*sin($th*$k)}]
+        }
+        lappend cols $cc
+        if {$th != 0} { lappend cols $ss }
+    }
+    dict get [::meas::lsq $cols $y] rms
+}
+test modes-2 {the ideal step response is DC plus the modes; doubled angles are caught} -body {
+    set d [::capgen::design design/c05_20_51.tbl]
+    set lad [::capgen::drawn [dict get $d lad]]
+    set y [lrange [::capgen::step $lad 120] 20 end]
+    set m [::capgen::modes $lad]
+    set bad [lmap md $m {list [lindex $md 0] [expr {2*[lindex $md 1]}]}]
+    list [llength $m] [expr {[modes_residual $y $m] < 1e-9}] [expr {[modes_residual $y $bad] > 1e-4}]
+} -result {3 1 1}
+
 set failed $::tcltest::numTests(Failed)
 set passed $::tcltest::numTests(Passed)
 cleanupTests

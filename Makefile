@@ -1,0 +1,65 @@
+# cunsc: fifth-order elliptic SC low-pass filter on IHP SG13G2.
+#   make        the main job: capacitors from the prototype, then the whole filter at typical (tone, power),
+#               printing its figures
+#   make test   what CI runs: the project's own tests, then `signoff run` on every configuration
+# Other targets are listed by `make help`.
+
+SHELL := /bin/bash
+TCLSH ?= tclsh
+SIGNOFF ?= signoff
+CFG := signoff/cunsc.toml
+
+.PHONY: all main caps check-caps test unit signoff help powerup fullstep crossings thd-full psrr-full cpu \
+        rtl-test synth clean
+
+all: main
+
+help:
+	@echo "make            capacitors, then the whole filter at typical: tone and power (schematic)"
+	@echo "make test       own tests (tcltest, RTL bench), then signoff run on signoff/cunsc.toml"
+	@echo "make caps       regenerate spice/cunsc_caps.sp, spice/cunsc_loads.sp, model/ and the capgen report"
+	@echo "make powerup    recorded run: power-up orders and ramps, EN low and high (outside CI)"
+	@echo "make fullstep   recorded run: full-range step at slow (outside CI)"
+
+# ---- generated files ---------------------------------------------------------------------------------------
+design/c05_20_51.tbl: design/protogen.tcl design/elliptic.tcl
+	$(TCLSH) design/protogen.tcl 20 51 > $@.tmp && mv $@.tmp $@
+
+caps: design/c05_20_51.tbl
+	$(TCLSH) design/capgen.tcl design/c05_20_51.tbl
+
+# the committed generated files must equal what their generators give now
+check-caps:
+	@rm -rf build/regen && mkdir -p build/regen
+	$(TCLSH) design/protogen.tcl 20 51 > build/regen/c05_20_51.tbl
+	diff -u design/c05_20_51.tbl build/regen/c05_20_51.tbl
+	$(TCLSH) design/capgen.tcl design/c05_20_51.tbl --out build/regen
+	for f in spice/cunsc_caps.sp spice/cunsc_loads.sp model/cunsc_caps.svh model/cunsc_step_ideal.txt model/cunsc_modes.txt \
+	         design/capgen_report.txt; do diff -u $$f build/regen/$$f || exit 1; done
+	@echo "generated files match their generators"
+
+synth:
+	$(MAKE) -C syn
+
+# ---- main job ----------------------------------------------------------------------------------------------
+main: caps
+	$(SIGNOFF) sim $(CFG) tone --corner tt
+	$(SIGNOFF) sim $(CFG) power --corner tt
+
+# ---- tests (CI) --------------------------------------------------------------------------------------------
+unit: check-caps
+	$(TCLSH) tests/capgen.test
+	$(TCLSH) tests/meas.test
+	$(MAKE) rtl-test
+
+rtl-test:
+	$(MAKE) -C syn test
+
+signoff:
+	@echo "signoff/pending:"; cat signoff/pending
+	$(SIGNOFF) run $(CFG)
+
+test: unit signoff
+
+clean:
+	rm -rf build

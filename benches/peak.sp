@@ -1,0 +1,61 @@
+cunsc_ota peak output current against the output branch's quiescent current, heaviest load
+* The OTA in the generated heaviest load, bias from cunsc_bias, a 0 V source (Viout) in series with its
+* output. inj steps by 1.2 V / load_heavy_gain at 1 us and back at 3 us: OUT moves from AGND to AGND + 1.2 V
+* and back, the OTA slewing up (sourcing) and then down (sinking) with its input pair fully steered. The
+* 10 ns edges and the 20 ns after them that the peaks leave out keep the capacitive feedthrough (the load's
+* coupling into OUT, not the OTA's drive) out of the figures.
+* The output branch's quiescent current is the drain current of the output sink device (equal to the source
+* device's), read at 0.95 us. Prints iq_ua, ipk_src_ua, ipk_snk_ua and ratio = the worse of the two peaks
+* over iq. A bench switch across the integrating capacitor sets the DC level (opened at 0.9 us).
+.include $ROOT/spice/cunsc_caps.sp
+.include $ROOT/spice/cunsc_loads.sp
+.param vstep = {1.2/load_heavy_gain}
+Vdd vdd 0 {vdd}
+Vddd vddd 0 {vddd}
+Vag agsrc 0 {vdd/2}
+Rag agsrc agnd 100
+Xb vdd 0 vbn vbp vcn vcp bias_ok bias_ok_lv vddd cunsc_bias
+Xo agnd vg oo vdd 0 vbn vbp vcn vcp cunsc_ota
+Viout oo out 0
+Xl vg out inj agnd vdd 0 cunsc_load_heavy
+Srst out vg rst 0 swrst
+Vrst rst 0 PWL(0 1 0.9u 1 0.91u 0)
+.model swrst sw vt=0.5 vh=0.1 ron=1k roff=1e15
+Vinj inj 0 PWL(0 {vdd/2-vstep/2} 1u {vdd/2-vstep/2} 1.01u {vdd/2+vstep/2} 3u {vdd/2+vstep/2} 3.01u {vdd/2-vstep/2})
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save out viout#branch @n.xo.xm10.nsg13_hv_nmos[ids]
+tran 1n 5u 0 1n
+* i(Viout) flows from the OTA's output (oo) through the source into the load: positive when sourcing
+let iout = i(Viout)
+meas tran iq find @n.xo.xm10.nsg13_hv_nmos[ids] at=0.95u
+meas tran isrc max iout from=1.03u to=3u
+meas tran isnk min iout from=3.03u to=5u
+meas tran vhi max v(out) from=1u to=3u
+meas tran vlo min v(out) from=3u to=5u
+if (vhi - vlo) < 1.0
+  echo "peak: OUT moved $&vhi to $&vlo V only: the step did not make the OTA slew"
+  quit 1
+end
+if iq < 1u
+  echo "peak: no quiescent current"
+  quit 1
+end
+let iq_ua = iq * 1e6
+let ipk_src_ua = isrc * 1e6
+let ipk_snk_ua = -isnk * 1e6
+let r_src = isrc / iq
+let r_snk = -isnk / iq
+let ratio = r_src
+if r_snk < r_src
+  let ratio = r_snk
+end
+echo "iq_ua = $&iq_ua"
+echo "ipk_src_ua = $&ipk_src_ua"
+echo "ipk_snk_ua = $&ipk_snk_ua"
+echo "ratio = $&ratio"
+wrdata peak.dat iout
+.endc
+.end

@@ -1,0 +1,41 @@
+cunsc_ota settling on the heaviest integrator load (0.8 V output step to 0.1 %)
+* The OTA in the generated heaviest load (capgen's integrator and phase with the largest C_L/beta), its
+* bias from cunsc_bias. A step on inj of 0.8 V / load_heavy_gain moves OUT by +0.8 V; it is launched at
+* 1 us, once the operating point has settled. A bench switch across the integrating capacitor (closed for the
+* operating point, opened at 0.9 us) gives the virtual ground its DC level, as the integrator's reset does.
+* Prints t_us: time from the step until OUT
+* stays within 0.8 mV (0.1 % of 0.8 V) of its value 2 us after the step.
+.include $ROOT/spice/cunsc_caps.sp
+.include $ROOT/spice/cunsc_loads.sp
+.param vstep = {0.8/load_heavy_gain}
+Vdd vdd 0 {vdd}
+Vddd vddd 0 {vddd}
+Vag agsrc 0 {vdd/2}
+Rag agsrc agnd 100
+Xb vdd 0 vbn vbp vcn vcp bias_ok bias_ok_lv vddd cunsc_bias
+Xo agnd vg out vdd 0 vbn vbp vcn vcp cunsc_ota
+Xl vg out inj agnd vdd 0 cunsc_load_heavy
+Srst out vg rst 0 swrst
+Vrst rst 0 PWL(0 1 0.9u 1 0.91u 0)
+.model swrst sw vt=0.5 vh=0.1 ron=1k roff=1e15
+Vinj inj 0 PWL(0 {vdd/2-vstep/2} 1u {vdd/2-vstep/2} 1.001u {vdd/2+vstep/2})
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save out
+tran 1n 3.2u 0 1n
+meas tran vpre find v(out) at=0.99u
+meas tran vfin find v(out) at=3.0u
+let dv = vfin - vpre
+if abs(dv - 0.8) > 0.08
+  echo "settle: output step $&dv V, not 0.8 V"
+  quit 1
+end
+let err = abs(v(out) - vfin)
+meas tran tlast when err=0.0008 cross=LAST from=1u to=3u
+let t_us = (tlast - 1u) * 1e6
+echo "t_us = $&t_us"
+wrdata settle.dat v(out)
+.endc
+.end

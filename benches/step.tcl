@@ -1,0 +1,57 @@
+# step.tcl -- command bench 'step': the whole filter against the model for a 0.5 V input step (hand-written).
+#
+# Two whole-filter runs at the corner, identical but for a 0.5 V step on IN at t_step: their difference removes
+# the drift from the reset state and the offsets (R9). t_step lies 60.25 clock periods in, a quarter period after
+# CLK rises (mid phase 1), about 1 us from IN's sampling edges (falling p2e, near CLK's rising edges). Index 0 is
+# the first falling edge of p2e after t_step; OUT - AGND of both runs is read 5 ns before each of 100 edges and
+# their difference compared with 0.5 V times the model's unit-step response (model/cunsc_step_ideal.txt: capgen's
+# ideal ladder until the timed model lands) by meas/step.tcl, which prints err_max_mv (schematic).
+
+source [file join [file dirname [info script]] wfrun.tcl]
+
+proc step_main {} {
+    set dir [::wf::env SIGNOFF_DIR]
+    ::wf::spiceinit $dir
+    set tclk 3.90625e-6
+    set tstep [expr {60.25*$tclk}]
+    set tstop [expr {$tstep + 102*$tclk}]
+    set decks {}
+    foreach {name amp} {with 0.5 without 0.0} {
+        set body [string map [list @AMP@ $amp @TSTEP@ $tstep @TSTOP@ $tstop @NAME@ $name] {
+Vddt vdd_t 0 0
+Vin in_s 0 PWL(0 {vdd/2} @TSTEP@ {vdd/2} {@TSTEP@ + 2n} {vdd/2 + @AMP@})
+.control
+set num_threads=1
+save v(OUT) v(AGND) v(xdut.p2e) v(READY)
+tran 20n @TSTOP@ 0 60n
+rusage totiter
+meas tran t_ready when v(READY)=0.6 rise=1
+let late = t_ready - (@TSTEP@ - 2*3.90625u)
+if late > 0
+  echo "READY came after the step window"
+  quit 1
+end
+let npts = length(time)
+echo "timepoints = $&npts"
+set wr_singlescale
+set wr_vecnames
+wrdata step_@NAME@.dat v(OUT) v(AGND) v(xdut.p2e)
+.endc
+}]
+        lappend decks [::wf::deck $dir step_$name "cunsc step bench, run $name the step" $body]
+    }
+    ::wf::run_all $dir $decks
+    set root $::wf::root
+    set r [exec tclsh [file join $root meas step.tcl] --with [file join $dir step_with.dat] \
+               --without [file join $dir step_without.dat] --tstep $tstep \
+               --model [file join $root model cunsc_step_ideal.txt] --n 100 --amp 0.5 \
+               --out v(out) --agnd v(agnd) --ph v(xdut.p2e)]
+    puts $r
+    puts "step_cycles = [expr {round($tstop/$tclk)}]"
+    puts "step_timepoints = [::wf::logval [file join $dir step_with.log] timepoints]"
+}
+
+if {[catch step_main msg]} {
+    puts stderr "step: $msg"
+    exit 1
+}

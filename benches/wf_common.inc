@@ -1,0 +1,50 @@
+* wf_common.inc: the whole-filter bench harness, included by every whole-filter deck (hand-written).
+* Supplies, AGND, clock and enable reach cunsc through the plan's source impedances with real edges; OUT drives the
+* next stage. Supplies ramp from 0 in 2 us (the operating point is then the all-off state, not a guess).
+*   VDD through 1 Ohm and VDDD through 5 Ohm, each with 1 nF of decoupling at the pin; VDD's source sits on node
+*   vdd_t, which each deck ties to ground (Vddt vdd_t 0 0) or drives with a supply tone (psrr); AGND from its own
+*   DC source at VDD/2 through 100 Ohm (never the VDD source, so a tone on VDD does not reach it); CLK (256 kHz) and EN from 1.2 V drivers through 100 Ohm with 2 ns
+*   edges; IN through 1 kOhm from the deck's source node in_s.
+* Start: the operating point with both supplies up and EN low (the integrators held in reset, the bias running);
+*   EN rises at 5 us. Power-up itself, both orders and ramps, is the recorded power-up run (make powerup).
+*   rshunt (1e12 Ohm from every node to ground, 1.7 pA at AGND) lets the operating point solve the nodes that
+*   only capacitors and open switches reach; KLU is the sparse solver.
+*   Next stage: 2 pF sampled through a cunsc_tg during phase 2 (the output-valid phase), reset to AGND in phase 1,
+*   plus 0.5 pF of wire; its switches are timed from CLK as the next stage's own clocking would be, with the same
+*   30 ns of non-overlap as cunsc's phases: the sampling switch closes 30 ns after CLK falls and opens as CLK rises
+*   (it samples at the end of phase 2, as cunsc samples IN); the reset switch closes 30 ns after CLK rises and
+*   opens as CLK falls. Its edges thus fall where cunsc's own phases switch, so the simulator resolves both in
+*   the same short steps.
+.include $ROOT/spice/cunsc.sp
+.include $ROOT/spice/cunsc_caps.sp
+.include $ROOT/spice/cunsc_ctrl_gates.sp
+.option rshunt=1e12 klu
+.param tclk = 3.90625u
+Vdd vdd_s vdd_t {vdd}
+Rdd vdd_s VDD 1
+Cdd VDD 0 1n
+Vddd vddd_s 0 {vddd}
+Rddd vddd_s VDDD 5
+Cddd VDDD 0 1n
+Vag ag_s 0 {vdd/2}
+Rag ag_s AGND 100
+Rin in_s IN 1k
+Vclk clk_s 0 PULSE(0 {vddd} 0 2n 2n {tclk/2 - 2n} {tclk})
+Rclk clk_s CLK 100
+Ven en_s 0 PWL(0 0 5u 0 5.002u {vddd})
+Ren en_s EN 100
+Xdut VDD 0 VDDD AGND IN OUT CLK EN READY cunsc
+* next stage: sampling switch on from 30 ns after CLK falls until CLK rises; reset switch on from 30 ns after CLK
+* rises until CLK falls
+Vns ns_on 0 PULSE(0 {vdd} {tclk/2 + 30n} 2n 2n {tclk/2 - 32n} {tclk})
+Vnsb ns_onb 0 PULSE({vdd} 0 {tclk/2 + 30n} 2n 2n {tclk/2 - 32n} {tclk})
+Vnr nr_on 0 PULSE(0 {vdd} 30n 2n 2n {tclk/2 - 32n} {tclk})
+Vnrb nr_onb 0 PULSE({vdd} 0 30n 2n 2n {tclk/2 - 32n} {tclk})
+Rns ns_on ns_on_d 100
+Rnsb ns_onb ns_onb_d 100
+Rnr nr_on nr_on_d 100
+Rnrb nr_onb nr_onb_d 100
+Xns OUT nsc ns_on_d ns_onb_d VDD 0 cunsc_tg
+Xnr nsc AGND nr_on_d nr_onb_d VDD 0 cunsc_tg
+Xnsc nsc AGND cap_cmim w=36.45u l=36.45u
+Xnsw OUT 0 cparasitic c=0.5p

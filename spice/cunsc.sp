@@ -1,0 +1,137 @@
+* cunsc: fifth-order elliptic switched-capacitor low-pass ladder, the top level (hand-written).
+* Five integrators (one cunsc_ota each), the input branch, the C2/C4 couplings that make the transmission zeros,
+* the reset switches, the bias, the clocking and the control logic. Capacitors are the generated subcircuits of
+* spice/cunsc_caps.sp (design/capgen.tcl, which also explains each branch kind); the switch topology here is the
+* one capgen's charge equations and spice/cunsc_loads.sp assume:
+*   every switched branch: a capacitor from a left node l_* (to its source, or to AGND, on the main phases) to
+*   its integrator's right node r<k> (to the virtual ground in the integrating phase, to AGND in the other, on the
+*   early phases, which open first: bottom-plate sampling). Odd integrators integrate in phase 1, even ones in
+*   phase 2. IN is sampled at the falling edge of p2e (c1in); OUT (v5) settles in phase 1 and is valid in phase 2.
+* Needs: cunsc_ota, cunsc_bias, cunsc_tg, cunsc_ls, cunsc_clkgen, cunsc_ctrl (spice/cunsc_ctrl_gates.sp, kit
+* cells), cunsc_cap_* (spice/cunsc_caps.sp).
+* Wire loads are estimates (cparasitic follows the corner's cap_cpara): 30 fF on each virtual ground, 60 fF on each
+* OTA output, 150 fF on each clock phase line, 200 fF on AGND, 50 fF on IN, 40 fF on each bias line.
+* Ports as in the plan: VDD VSS VDDD AGND IN OUT CLK EN READY.
+.subckt cunsc VDD VSS VDDD AGND IN OUT CLK EN READY
+
+* ---- control logic (VDDD), level shifters, bias, clock phases ----------------------------------------------
+Xctrl CLK EN bias_ok_lv clk_run rst READY VDDD VSS cunsc_ctrl
+Xlsc clk_run clk_hv clk_hvb VDDD VDD VSS cunsc_ls
+Xlsr rst rst_hv rst_hvb VDDD VDD VSS cunsc_ls
+Xbias VDD VSS vbn vbp vcn vcp bias_ok bias_ok_lv VDDD cunsc_bias
+Xclk clk_hv p1 p1b p1e p1eb p2 p2b p2e p2eb VDD VSS cunsc_clkgen
+
+* reset in the VDD domain: reset = rst_hv OR NOT bias_ok = NAND(rst_hvb, bias_ok); resetb its complement.
+* Minimum hv devices: the gate drives five reset switches (10 gates, about 30 fF) and is timed by the logic.
+XMRN1 reset rst_hvb nr VSS sg13_hv_nmos w=1u l=0.45u ng=1   ; NAND pull-down, series pair: 2x the inverter nmos
+XMRN2 nr bias_ok VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1     ; second of the series pair
+XMRP1 reset rst_hvb VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1  ; NAND pull-ups in parallel: one is enough
+XMRP2 reset bias_ok VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1  ; second pull-up
+XMRI1 resetb reset VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1   ; inverter, drives the reset switches' pmos
+XMRI2 resetb reset VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1   ; 2:1 for equal edges
+
+* ---- the five OTAs: non-inverting inputs at AGND -----------------------------------------------------------
+Xota1 AGND vg1 v1 VDD VSS vbn vbp vcn vcp cunsc_ota
+Xota2 AGND vg2 v2 VDD VSS vbn vbp vcn vcp cunsc_ota
+Xota3 AGND vg3 v3 VDD VSS vbn vbp vcn vcp cunsc_ota
+Xota4 AGND vg4 v4 VDD VSS vbn vbp vcn vcp cunsc_ota
+Xota5 AGND vg5 OUT VDD VSS vbn vbp vcn vcp cunsc_ota
+
+* ---- integrator 1 (phase 1): IN (c1in, sampled in phase 2), damping c1d (the source termination),
+* v2 (c1v2), v3 unswitched (c1u3) -------------------------------------------------------------------------
+XCI1 vg1 v1 VSS cunsc_cap_ci1
+XRS1 v1 vg1 reset resetb VDD VSS cunsc_tg
+XR1a r1 vg1 p1e p1eb VDD VSS cunsc_tg
+XR1b r1 AGND p2e p2eb VDD VSS cunsc_tg
+Xc1in r1 l_c1in VSS cunsc_cap_c1in
+XL1a l_c1in IN p2 p2b VDD VSS cunsc_tg
+XL1b l_c1in AGND p1 p1b VDD VSS cunsc_tg
+Xc1d r1 l_c1d VSS cunsc_cap_c1d
+XL1c l_c1d v1 p1 p1b VDD VSS cunsc_tg
+XL1d l_c1d AGND p2 p2b VDD VSS cunsc_tg
+Xc1v2 r1 l_c1v2 VSS cunsc_cap_c1v2
+XL1e l_c1v2 v2 p1 p1b VDD VSS cunsc_tg
+XL1f l_c1v2 AGND p2 p2b VDD VSS cunsc_tg
+Xc1u3 vg1 v3 VSS cunsc_cap_c1u3
+
+* ---- integrator 2 (phase 2): v1 (c2v1) and v3 (c2v3), both sampled in phase 1 -------------------------------
+XCI2 vg2 v2 VSS cunsc_cap_ci2
+XRS2 v2 vg2 reset resetb VDD VSS cunsc_tg
+XR2a r2 vg2 p2e p2eb VDD VSS cunsc_tg
+XR2b r2 AGND p1e p1eb VDD VSS cunsc_tg
+Xc2v1 r2 l_c2v1 VSS cunsc_cap_c2v1
+XL2a l_c2v1 v1 p1 p1b VDD VSS cunsc_tg
+XL2b l_c2v1 AGND p2 p2b VDD VSS cunsc_tg
+Xc2v3 r2 l_c2v3 VSS cunsc_cap_c2v3
+XL2c l_c2v3 v3 p1 p1b VDD VSS cunsc_tg
+XL2d l_c2v3 AGND p2 p2b VDD VSS cunsc_tg
+* floor load: keeps integrator 2's crossover within the OTA's reach when it holds (R3)
+Xfl2 AGND v2 VSS cunsc_cap_floor2
+
+* ---- integrator 3 (phase 1): v2 (c3v2), v4 (c3v4, sampled in phase 2), v1 and v5 unswitched ----------------
+XCI3 vg3 v3 VSS cunsc_cap_ci3
+XRS3 v3 vg3 reset resetb VDD VSS cunsc_tg
+XR3a r3 vg3 p1e p1eb VDD VSS cunsc_tg
+XR3b r3 AGND p2e p2eb VDD VSS cunsc_tg
+Xc3v2 r3 l_c3v2 VSS cunsc_cap_c3v2
+XL3a l_c3v2 v2 p1 p1b VDD VSS cunsc_tg
+XL3b l_c3v2 AGND p2 p2b VDD VSS cunsc_tg
+Xc3v4 r3 l_c3v4 VSS cunsc_cap_c3v4
+XL3c l_c3v4 v4 p2 p2b VDD VSS cunsc_tg
+XL3d l_c3v4 AGND p1 p1b VDD VSS cunsc_tg
+Xc3u1 vg3 v1 VSS cunsc_cap_c3u1
+Xc3u5 vg3 OUT VSS cunsc_cap_c3u5
+
+* ---- integrator 4 (phase 2): v3 (c4v3) and v5 (c4v5), both connected in phase 2 -----------------------------
+XCI4 vg4 v4 VSS cunsc_cap_ci4
+XRS4 v4 vg4 reset resetb VDD VSS cunsc_tg
+XR4a r4 vg4 p2e p2eb VDD VSS cunsc_tg
+XR4b r4 AGND p1e p1eb VDD VSS cunsc_tg
+Xc4v3 r4 l_c4v3 VSS cunsc_cap_c4v3
+XL4a l_c4v3 v3 p2 p2b VDD VSS cunsc_tg
+XL4b l_c4v3 AGND p1 p1b VDD VSS cunsc_tg
+Xc4v5 r4 l_c4v5 VSS cunsc_cap_c4v5
+XL4c l_c4v5 OUT p2 p2b VDD VSS cunsc_tg
+XL4d l_c4v5 AGND p1 p1b VDD VSS cunsc_tg
+Xfl4 AGND v4 VSS cunsc_cap_floor4
+
+* ---- integrator 5 (phase 1) = OUT: v4 (c5v4, sampled in phase 2), v3 unswitched, damping c5d (the load
+* termination) ------------------------------------------------------------------------------------------------
+XCI5 vg5 OUT VSS cunsc_cap_ci5
+XRS5 OUT vg5 reset resetb VDD VSS cunsc_tg
+XR5a r5 vg5 p1e p1eb VDD VSS cunsc_tg
+XR5b r5 AGND p2e p2eb VDD VSS cunsc_tg
+Xc5v4 r5 l_c5v4 VSS cunsc_cap_c5v4
+XL5a l_c5v4 v4 p2 p2b VDD VSS cunsc_tg
+XL5b l_c5v4 AGND p1 p1b VDD VSS cunsc_tg
+Xc5u3 vg5 v3 VSS cunsc_cap_c5u3
+Xc5d r5 l_c5d VSS cunsc_cap_c5d
+XL5c l_c5d OUT p1 p1b VDD VSS cunsc_tg
+XL5d l_c5d AGND p2 p2b VDD VSS cunsc_tg
+
+* ---- estimated wire loads ------------------------------------------------------------------------------------
+XW1 vg1 VSS cparasitic c=30f
+XW2 vg2 VSS cparasitic c=30f
+XW3 vg3 VSS cparasitic c=30f
+XW4 vg4 VSS cparasitic c=30f
+XW5 vg5 VSS cparasitic c=30f
+XW6 v1 VSS cparasitic c=60f
+XW7 v2 VSS cparasitic c=60f
+XW8 v3 VSS cparasitic c=60f
+XW9 v4 VSS cparasitic c=60f
+XW10 OUT VSS cparasitic c=60f
+XW11 p1 VSS cparasitic c=150f
+XW12 p1b VSS cparasitic c=150f
+XW13 p2 VSS cparasitic c=150f
+XW14 p2b VSS cparasitic c=150f
+XW15 p1e VSS cparasitic c=150f
+XW16 p1eb VSS cparasitic c=150f
+XW17 p2e VSS cparasitic c=150f
+XW18 p2eb VSS cparasitic c=150f
+XW19 AGND VSS cparasitic c=200f
+XW20 IN VSS cparasitic c=50f
+XW21 vbn VSS cparasitic c=40f
+XW22 vbp VSS cparasitic c=40f
+XW23 vcn VSS cparasitic c=40f
+XW24 vcp VSS cparasitic c=40f
+.ends cunsc

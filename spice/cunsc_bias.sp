@@ -1,0 +1,71 @@
+* cunsc_bias: constant-gm (beta-multiplier) bias reference with self-biased cascodes (hand-written)
+* Core: M1 (1x) and M2 (8x, source resistor R) in weak inversion: I_ref * R = n*Vt*ln 8, about 3 uA at tt.
+* Every diode of the core is a self-biased cascode: the cascode gate sits I_ref*R_sb (about 0.25 V) beyond
+* the mirror gate, so the mirror devices see equal drains in both branches and the current moves little
+* with VDD. The four bias nets are the core's own gates: vbn/vcn (nmos source and cascode), vbp/vcp
+* (pmos source and cascode); the OTAs load them with gates only.
+* bias_ok: a pmos copy of I_ref against a degenerated nmos (8x, source resistor R/0.7) whose current equals
+* the copy at 0.7 I_final; the node swings rail to rail, so the start-up injector (gated by its inverse)
+* is off, and draws nothing, once the reference passes 70 % of its final value.
+* bias_ok_lv: bias_ok through two hv inverters on VDDD, with a weak pull-down on bias_ok, so that
+* VDD = 0 gives 0, and VDDD = 0 gives 0.
+.subckt cunsc_bias vdd vss vbn vbp vcn vcp bias_ok bias_ok_lv vddd
+* ---- core, branch A: pmos copy into the nmos diode (self-biased cascode) ----
+* MP1/MPC1: W/L 10 at 3 uA, weak-moderate inversion; L 2 um for low output conductance and matching
+XMP1 pa1 vbp vdd vdd sg13_hv_pmos w=20u l=2u ng=2
+* cascode of MP1: same size as MP1 so its Vsg tracks the diode's
+XMPC1 vcn vcp pa1 vdd sg13_hv_pmos w=20u l=2u ng=2
+* R_sbn: self-bias of the nmos cascode, 182 kOhm (700 sq): about 0.5 V at I_ref (0.39 V at slow); vcn
+* also biases the OTAs' output cascodes (their n10 sits near 0.35 V) and the OTAs' crossed-device sinks
+XRSBN vcn vbn vss rppd w=0.5u l=350u
+* MC1: nmos cascode, W/L 10 like M1
+XMC1 vbn vcn na1 vss sg13_hv_nmos w=20u l=1u ng=2
+* M1: unit device of the beta multiplier, W/L 10, 0.3 uA/sq: weak inversion
+XM1 na1 vbn vss vss sg13_hv_nmos w=20u l=1u ng=2
+* ---- core, branch B: 8x nmos with R into the pmos diode (self-biased cascode) ----
+* M2: 8 units (ln 8 sets I*R); ng=8 keeps each finger equal to M1
+XM2 nb1 vbn nr vss sg13_hv_nmos w=160u l=1u ng=16
+* R: sets I_ref = n*Vt*ln8 / R; 24 kOhm (92 sq of rppd): about 2.7 uA at tt (2.0 at slow, 3.6 at fast)
+XR nr vss vss rppd w=0.5u l=46u
+* MC2: cascode of M2, same width as M2
+XMC2 vcp vcn nb1 vss sg13_hv_nmos w=160u l=1u ng=16
+* R_sbp: self-bias of the pmos cascode, as R_sbn
+XRSBP vbp vcp vss rppd w=0.5u l=350u
+* MPC2/MP2: pmos diode with its cascode, equal to MP1/MPC1
+XMPC2 vbp vcp pb1 vdd sg13_hv_pmos w=20u l=2u ng=2
+XMP2 pb1 vbp vdd vdd sg13_hv_pmos w=20u l=2u ng=2
+* ---- bias_ok detector: pmos copy of I_ref against the 70 % comparator ----
+* MPD/MPCD: 2x copy of MP1/MPC1 (the weak pull-down below then shifts the threshold by a few % only)
+XMPD pd1 vbp vdd vdd sg13_hv_pmos w=40u l=2u ng=4
+XMPCD det vcp pd1 vdd sg13_hv_pmos w=40u l=2u ng=4
+* MK: like M2 (8 units); in weak inversion its current equals the 2x copy at I = n*Vt*ln4 / (2 RK),
+* that is at (ln4/ln8) (R/2RK) I_final = 0.56 I_final for RK = 0.6 R; the weak pull-down below adds
+* to it, so the threshold sits near 0.65-0.7 I_final, tracking R and nVt
+XMK det vbn nk vss sg13_hv_nmos w=160u l=1u ng=16
+* RK: 14.3 kOhm (55 sq), 0.6 R
+XRK nk vss vss rppd w=1u l=55u
+* MDL1/MDL2: long weak pull-down (two in series, 0.3/100 each), holds det low when no current flows at
+* all, so the zero-current state always starts; a few tenths of a uA against the 2x copy
+XMDL1 det vdd ndl vss sg13_hv_nmos w=0.3u l=100u ng=1
+XMDL2 ndl vdd vss vss sg13_hv_nmos w=0.3u l=100u ng=1
+* ---- inverters in the VDD domain: det -> sun (start-up enable) -> bias_ok ----
+* INV A: small; det swings rail to rail, so no static current once settled
+XMIAN sun det vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+XMIAP sun det vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1
+* INV B: drives bias_ok (the reset gate's input and the VDDD inverters)
+XMIBN bias_ok sun vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+XMIBP bias_ok sun vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
+* ---- start-up: pulls the pmos gate line down while det is low (sun high) ----
+* MS: W/L 1/4 limits the kick to some tens of uA; off (gate at 0 V) once det is high
+XMS vbp sun vss vss sg13_hv_nmos w=1u l=4u ng=1
+* ---- bias_ok_lv: two hv inverters on VDDD ----
+* MPDN: weak pull-down on bias_ok (gate at VDDD): keeps the first VDDD inverter's input at 0 V when
+* VDD is missing; long so that its current stays below 0.1 uA against INV B
+XMPDN bias_ok vddd vss vss sg13_hv_nmos w=0.3u l=20u ng=1
+* INV C: input at 0 or VDD; nmos narrow, pmos wide so the output rises at VDDD = 1.08 V, slow
+XMICN okb_lv bias_ok vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+XMICP okb_lv bias_ok vddd vddd sg13_hv_pmos w=4u l=0.45u ng=1
+* INV D: input swings 0 to VDDD: both devices wide enough to switch with hv thresholds at 1.08 V
+XMIDN bias_ok_lv okb_lv vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+XMIDP bias_ok_lv okb_lv vddd vddd sg13_hv_pmos w=4u l=0.45u ng=1
+.ends cunsc_bias

@@ -1,0 +1,124 @@
+#!/usr/bin/env tclsh
+# gates2spice.tcl: the synthesised gate netlist of cunsc_ctrl as a SPICE subcircuit of kit cells
+# (hand-written generator).
+#   tclsh gates2spice.tcl NETLIST.v KIT_CELLS.spice > cunsc_ctrl_gates.sp
+# NETLIST.v is Yosys's write_verilog -noattr -noexpr output (one module, kit cells only, named port
+# connections). Each cell instance becomes an X line with its pins in the order of the kit's SPICE
+# subcircuit (KIT_CELLS.spice, $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice),
+# the kit's supply pins VDD and VSS on the subcircuit's VDDD and VSS. The subcircuit's ports are those
+# that the top level (spice/cunsc.sp) connects: CLK EN bias_ok_lv clk_run rst READY VDDD VSS.
+# Bus bits a[3] are written a_3. The header gives the cell and transistor counts. Each port gets an
+# estimated wire load (below).
+# Fails (exit 1, nothing on stdout) on: a missing or unreadable file, a module whose ports differ from
+# those above, an assign, a constant or an unconnected pin, a cell the kit lacks, a pin the cell lacks
+# or a cell pin left open.
+
+set ports {CLK EN bias_ok_lv clk_run rst READY}
+# estimated wire loads on the ports (kit cparasitic, which follows the corner's cap_cpara): CLK and EN come
+# across the chip from its logic, the others are short local nets. Besides realism, they give the port
+# nodes a time constant that ngspice's gear integration can follow behind a 100 Ohm source (doc/failures).
+set wireload {CLK 100f EN 100f bias_ok_lv 20f clk_run 20f rst 20f READY 20f}
+
+proc fail {msg} {
+    puts stderr "gates2spice: $msg"
+    exit 1
+}
+
+proc readfile {path} {
+    if {[catch {open $path r} f]} { fail "can't read $path" }
+    set text [read $f]
+    close $f
+    return $text
+}
+
+proc netname {n} {
+    set n [string trim $n]
+    if {[regexp {^\\(\S+)$} $n -> esc]} { set n $esc }
+    if {[regexp {^[0-9]*'[bhd]} $n]} { fail "constant $n on a cell pin" }
+    if {$n eq ""} { fail "an unconnected cell pin" }
+    if {[regexp {^([A-Za-z_][A-Za-z0-9_$.]*)\[([0-9]+)\]$} $n -> base bit]} { return "${base}_$bit" }
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_$.]*$} $n]} { fail "unexpected net name '$n'" }
+    return $n
+}
+
+if {[llength $argv] != 2} { fail "usage: tclsh gates2spice.tcl NETLIST.v KIT_CELLS.spice" }
+lassign $argv vfile kfile
+
+# kit cells: pin order and transistor count of each subcircuit
+array set kpins {}
+array set kdev {}
+set cur ""
+foreach line [split [readfile $kfile] "\n"] {
+    if {[regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $line -> name pins]} {
+        set cur $name
+        set kpins($cur) [regexp -all -inline {\S+} $pins]
+        set kdev($cur) 0
+    } elseif {[regexp -nocase {^\.ends} $line]} {
+        set cur ""
+    } elseif {$cur ne "" && [regexp -nocase {^[xm]} $line]} {
+        incr kdev($cur)
+    }
+}
+if {[array size kpins] == 0} { fail "no subcircuit in $kfile" }
+
+# the gate netlist
+set v [readfile $vfile]
+regsub -all {/\*.*?\*/} $v "" v
+regsub -all {//[^\n]*} $v "" v
+if {[regexp -all {\mmodule\M} $v] != 1} { fail "$vfile: expected exactly one module" }
+if {![regexp {\mmodule\s+(\S+)\s*\(([^)]*)\)\s*;(.*)\mendmodule\M} $v -> mname mports body]} {
+    fail "$vfile: no module"
+}
+if {$mname ne "cunsc_ctrl"} { fail "$vfile: module $mname, expected cunsc_ctrl" }
+set mports [regexp -all -inline {[^\s,]+} $mports]
+if {$mports ne $ports} { fail "$vfile: ports '$mports', expected '$ports'" }
+if {[regexp {\massign\M} $body]} { fail "$vfile: an assign (aliased nets) is not handled" }
+
+set lines {}
+set ncell 0
+set ndev 0
+array set used {}
+foreach {- cell inst conns} [regexp -all -inline {\m(sg13g2_\w+)\s+(\S+)\s*\(((?:\s*\.\w+\s*\([^()]*\)\s*,?)*)\s*\)\s*;} $body] {
+    if {![info exists kpins($cell)]} { fail "cell $cell is not in $kfile" }
+    array unset pin
+    foreach {- p n} [regexp -all -inline {\.(\w+)\s*\(([^()]*)\)} $conns] {
+        set pin($p) [netname $n]
+    }
+    set nodes {}
+    foreach p $kpins($cell) {
+        switch -- $p {
+            VDD { lappend nodes VDDD }
+            VSS { lappend nodes VSS }
+            default {
+                if {![info exists pin($p)]} { fail "$inst ($cell): pin $p left open" }
+                lappend nodes $pin($p)
+                unset pin($p)
+            }
+        }
+    }
+    if {[array size pin] > 0} { fail "$inst ($cell): no pin [lsort [array names pin]] on the kit cell" }
+    set iname [string map {\\ "" [ _ ] ""} [string trim $inst _]]
+    lappend lines "X$iname [join $nodes] $cell"
+    incr ncell
+    incr ndev $kdev($cell)
+    incr used($cell)
+}
+# every instance in the body must have been read
+set ninst [regexp -all {\msg13g2_\w+\s+\S+\s*\(} $body]
+if {$ninst != $ncell || $ncell == 0} { fail "$vfile: read $ncell of $ninst cell instances" }
+
+set tally {}
+foreach c [lsort [array names used]] { lappend tally "$used($c) $c" }
+puts "* cunsc_ctrl as kit standard cells (sg13g2_stdcell, whose SPICE the decks get from signoff)."
+puts "* Generated by syn/gates2spice.tcl from syn/cunsc_ctrl.v (Yosys, syn/cunsc_ctrl.ys): do not edit;"
+puts "* make -C syn writes it again."
+puts "* $ncell cells, $ndev transistors: [join $tally {, }]."
+puts "* Ports as spice/cunsc.sp connects them; the cells' VDD VSS on VDDD VSS. Estimated wire loads on the"
+puts "* ports: [join $wireload { }]."
+puts ".subckt cunsc_ctrl [join $ports] VDDD VSS"
+foreach l $lines { puts $l }
+set i 0
+foreach {net c} $wireload {
+    puts "XW[incr i] $net VSS cparasitic c=$c"
+}
+puts ".ends cunsc_ctrl"
