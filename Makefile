@@ -9,8 +9,7 @@ TCLSH ?= tclsh
 SIGNOFF ?= signoff
 CFG := signoff/cunsc.toml
 
-.PHONY: all main caps check-caps test unit signoff help powerup fullstep crossings thd-full psrr-full cpu \
-        rtl-test synth clean
+.PHONY: all main caps check-caps test unit signoff help powerup fullstep rtl-test synth clean
 
 all: main
 
@@ -46,10 +45,20 @@ main: caps
 	$(SIGNOFF) sim $(CFG) tone --corner tt
 	$(SIGNOFF) sim $(CFG) power --corner tt
 
+# ---- recorded runs kept outside CI (doc/runs.md; not part of make test) ----------------------------------------
+# power-up cases at CORNER (default tt); POWERUP_CASES=... runs a subset, POWERUP_JOBS=1 one ngspice at a time
+powerup:
+	$(SIGNOFF) sim signoff/dev_h3.toml powerup --corner $(or $(CORNER),tt)
+
+# full-range step at slow (plan R5)
+fullstep:
+	$(SIGNOFF) sim signoff/dev_h3.toml fullstep --corner $(or $(CORNER),slow)
+
 # ---- tests (CI) --------------------------------------------------------------------------------------------
 unit: check-caps
 	$(TCLSH) tests/capgen.test
 	$(TCLSH) tests/meas.test
+	$(TCLSH) tests/noise.test
 	$(MAKE) rtl-test
 
 rtl-test:

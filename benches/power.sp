@@ -1,6 +1,7 @@
 cunsc power: whole filter running, both supplies
 * The filter runs with IN at VDD/2 and the clock on; power is each supply source's current times its voltage,
-* averaged over 16 whole clock cycles starting 56 cycles in (after READY, which must come first). Includes the
+* averaged over 16 whole clock cycles starting 40 cycles in (after READY, about 35 cycles in at typical,
+* which must come first). Includes the
 * clock generator, level shifters, control logic (VDDD) and bias. Prints total_mw, vdd_mw, vddd_mw (schematic).
 .include $ROOT/benches/wf_common.inc
 Vddt vdd_t 0 0
@@ -8,15 +9,17 @@ Vin in_s 0 {vdd/2}
 .control
 set num_threads=1
 save v(READY) i(Vdd) i(Vddd) v(vdd_s) v(vddd_s)
-tran 20n 282u 0 60n
+tran 20n 219u 0 60n
 meas tran t_ready when v(READY)=0.6 rise=1
-let late = t_ready - 56*3.90625u
+let late = t_ready - 40*3.90625u
 if late > 0
   echo "READY came after the averaging window"
   quit 1
 end
-meas tran pdd avg par('-v(vdd_s)*i(Vdd)') from=218.75u to=281.25u
-meas tran pddd avg par('-v(vddd_s)*i(Vddd)') from=218.75u to=281.25u
+let p_vdd = -v(vdd_s)*i(Vdd)
+let p_vddd = -v(vddd_s)*i(Vddd)
+meas tran pdd avg p_vdd from=156.25u to=218.75u
+meas tran pddd avg p_vddd from=156.25u to=218.75u
 let vdd_mw = pdd*1000
 let vddd_mw = pddd*1000
 let total_mw = vdd_mw + vddd_mw

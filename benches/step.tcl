@@ -1,7 +1,7 @@
 # step.tcl -- command bench 'step': the whole filter against the model for a 0.5 V input step (hand-written).
 #
 # Two whole-filter runs at the corner, identical but for a 0.5 V step on IN at t_step: their difference removes
-# the drift from the reset state and the offsets (R9). t_step lies 60.25 clock periods in, a quarter period after
+# the drift from the reset state and the offsets (R9). t_step lies 42.25 clock periods in (READY comes about 35 in), a quarter period after
 # CLK rises (mid phase 1), about 1 us from IN's sampling edges (falling p2e, near CLK's rising edges). Index 0 is
 # the first falling edge of p2e after t_step; OUT - AGND of both runs is read 5 ns before each of 100 edges and
 # their difference compared with 0.5 V times the model's unit-step response (model/cunsc_step_ideal.txt: capgen's
@@ -13,7 +13,7 @@ proc step_main {} {
     set dir [::wf::env SIGNOFF_DIR]
     ::wf::spiceinit $dir
     set tclk 3.90625e-6
-    set tstep [expr {60.25*$tclk}]
+    set tstep [expr {42.25*$tclk}]
     set tstop [expr {$tstep + 102*$tclk}]
     set decks {}
     foreach {name amp} {with 0.5 without 0.0} {
@@ -45,7 +45,7 @@ wrdata step_@NAME@.dat v(OUT) v(AGND) v(xdut.p2e)
     set r [exec tclsh [file join $root meas step.tcl] --with [file join $dir step_with.dat] \
                --without [file join $dir step_without.dat] --tstep $tstep \
                --model [file join $root model cunsc_step_ideal.txt] --n 100 --amp 0.5 \
-               --out v(out) --agnd v(agnd) --ph v(xdut.p2e)]
+               --out v(OUT) --agnd v(AGND) --ph v(xdut.p2e)]
     puts $r
     puts "step_cycles = [expr {round($tstop/$tclk)}]"
     puts "step_timepoints = [::wf::logval [file join $dir step_with.log] timepoints]"

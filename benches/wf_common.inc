@@ -8,7 +8,10 @@
 * Start: the operating point with both supplies up and EN low (the integrators held in reset, the bias running);
 *   EN rises at 5 us. Power-up itself, both orders and ramps, is the recorded power-up run (make powerup).
 *   rshunt (1e12 Ohm from every node to ground, 1.7 pA at AGND) lets the operating point solve the nodes that
-*   only capacitors and open switches reach; KLU is the sparse solver.
+*   only capacitors and open switches reach; KLU is the sparse solver; trtol=15 (default 7) lets the truncation
+*   error take longer steps through the logic's edges (250 us at tt: 568 s against 813 s, no other change; 30
+*   ran in 504 s, 100 stopped). Looser reltol (3e-4, 1e-3) stops these runs with 'timestep too small'
+*   (doc/failures.md), so it stays 1e-4.
 *   Next stage: 2 pF sampled through a cunsc_tg during phase 2 (the output-valid phase), reset to AGND in phase 1,
 *   plus 0.5 pF of wire; its switches are timed from CLK as the next stage's own clocking would be, with the same
 *   30 ns of non-overlap as cunsc's phases: the sampling switch closes 30 ns after CLK falls and opens as CLK rises
@@ -18,7 +21,7 @@
 .include $ROOT/spice/cunsc.sp
 .include $ROOT/spice/cunsc_caps.sp
 .include $ROOT/spice/cunsc_ctrl_gates.sp
-.option rshunt=1e12 klu
+.option rshunt=1e12 klu trtol=15
 .param tclk = 3.90625u
 Vdd vdd_s vdd_t {vdd}
 Rdd vdd_s VDD 1
