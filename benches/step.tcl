@@ -15,7 +15,7 @@ proc step_main {} {
     set tclk 3.90625e-6
     set tstep [expr {42.25*$tclk}]
     set tstop [expr {$tstep + 102*$tclk}]
-    set decks {}
+    set specs {}
     foreach {name amp} {with 0.5 without 0.0} {
         set body [string map [list @AMP@ $amp @TSTEP@ $tstep @TSTOP@ $tstop @NAME@ $name] {
 Vddt vdd_t 0 0
@@ -38,9 +38,9 @@ set wr_vecnames
 wrdata step_@NAME@.dat v(OUT) v(AGND) v(xdut.p2e)
 .endc
 }]
-        lappend decks [::wf::deck $dir step_$name "cunsc step bench, run $name the step" $body]
+        lappend specs [list step_$name "cunsc step bench, run $name the step" $body]
     }
-    ::wf::run_all $dir $decks
+    set runs [::wf::run_retry $dir $specs]
     set root $::wf::root
     set r [exec tclsh [file join $root meas step.tcl] --with [file join $dir step_with.dat] \
                --without [file join $dir step_without.dat] --tstep $tstep \
@@ -48,7 +48,9 @@ wrdata step_@NAME@.dat v(OUT) v(AGND) v(xdut.p2e)
                --out v(OUT) --agnd v(AGND) --ph v(xdut.p2e)]
     puts $r
     puts "step_cycles = [expr {round($tstop/$tclk)}]"
-    puts "step_timepoints = [::wf::logval [file join $dir step_with.log] timepoints]"
+    puts "step_timepoints = [::wf::logval [dict get $runs step_with log] timepoints]"
+    puts "step_attempts = [expr {max([dict get $runs step_with attempts], [dict get $runs step_without attempts])}]"
+    puts "step_s_per_cycle = [format %.3f [expr {[dict get $runs step_with seconds] / ($tstop/$tclk)}]]"
 }
 
 if {[catch step_main msg]} {

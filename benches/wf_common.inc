@@ -1,27 +1,19 @@
 * wf_common.inc: the whole-filter bench harness, included by every whole-filter deck (hand-written).
 * Supplies, AGND, clock and enable reach cunsc through the plan's source impedances with real edges; OUT drives the
-* next stage. Supplies ramp from 0 in 2 us (the operating point is then the all-off state, not a guess).
+* next stage.
 *   VDD through 1 Ohm and VDDD through 5 Ohm, each with 1 nF of decoupling at the pin; VDD's source sits on node
 *   vdd_t, which each deck ties to ground (Vddt vdd_t 0 0) or drives with a supply tone (psrr); AGND from its own
-*   DC source at VDD/2 through 100 Ohm (never the VDD source, so a tone on VDD does not reach it); CLK (256 kHz) and EN from 1.2 V drivers through 100 Ohm with 2 ns
-*   edges; IN through 1 kOhm from the deck's source node in_s.
+*   DC source at VDD/2 through 100 Ohm (never the VDD source, so a tone on VDD does not reach it); CLK
+*   (256 kHz) and EN from 1.2 V drivers through 100 Ohm with 2 ns edges; IN through 1 kOhm from the deck's source node in_s.
 * Start: the operating point with both supplies up and EN low (the integrators held in reset, the bias running);
 *   EN rises at 5 us. Power-up itself, both orders and ramps, is the recorded power-up run (make powerup).
 *   rshunt (1e12 Ohm from every node to ground, 1.7 pA at AGND) lets the operating point solve the nodes that
-*   only capacitors and open switches reach; KLU is the sparse solver; trtol=15 (default 7) lets the truncation
-*   error take longer steps through the logic's edges (250 us at tt: 568 s against 813 s, no other change; 30
-*   ran in 504 s, 100 stopped). Looser reltol (3e-4, 1e-3) stops these runs with 'timestep too small'
-*   (doc/failures.md), so it stays 1e-4.
-*   Next stage: 2 pF sampled through a cunsc_tg during phase 2 (the output-valid phase), reset to AGND in phase 1,
-*   plus 0.5 pF of wire; its switches are timed from CLK as the next stage's own clocking would be, with the same
-*   30 ns of non-overlap as cunsc's phases: the sampling switch closes 30 ns after CLK falls and opens as CLK rises
-*   (it samples at the end of phase 2, as cunsc samples IN); the reset switch closes 30 ns after CLK rises and
-*   opens as CLK falls. Its edges thus fall where cunsc's own phases switch, so the simulator resolves both in
-*   the same short steps.
-.include $ROOT/spice/cunsc.sp
-.include $ROOT/spice/cunsc_caps.sp
-.include $ROOT/spice/cunsc_ctrl_gates.sp
-.option rshunt=1e12 klu trtol=15
+*   only capacitors and open switches reach; KLU is the sparse solver. reltol=1e-5: at 1e-4 and looser, Newton
+*   fails now and then in the kit's lv logic cells at a clock edge and the run stops with 'timestep too small'
+*   (doc/failures.md); at 1e-5 it stops far more rarely, and benches/wfrun.tcl runs a stopped deck again.
+*   trtol=50 (default 7) gives back most of the time steps that the tighter reltol costs (250 us at tt: 875 s on
+*   a loaded machine; reltol 1e-4 with trtol 7: 813 s unloaded).
+.option rshunt=1e12 klu reltol=1e-5 trtol=50
 .param tclk = 3.90625u
 Vdd vdd_s vdd_t {vdd}
 Rdd vdd_s VDD 1

@@ -82,3 +82,96 @@ proc ::wf::logval {log name} {
     }
     return $v
 }
+
+# The maximum steps of successive attempts. A whole-filter run can stop with 'timestep too small' at a clock edge:
+# Newton fails in the kit's lv logic cells (their gate-current model; doc/failures.md) at a point that moves with
+# any small change of the time steps. A run that stops so is run again from the start with the next maximum step;
+# any other error, or a stop in every attempt, fails the bench. The attempts are reported.
+namespace eval ::wf { variable tmax_attempts {60n 53n 47n} }
+
+# SPECS: a list of {name title body}; each BODY holds one 'tran TSTEP TSTOP 0 TMAX' line, whose TMAX is set per
+# attempt. Runs the decks in parallel, again where one stopped with 'timestep too small'. Returns a dict
+# name -> {log LOG attempts N seconds S} for the successful attempt of each.
+proc ::wf::run_retry {dir specs} {
+    variable tmax_attempts
+    set pending $specs
+    set done [dict create]
+    set i 0
+    foreach tmax $tmax_attempts {
+        incr i
+        if {![llength $pending]} break
+        set decks {}
+        foreach s $pending {
+            lassign $s name title body
+            set n [regsub -line {^(\s*tran\s+\S+\s+\S+\s+0\s+)\S+\s*$} $body "\\1$tmax" b2]
+            if {$n != 1} { error "$name: the body needs exactly one 'tran TSTEP TSTOP 0 TMAX' line" }
+            lappend decks [deck $dir ${name}_a$i $title $b2]
+        }
+        set t0 [clock milliseconds]
+        set st [run_status $dir $decks]
+        set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
+        set next {}
+        foreach s $pending d $decks {
+            lassign $s name
+            lassign [dict get $st $d] ok why
+            if {$ok} {
+                dict set done $name [dict create log [file rootname $d].log attempts $i seconds $secs]
+            } elseif {[string match -nocase "*timestep too small*" $why]} {
+                puts stderr "$name: attempt $i (maximum step $tmax) stopped: $why"
+                lappend next $s
+            } else {
+                error "$why"
+            }
+        }
+        set pending $next
+    }
+    if {[llength $pending]} {
+        error "[join [lmap s $pending {lindex $s 0}] {, }]: 'timestep too small' in all [llength $tmax_attempts] attempts"
+    }
+    return $done
+}
+
+# like run_all, but returns a dict deck -> {ok reason} instead of failing on the first bad deck
+proc ::wf::run_status {dir decks} {
+    foreach d $decks {
+        set log [file rootname $d].log
+        file delete -force $log.rc
+        exec sh -c "cd [list $dir] && ngspice -b [list $d] > [list $log] 2>&1; echo \$? > [list $log].rc" &
+    }
+    foreach d $decks {
+        set rc [file rootname $d].log.rc
+        while {![file exists $rc] || [file size $rc] == 0} { after 500 }
+    }
+    set st [dict create]
+    foreach d $decks {
+        set log [file rootname $d].log
+        set f [open $log.rc]; set rc [string trim [read $f]]; close $f
+        set f [open $log]; set text [read $f]; close $f
+        set why ""
+        foreach line [split $text \n] {
+            if {[string match -nocase "*timestep too small*" $line]} { set why [string trim $line]; break }
+        }
+        if {$why eq ""} {
+            foreach line [split $text \n] {
+                if {[regexp -nocase {^\s*error} $line] || [string match "*failed!*" $line]} {
+                    set why "ngspice reported '[string trim $line]' on [file tail $d]; see $log"; break
+                }
+            }
+        }
+        if {$why eq "" && $rc ne "0"} { set why "ngspice failed on [file tail $d] (exit $rc); see $log" }
+        dict set st $d [list [expr {$why eq ""}] $why]
+    }
+    return $st
+}
+
+# the figures a log printed as 'name = number' (echo and meas lines), as 'name = number' lines
+proc ::wf::logfigs {log} {
+    set f [open $log]; set text [read $f]; close $f
+    set out {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> k v] && [string is double -strict $v]} {
+            lappend out "$k = $v"
+        }
+    }
+    return $out
+}

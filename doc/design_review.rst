@@ -66,7 +66,9 @@ that covers it now ("not yet" where nothing does).
      - serious
      - seconds a cycle measured and written into the README; tone <= 1,000 cycles; short CI forms of thd and
        psrr; each bench's minutes from its measured time.
-     - README CPU table
+     - README CPU table. Still open: a cycle costs about 9 s at tt (planned 1.1 s), so tone, thd and psrr
+       were cut to 321 cycles (the tone bench fits the ladder's natural modes) and CI still takes longer than
+       30 minutes on 8 cores (signoff/pending, ci_time)
    * - R9
      - The step bench subtracted one pre-step level while the slowest mode still settled from reset, and half a
        cycle of misalignment cost 6 mV.
@@ -92,7 +94,8 @@ that covers it now ("not yet" where nothing does).
      - bias_ok_lv comes from active-high bias_ok through two hv inverters on VDDD, with a pull-down on the first
        input, so VDD = 0 gives bias_ok_lv low; the power-up run holds VDD at 0 for 1 ms after VDDD and requires
        READY low.
-     - biasok row (lv_vdd_off_v); power-up run
+     - bias_ok_lv_vdd_off row (benches/biasok.sp, every corner); ctrl_vdd_missing row (benches/ctrl.sp);
+       power-up run (make powerup, doc/runs.md)
 
 Ports
 -----

@@ -1,0 +1,65 @@
+# wfbench.tcl -- a whole-filter deck as a command bench, hand-written:
+#
+#   tclsh benches/wfbench.tcl DECK [-- MEAS ARGS...]
+#
+# DECK is a plain ngspice deck (title line, `.include $ROOT/benches/wf_common.inc`, sources, .control with one
+# 'tran TSTEP TSTOP 0 TMAX' line). It is written into $SIGNOFF_DIR with the corner's header and cells, the kit's
+# standard cells and the harness, and run by ::wf::run_retry (benches/wfrun.tcl): a run that stops with
+# 'timestep too small' runs again with a smaller maximum step. Prints the figures that the deck printed, the
+# attempts and the CPU seconds a clock cycle, then runs the measurement script MEAS (in meas/) with ARGS, where
+# @DIR@ stands for $SIGNOFF_DIR, and prints its figures. Exits non-zero when a run or the measurement fails.
+
+source [file join [file dirname [info script]] wfrun.tcl]
+
+proc wfbench_main {argv} {
+    set dir [::wf::env SIGNOFF_DIR]
+    set i [lsearch -exact $argv --]
+    set deckpath [lindex $argv 0]
+    set meas [expr {$i < 0 ? {} : [lrange $argv [expr {$i + 1}] end]}]
+    if {$deckpath eq "" || ($i >= 0 && $i != 1) || ($i < 0 && [llength $argv] != 1)} {
+        error "usage: wfbench.tcl DECK \[-- MEAS ARGS...\]"
+    }
+    set f [open $deckpath]; set text [read $f]; close $f
+    set lines [split $text \n]
+    set title [lindex $lines 0]
+    set body {}
+    set harness 0
+    foreach l [lrange $lines 1 end] {
+        if {[regexp {^\s*\.include\s+\$ROOT/benches/wf_common\.inc\s*$} $l]} { incr harness; continue }
+        if {[regexp -nocase {^\s*\.end\s*$} $l]} continue
+        lappend body $l
+    }
+    if {$harness != 1} { error "$deckpath: it must include \$ROOT/benches/wf_common.inc once" }
+    if {![regexp -line {^\s*tran\s+\S+\s+(\S+)\s+0\s+\S+\s*$} [join $body \n] -> tstop]} {
+        error "$deckpath: no 'tran TSTEP TSTOP 0 TMAX' line"
+    }
+    ::wf::spiceinit $dir
+    set name [file rootname [file tail $deckpath]]
+    set r [dict get [::wf::run_retry $dir [list [list $name $title [join $body \n]]]] $name]
+    set out [::wf::logfigs [dict get $r log]]
+    set cycles [expr {[::wf::spicenum $tstop] / 3.90625e-6}]
+    lappend out "${name}_attempts = [dict get $r attempts]"
+    lappend out "${name}_cycles = [format %.1f $cycles]"
+    lappend out "${name}_s_per_cycle = [format %.3f [expr {[dict get $r seconds] / $cycles}]]"
+    if {[llength $meas]} {
+        set script [file join $::wf::root meas [lindex $meas 0]]
+        if {![file exists $script]} { error "no measurement script $script" }
+        set args [lmap a [lrange $meas 1 end] {string map [list @DIR@ $dir] $a}]
+        set m [exec tclsh $script {*}$args]
+        lappend out {*}[split [string trim $m] \n]
+    }
+    return $out
+}
+
+# a SPICE number with an optional scale suffix (f p n u m k meg g)
+proc ::wf::spicenum {s} {
+    if {![regexp -nocase {^([-+0-9.eE]+)(meg|[fpnumkg])?$} $s -> v u]} { error "not a number: $s" }
+    set m [dict create f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9]
+    expr {$u eq "" ? double($v) : $v * [dict get $m [string tolower $u]]}
+}
+
+if {[catch {wfbench_main $argv} out]} {
+    puts stderr "wfbench: $out"
+    exit 1
+}
+puts [join $out \n]

@@ -10,13 +10,18 @@ Short notes, newest knowledge kept; each says what was seen, its cause and what 
   held virtual grounds, which the integrators' feedback supplies), and the benches start from the operating
   point with both supplies up and EN low.
 - Whole-filter runs stopped with 'timestep too small' (trouble with node vdd, vddd or clk) at CLK edges and
-  during supply ramps: with reltol 1e-3 and 3e-4 within 4 to 20 clock cycles, with backward Euler and with
-  the trapezoidal rule in the ramps, with or without pin decoupling, wire loads on every net, rshunt from 1e9
-  to 1e13, gmin, itl4 and vntol changes. Without the control logic (its outputs from sources) the same
-  circuit ran at reltol 1e-3; the logic alone ran with ideal supply and clock, and stopped with VDDD
-  through 5 Ohm. Cause not found: the kit's lv cells (PSP) on a node that the solver must move are
-  suspected. What runs: gear, reltol 1e-4 (the [spice] setting), KLU, from the operating point, maximum step
-  60 ns (250 us at tt in one probe). Open: the cost, below.
+  during supply ramps: with reltol 1e-3 and 3e-4 within 4 to 20 clock cycles, and now and then with 1e-4;
+  with backward Euler and the trapezoidal rule, with or without pin decoupling, wire loads on every net, rshunt
+  from 1e9 to 1e13, gmin, vntol, abstol and trtol changes (itl4 below 100 does nothing in ngspice; gmin does
+  not reach OSDI devices). Without the control logic (its outputs from sources) the same circuit ran at reltol
+  1e-3; the logic alone ran with an ideal supply and clock and stopped with VDDD through 5 Ohm. The stop is a
+  lottery: a 1 fF change of a load moves it from 25 us to 0.6 us or to 119 us. Cause, found on copies of the
+  kit's model files (diagnosis only): the lv PSP card's gate-tunnelling current (swigate = 1); with it off, six
+  perturbed runs of the logic ran 120 us each at reltol 1e-3, against 1 of 6 with it on. The kit's models are
+  not the project's to change. Fix, within the kit: the whole-filter decks run at reltol 1e-5 (5 of 6 perturbed
+  logic runs passed 120 us; a logic bed that stopped at 0.6 us with 1e-4 ran through), and the benches
+  (benches/wfbench.tcl, benches/step.tcl through benches/wfrun.tcl) run a deck again from the start with a
+  smaller maximum step when it stops, reporting the attempts.
 - CPU: a whole-filter clock cycle costs about 12.7 s at tt (690 timepoints a cycle, 4.7 iterations each,
   4.1 ms an iteration with 318 lv and about 330 hv PSP devices), against the plan's 1.1 s. About 190
   timepoints cluster in the 20 ns after each CLK edge and each phase change. The tone bench was cut from

@@ -12,7 +12,9 @@ in its header. Tests: `tclsh tests/meas.test`.
 
 - `tone.tcl FILE`: samples OUT - AGND and IN - AGND 5 ns before each falling edge of the phase
   signal that ends the output-valid phase, fits DC + 1 kHz + 4.2 kHz to the last 512 samples and
-  prints `gain_1k_db` (OUT over IN at 1 kHz) and `atten_4k2_db` (gain_1k_db minus the 4.2 kHz gain).
+  prints `gain_1k_db` (OUT over IN at 1 kHz) and `atten_4k2_db` (gain_1k_db minus the 4.2 kHz gain). With
+  `--modes M` (model/cunsc_modes.txt) OUT's fit also holds the ladder's decaying natural modes, read by
+  `::meas::read_modes`, so a transient still ringing in the window is not read as tone.
 - `step.tcl --with A --without B --tstep T --model M`: the difference of two whole-filter runs (with
   and without a step at T) sampled before edges 0..n-1 after T, against AMP times the model's
   unit-step response in M; prints `err_max_mv` and `err_at` (its sample index).
@@ -24,4 +26,5 @@ in its header. Tests: `tclsh tests/meas.test`.
   2 % of its final value, per supply ramp (`settle_STEM_us`) and the worst (`settle_us`); with a DC
   sweep of the supply, `line_pct_per_v` from 2.7 to 3.6 V relative to 3.3 V.
 - `fit.tcl FILE --f0 F --harm H [--vref V]`: fits DC and harmonics 1..H of F to OUT - AGND at the
-  output samples; prints `thd_db` and, with V the supply tone's amplitude, `rej_db`.
+  output samples; prints `thd_db` and, with V the supply tone's amplitude, `rej_db`; `--modes M` as for
+  tone.tcl.
