@@ -54,24 +54,28 @@ let iref1 = i(Vi1)
 let iref2 = i(Vi2)
 meas tran ifin1 find iref1 at=1.2m
 meas tran ifin2 find iref2 at=1.2m
-if ifin1 < 0.3u
-  echo "startup: copy 1 did not start"
-  quit 1
-end
-if ifin2 < 0.3u
-  echo "startup: copy 2 did not start"
-  quit 1
-end
-let err1 = abs(iref1 / ifin1 - 1)
-let err2 = abs(iref2 / ifin2 - 1)
 meas tran vdd_end find v(vdd1) at=1.2m
 let v90 = 0.9 * vdd_end
 meas tran t90_1 when v(vdd1)=$&v90 rise=1
 meas tran t90_2 when v(vdd2)=$&v90 rise=1
-meas tran tok_1 when err1=0.02 cross=LAST
-meas tran tok_2 when err2=0.02 cross=LAST
-let settle_1us_us = (tok_1 - t90_1) * 1e6
-let settle_1ms_us = (tok_2 - t90_2) * 1e6
+* a copy whose current stays below 0.3 uA did not start: its figure is the whole run after VDD at 90 %, a lower
+* bound of its start-up time (far above the row's limit)
+if ifin1 < 0.3u
+  echo "startup: copy 1 did not start (final current $&ifin1 A); its settle time is the whole run, a lower bound"
+  let settle_1us_us = (1.2m - t90_1) * 1e6
+else
+  let err1 = abs(iref1 / ifin1 - 1)
+  meas tran tok_1 when err1=0.02 cross=LAST
+  let settle_1us_us = (tok_1 - t90_1) * 1e6
+end
+if ifin2 < 0.3u
+  echo "startup: copy 2 did not start (final current $&ifin2 A); its settle time is the whole run, a lower bound"
+  let settle_1ms_us = (1.2m - t90_2) * 1e6
+else
+  let err2 = abs(iref2 / ifin2 - 1)
+  meas tran tok_2 when err2=0.02 cross=LAST
+  let settle_1ms_us = (tok_2 - t90_2) * 1e6
+end
 if settle_1us_us < 0
   let settle_1us_us = 0
 end
