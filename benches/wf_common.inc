@@ -13,6 +13,9 @@
 *   (doc/failures.md); at 1e-5 it stops far more rarely, and benches/wfrun.tcl runs a stopped deck again.
 *   trtol=50 (default 7) gives back most of the time steps that the tighter reltol costs (250 us at tt: 875 s on
 *   a loaded machine; reltol 1e-4 with trtol 7: 813 s unloaded).
+.include $ROOT/spice/cunsc.sp
+.include $ROOT/spice/cunsc_caps.sp
+.include $ROOT/spice/cunsc_ctrl_gates.sp
 .option rshunt=1e12 klu reltol=1e-5 trtol=50
 .param tclk = 3.90625u
 Vdd vdd_s vdd_t {vdd}
