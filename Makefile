@@ -48,11 +48,11 @@ main: caps
 # ---- recorded runs kept outside CI (doc/runs.md; not part of make test) ----------------------------------------
 # power-up cases at CORNER (default tt); POWERUP_CASES=... runs a subset, POWERUP_JOBS=1 one ngspice at a time
 powerup:
-	$(SIGNOFF) sim signoff/dev_h3.toml powerup --corner $(or $(CORNER),tt)
+	$(SIGNOFF) sim benches/recorded.toml powerup --corner $(or $(CORNER),tt)
 
 # full-range step at slow (plan R5)
 fullstep:
-	$(SIGNOFF) sim signoff/dev_h3.toml fullstep --corner $(or $(CORNER),slow)
+	$(SIGNOFF) sim benches/recorded.toml fullstep --corner $(or $(CORNER),slow)
 
 # ---- tests (CI) --------------------------------------------------------------------------------------------
 unit: check-caps

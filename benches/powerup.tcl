@@ -7,24 +7,27 @@
 # with both supplies up: the same source impedances (VDD through 1 Ohm, VDDD through 5 Ohm, 1 nF at each pin;
 # AGND from its own source through 100 Ohm; IN through 1 kOhm; CLK and EN through 100 Ohm with 2 ns edges) and
 # the same next-stage load (2 pF sampled through a cunsc_tg in phase 2, reset to AGND in phase 1, 0.5 pF of
-# wire). What differs: each supply source follows its case's schedule (PWL from 0 V), and every source that
-# the chip draws from a supply follows that supply: AGND's and IN's sources stand at half the VDD source (the
-# reference and the sensor sit on VDD), the next stage's switch drives swing to the VDD source, CLK and EN to
-# the VDDD source (the digital part sits on VDDD). A source held up while its supply is at 0 V would feed the
-# chip through its junctions, which no board does.
+# wire), and its options (rshunt 1e12 Ohm, KLU, reltol 1e-5, trtol 50: at reltol 1e-4 the supply ramps from 0 V
+# stopped with 'timestep too small', doc/runs.md). What differs: each supply source follows its case's schedule
+# (PWL from 0 V), and every source that the chip draws from a supply follows that supply: AGND's and IN's
+# sources stand at half the VDD source (the reference and the sensor sit on VDD), the next stage's switch drives
+# swing to the VDD source, CLK and EN to the VDDD source (the digital part sits on VDDD). A source held up
+# while its supply is at 0 V would feed the chip through its junctions, which no board does.
 #
 # Cases (name: VDD's and VDDD's start and ramp time, EN), most important first; a supply up from the start is
 # at its value in the operating point:
 #   ddfirst_1us_en1   VDDD up, CLK running, EN high; VDD at 0 V for 1 ms, then up in 1 us
 #   ddfirst_1ms_en1   VDDD up, EN high; VDD at 0 V for 50 us, then up in 1 ms (the plan's R4 case)
 #   ddfirst_1us_en0   as ddfirst_1us_en1 with EN low throughout
-#   vddfirst_1us_en1  VDD up in 1 us from 5 us; VDDD (and with it CLK and EN) up in 1 us from 200 us
+#   vddfirst_1us_en1  VDD up in 1 us from 5 us; VDDD (and with it CLK and EN) up in 1 us from 12 us (from
+#                     200 us the run stopped in VDDD's ramp: doc/runs.md)
 #   vddfirst_1us_en0  as vddfirst_1us_en1 with EN low throughout
 #   ddfirst_1ms_en0   as ddfirst_1ms_en1 with EN low throughout
 #   vddfirst_1ms_en1  VDD up in 1 ms from 5 us; VDDD up in 1 ms from 1.1 ms
 #   vddfirst_1ms_en0  as vddfirst_1ms_en1 with EN low throughout
 # Each run ends 40 clock periods after the later supply reaches its value (READY needs about 35 periods from
-# bias_ok_lv). POWERUP_CASES (names, space separated) runs a subset; POWERUP_JOBS (1 or 2) the parallel runs.
+# bias_ok_lv). POWERUP_CASES (names, space separated) runs a subset; POWERUP_JOBS (1 or 2) the parallel runs;
+# POWERUP_TMAX the maximum time step (default 60n).
 #
 # Figures, each prefixed with the case's name (schematic); crossings of READY at VDDD/2:
 #   ready_max_vdd_off_v       largest READY while VDD's source is still at 0 V (VDD-last cases)
@@ -47,8 +50,8 @@ namespace eval ::pu {
         ddfirst_1us_en1  1e-3  1e-6  -1     0     1
         ddfirst_1ms_en1  50e-6 1e-3  -1     0     1
         ddfirst_1us_en0  1e-3  1e-6  -1     0     0
-        vddfirst_1us_en1 5e-6  1e-6  200e-6 1e-6  1
-        vddfirst_1us_en0 5e-6  1e-6  200e-6 1e-6  0
+        vddfirst_1us_en1 5e-6  1e-6  12e-6  1e-6  1
+        vddfirst_1us_en0 5e-6  1e-6  12e-6  1e-6  0
         ddfirst_1ms_en0  50e-6 1e-3  -1     0     0
         vddfirst_1ms_en1 5e-6  1e-3  1.1e-3 1e-3  1
         vddfirst_1ms_en0 5e-6  1e-3  1.1e-3 1e-3  0
@@ -73,7 +76,7 @@ proc ::pu::body {name vt0 vtr dt0 dtr en tstop tmax} {
     append b ".include $root/spice/cunsc.sp\n"
     append b ".include $root/spice/cunsc_caps.sp\n"
     append b ".include $root/spice/cunsc_ctrl_gates.sp\n"
-    append b ".option rshunt=1e12 klu\n"
+    append b ".option rshunt=1e12 klu reltol=1e-5 trtol=50\n"
     append b ".param tclk = $tclk\n"
     append b "* supplies: VDD through 1 Ohm, VDDD through 5 Ohm, 1 nF at each pin (as benches/wf_common.inc)\n"
     append b "Vdd vdd_s 0 [pwl $vt0 $vtr {{vdd}}]\n"

@@ -117,7 +117,10 @@ proc ::wf::run_retry {dir specs} {
             if {$ok} {
                 dict set done $name [dict create log [file rootname $d].log attempts $i seconds $secs]
             } elseif {[string match -nocase "*timestep too small*" $why]} {
-                puts stderr "$name: attempt $i (maximum step $tmax) stopped: $why"
+                # noted in the run folder, not on stderr (signoff takes any stderr line as a failed run)
+                set nf [open [file join $dir attempts.log] a]
+                puts $nf "$name: attempt $i (maximum step $tmax) stopped: $why"
+                close $nf
                 lappend next $s
             } else {
                 error "$why"

@@ -47,7 +47,8 @@ that covers it now ("not yet" where nothing does).
      - A full-range step overshoots 17 % at OUT (AGND + 1.08 V), above the planned swing.
      - serious
      - OTA linear over AGND +- 1.1 V at slow.
-     - full-range step run at slow (make fullstep)
+     - full-range step run at slow (make fullstep, doc/runs.md): OUT peaked 25 mV above the planned range on an
+       unsettled start; open (signoff/pending, fullstep_range)
    * - R6
      - Only 4.2 kHz was judged in the stopband; a tank capacitor 20 % low passes it while the stopband
        minimum falls to 32.9 dB; a garbled table would pass a check on the specification's figures alone.

@@ -1,0 +1,95 @@
+cunsc fullstep: full-range input step, -0.8 V to +0.8 V about AGND (plan R5), meant for the slow corner
+* The whole-filter harness as in every whole-filter deck (benches/wf_common.inc: start from the operating point
+* with both supplies up and EN low, EN high at 5 us, READY about 35 clock periods later). IN stands at
+* AGND - 0.8 V from the start (the integrators are held in reset until READY, so the filter sees that level
+* as a -0.8 V step at READY) and steps to AGND + 0.8 V at 60.25 clock periods, a quarter period after CLK rises
+* (about 1 us from IN's sampling edges), about 25 periods after READY; the run ends 101 periods later.
+* Why 25 periods and not a settled start: the slowest mode rings for hundreds of periods, which a whole-filter
+* run cannot afford (about 12 s a period). On the ideal ladder (model/cunsc_step_ideal.txt, superposition of
+* the -0.8 V step, first taken at clock edge 35 just after READY, and the +1.6 V step first taken at edge 61,
+* 26 periods later) this schedule peaks at AGND + 1.12 V, against AGND + 1.09 V from a settled -0.8 V: at least
+* as hard on the OTAs' range as the plan's case.
+* reltol 1e-5: at 1e-4 the run at slow stopped with 'timestep too small' (trouble with node vdd) in the reset
+* count, with a maximum step of 60 ns or 20 ns and with either sparse solver (doc/runs.md).
+* Figures (schematic), all from READY to the end of the run, on the continuous waveforms:
+*   out_peak_v        largest OUT - AGND after the step (plan: about 1.08 V, 17 % overshoot)
+*   out_max_v         highest OUT;  out_min_v  lowest OUT
+*   out_in_range      1 if OUT stays within the OTA's range, 0.4 V to VDD - 0.4 V, else 0
+*   v1..v4_max_v, v1..v4_min_v   each inner integrator's output, against the same range
+*   ints_in_range     1 if all four inner integrator outputs stay within that range, else 0
+*   t_ready_us        READY's rise (crossing VDDD/2)
+.include $ROOT/benches/wf_common.inc
+Vddt vdd_t 0 0
+* reltol 1e-5 (as the harness now sets it too): at 1e-4 the run at slow stopped with 'timestep too small'
+.option reltol=1e-5
+.param tstep = {60.25*tclk}
+Vin in_s 0 PWL(0 {vdd/2 - 0.8} {tstep} {vdd/2 - 0.8} {tstep + 2n} {vdd/2 + 0.8})
+.control
+set num_threads=1
+save v(OUT) v(AGND) v(IN) v(READY) v(xdut.v1) v(xdut.v2) v(xdut.v3) v(xdut.v4) v(VDD) v(VDDD)
+tran 20n 630.078u 0 60n
+rusage totiter
+set wr_singlescale
+set wr_vecnames
+wrdata fullstep.dat v(OUT) v(AGND) v(IN) v(READY) v(xdut.v1) v(xdut.v2) v(xdut.v3) v(xdut.v4) v(VDD) v(VDDD)
+rusage time
+let tclk = 3.90625e-6
+let tstep = 60.25*tclk
+let vm = v(VDDD)[0] / 2
+let vddv = v(VDD)[0]
+let t_ready = -1
+meas tran t_ready when v(READY)=$&vm rise=1
+if (t_ready < 0) | (t_ready > tstep - 20*tclk)
+  echo "error: READY did not rise at least 20 clock periods before the step (t_ready = $&t_ready)"
+  quit 1
+end
+let dout = v(OUT) - v(AGND)
+meas tran out_peak max dout from=$&tstep to=630.078u
+meas tran out_max max v(OUT) from=$&t_ready to=630.078u
+meas tran out_min min v(OUT) from=$&t_ready to=630.078u
+meas tran v1_max max v(xdut.v1) from=$&t_ready to=630.078u
+meas tran v1_min min v(xdut.v1) from=$&t_ready to=630.078u
+meas tran v2_max max v(xdut.v2) from=$&t_ready to=630.078u
+meas tran v2_min min v(xdut.v2) from=$&t_ready to=630.078u
+meas tran v3_max max v(xdut.v3) from=$&t_ready to=630.078u
+meas tran v3_min min v(xdut.v3) from=$&t_ready to=630.078u
+meas tran v4_max max v(xdut.v4) from=$&t_ready to=630.078u
+meas tran v4_min min v(xdut.v4) from=$&t_ready to=630.078u
+let lo = 0.4
+let hi = vddv - 0.4
+let out_in_range = 0
+if (out_max <= hi) & (out_min >= lo)
+  let out_in_range = 1
+end
+let ints_in_range = 0
+let nout = 0
+if (v1_max > hi) | (v2_max > hi) | (v3_max > hi) | (v4_max > hi)
+  let nout = nout + 1
+end
+if (v1_min < lo) | (v2_min < lo) | (v3_min < lo) | (v4_min < lo)
+  let nout = nout + 1
+end
+if nout = 0
+  let ints_in_range = 1
+end
+let t_ready_us = t_ready*1e6
+let npts = length(time)
+echo "t_ready_us = $&t_ready_us"
+echo "out_peak_v = $&out_peak"
+echo "out_max_v = $&out_max"
+echo "out_min_v = $&out_min"
+echo "range_lo_v = $&lo"
+echo "range_hi_v = $&hi"
+echo "out_in_range = $&out_in_range"
+echo "v1_max_v = $&v1_max"
+echo "v1_min_v = $&v1_min"
+echo "v2_max_v = $&v2_max"
+echo "v2_min_v = $&v2_min"
+echo "v3_max_v = $&v3_max"
+echo "v3_min_v = $&v3_min"
+echo "v4_max_v = $&v4_max"
+echo "v4_min_v = $&v4_min"
+echo "ints_in_range = $&ints_in_range"
+echo "fullstep_timepoints = $&npts"
+.endc
+.end

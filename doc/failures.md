@@ -22,6 +22,20 @@ Short notes, newest knowledge kept; each says what was seen, its cause and what 
   logic runs passed 120 us; a logic bed that stopped at 0.6 us with 1e-4 ran through), and the benches
   (benches/wfbench.tcl, benches/step.tcl through benches/wfrun.tcl) run a deck again from the start with a
   smaller maximum step when it stops, reporting the attempts.
+- Power-up runs (benches/powerup.tcl) and the full-range step at slow stopped with 'timestep too small'
+  (trouble with node vdd): in VDD's 1 ms ramp at 0.79 V and 0.96 V (tt, reltol 1e-4, 60 ns and 20 ns maximum
+  step) and with EN low at 1.50 V (also at reltol 1e-5); in VDDD's 1 us ramp at 0.38 to 0.39 V; the full-range
+  step at slow inside the reset count at reltol 1e-4 (it ran at 1e-5); the power-up at slow after VDD came up.
+  Cause: as above (the kit's lv cells), worse while a supply ramps through the cells' near-threshold region.
+  Open: the 1 ms ramps and every power-up case at slow and fast (signoff/pending, powerup_cases).
+- The full-range step at slow (-0.8 V to +0.8 V at IN, 25 periods after READY) took OUT to AGND + 1.1245 V,
+  25 mV above the top of the OTA's planned range (VDD - 0.4 V at 3.0 V) for 36.5 us; the sampled peak equals
+  the ideal ladder's (1.1219 V against 1.1225 V), so nothing clipped. Cause: the schedule starts before the
+  ladder has settled at -0.8 V (the ideal ladder peaks at 1.12 V on it, 1.09 V from a settled start, 10 mV
+  inside the range). Open: the OTA's range at slow has no margin (signoff/pending, fullstep_range).
+- The clean-clone CI run ended SIGNOFF FAIL although every whole-filter run gave its figures: at slow the tone
+  and step runs stopped once and ran again (attempt 2), and the bench wrote that note on stderr, which signoff
+  takes as a failed command. Fix: the note goes to attempts.log in the run folder; the attempts stay a figure.
 - CPU: a whole-filter clock cycle costs about 12.7 s at tt (690 timepoints a cycle, 4.7 iterations each,
   4.1 ms an iteration with 318 lv and about 330 hv PSP devices), against the plan's 1.1 s. About 190
   timepoints cluster in the 20 ns after each CLK edge and each phase change. The tone bench was cut from

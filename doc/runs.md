@@ -4,13 +4,30 @@ The whole-filter runs that CI does not carry (architecture, section 6: power-up,
 was run, when, at which corner, what it printed, and what failed. Every figure here is from the schematic
 (no block is drawn yet) and names the run that made it.
 
-How they run: `make powerup` and `make fullstep` call `signoff sim signoff/dev_h3.toml BENCH --corner C`
-(the configuration lists the same cells as signoff/cunsc.toml and includes the locked limits; gear with
-reltol 1e-4). `make powerup` runs every power-up case at tt unless told otherwise (`CORNER=...`,
+How they run: `make powerup` and `make fullstep` call `signoff sim benches/recorded.toml BENCH --corner C`
+(the configuration lists the same cells as signoff/cunsc.toml and includes the locked limits; its [spice]
+line gives gear and reltol 1e-4, which both benches now tighten to 1e-5 in their decks: see the runs).
+Corners: tt is tt, VDD 3.3 V, 27 C, VDDD 1.2 V; slow is ss, 3.0 V, -40 C, res/cap wcs, VDDD 1.08 V.
+`make powerup` runs every power-up case at tt unless told otherwise (`CORNER=...`,
 `POWERUP_CASES="..."` for a subset, `POWERUP_JOBS=1` for one ngspice at a time, `POWERUP_TMAX=20n` for the
 maximum step); `make fullstep` runs at slow. One thread each; ngspice 45. Wall times below were taken on a
 machine shared with other whole-filter runs (load 8 to 10 on 8 cores), so they are longer than the CPU
 alone would give; ngspice's own analysis time is given beside them.
+
+## At a glance (schematic; the runs below give each figure's run)
+
+- Power-up at tt, VDDD up, CLK running, EN high, VDD at 0 V for 1 ms then up in 1 us (ddfirst_1us_en1):
+  READY at most 0.13 uV while VDD is 0 V; READY rises 131.9 us after VDD passes 90 %; the bias is within
+  2 % 130.7 us before READY. Ran to the end.
+- The same with EN low (ddfirst_1us_en0): READY at most 0.14 uV; largest |OUT - AGND| 0.43 V, in VDD's
+  ramp before the bias is up, 0.21 mV once it is. Ran to the end.
+- VDD first, VDDD up 7 us later (vddfirst_1us_en1, en0): READY at most 71 mV and 73 mV in VDDD's ramp; with
+  EN high it rises 131.6 us after both supplies and the bias are up; largest |OUT - AGND| 0.32 V, in VDD's
+  ramp, 1.1-1.2 mV once the bias is up. Ran to the end.
+- 1 ms ramps (ddfirst_1ms_en1, ddfirst_1ms_en0), VDDD ramps after a long VDD-up time, and the power-up at
+  slow: stopped with 'timestep too small' (trouble with node vdd); no figure.
+- Full-range step at slow: OUT peaks at AGND + 1.1245 V (2.6245 V), 25 mV above the OTA's range (2.5998 V):
+  out_in_range = 0. The four inner integrators stay inside (0.69 V to 2.23 V).
 
 ## Power-up (benches/powerup.tcl, plan R4)
 
@@ -21,20 +38,183 @@ CLK and EN through 100 Ohm with 2 ns edges) and the same next-stage load. What d
 follow the case's schedule from 0 V, and the sources that the chip draws from a supply follow that supply
 (AGND and IN at half the VDD source, the next stage's switch drives at the VDD source, CLK and EN at the
 VDDD source). Bias is the reference current, read as the voltage across the core's source resistor
-(xdut.xbias.nr); "bias within 2 %" is the last time it is more than 2 % from the run's final value.
+(xdut.xbias.nr); "bias within 2 %" is the last time it is more than 2 % from the run's final value. The
+deck's options were `rshunt=1e12 klu` (reltol 1e-4 from signoff) until 07:45 UTC, and are now the harness's
+`rshunt=1e12 klu reltol=1e-5 trtol=50`; each run below says which.
 
 | case | VDD | VDDD | EN |
 |---|---|---|---|
 | ddfirst_1us_en1 | 0 V for 1 ms, then up in 1 us | up from the start | high |
 | ddfirst_1ms_en1 | 0 V for 50 us, then up in 1 ms | up from the start | high |
 | ddfirst_1us_en0 | 0 V for 1 ms, then up in 1 us | up from the start | low |
-| vddfirst_1us_en1 | up in 1 us from 5 us | up in 1 us from 200 us | high (with VDDD) |
-| vddfirst_1us_en0 | up in 1 us from 5 us | up in 1 us from 200 us | low |
+| vddfirst_1us_en1 | up in 1 us from 5 us | up in 1 us from 12 us (first from 200 us: stopped) | high (with VDDD) |
+| vddfirst_1us_en0 | up in 1 us from 5 us | up in 1 us from 12 us (first from 200 us: stopped) | low |
 | ddfirst_1ms_en0, vddfirst_1ms_en1, vddfirst_1ms_en0 | as above with 1 ms ramps (VDDD from 1.1 ms) | | |
 
 Each run ends 40 clock periods after the later supply is up.
 
-@POWERUP@
+### 2026-12-24, tt: ddfirst_1us_en1 (VDDD first, VDD after 1 ms in 1 us, EN high), ran to the end
+
+`POWERUP_CASES=ddfirst_1us_en1 POWERUP_JOBS=1 make powerup` (that is `signoff sim benches/recorded.toml powerup
+--corner tt`), maximum step 60 ns; started 06:28 UTC, 947 s wall, ngspice analysis 943.6 s, 69,141
+timepoints, 274,393 iterations. Printed (schematic):
+
+    ddfirst_1us_en1_t_vdd90_us = 1000.9
+    ddfirst_1us_en1_t_vddd90_us = 0
+    ddfirst_1us_en1_t_bias2_us = 1002.1
+    ddfirst_1us_en1_t_up_us = 1002.1
+    ddfirst_1us_en1_ready_max_vdd_off_v = 1.34e-07
+    ddfirst_1us_en1_ready_max_before_up_v = 2.6911e-06
+    ddfirst_1us_en1_ready_waits = 1
+    ddfirst_1us_en1_t_ready_us = 1132.8
+    ddfirst_1us_en1_t_ready_after_vdd90_us = 131.91
+    ddfirst_1us_en1_t_ready_after_up_us = 130.67
+    ddfirst_1us_en1_bias2_after_ready_us = -130.67
+    ddfirst_1us_en1_out_agnd_max_before_ready_v = 0.42615
+    ddfirst_1us_en1_timepoints = 69141
+
+Reading (schematic, this run): READY stays at 0.13 uV for the whole millisecond with VDD at 0 V while CLK
+runs and EN is high (the plan's R4 case: the reset no longer counts from EN alone); it rises 131.9 us
+(33.8 clock periods) after VDD passes 90 %, and the bias is within 2 % of its final value 130.7 us before
+READY (the plan's row wants that figure <= 0). The largest |OUT - AGND| before READY, 0.43 V, falls in
+VDD's ramp (at 1000.10 us, VDD at its value, the OTAs not yet biased: the reference reaches 2 % 1 us
+later); read from the run's data file (ddfirst_1us_en1.dat), from bias within 2 % until READY OUT stays
+within 1.2 mV of AGND.
+
+### 2026-12-24, tt: ddfirst_1us_en0 (as above, EN low throughout), ran to the end
+
+`POWERUP_CASES="ddfirst_1us_en0 vddfirst_1us_en1 vddfirst_1us_en0" POWERUP_JOBS=1 make powerup`, maximum
+step 60 ns; started 06:59 UTC, 584 s wall, ngspice analysis 580.9 s, 50,073 timepoints, 175,197
+iterations. Printed (schematic):
+
+    ddfirst_1us_en0_t_vdd90_us = 1000.9
+    ddfirst_1us_en0_t_vddd90_us = 0
+    ddfirst_1us_en0_t_bias2_us = 1002.1
+    ddfirst_1us_en0_t_up_us = 1002.1
+    ddfirst_1us_en0_ready_max_vdd_off_v = 1.34004E-07
+    ddfirst_1us_en0_ready_max_before_up_v = 1.34004E-07
+    ddfirst_1us_en0_ready_waits = 1
+    ddfirst_1us_en0_ready_max_v = 1.34004E-07
+    ddfirst_1us_en0_ready_max_all_v = 1.37172E-07
+    ddfirst_1us_en0_out_agnd_max_v=0.42613
+    ddfirst_1us_en0_timepoints = 50073
+
+Reading (schematic, this run): with EN low READY stays below 0.14 uV throughout. The largest |OUT - AGND|
+while EN is low, 0.43 V, is again in VDD's ramp before the bias is up; read from the run's data file, from
+bias within 2 % to the end (155 us) it is 0.21 mV.
+
+### 2026-12-24, tt: ddfirst_1ms_en1 (VDD up in 1 ms), stopped twice
+
+- Maximum step 60 ns (`POWERUP_CASES=ddfirst_1ms_en1 POWERUP_JOBS=1 make powerup`, 06:46 UTC, 180 s wall):
+  `doAnalyses: TRAN:  Timestep too small; time = 0.00029072, timestep = 7.5e-20: trouble with node "vdd"`,
+  with VDD at 0.79 V in its ramp, the reference barely on (6.7 uV across its resistor: about 0.3 nA),
+  bias_ok low and the clock phases stopped.
+- Maximum step 20 ns (the same with `POWERUP_TMAX=20n`, 06:52 UTC, 344 s wall):
+  `doAnalyses: TRAN:  Timestep too small; time = 0.000341958, timestep = 2.5e-20: trouble with node "vdd"`,
+  with VDD at 0.96 V, the reference at about 1.4 nA.
+No figure. This is the plan's own R4 case (reset release against a slow VDD); it stays open.
+
+### 2026-12-24, tt: vddfirst_1us_en1 (VDD up in 1 us from 5 us, VDDD in 1 us from 12 us, EN high), ran to the end
+
+`POWERUP_CASES="vddfirst_1us_en1 vddfirst_1us_en0" POWERUP_JOBS=1 make powerup`, maximum step 60 ns;
+started 07:18 UTC, 431 s wall, ngspice analysis 428.9 s, 27,917 timepoints, 131,982 iterations. Printed
+(schematic):
+
+    vddfirst_1us_en1_t_vdd90_us = 5.90115
+    vddfirst_1us_en1_t_vddd90_us = 12.905
+    vddfirst_1us_en1_t_bias2_us = 7.14925
+    vddfirst_1us_en1_t_up_us = 12.905
+    vddfirst_1us_en1_ready_max_vdd_off_v = 7.02225E-17
+    vddfirst_1us_en1_ready_max_before_up_v = 0.0706072
+    vddfirst_1us_en1_ready_waits = 1
+    vddfirst_1us_en1_t_ready_us = 144.533
+    vddfirst_1us_en1_t_ready_after_vdd90_us = 138.632
+    vddfirst_1us_en1_t_ready_after_up_us = 131.628
+    vddfirst_1us_en1_bias2_after_ready_us = -137.384
+    vddfirst_1us_en1_out_agnd_max_before_ready_v=0.3222
+    vddfirst_1us_en1_timepoints = 27917
+
+Reading (schematic, this run): READY reaches at most 71 mV (below VDDD/2) while VDDD ramps, and rises
+131.6 us (33.7 clock periods) after both supplies and the bias are up; the bias is within 2 % 137.4 us before
+READY. The largest |OUT - AGND| before READY, 0.32 V, is in VDD's ramp (5.26 us, VDD at 0.85 V); from the
+bias within 2 % until READY it is 1.2 mV (read from the run's data file). VDDD was first put up from 200 us
+(the bias long settled); that run stopped in VDDD's ramp, see below.
+
+### 2026-12-24, tt: vddfirst cases that stopped
+
+- vddfirst_1us_en1 and vddfirst_1us_en0 with VDDD up from 200 us, maximum step 60 ns
+  (`POWERUP_CASES="ddfirst_1us_en0 vddfirst_1us_en1 vddfirst_1us_en0" POWERUP_JOBS=1 make powerup`,
+  07:09 and 07:10 UTC, 76 s and 72 s wall): both
+  `doAnalyses: TRAN:  Timestep too small; time = 0.000200327, timestep = 7.5e-20: trouble with node "vdd"`
+  (en0: time = 0.000200315), with VDDD at 0.39 V in its ramp.
+- The same two with maximum step 20 ns (`POWERUP_TMAX=20n`, 07:13 UTC, 120 s and 128 s wall): both
+  `doAnalyses: TRAN:  Timestep too small; time = 0.000200325, timestep = 2.5e-20: trouble with node "vdd"`.
+- vddfirst_1us_en0 with VDDD up from 12 us, maximum step 60 ns (07:25 UTC, 22 s wall):
+  `doAnalyses: TRAN:  Timestep too small; time = 1.23139e-05, timestep = 7.5e-20: trouble with node "vdd"`,
+  VDDD in its ramp.
+- vddfirst_1us_en0 with VDDD up from 12 us, maximum step 20 ns (`POWERUP_TMAX=20n`, 07:28 UTC, 20 s wall):
+  `doAnalyses: TRAN:  Timestep too small; time = 1.23249e-05, timestep = 2.5e-20: trouble with node "vdd"`,
+  VDDD at 0.38 V. Every VDDD ramp that stopped stopped with VDDD at 0.38-0.39 V (READY at 57-58 mV).
+
+### 2026-12-24, tt: ddfirst_1ms_en0 (VDD up in 1 ms, EN low), stopped
+
+`POWERUP_CASES="ddfirst_1ms_en0" POWERUP_JOBS=1 make powerup`, maximum step 60 ns, 07:29 UTC, 312 s wall:
+`doAnalyses: TRAN:  Timestep too small; time = 0.000505387, timestep = 7.5e-20: trouble with node "vdd"`,
+with VDD at 1.50 V in its ramp, the reference at 98 % of the value that ddfirst_1us_en0 ends with. No figure;
+up to there READY stayed below 0.16 uV, and OUT stood 0.26 V above AGND (the OTAs, held in reset, without
+headroom at 1.5 V).
+
+### 2026-12-24: the power-up decks' options
+
+The runs above used `.option rshunt=1e12 klu` with signoff's gear and reltol 1e-4. Since then the harness
+(benches/wf_common.inc) runs at reltol 1e-5 with trtol 50, and the power-up decks copy that line. With it:
+- vddfirst_1us_en0 at tt, maximum step 60 ns (`POWERUP_CASES=vddfirst_1us_en0 POWERUP_JOBS=1 signoff sim
+  benches/recorded.toml powerup --corner tt --out build/signoff/dev_h3.sim.powerup_b`, 07:45 UTC, 10 s wall):
+  `doAnalyses: TRAN:  Timestep too small; time = 5.36693e-06, timestep = 7.5e-20: trouble with node "vdd"`,
+  in VDD's ramp (VDD at 1.21 V).
+
+- vddfirst_1us_en0 at tt, maximum step 20 ns (the same with `POWERUP_TMAX=20n`, 07:46 UTC, 164 s wall,
+  analysis 161.1 s, 14,964 timepoints, 47,424 iterations): ran to the end. Printed (schematic):
+
+      vddfirst_1us_en0_t_vdd90_us = 5.90115
+      vddfirst_1us_en0_t_vddd90_us = 12.905
+      vddfirst_1us_en0_t_bias2_us = 7.17629
+      vddfirst_1us_en0_t_up_us = 12.905
+      vddfirst_1us_en0_ready_max_vdd_off_v = 3.0374E-17
+      vddfirst_1us_en0_ready_max_before_up_v = 0.072664
+      vddfirst_1us_en0_ready_waits = 1
+      vddfirst_1us_en0_ready_max_v = 0.072664
+      vddfirst_1us_en0_ready_max_all_v = 0.072664
+      vddfirst_1us_en0_out_agnd_max_v=0.322249
+      vddfirst_1us_en0_timepoints = 14964
+
+  Reading (schematic, this run): with EN low READY reaches at most 73 mV, in VDDD's ramp, and stays low. The
+  largest |OUT - AGND| while EN is low, 0.32 V, is in VDD's ramp (5.26 us, VDD at 0.85 V); from the bias within
+  2 % to the end it is 1.1 mV (read from the run's data file).
+
+- ddfirst_1ms_en0 at tt, maximum step 20 ns (`POWERUP_CASES=ddfirst_1ms_en0 POWERUP_JOBS=1 POWERUP_TMAX=20n
+  signoff sim benches/recorded.toml powerup --corner tt --out build/signoff/dev_h3.sim.powerup_b`, 07:53 UTC,
+  382 s wall, analysis 380.4 s):
+  `doAnalyses: TRAN:  Timestep too small; time = 0.000511068, timestep = 2.5e-20: trouble with node "vdd"`,
+  with VDD at 1.52 V, where the run at reltol 1e-4 had stopped too (1.50 V).
+
+### 2026-12-24, slow: ddfirst_1us_en1, stopped after VDD came up (reltol 1e-4)
+
+`POWERUP_CASES=ddfirst_1us_en1 POWERUP_JOBS=1 make powerup CORNER=slow`, maximum step 60 ns, reltol 1e-4;
+07:38 UTC, 511 s wall, analysis 508.5 s:
+`doAnalyses: TRAN:  Timestep too small; time = 0.00101172, timestep = 7.5e-20: trouble with node "vdd"`,
+on the rising CLK edge 10.7 us after VDD came up, in the reset count. No printed figure; read from the
+run's data file up to the stop (schematic): READY at most 49 nV while VDD was at 0 V (1 ms, CLK running, EN
+high) and at most 1.6 uV to the stop.
+
+### 2026-12-24, slow: ddfirst_1us_en1 again at reltol 1e-5, stopped after VDD came up
+
+`POWERUP_CASES=ddfirst_1us_en1 POWERUP_JOBS=1 make powerup CORNER=slow`, options `rshunt=1e12 klu
+reltol=1e-5 trtol=50`, maximum step 60 ns; 07:48 UTC, 625 s wall, analysis 622.0 s:
+`doAnalyses: TRAN:  Timestep too small; time = 0.00104688, timestep = 7.5e-20: trouble with node "vdd"`,
+on the rising CLK edge 45.9 us after VDD came up, in the reset count. No printed figure; read from the
+run's data file up to the stop (schematic): READY at most 49 nV while VDD was at 0 V and at most 8.1 mV to
+the stop.
 
 ## Full-range step (benches/fullstep.sp, plan R5)
 
@@ -42,13 +222,71 @@ The whole-filter harness as is (benches/wf_common.inc: from the operating point 
 high at 5 us). IN stands at AGND - 0.8 V from the start and steps to AGND + 0.8 V at 60.25 clock periods
 (235.35 us), about 25 periods after READY; the run ends at 630.08 us, 101 periods after the step. A settled
 start at -0.8 V would need hundreds of periods (the slowest mode rings for about 150 periods a time
-constant); on the ideal ladder (model/cunsc_step_ideal.txt, superposition of the -0.8 V step at READY and
-the +1.6 V step 24 periods later) this schedule peaks at AGND + 1.11 V, against AGND + 1.09 V from a
-settled -0.8 V, so it is at least as hard on the OTAs' range as the plan's case. OUT and the four inner
+constant); on the ideal ladder (model/cunsc_step_ideal.txt, superposition of the -0.8 V step, first taken at
+clock edge 35 just after READY, and the +1.6 V step first taken at edge 61, 26 periods later) this schedule
+peaks at AGND + 1.12 V, against AGND + 1.09 V from a settled -0.8 V, so it is at least as hard on the OTAs'
+range as the plan's case. OUT and the four inner
 integrator outputs are judged against the OTA's range, 0.4 V to VDD - 0.4 V (2.6 V at slow).
 
-@FULLSTEP@
+### 2026-12-24, slow (ss, 3.0 V, -40 C, res/cap wcs, VDDD 1.08 V): ran to the end at reltol 1e-5
+
+`make fullstep` (that is `signoff sim benches/recorded.toml fullstep --corner slow`), the deck with
+`.option reltol=1e-5` after the harness (whose options line then read `rshunt=1e12 klu trtol=15`), gear,
+maximum step 60 ns; started 06:52 UTC, 49 min 14 s wall, ngspice analysis 2,951.7 s for 161 clock periods
+(18.3 s a period on the loaded machine), 202,458 timepoints, 917,875 iterations. Printed (schematic):
+
+    t_ready_us = 136.72
+    out_peak_v = 1.1245
+    out_max_v = 2.6245
+    out_min_v = 1.17
+    range_lo_v = 0.4
+    range_hi_v = 2.5998
+    out_in_range = 0
+    v1_max_v = 2.2124
+    v1_min_v = 0.95815
+    v2_max_v = 2.0124
+    v2_min_v = 1.1932
+    v3_max_v = 1.8953
+    v3_min_v = 0.68859
+    v4_max_v = 2.2264
+    v4_min_v = 1.252
+    ints_in_range = 1
+    fullstep_timepoints = 2.0246e+05
+
+Reading (schematic, this run): OUT peaks at AGND + 1.1245 V (2.6245 V), 82 periods after the step, and
+leaves the OTA's range (VDD - 0.4 V = 2.5998 V at the pin) by 25 mV, for 36.5 us in all between clock
+periods 137.5 and 148.0 (read from the run's data file). The four inner integrators stay inside the range
+(lowest 0.69 V on v3, highest 2.23 V on v4). OUT sampled just before each rising CLK edge (IN's sampling
+edge) peaks at AGND + 1.1219 V, against 1.1225 V for the ideal ladder on the same schedule (the -0.8 V step
+first taken at clock edge 35, the +1.6 V step at edge 61: 26 periods apart), so the OTAs follow the ideal
+ladder to 0.6 mV at the top of the swing and show no clipping there. The plan's case (a settled -0.8 V start)
+gives AGND + 1.090 V on the ideal ladder, 2.590 V at slow, 10 mV inside the range; it was not simulated (it
+needs hundreds of periods of settling). What this run shows: the schedule used is 32 mV harder than the
+plan's case and takes OUT 25 mV over the top of the OTA's range at slow; R5's margin is about 10 mV.
+
+### 2026-12-24, slow: stopped at reltol 1e-4
+
+All three with the deck's `tran` and gear at signoff's reltol 1e-4, KLU unless said, the harness's options
+as they then stood (`rshunt=1e12 klu` at 06:26); each stopped inside the reset count, 40 ns after a CLK
+edge or on one, with IN at AGND - 0.8 V:
+- maximum step 60 ns (06:26 UTC, 6 min 31 s wall, analysis 388.7 s):
+  `doAnalyses: TRAN:  Timestep too small; time = 0.00012699, timestep = 7.5e-20: trouble with node "vdd"`
+- maximum step 20 ns (06:39 UTC, 1 min 55 s wall, analysis 112.4 s):
+  `doAnalyses: TRAN:  Timestep too small; time = 4.496e-05, timestep = 2.5e-20: trouble with node "vdd"`
+- maximum step 60 ns, `.option sparse` (Sparse 1.3 in place of KLU; 06:47 UTC, 4 min 17 s wall, analysis
+  254.2 s): `doAnalyses: TRAN:  Timestep too small; time = 9.76571e-05, timestep = 7.5e-20: trouble with node "vdd"`
 
 ## Not run
 
-@NOTRUN@
+- Power-up with 1 ms ramps: ddfirst_1ms_en1 (the plan's R4 case, and with it the plan's figure "time from
+  READY to bias within 2 %" on a slow VDD) stopped twice at reltol 1e-4 and was not run again at 1e-5;
+  vddfirst_1ms_en1 and vddfirst_1ms_en0 were not run. ddfirst_1ms_en0 stopped at reltol 1e-4 and at 1e-5
+  with a 20 ns maximum step, both with VDD near 1.5 V in its ramp.
+- Power-up at slow and fast: the most important case (ddfirst_1us_en1) stopped at slow at reltol 1e-4 and
+  at 1e-5, each in the reset count after VDD came up, so READY's rise at slow is not recorded (READY
+  stayed at 49 nV for the millisecond with VDD at 0 V in both); fast was not run.
+- `make powerup` as one call over all eight cases: not run; the cases ran one or two at a time through
+  POWERUP_CASES, one at a time, as listed above, and not all with the options the bench now carries
+  (reltol 1e-5, trtol 50).
+- The full-range step at tt and fast, and from a settled -0.8 V start (the ideal ladder's figure only).
+
