@@ -59,6 +59,7 @@ unit: check-caps
 	$(TCLSH) tests/capgen.test
 	$(TCLSH) tests/meas.test
 	$(TCLSH) tests/noise.test
+	$(TCLSH) tests/wfrun.test
 	$(MAKE) rtl-test
 
 rtl-test:

@@ -51,12 +51,6 @@ proc wfbench_main {argv} {
     return $out
 }
 
-# a SPICE number with an optional scale suffix (f p n u m k meg g)
-proc ::wf::spicenum {s} {
-    if {![regexp -nocase {^([-+0-9.eE]+)(meg|[fpnumkg])?$} $s -> v u]} { error "not a number: $s" }
-    set m [dict create f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9]
-    expr {$u eq "" ? double($v) : $v * [dict get $m [string tolower $u]]}
-}
 
 if {[catch {wfbench_main $argv} out]} {
     puts stderr "wfbench: $out"

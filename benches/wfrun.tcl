@@ -51,26 +51,9 @@ proc ::wf::deck {dir name title body {harness 1}} {
 
 # run each deck (in parallel, one thread each); returns when all are done, error if any failed
 proc ::wf::run_all {dir decks} {
-    set pids {}
-    foreach d $decks {
-        set log [file rootname $d].log
-        lappend pids [exec sh -c "cd [list $dir] && ngspice -b [list $d] > [list $log] 2>&1; echo \$? > [list $log].rc" &]
-    }
-    foreach d $decks {
-        set rc [file rootname $d].log.rc
-        while {![file exists $rc] || [file size $rc] == 0} { after 500 }
-    }
-    foreach d $decks {
-        set log [file rootname $d].log
-        set f [open $log.rc]; set rc [string trim [read $f]]; close $f
-        set f [open $log]; set text [read $f]; close $f
-        if {$rc ne "0"} { error "ngspice failed on [file tail $d] (exit $rc); see $log" }
-        foreach line [split $text \n] {
-            if {[regexp -nocase {^\s*error} $line] || [string match -nocase "*timestep too small*" $line] ||
-                [string match "*failed!*" $line]} {
-                error "ngspice reported '[string trim $line]' on [file tail $d]; see $log"
-            }
-        }
+    dict for {d st} [run_status $dir $decks] {
+        lassign $st ok why
+        if {!$ok} { error $why }
     }
 }
 
@@ -103,9 +86,7 @@ proc ::wf::run_retry {dir specs} {
         set decks {}
         foreach s $pending {
             lassign $s name title body
-            set n [regsub -line {^(\s*tran\s+\S+\s+\S+\s+0\s+)\S+\s*$} $body "\\1$tmax" b2]
-            if {$n != 1} { error "$name: the body needs exactly one 'tran TSTEP TSTOP 0 TMAX' line" }
-            lappend decks [deck $dir ${name}_a$i $title $b2]
+            lappend decks [deck $dir ${name}_a$i $title [with_tmax $body $tmax $name]]
         }
         set t0 [clock milliseconds]
         set st [run_status $dir $decks]
@@ -134,7 +115,14 @@ proc ::wf::run_retry {dir specs} {
     return $done
 }
 
-# like run_all, but returns a dict deck -> {ok reason} instead of failing on the first bad deck
+# BODY with the TMAX of its one 'tran TSTEP TSTOP 0 TMAX' line set to TMAX; error unless exactly one such line
+proc ::wf::with_tmax {body tmax {name deck}} {
+    set n [regsub -all -line {^(\s*tran\s+\S+\s+\S+\s+0\s+)\S+\s*$} $body "\\1$tmax" b2]
+    if {$n != 1} { error "$name: the body needs exactly one 'tran TSTEP TSTOP 0 TMAX' line ($n found)" }
+    return $b2
+}
+
+# run each deck (in parallel, one thread each); returns a dict deck -> {ok reason} once all are done
 proc ::wf::run_status {dir decks} {
     foreach d $decks {
         set log [file rootname $d].log
@@ -177,4 +165,11 @@ proc ::wf::logfigs {log} {
         }
     }
     return $out
+}
+
+# a SPICE number with an optional scale suffix (f p n u m k meg g)
+proc ::wf::spicenum {s} {
+    if {![regexp -nocase {^([-+0-9.eE]+)(meg|[fpnumkg])?$} $s -> v u]} { error "not a number: $s" }
+    set m [dict create f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9]
+    expr {$u eq "" ? double($v) : $v * [dict get $m [string tolower $u]]}
 }

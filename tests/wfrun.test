@@ -1,0 +1,45 @@
+# wfrun.test -- tcltest cases for the helpers of benches/wfrun.tcl that read and write numbers (hand-written).
+# Run: tclsh tests/wfrun.test (exits non-zero on a failure; the last line is 'N passed, N failed').
+package require tcltest
+namespace import ::tcltest::*
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches wfrun.tcl]
+
+test tmax-1 {the maximum step of the one tran line is replaced, nothing else} -body {
+    ::wf::with_tmax "Vx a 0 1\ntran 20n 0.85m 0 60n\nwrdata x.dat v(a)" 47n
+} -result "Vx a 0 1\ntran 20n 0.85m 0 47n\nwrdata x.dat v(a)"
+test tmax-2 {a body without a tran line fails} -body {
+    catch {::wf::with_tmax "Vx a 0 1\nop" 47n}
+} -result 1
+test tmax-3 {a body with two tran lines fails} -body {
+    catch {::wf::with_tmax "tran 20n 1m 0 60n\ntran 20n 2m 0 60n" 47n}
+} -result 1
+test tmax-4 {a tran line without a maximum step fails} -body {
+    catch {::wf::with_tmax "tran 20n 0.85m" 47n}
+} -result 1
+
+test num-1 {scale suffixes: known answers, a factor of 1000 apart caught} -body {
+    lmap x {20n 0.85m 3meg 1.5 2U} {format %.6g [::wf::spicenum $x]}
+} -result {2e-08 0.00085 3e+06 1.5 2e-06}
+test num-2 {a garbled number fails} -body {
+    list [catch {::wf::spicenum x}] [catch {::wf::spicenum 1q}] [catch {::wf::spicenum ""}]
+} -result {1 1 1}
+
+set log [file join [::tcltest::temporaryDirectory] wf.log]
+set f [open $log w]
+puts $f "Circuit: cunsc\nt_ready             =  1.367205e-04\ntone_cycles = 217.6\npdd = 1.0e-03 from= 1e-4 to= 2e-4"
+puts $f "Total iterations = 199586\nnpts = 42502\nbad = nan\nError: nothing"
+close $f
+test figs-1 {a log's figures: name = number lines only, in order; nan passes on, for signoff to fail} -body {
+    ::wf::logfigs $log
+} -result {{t_ready = 1.367205e-04} {tone_cycles = 217.6} {npts = 42502} {bad = nan}}
+test figs-2 {a missing log fails} -body {
+    catch {::wf::logfigs [file join [::tcltest::temporaryDirectory] none.log]}
+} -result 1
+
+file delete $log
+set failed $::tcltest::numTests(Failed)
+set passed $::tcltest::numTests(Passed)
+cleanupTests
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -55,6 +55,7 @@ The whole CI run took 80 minutes on 8 cores.
 | noise (estimate: .noise of the OTAs plus folded kT/C, 85 C) | <= 220 uV rms | 200.5 uV rms (slow) | met |
 | bias line sensitivity (R7) | <= 3 %/V | 0.20 %/V (slow) | met |
 | bias_ok_lv with VDD missing (R12) | <= 0.1 V | 8e-8 V (fast) | met |
+| tg_ron (switch on-resistance over AGND +- 0.9 V; from `signoff sim ... tg` at each corner, not the CI run) | <= 20 kOhm | 5.65 kOhm (slow) | met |
 | level shifter delay; VDDD-missing state | <= 20 ns; out high, outb low | 3.0 ns (slow); 100 % / 0 % | met |
 | non-overlap p1-p2, p2-p1 | 15 to 80 ns | 21.9 ns (fast) | met |
 | early-phase lead; shortest phase | >= 5 ns; >= 47.4 % | 9.4 ns; 49.0 % | met |
