@@ -8,14 +8,19 @@ SHELL := /bin/bash
 TCLSH ?= tclsh
 SIGNOFF ?= signoff
 CFG := signoff/cunsc.toml
+PDK_ROOT ?= /opt/pdk
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CELLS_DRAWN := cunsc_ota cunsc_bias cunsc_tg
 
-.PHONY: all main caps check-caps test unit signoff help powerup fullstep rtl-test synth clean
+.PHONY: all main caps check-caps test unit signoff help powerup fullstep rtl-test synth clean layout
 
 all: main
 
 help:
 	@echo "make            capacitors, then the whole filter at typical: tone and power (schematic)"
-	@echo "make test       own tests (tcltest, RTL bench), then signoff run on signoff/cunsc.toml"
+	@echo "make test       own tests (tcltest, RTL bench), then signoff run on every configuration in signoff/"
+	@echo "make layout     draw cunsc_ota, cunsc_bias and cunsc_tg (Magic) into build/layout/"
 	@echo "make caps       regenerate spice/cunsc_caps.sp, spice/cunsc_loads.sp, model/ and the capgen report"
 	@echo "make powerup    recorded run: power-up orders and ramps, EN low and high (outside CI)"
 	@echo "make fullstep   recorded run: full-range step at slow (outside CI)"
@@ -40,10 +45,22 @@ check-caps:
 synth:
 	$(MAKE) -C syn
 
+# ---- drawn core (never committed: build/layout/) -------------------------------------------------------------
+layout: $(CELLS_DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.magic.log 2>&1 < /dev/null \
+	  || { tail -n 30 build/layout/$*.magic.log; exit 1; }
+	@test -s $@ || { tail -n 30 build/layout/$*.magic.log; echo "$@ was not written"; exit 1; }
+
 # ---- main job ----------------------------------------------------------------------------------------------
+# tone and power at tt side by side (two ngspice runs of one thread each)
 main: caps
-	$(SIGNOFF) sim $(CFG) tone --corner tt
-	$(SIGNOFF) sim $(CFG) power --corner tt
+	@mkdir -p build
+	$(SIGNOFF) sim $(CFG) power --corner tt > build/main_power.txt 2>&1 & pid=$$!; \
+	  $(SIGNOFF) sim $(CFG) tone --corner tt; rc=$$?; wait $$pid || rc=1; cat build/main_power.txt; exit $$rc
 
 # ---- recorded runs kept outside CI (doc/runs.md; not part of make test) ----------------------------------------
 # power-up cases at CORNER (default tt); POWERUP_CASES=... runs a subset, POWERUP_JOBS=1 one ngspice at a time
@@ -60,14 +77,17 @@ unit: check-caps
 	$(TCLSH) tests/meas.test
 	$(TCLSH) tests/noise.test
 	$(TCLSH) tests/wfrun.test
+	$(TCLSH) tests/chain.test
 	$(MAKE) rtl-test
 
 rtl-test:
 	$(MAKE) -C syn test
 
-signoff:
+# every configuration in signoff/, the drawn blocks first; a failure in one still runs the others
+signoff: layout
 	@echo "signoff/pending:"; cat signoff/pending
-	$(SIGNOFF) run $(CFG)
+	@rc=0; for c in signoff/cunsc_ota.toml signoff/cunsc_bias.toml $(CFG); do \
+	  echo "==== signoff run $$c"; $(SIGNOFF) run $$c || rc=1; done; exit $$rc
 
 test: unit signoff
 

@@ -1,6 +1,6 @@
 cunsc fullstep: full-range input step, -0.8 V to +0.8 V about AGND (plan R5), meant for the slow corner
-* The whole-filter harness as in every whole-filter deck (benches/wf_common.inc: start from the operating point
-* with both supplies up and EN low, EN high at 5 us, READY about 35 clock periods later). IN stands at
+* The whole-filter harness as in every whole-filter deck (benches/wf_common.inc: EN high at 5 us, READY about
+* 35 clock periods later). IN stands at
 * AGND - 0.8 V from the start (the integrators are held in reset until READY, so the filter sees that level
 * as a -0.8 V step at READY) and steps to AGND + 0.8 V at 60.25 clock periods, a quarter period after CLK rises
 * (about 1 us from IN's sampling edges), about 25 periods after READY; the run ends 101 periods later.
@@ -9,8 +9,8 @@ cunsc fullstep: full-range input step, -0.8 V to +0.8 V about AGND (plan R5), me
 * the -0.8 V step, first taken at clock edge 35 just after READY, and the +1.6 V step first taken at edge 61,
 * 26 periods later) this schedule peaks at AGND + 1.12 V, against AGND + 1.09 V from a settled -0.8 V: at least
 * as hard on the OTAs' range as the plan's case.
-* reltol 1e-5: at 1e-4 the run at slow stopped with 'timestep too small' (trouble with node vdd) in the reset
-* count, with a maximum step of 60 ns or 20 ns and with either sparse solver (doc/runs.md).
+* Runs through benches/wfbench.tcl with the control logic in Icarus (the harness's cosim form). With the logic as
+* transistors it needed reltol 1e-5: at 1e-4 the run at slow stopped in the reset count (doc/runs.md).
 * Figures (schematic), all from READY to the end of the run, on the continuous waveforms:
 *   out_peak_v        largest OUT - AGND after the step (plan: about 1.08 V, 17 % overshoot)
 *   out_max_v         highest OUT;  out_min_v  lowest OUT
@@ -20,10 +20,9 @@ cunsc fullstep: full-range input step, -0.8 V to +0.8 V about AGND (plan R5), me
 *   t_ready_us        READY's rise (crossing VDDD/2)
 .include $ROOT/benches/wf_common.inc
 Vddt vdd_t 0 0
-* reltol 1e-5 (as the harness now sets it too): at 1e-4 the run at slow stopped with 'timestep too small'
-.option reltol=1e-5
 .param tstep = {60.25*tclk}
-Vin in_s 0 PWL(0 {vdd/2 - 0.8} {tstep} {vdd/2 - 0.8} {tstep + 2n} {vdd/2 + 0.8})
+* IN follows the supplies up in 1 us (the harness ramps them from 0), then stands at AGND - 0.8 V
+Vin in_s 0 PWL(0 0 1u {vdd/2 - 0.8} {tstep} {vdd/2 - 0.8} {tstep + 2n} {vdd/2 + 0.8})
 .control
 set num_threads=1
 save v(OUT) v(AGND) v(IN) v(READY) v(xdut.v1) v(xdut.v2) v(xdut.v3) v(xdut.v4) v(VDD) v(VDDD)

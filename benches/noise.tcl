@@ -43,7 +43,7 @@ let inb = onoise_total
 echo "inband_v = $&inb"
 .endc
 }]
-        lappend decks [::wf::deck $dir noise_i$k "cunsc noise: OTA in integrator $k" $body 0]
+        lappend decks [::wf::deck $dir noise_i$k "cunsc noise: OTA in integrator $k" $body none 0]
     }
     # two ngspice runs at a time (one thread each)
     for {set i 0} {$i < [llength $decks]} {incr i 2} {

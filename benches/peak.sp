@@ -22,15 +22,23 @@ Srst out vg rst 0 swrst
 Vrst rst 0 PWL(0 1 0.9u 1 0.91u 0)
 .model swrst sw vt=0.5 vh=0.1 ron=1k roff=1e15
 Vinj inj 0 PWL(0 {vdd/2-vstep/2} 1u {vdd/2-vstep/2} 1.01u {vdd/2+vstep/2} 3u {vdd/2+vstep/2} 3.01u {vdd/2-vstep/2})
+* Quiescent current of the output sink M10, read from a 10x copy of it held at M10's gate and drain voltages
+* (the extracted OTA keeps the schematic's net names but not its devices); 10x so that the copy's own
+* mismatch is a third of M10's
+Erg rg 0 xo.xa 0 1
+Erd rd_s 0 xo.n10 0 1
+Vrd rd_s rd 0
+XMR rd rg 0 0 sg13_hv_nmos w=96u l=1.5u ng=80
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save out viout#branch @n.xo.xm10.nsg13_hv_nmos[ids]
+save out viout#branch vrd#branch
 tran 1n 5u 0 1n
 * i(Viout) flows from the OTA's output (oo) through the source into the load: positive when sourcing
 let iout = i(Viout)
-meas tran iq find @n.xo.xm10.nsg13_hv_nmos[ids] at=0.95u
+meas tran iq10 find i(Vrd) at=0.95u
+let iq = iq10 / 10
 meas tran isrc max iout from=1.03u to=3u
 meas tran isnk min iout from=3.03u to=5u
 meas tran vhi max v(out) from=1u to=3u

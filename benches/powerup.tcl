@@ -238,7 +238,7 @@ proc ::pu::main {} {
         set tstop [expr {max($vup, $dup) + 40*$tclk}]
         set tstop [format %.6g $tstop]
         lappend decks [::wf::deck $dir $name "cunsc powerup, case $name" \
-                           [body $name $vt0 $vtr $dt0 $dtr $en $tstop $tmax] 0]
+                           [body $name $vt0 $vtr $dt0 $dtr $en $tstop $tmax] gates 0]
     }
     foreach w $want {
         if {[lsearch -exact $known $w] < 0} { error "unknown case $w (cases: $known)" }

@@ -5,26 +5,23 @@
 *   vdd_t, which each deck ties to ground (Vddt vdd_t 0 0) or drives with a supply tone (psrr); AGND from its own
 *   DC source at VDD/2 through 100 Ohm (never the VDD source, so a tone on VDD does not reach it); CLK
 *   (256 kHz) and EN from 1.2 V drivers through 100 Ohm with 2 ns edges; IN through 1 kOhm from the deck's source node in_s.
-* Start: the operating point with both supplies up and EN low (the integrators held in reset, the bias running);
-*   EN rises at 5 us. Power-up itself, both orders and ramps, is the recorded power-up run (make powerup).
-*   rshunt (1e12 Ohm from every node to ground, 1.7 pA at AGND) lets the operating point solve the nodes that
-*   only capacitors and open switches reach; KLU is the sparse solver. reltol=1e-5: at 1e-4 and looser, Newton
-*   fails now and then in the kit's lv logic cells at a clock edge and the run stops with 'timestep too small'
-*   (doc/failures.md); at 1e-5 it stops far more rarely, and benches/wfrun.tcl runs a stopped deck again.
-*   trtol=50 (default 7) gives back most of the time steps that the tighter reltol costs (250 us at tt: 875 s on
-*   a loaded machine; reltol 1e-4 with trtol 7: 813 s unloaded).
+* The control logic and the simulator options come with the logic's form, which benches/wfrun.tcl writes ahead
+* of this file: gates (the power bench: cunsc_ctrl as the kit cells' transistors) or cosim (every other
+* whole-filter bench: its gate netlist in Icarus, benches/ctrl_cosim.inc).
+* Start: gates from the operating point with both supplies up and EN low (wf_ramp = 0); cosim with every supply
+*   ramped from 0 in 1 us and uic (wf_ramp = 1). EN rises at 5 us in both. rshunt (1e12 Ohm from every node to
+*   ground, 1.7 pA at AGND) lets the operating point solve the nodes that only capacitors and open switches
+*   reach. Power-up itself, both orders and slow ramps, is the recorded power-up run.
 .include $ROOT/spice/cunsc.sp
 .include $ROOT/spice/cunsc_caps.sp
-.include $ROOT/spice/cunsc_ctrl_gates.sp
-.option rshunt=1e12 klu reltol=1e-5 trtol=50
 .param tclk = 3.90625u
-Vdd vdd_s vdd_t {vdd}
+Vdd vdd_s vdd_t PWL(0 {vdd*(1 - wf_ramp)} 1u {vdd})
 Rdd vdd_s VDD 1
 Cdd VDD 0 1n
-Vddd vddd_s 0 {vddd}
+Vddd vddd_s 0 PWL(0 {vddd*(1 - wf_ramp)} 1u {vddd})
 Rddd vddd_s VDDD 5
 Cddd VDDD 0 1n
-Vag ag_s 0 {vdd/2}
+Vag ag_s 0 PWL(0 {vdd/2*(1 - wf_ramp)} 1u {vdd/2})
 Rag ag_s AGND 100
 Rin in_s IN 1k
 Vclk clk_s 0 PULSE(0 {vddd} 0 2n 2n {tclk/2 - 2n} {tclk})

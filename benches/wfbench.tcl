@@ -1,10 +1,11 @@
 # wfbench.tcl -- a whole-filter deck as a command bench, hand-written:
 #
-#   tclsh benches/wfbench.tcl DECK [-- MEAS ARGS...]
+#   tclsh benches/wfbench.tcl [--logic gates|cosim] DECK [-- MEAS ARGS...]
 #
 # DECK is a plain ngspice deck (title line, `.include $ROOT/benches/wf_common.inc`, sources, .control with one
-# 'tran TSTEP TSTOP 0 TMAX' line). It is written into $SIGNOFF_DIR with the corner's header and cells, the kit's
-# standard cells and the harness, and run by ::wf::run_retry (benches/wfrun.tcl): a run that stops with
+# 'tran TSTEP TSTOP 0 TMAX' line). It is written into $SIGNOFF_DIR with the corner's header and cells, the
+# control logic (default cosim: the gate netlist in Icarus; gates: the kit cells' transistors) and the harness,
+# and run by ::wf::run_retry (benches/wfrun.tcl): a run that stops with
 # 'timestep too small' runs again with a smaller maximum step. Prints the figures that the deck printed, the
 # attempts and the CPU seconds a clock cycle, then runs the measurement script MEAS (in meas/) with ARGS, where
 # @DIR@ stands for $SIGNOFF_DIR, and prints its figures. Exits non-zero when a run or the measurement fails.
@@ -13,11 +14,16 @@ source [file join [file dirname [info script]] wfrun.tcl]
 
 proc wfbench_main {argv} {
     set dir [::wf::env SIGNOFF_DIR]
+    set form cosim
+    if {[lindex $argv 0] eq "--logic"} {
+        set form [lindex $argv 1]
+        set argv [lrange $argv 2 end]
+    }
     set i [lsearch -exact $argv --]
     set deckpath [lindex $argv 0]
     set meas [expr {$i < 0 ? {} : [lrange $argv [expr {$i + 1}] end]}]
     if {$deckpath eq "" || ($i >= 0 && $i != 1) || ($i < 0 && [llength $argv] != 1)} {
-        error "usage: wfbench.tcl DECK \[-- MEAS ARGS...\]"
+        error "usage: wfbench.tcl \[--logic gates|cosim\] DECK \[-- MEAS ARGS...\]"
     }
     set f [open $deckpath]; set text [read $f]; close $f
     set lines [split $text \n]
@@ -35,12 +41,16 @@ proc wfbench_main {argv} {
     }
     ::wf::spiceinit $dir
     set name [file rootname [file tail $deckpath]]
-    set r [dict get [::wf::run_retry $dir [list [list $name $title [join $body \n]]]] $name]
+    set r [dict get [::wf::run_retry $dir [list [list $name $title [join $body \n]]] $form] $name]
     set out [::wf::logfigs [dict get $r log]]
     set cycles [expr {[::wf::spicenum $tstop] / 3.90625e-6}]
+    set u [::wf::usage [dict get $r log]]
     lappend out "${name}_attempts = [dict get $r attempts]"
     lappend out "${name}_cycles = [format %.1f $cycles]"
     lappend out "${name}_s_per_cycle = [format %.3f [expr {[dict get $r seconds] / $cycles}]]"
+    lappend out "${name}_cpu_s_per_cycle = [format %.3f [expr {[dict get $u cpu_s] / $cycles}]]"
+    lappend out "${name}_points_per_cycle = [format %.1f [expr {[dict get $u points] / $cycles}]]"
+    lappend out "${name}_iter_per_point = [format %.2f [expr {[dict get $u iterations] / [dict get $u points]}]]"
     if {[llength $meas]} {
         set script [file join $::wf::root meas [lindex $meas 0]]
         if {![file exists $script]} { error "no measurement script $script" }

@@ -1,9 +1,9 @@
-# wfrun.tcl -- runs whole-filter decks for the command benches (step, noise), hand-written.
+# wfrun.tcl -- runs whole-filter decks for the command benches, hand-written.
 #
 # A command bench gets the corner's model header ($SIGNOFF_HEADER) and the listed cells ($SIGNOFF_NETLIST) and
-# works in $SIGNOFF_DIR. ::wf::deck writes a deck there from those two, the kit's standard cells (for the control
-# logic's gates), the whole-filter harness benches/wf_common.inc and a body; ::wf::run_all runs ngspice on decks,
-# one thread each, and fails on any ngspice error or a missing output.
+# works in $SIGNOFF_DIR. ::wf::deck writes a deck there from those two, the control logic in one of its forms,
+# the whole-filter harness benches/wf_common.inc and a body; ::wf::run_all runs ngspice on decks, one thread
+# each, and fails on any ngspice error or a missing output.
 
 namespace eval ::wf {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -28,25 +28,104 @@ proc ::wf::spiceinit {dir} {
     close $f
 }
 
-# write DIR/NAME.sp: title, header, cells, kit standard cells, the harness (with $ROOT resolved) and BODY
-proc ::wf::deck {dir name title body {harness 1}} {
+# The control logic's two forms in a whole-filter deck. gates: the kit cells' transistors, the run from the
+# operating point with the supplies up, reltol 1e-5 (at 1e-4 and looser Newton fails now and then in the lv
+# cells at a clock edge; doc/failures.md) with trtol 50. cosim: the gate netlist in Icarus; the operating point
+# with the bridges in place failed, so the supplies ramp from 0 in 1 us and the run starts with uic; the
+# header's reltol (1e-4: at 3e-4 and 1e-3 the running filter stopped within 450 us in every trial) with trtol
+# 7 through xtrtol (XSPICE would force it to 1).
+namespace eval ::wf {
+    variable forms {gates cosim}
+    variable options {gates "rshunt=1e12 klu reltol=1e-5 trtol=50" cosim "rshunt=1e12 klu"}
+    variable ramp {gates 0 cosim 1}
+    variable cosim_xtrtol 7
+}
+
+# the lines that put the control logic of FORM into a deck in DIR; cosim compiles DIR/ctrl.vvp first
+proc ::wf::logic {dir form} {
     variable root
-    set std [file join [env PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
-    if {![file exists $std]} { error "kit standard cells $std are missing" }
+    variable forms
+    variable options
+    variable ramp
+    if {$form ni $forms} { error "unknown logic form '$form' (gates or cosim)" }
+    set kit [file join [env PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell]
+    set opt ".option [dict get $options $form]\n.param wf_ramp = [dict get $ramp $form]"
+    if {$form eq "gates"} {
+        set std [file join $kit spice sg13g2_stdcell.spice]
+        if {![file exists $std]} { error "kit standard cells $std are missing" }
+        return [join [list ".include $std" ".include [file join $root spice cunsc_ctrl_gates.sp]" $opt] \n]
+    }
+    set cells [list [file join $kit verilog sg13g2_stdcell.v] [file join $kit verilog sg13g2_udp.v]]
+    foreach c $cells { if {![file exists $c]} { error "kit cell model $c is missing" } }
+    set vvp [file join $dir ctrl.vvp]
+    if {![file exists $vvp]} {
+        if {[catch {exec iverilog -g2012 -s cunsc_ctrl_cosim -o $vvp [file join $root benches ctrl_cosim.sv] \
+                        [file join $root syn cunsc_ctrl.v] {*}$cells 2> [file join $dir iverilog.log]} msg]} {
+            error "iverilog failed on the logic (see [file join $dir iverilog.log]): $msg"
+        }
+    }
+    set h [open [file join $root benches ctrl_cosim.inc]]; set text [read $h]; close $h
+    return [join [list $text $opt] \n]
+}
+
+# BODY for FORM: cosim sets xtrtol just before its one 'tran TSTEP TSTOP 0 TMAX' line and starts it with uic
+proc ::wf::for_form {body form} {
+    variable cosim_xtrtol
+    if {$form ne "cosim"} { return $body }
+    set n [regsub -all -line {^(\s*)(tran\s+\S+\s+\S+\s+0\s+\S+)\s*$} $body \
+               "\\1set xtrtol=$cosim_xtrtol\n\\1\\2 uic" b2]
+    if {$n != 1} { error "the body needs exactly one 'tran TSTEP TSTOP 0 TMAX' line ($n found)" }
+    return $b2
+}
+
+# write DIR/NAME.sp: title, header, cells, the control logic of FORM, the harness (with $ROOT resolved) and BODY.
+# HARNESS 0 leaves out the harness and the logic's lines; a body that brings its own then gets the kit's
+# standard cells alone with FORM gates, and nothing with FORM none.
+proc ::wf::deck {dir name title body {form cosim} {harness 1}} {
+    variable root
     set f [open [file join $dir $name.sp] w]
     puts $f $title
     puts $f ".include [env SIGNOFF_HEADER]"
     puts $f ".include [env SIGNOFF_NETLIST]"
-    puts $f ".include $std"
     if {$harness} {
+        puts $f [logic $dir $form]
         set h [open [file join $root benches wf_common.inc]]
         set text [read $h]; close $h
         puts $f [string map [list {$ROOT} $root] $text]
+        set body [with_usage [for_form $body $form]]
+    } elseif {$form eq "gates"} {
+        set std [file join [env PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+        if {![file exists $std]} { close $f; error "kit standard cells $std are missing" }
+        puts $f ".include $std"
+    } elseif {$form ne "none"} {
+        close $f; error "a deck without the harness takes logic form gates or none, not '$form'"
     }
     puts $f $body
     puts $f ".end"
     close $f
     return [file join $dir $name.sp]
+}
+
+# BODY with ngspice's resource report right after its one 'tran' line (read back by ::wf::usage)
+proc ::wf::with_usage {body} {
+    set n [regsub -all -line {^(\s*)(tran\s.*)$} $body "\\1\\2\n\\1rusage all" b2]
+    if {$n != 1} { error "the body needs exactly one 'tran' line ($n found)" }
+    return $b2
+}
+
+# ngspice's resource report in LOG: a dict of cpu_s (transient analysis time), points (accepted timepoints)
+# and iterations (the total)
+proc ::wf::usage {log} {
+    set f [open $log]; set text [read $f]; close $f
+    set out [dict create]
+    foreach {key label} {cpu_s {Transient analysis time(?: \(seconds\))?} points {Accepted timepoints}
+                         iterations {Total iterations}} {
+        if {![regexp -line "^\\s*$label\\s*=\\s*(\\S+)\\s*$" $text -> v] || ![string is double -strict $v]} {
+            error "$log: no '[regsub -all {\(.*\)\?|\\} $label {}]' in ngspice's resource report"
+        }
+        dict set out $key $v
+    }
+    return $out
 }
 
 # run each deck (in parallel, one thread each); returns when all are done, error if any failed
@@ -70,23 +149,24 @@ proc ::wf::logval {log name} {
 # Newton fails in the kit's lv logic cells (their gate-current model; doc/failures.md) at a point that moves with
 # any small change of the time steps. A run that stops so is run again from the start with the next maximum step;
 # any other error, or a stop in every attempt, fails the bench. The attempts are reported.
-namespace eval ::wf { variable tmax_attempts {60n 53n 47n} }
+namespace eval ::wf { variable tmax_attempts {gates {60n 53n 47n} cosim {60n 53n 47n}} }
 
 # SPECS: a list of {name title body}; each BODY holds one 'tran TSTEP TSTOP 0 TMAX' line, whose TMAX is set per
 # attempt. Runs the decks in parallel, again where one stopped with 'timestep too small'. Returns a dict
 # name -> {log LOG attempts N seconds S} for the successful attempt of each.
-proc ::wf::run_retry {dir specs} {
+proc ::wf::run_retry {dir specs {form cosim}} {
     variable tmax_attempts
     set pending $specs
     set done [dict create]
     set i 0
-    foreach tmax $tmax_attempts {
+    if {![dict exists $tmax_attempts $form]} { error "unknown logic form '$form' (gates or cosim)" }
+    foreach tmax [dict get $tmax_attempts $form] {
         incr i
         if {![llength $pending]} break
         set decks {}
         foreach s $pending {
             lassign $s name title body
-            lappend decks [deck $dir ${name}_a$i $title [with_tmax $body $tmax $name]]
+            lappend decks [deck $dir ${name}_a$i $title [with_tmax $body $tmax $name] $form]
         }
         set t0 [clock milliseconds]
         set st [run_status $dir $decks]
@@ -110,7 +190,7 @@ proc ::wf::run_retry {dir specs} {
         set pending $next
     }
     if {[llength $pending]} {
-        error "[join [lmap s $pending {lindex $s 0}] {, }]: 'timestep too small' in all [llength $tmax_attempts] attempts"
+        error "[join [lmap s $pending {lindex $s 0}] {, }]: 'timestep too small' in all [llength [dict get $tmax_attempts $form]] attempts"
     }
     return $done
 }

@@ -47,9 +47,10 @@ namespace eval ::capgen {
     variable required {order rho_percent theta_deg rs c1 c2 l2 c3 c4 l4 c5 rl}
     # floor capacitance (pF) on an integrator output, where a light load would cross over too high
     # INT2 and INT4 hold in phase 1 / integrate in phase 2 with almost nothing on their outputs (C_L/beta 0.4 and
-    # 1.4 pF without a floor, against 18.5 pF on the heaviest): 1.5 pF keeps their crossover within reach of the
-    # OTA's mirror poles (R3) and the total under 82 pF.
-    variable floor {1 0.0 2 1.5 3 0.0 4 1.5 5 0.0}
+    # 1.4 pF without a floor, against 18.5 pF on the heaviest). INT4 holding was the lightest load of all and
+    # crossed over at 18.4 MHz at fast, 3.5x below the side-node poles once the layout allowance is on them:
+    # 3.0 pF there puts its crossover below INT2's. The total stays under 82 pF.
+    variable floor {1 0.0 2 1.5 3 0.0 4 3.0 5 0.0}
     # estimated wiring and plate parasitics for the load model and the ladder
     variable wire_vg 0.03        ;# pF on each virtual ground net
     variable wire_out 0.06       ;# pF on each OTA output net

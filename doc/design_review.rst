@@ -3,7 +3,7 @@ Design review of cunsc
 
 The plan was reviewed before design work by reviewers who had only the requirements and the plan; each finding
 below was shown with a failing case and accepted, and the plan carries its fix. A second reading of the plan
-added R12. This table is the project's record: the failing case, its severity, the fix, and the test or run
+added R12, and a review of the stage-2 plan (fast runs, mismatch, drawn core) R13 to R17. This table is the project's record: the failing case, its severity, the fix, and the test or run
 that covers it now ("not yet" where nothing does).
 
 .. list-table::
@@ -32,8 +32,8 @@ that covers it now ("not yet" where nothing does).
      - The lightest load was not named: a light integrator holding crosses over near 45 MHz and loses phase
        margin; without switch resistance the crossover reads 1.5x low.
      - serious
-     - stab covers every integrator in both phases at every corner with cunsc_tg in series; floor loads of
-       1.5 pF (cap_cmim) on the outputs of integrators 2 and 4, whose holding phase had 0.4 pF/beta.
+     - stab covers every integrator in both phases at every corner with cunsc_tg in series; floor loads
+       (cap_cmim) of 1.5 pF on integrator 2's output and 3.0 pF on integrator 4's (R14).
      - stability row (benches/stab.sp, ten cases)
    * - R4
      - READY counted clock cycles from EN alone: with VDD on a slow ramp the integrators are released unbiased;
@@ -47,8 +47,9 @@ that covers it now ("not yet" where nothing does).
      - A full-range step overshoots 17 % at OUT (AGND + 1.08 V), above the planned swing.
      - serious
      - OTA linear over AGND +- 1.1 V at slow.
-     - full-range step run at slow (make fullstep, doc/runs.md): OUT peaked 25 mV above the planned range on an
-       unsettled start; open (signoff/pending, fullstep_range)
+     - range rows (benches/range.sp, DC gain against output level on the heaviest load): at slow 71.6 and
+       74.9 dB at AGND -1.1 and +1.1 V, 60 dB out to -1.147 and +1.189 V (schematic); the full-range step run at
+       slow (make fullstep) peaked at AGND + 1.1245 V with the logic as transistors, inside that range
    * - R6
      - Only 4.2 kHz was judged in the stopband; a tank capacitor 20 % low passes it while the stopband
        minimum falls to 32.9 dB; a garbled table would pass a check on the specification's figures alone.
@@ -67,9 +68,8 @@ that covers it now ("not yet" where nothing does).
      - serious
      - seconds a cycle measured and written into the README; tone <= 1,000 cycles; short CI forms of thd and
        psrr; each bench's minutes from its measured time.
-     - README CPU table. Still open: a cycle costs about 9 s at tt (planned 1.1 s), so tone, thd and psrr
-       were cut to 321 cycles (the tone bench fits the ladder's natural modes) and CI still takes longer than
-       30 minutes on 8 cores (signoff/pending, ci_time)
+     - README CPU table. A cycle costs about 5 s at tt with the logic in Icarus (planned 1.1 s), so tone and
+       psrr run 218 cycles and thd 346 (the fits take the ladder's natural modes); see R13
    * - R9
      - The step bench subtracted one pre-step level while the slowest mode still settled from reset, and half a
        cycle of misalignment cost 6 mV.
@@ -97,6 +97,43 @@ that covers it now ("not yet" where nothing does).
        READY low.
      - bias_ok_lv_vdd_off row (benches/biasok.sp, every corner); ctrl_vdd_missing row (benches/ctrl.sp);
        power-up run (make powerup, doc/runs.md)
+   * - R13
+     - The CPU aim of 3 s a clock cycle does not follow from taking the lv cells out alone: XSPICE forces trtol
+       to 1, so the timepoints barely fall; at 4 s a cycle CI holds about 195 CPU-min before mismatch samples
+       and fault reruns.
+     - serious
+     - the logic in Icarus in every whole-filter run but power, one tone run in each form at tt measured
+       first; trtol through xtrtol; psrr's CI form cut to the tone bench's window.
+     - doc/runs.md (the two forms compared: 13.2 against about 5.3 s a cycle, figures within 0.002 and
+       0.013 dB); README CPU table; CI time and summed CPU of the clean-clone run. The aim of 3 s a cycle is
+       not reached (signoff/pending, ci_time)
+   * - R14
+     - The drawn OTA loses its phase margin at fast: on i4p1 the side-node and mirror-gate poles cost 19 deg,
+       and a layout's 25 fF on na and 20 fF on xa leave about 55.6 deg.
+     - serious
+     - floor load on integrator 4 raised to 3.0 pF (MIM total 81.1 of 82 pF); stab with the layout allowance
+       on the schematic; na and nb short and a grounded track between the xa and xb buses in the layout.
+     - stab with the allowance (schematic, doc/runs.md): 68.8 deg at fast, poles 5.1x the crossover;
+       stability and pole_ratio rows on the extracted OTA
+   * - R15
+     - I3 = I1 - I6 carries the tail's copy error about four times larger, and the plan sampled stab at tt.
+     - moderate
+     - mismatch rows at the corner where each row is tightest; a tracking I6 sink if the samples show the need
+       (they did not: settling's spread follows the reference current, not I3).
+     - stability_mismatch, pole_ratio_mismatch, peak_ratio_mismatch (fast), settle_mismatch (slow),
+       startup_mismatch (tt), 20 fixed-seed samples each
+   * - R16
+     - An OTA bench with fixed bias voltages cannot judge peak_ratio: the tail and the I6 sinks stop tracking.
+     - serious
+     - the drawn OTA's own configuration biases it with cunsc_bias.
+     - peak_ratio in signoff/cunsc_ota.toml (benches/peak.sp, extracted OTA)
+   * - R17
+     - The matching plan did not fit the finger counts: single-finger devices cannot be common centroid, and
+       a 26-finger mirror row has no centre slot.
+     - moderate
+     - side b drawn as the mirror image of side a in one row with end dummies (28 fingers); M3T, M6, MS6 and R6
+       side by side in one orientation.
+     - LVS of the drawn OTA (signoff/cunsc_ota.toml); layout/cunsc_ota.tcl
 
 Ports
 -----

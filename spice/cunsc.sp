@@ -12,6 +12,17 @@
 * Wire loads are estimates (cparasitic follows the corner's cap_cpara): 30 fF on each virtual ground, 60 fF on each
 * OTA output, 150 fF on each clock phase line, 200 fF on AGND, 50 fF on IN, 40 fF on each bias line.
 * Ports as in the plan: VDD VSS VDDD AGND IN OUT CLK EN READY.
+* reset in the VDD domain: reset = rst_hv OR NOT bias_ok = NAND(rst_hvb, bias_ok); resetb its complement.
+* Minimum hv devices: the gate drives five reset switches (10 gates, about 30 fF) and is timed by the logic.
+.subckt cunsc_rstgate rst_hvb bias_ok reset resetb VDD VSS
+XMRN1 reset rst_hvb nr VSS sg13_hv_nmos w=1u l=0.45u ng=1   ; NAND pull-down, series pair: 2x the inverter nmos
+XMRN2 nr bias_ok VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1     ; second of the series pair
+XMRP1 reset rst_hvb VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1  ; NAND pull-ups in parallel: one is enough
+XMRP2 reset bias_ok VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1  ; second pull-up
+XMRI1 resetb reset VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1   ; inverter, drives the reset switches' pmos
+XMRI2 resetb reset VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1   ; 2:1 for equal edges
+.ends cunsc_rstgate
+
 .subckt cunsc VDD VSS VDDD AGND IN OUT CLK EN READY
 
 * ---- control logic (VDDD), level shifters, bias, clock phases ----------------------------------------------
@@ -21,14 +32,7 @@ Xlsr rst rst_hv rst_hvb VDDD VDD VSS cunsc_ls
 Xbias VDD VSS vbn vbp vcn vcp bias_ok bias_ok_lv VDDD cunsc_bias
 Xclk clk_hv p1 p1b p1e p1eb p2 p2b p2e p2eb VDD VSS cunsc_clkgen
 
-* reset in the VDD domain: reset = rst_hv OR NOT bias_ok = NAND(rst_hvb, bias_ok); resetb its complement.
-* Minimum hv devices: the gate drives five reset switches (10 gates, about 30 fF) and is timed by the logic.
-XMRN1 reset rst_hvb nr VSS sg13_hv_nmos w=1u l=0.45u ng=1   ; NAND pull-down, series pair: 2x the inverter nmos
-XMRN2 nr bias_ok VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1     ; second of the series pair
-XMRP1 reset rst_hvb VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1  ; NAND pull-ups in parallel: one is enough
-XMRP2 reset bias_ok VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1  ; second pull-up
-XMRI1 resetb reset VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1   ; inverter, drives the reset switches' pmos
-XMRI2 resetb reset VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1   ; 2:1 for equal edges
+Xrg rst_hvb bias_ok reset resetb VDD VSS cunsc_rstgate
 
 * ---- the five OTAs: non-inverting inputs at AGND -----------------------------------------------------------
 Xota1 AGND vg1 v1 VDD VSS vbn vbp vcn vcp cunsc_ota

@@ -38,6 +38,36 @@ test figs-2 {a missing log fails} -body {
 } -result 1
 
 file delete $log
+test usage-1 {the resource report follows the one tran line} -body {
+    ::wf::with_usage "Vx a 0 1\ntran 60n 1m 0 60n uic\nwrdata x.dat v(a)"
+} -result "Vx a 0 1\ntran 60n 1m 0 60n uic\nrusage all\nwrdata x.dat v(a)"
+test usage-2 {a body without a tran line fails} -body {
+    catch {::wf::with_usage "op"}
+} -result 1
+set ulog [file join [::tcltest::temporaryDirectory] usage.log]
+set f [open $ulog w]
+puts $f "Total iterations = 2017\nTransient timepoints = 1308\nAccepted timepoints = 1008\nTotal analysis time (seconds) = 9.5"
+puts $f "Transient analysis time = 0.00845666\nTransient load time = 0.0004"
+close $f
+test usage-3 {known answers: transient CPU (not the total), accepted points (not all), iterations} -body {
+    ::wf::usage $ulog
+} -result {cpu_s 0.00845666 points 1008 iterations 2017}
+set f [open $ulog w]
+puts $f "Total iterations = 2014\nAccepted timepoints = 1008\nTransient analysis time = x"
+close $f
+test usage-4 {a garbled or missing figure fails} -body {
+    catch {::wf::usage $ulog}
+} -result 1
+file delete $ulog
+
+test form-1 {cosim: xtrtol before the tran line, which starts with uic; gates: the body as it is} -body {
+    list [::wf::for_form "Vx a 0 1\n  tran 20n 1m 0 60n\nquit" cosim] [::wf::for_form "tran 20n 1m 0 60n" gates]
+} -result [list "Vx a 0 1\n  set xtrtol=7\n  tran 20n 1m 0 60n uic\nquit" "tran 20n 1m 0 60n"]
+test form-2 {an unknown form fails} -body {
+    set ::env(PDK_ROOT) [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    catch {::wf::logic [::tcltest::temporaryDirectory] nokit}
+} -result 1
+
 set failed $::tcltest::numTests(Failed)
 set passed $::tcltest::numTests(Passed)
 cleanupTests

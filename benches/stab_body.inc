@@ -1,0 +1,327 @@
+* cunsc_ota loop gain in every integrator and phase, the body of benches/stab.sp and benches/stab_drawn.sp
+* Each of the ten generated loads (spice/cunsc_loads.sp, cunsc_tg switches in place) hangs on its own OTA, all
+* biased from one cunsc_bias. The loop is broken at the OTA output by a probe that keeps the real load on it: a
+* 0 V source (Vp_<case>, OTA side o_<case>, load side l_<case>) and a current source into the load side
+* (Ip_<case>). Middlebrook's double injection: run 1 injects voltage, T_v = -v(o)/v(l); run 2 injects current,
+* T_i = -i_o/(i_o + 1) with i_o = -i(Vp); T = (T_v T_i - 1)/(T_v + T_i + 2). A bench inductor (1 MH) across
+* each integrating capacitor gives vg its DC level and is open far below crossover.
+* Run 3 reads the pole of each inner node on five more OTAs (inputs and output at AGND): the -3 dB frequency
+* of the node's driving-point impedance, against the highest loop crossover.
+.include $ROOT/spice/cunsc_caps.sp
+.include $ROOT/spice/cunsc_loads.sp
+
+* The layout allowance c_side (na, nb), c_mirror (xa, xb) and c_pm (pm) comes from the deck that includes this
+* file: benches/stab.sp (schematic) or benches/stab_drawn.sp (extracted OTA, none).
+
+* The nodesets are a start near the tt state; gmin and source stepping failed from the default start and
+* ngspice then took an unsettled transient state as the operating point.
+.subckt stab_ota inp inm out vdd vss vbn vbp vcn vcp
+Xo inp inm out vdd vss vbn vbp vcn vcp cunsc_ota
+Cna xo.na vss {c_side}
+Cnb xo.nb vss {c_side}
+Cxa xo.xa vss {c_mirror}
+Cxb xo.xb vss {c_mirror}
+Cpm xo.pm vss {c_pm}
+.nodeset v(xo.s)={vdd-0.74} v(xo.na)=1.71 v(xo.nb)=1.71 v(xo.xa)=0.75 v(xo.xb)=0.75 v(xo.pm)={vdd-0.8}
+.nodeset v(xo.n10)=0.37 v(xo.n8)=0.37 v(xo.p5)={vdd-0.38} v(xo.p9)={vdd-0.38}
+.nodeset v(xo.r6a)=0.66 v(xo.r6b)=0.66 v(xo.e6a)=0.3 v(xo.e6b)=0.3 v(out)={vdd/2}
+.ends stab_ota
+
+* ---- supplies and bias ----
+Vdd vdd 0 {vdd}
+Vddd vddd 0 {vddd}
+Vag agsrc 0 {vdd/2}
+Rag agsrc agnd 100
+Xb vdd 0 vbn vbp vcn vcp bias_ok bias_ok_lv vddd cunsc_bias
+.nodeset v(vbn)=0.62 v(vbp)={vdd-0.76} v(vcn)=1.11 v(vcp)={vdd-1.25} v(bias_ok)={vdd}
+.nodeset v(xb.det)={vdd-0.11} v(xb.sun)=0 v(xb.pa1)={vdd-0.33} v(xb.pb1)={vdd-0.33} v(xb.pd1)={vdd-0.1}
+.nodeset v(xb.na1)=0.38 v(xb.nb1)=0.45 v(xb.nr)=0.065 v(xb.nk)=0.064
+
+* ---- loops ----
+Xo_i1p1 agnd vg_i1p1 o_i1p1 vdd 0 vbn vbp vcn vcp stab_ota
+Vp_i1p1 l_i1p1 o_i1p1 0 ac 1
+Ip_i1p1 0 l_i1p1 0 ac 0
+Xl_i1p1 vg_i1p1 l_i1p1 agnd agnd vdd 0 cunsc_load_i1p1
+Ldc_i1p1 l_i1p1 vg_i1p1 1e6
+
+Xo_i1p2 agnd vg_i1p2 o_i1p2 vdd 0 vbn vbp vcn vcp stab_ota
+Vp_i1p2 l_i1p2 o_i1p2 0 ac 1
+Ip_i1p2 0 l_i1p2 0 ac 0
+Xl_i1p2 vg_i1p2 l_i1p2 agnd agnd vdd 0 cunsc_load_i1p2
+Ldc_i1p2 l_i1p2 vg_i1p2 1e6
+
+Xo_i2p1 agnd vg_i2p1 o_i2p1 vdd 0 vbn vbp vcn vcp stab_ota
+Vp_i2p1 l_i2p1 o_i2p1 0 ac 1
+Ip_i2p1 0 l_i2p1 0 ac 0
+Xl_i2p1 vg_i2p1 l_i2p1 agnd agnd vdd 0 cunsc_load_i2p1
+Ldc_i2p1 l_i2p1 vg_i2p1 1e6
+
+Xo_i2p2 agnd vg_i2p2 o_i2p2 vdd 0 vbn vbp vcn vcp stab_ota
+Vp_i2p2 l_i2p2 o_i2p2 0 ac 1
+Ip_i2p2 0 l_i2p2 0 ac 0
+Xl_i2p2 vg_i2p2 l_i2p2 agnd agnd vdd 0 cunsc_load_i2p2
+Ldc_i2p2 l_i2p2 vg_i2p2 1e6
+
+Xo_i3p1 agnd vg_i3p1 o_i3p1 vdd 0 vbn vbp vcn vcp stab_ota
+Vp_i3p1 l_i3p1 o_i3p1 0 ac 1
+Ip_i3p1 0 l_i3p1 0 ac 0
+Xl_i3p1 vg_i3p1 l_i3p1 agnd agnd vdd 0 cunsc_load_i3p1
+Ldc_i3p1 l_i3p1 vg_i3p1 1e6
+
+Xo_i3p2 agnd vg_i3p2 o_i3p2 vdd 0 vbn vbp vcn vcp stab_ota
+Vp_i3p2 l_i3p2 o_i3p2 0 ac 1
+Ip_i3p2 0 l_i3p2 0 ac 0
+Xl_i3p2 vg_i3p2 l_i3p2 agnd agnd vdd 0 cunsc_load_i3p2
+Ldc_i3p2 l_i3p2 vg_i3p2 1e6
+
+Xo_i4p1 agnd vg_i4p1 o_i4p1 vdd 0 vbn vbp vcn vcp stab_ota
+Vp_i4p1 l_i4p1 o_i4p1 0 ac 1
+Ip_i4p1 0 l_i4p1 0 ac 0
+Xl_i4p1 vg_i4p1 l_i4p1 agnd agnd vdd 0 cunsc_load_i4p1
+Ldc_i4p1 l_i4p1 vg_i4p1 1e6
+
+Xo_i4p2 agnd vg_i4p2 o_i4p2 vdd 0 vbn vbp vcn vcp stab_ota
+Vp_i4p2 l_i4p2 o_i4p2 0 ac 1
+Ip_i4p2 0 l_i4p2 0 ac 0
+Xl_i4p2 vg_i4p2 l_i4p2 agnd agnd vdd 0 cunsc_load_i4p2
+Ldc_i4p2 l_i4p2 vg_i4p2 1e6
+
+Xo_i5p1 agnd vg_i5p1 o_i5p1 vdd 0 vbn vbp vcn vcp stab_ota
+Vp_i5p1 l_i5p1 o_i5p1 0 ac 1
+Ip_i5p1 0 l_i5p1 0 ac 0
+Xl_i5p1 vg_i5p1 l_i5p1 agnd agnd vdd 0 cunsc_load_i5p1
+Ldc_i5p1 l_i5p1 vg_i5p1 1e6
+
+Xo_i5p2 agnd vg_i5p2 o_i5p2 vdd 0 vbn vbp vcn vcp stab_ota
+Vp_i5p2 l_i5p2 o_i5p2 0 ac 1
+Ip_i5p2 0 l_i5p2 0 ac 0
+Xl_i5p2 vg_i5p2 l_i5p2 agnd agnd vdd 0 cunsc_load_i5p2
+Ldc_i5p2 l_i5p2 vg_i5p2 1e6
+
+* ---- node poles ----
+Xz_na agnd agnd oz_na vdd 0 vbn vbp vcn vcp stab_ota
+Vz_na oz_na agnd 0
+Iz_na 0 xz_na.xo.na 0 ac 0
+Xz_nb agnd agnd oz_nb vdd 0 vbn vbp vcn vcp stab_ota
+Vz_nb oz_nb agnd 0
+Iz_nb 0 xz_nb.xo.nb 0 ac 0
+Xz_xa agnd agnd oz_xa vdd 0 vbn vbp vcn vcp stab_ota
+Vz_xa oz_xa agnd 0
+Iz_xa 0 xz_xa.xo.xa 0 ac 0
+Xz_xb agnd agnd oz_xb vdd 0 vbn vbp vcn vcp stab_ota
+Vz_xb oz_xb agnd 0
+Iz_xb 0 xz_xb.xo.xb 0 ac 0
+Xz_pm agnd agnd oz_pm vdd 0 vbn vbp vcn vcp stab_ota
+Vz_pm oz_pm agnd 0
+Iz_pm 0 xz_pm.xo.pm 0 ac 0
+* known answer for the pole reading: 100 kOhm parallel 10 pF, 159.15 kHz
+Rcal zcal 0 100k
+Ccal zcal 0 10p
+Izcal 0 zcal 0 ac 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set cases = ( i1p1 i1p2 i2p1 i2p2 i3p1 i3p2 i4p1 i4p2 i5p1 i5p2 )
+set nodes = ( na nb xa xb pm )
+
+* OPERATING POINT
+* Each node must sit in its window at every corner, in every loop OTA; a start that failed (a dead bias
+* core, a transient left unsettled) lands outside. The node figures are the i4p1 OTA's; vos_<case>_mv is each
+* OTA's output less AGND, its input offset (every loop is a follower at DC).
+op
+let bad = 0
+let lo = 0.45
+let hi = 0.85
+let x = v(vbn)
+if x < lo or x > hi
+  echo "stab: vbn at $&x V"
+  let bad = 1
+end
+let lo = 0.5
+let hi = 1.1
+let x = v(vdd) - v(vbp)
+if x < lo or x > hi
+  echo "stab: vdd - vbp at $&x V"
+  let bad = 1
+end
+let lo = 0.9
+let hi = 1.3
+let x = v(vcn)
+if x < lo or x > hi
+  echo "stab: vcn at $&x V"
+  let bad = 1
+end
+let lo = 1.0
+let hi = 1.5
+let x = v(vdd) - v(vcp)
+if x < lo or x > hi
+  echo "stab: vdd - vcp at $&x V"
+  let bad = 1
+end
+foreach c $cases
+  let lo = 0.7
+  let hi = 1.15
+  let x = v(xo_{$c}.xo.s) - v(agnd)
+  if x < lo or x > hi
+    echo "stab: {$c} s - agnd at $&x V"
+    let bad = 1
+  end
+  let lo = 1.4
+  let hi = 2.0
+  let x = v(xo_{$c}.xo.na)
+  if x < lo or x > hi
+    echo "stab: {$c} na at $&x V"
+    let bad = 1
+  end
+  let x = v(xo_{$c}.xo.nb)
+  if x < lo or x > hi
+    echo "stab: {$c} nb at $&x V"
+    let bad = 1
+  end
+  let lo = 0.55
+  let hi = 1.0
+  let x = v(xo_{$c}.xo.xa)
+  if x < lo or x > hi
+    echo "stab: {$c} xa at $&x V"
+    let bad = 1
+  end
+  let x = v(xo_{$c}.xo.xb)
+  if x < lo or x > hi
+    echo "stab: {$c} xb at $&x V"
+    let bad = 1
+  end
+  let lo = 0.5
+  let hi = 1.1
+  let x = v(vdd) - v(xo_{$c}.xo.pm)
+  if x < lo or x > hi
+    echo "stab: {$c} vdd - pm at $&x V"
+    let bad = 1
+  end
+  let x = abs(v(o_{$c}) - v(agnd))
+  if x > 0.02
+    echo "stab: {$c} out - agnd at $&x V"
+    let bad = 1
+  end
+end
+let op_vbn_v = v(vbn)
+let op_vbp_v = v(vbp)
+let op_vcn_v = v(vcn)
+let op_vcp_v = v(vcp)
+let op_s_v = v(xo_i4p1.xo.s)
+let op_na_v = v(xo_i4p1.xo.na)
+let op_nb_v = v(xo_i4p1.xo.nb)
+let op_xa_v = v(xo_i4p1.xo.xa)
+let op_xb_v = v(xo_i4p1.xo.xb)
+let op_pm_v = v(xo_i4p1.xo.pm)
+let op_out_v = v(o_i4p1)
+echo "op_vbn_v = $&op_vbn_v"
+echo "op_vbp_v = $&op_vbp_v"
+echo "op_vcn_v = $&op_vcn_v"
+echo "op_vcp_v = $&op_vcp_v"
+echo "op_s_v = $&op_s_v"
+echo "op_na_v = $&op_na_v"
+echo "op_nb_v = $&op_nb_v"
+echo "op_xa_v = $&op_xa_v"
+echo "op_xb_v = $&op_xb_v"
+echo "op_pm_v = $&op_pm_v"
+echo "op_out_v = $&op_out_v"
+foreach c $cases
+  let x = (v(o_{$c}) - v(agnd)) * 1e3
+  echo "vos_{$c}_mv = $&x"
+end
+if bad > 0
+  echo "stab: operating point outside its windows"
+  quit 1
+end
+
+* LOOP GAIN, VOLTAGE AND CURRENT INJECTION
+ac dec 40 10 2g
+foreach c $cases
+  alter @Vp_{$c}[acmag] = 0
+  alter @Ip_{$c}[acmag] = 1
+end
+ac dec 40 10 2g
+
+* PHASE MARGINS
+let pm_min_deg = 1000
+let fc_max_mhz = 0
+foreach c $cases
+  let tv = -ac1.v(o_{$c}) / ac1.v(l_{$c})
+  let io = -i(Vp_{$c})
+  let ti = -io / (io + 1)
+  let t_{$c} = (tv * ti - 1) / (tv + ti + 2)
+  let tm = mag(t_{$c})
+  let tp = cph(t_{$c}) * 180 / pi
+  let fc = -1
+  meas ac fc when tm=1 fall=LAST
+  if fc <= 0
+    echo "stab: {$c}: |T| does not cross 1"
+    quit 1
+  end
+  meas ac ph find tp at=fc
+  let pm = 180 + ph
+  while pm > 180
+    let pm = pm - 360
+  end
+  while pm < -180
+    let pm = pm + 360
+  end
+  let fc_mhz = fc / 1e6
+  echo "pm_{$c}_deg = $&pm"
+  echo "fc_{$c}_mhz = $&fc_mhz"
+  if pm < pm_min_deg
+    let pm_min_deg = pm
+  end
+  if fc_mhz > fc_max_mhz
+    let fc_max_mhz = fc_mhz
+  end
+  wrdata stab_{$c}.dat t_{$c}
+end
+echo "pm_min_deg = $&pm_min_deg"
+echo "fc_max_mhz = $&fc_max_mhz"
+
+* NODE POLES
+foreach c $cases
+  alter @Ip_{$c}[acmag] = 0
+end
+foreach n $nodes
+  alter @Iz_{$n}[acmag] = 1
+end
+alter @Izcal[acmag] = 1
+ac dec 40 10 2g
+
+* POLE OVER CROSSOVER
+let z = mag(v(zcal))
+let z0 = z[0]
+let zc = z0 / sqrt(2)
+let fp = -1
+meas ac fp when z=zc fall=1
+if abs(fp / 159.155e3 - 1) > 0.02
+  echo "stab: the known 159.15 kHz pole reads $&fp Hz"
+  quit 1
+end
+let fcmax = ac2.fc_max_mhz
+let pole_ratio_min = 1000
+foreach n $nodes
+  let z = mag(v(xz_{$n}.xo.{$n}))
+  let z0 = z[0]
+  let zc = z0 / sqrt(2)
+  let fp = -1
+  meas ac fp when z=zc fall=1
+  if fp <= 0
+    echo "stab: no pole found on {$n}"
+    quit 1
+  end
+  let fp_mhz = fp / 1e6
+  let ratio = fp_mhz / fcmax
+  echo "fp_{$n}_mhz = $&fp_mhz"
+  echo "pole_ratio_{$n} = $&ratio"
+  if ratio < pole_ratio_min
+    let pole_ratio_min = ratio
+  end
+end
+echo "pole_ratio_min = $&pole_ratio_min"
+.endc
+.end

@@ -45,6 +45,28 @@ Short notes, newest knowledge kept; each says what was seen, its cause and what 
   the 4.2 kHz estimate, whose output is 46 dB down. Fix: capgen writes the ladder's natural modes
   (model/cunsc_modes.txt) and meas/tone.tcl fits them beside the tones; design/tone_window.tcl gives the
   window's cost on the ideal ladder (0 with exact modes, 0.25 dB on atten_4k2_db for modes off by 0.1 %).
+- The whole-filter runs with the control logic's gate netlist in Icarus (d_cosim) and the supplies up at
+  t = 0 failed at the operating point: gmin and source stepping failed with 'singular matrix' inside a bias
+  resistor (xbias.xrsbp). With `gmin=1e-15` or the sparse solver in place of KLU it converged at reltol 1e-3 and
+  3e-4, but not at 1e-4. Fix: the Icarus form ramps every supply from 0 in 1 us and starts with uic, as the
+  first trial on the tone deck did.
+- In that ramp, near VDD = 1.0-1.2 V, 6 of 12 trial runs stopped with 'timestep too small' at reltol 3e-4
+  and 1e-3 (any xtrtol or maximum step); `chgtol=1e-16` made all eight at 1e-4 and 3e-4 pass, but it doubles
+  the timepoints of the whole run (ngspice's `option` between a stopped and a resumed run does not take
+  effect). At reltol 1e-4 with xtrtol 7 the ramp passed; a stop there costs seconds and the bench runs the deck
+  again (benches/wfrun.tcl).
+- With the logic in Icarus the running filter still stopped with 'timestep too small' (once 'trouble with node
+  vdd') at reltol 1e-3 and 3e-4, within 450 us in 9 of 11 trial runs, always 5 to 35 ns after a CLK edge, where
+  the phases switch. No lv cell is left in those runs, so the kit's lv gate-current model is not the whole
+  cause. Fix: the Icarus form runs at reltol 1e-4 with xtrtol 7 (4.9 to 5.4 s a clock cycle, about 720
+  timepoints a cycle); the tone runs at tt, slow and fast went through in one attempt each. The stop at slow
+  at 85.94 us that every whole-filter run with the transistor logic met at one review did not occur.
+- The clock-chain bench (benches/chain.sp: cunsc_ctrl as kit-cell transistors, both level shifters, the
+  bias, the reset gate and the clock generator with their switch loads, in the whole filter's supply
+  arrangement) stopped at tt at the CLK edge at 39.06 us (trouble with node vdd), the same instant with
+  reltol 1e-5 or 1e-6, maxord 1, a 20 ns maximum step (then at 44.92 us), VDD through 1 mOhm instead of
+  1 Ohm, a resistive load on the supplies, or 1 pF on each switch channel. Fix: rshunt 1e10 Ohm in that deck
+  (1e9 also ran; 1e12 did not), 0.33 nA a node at 3.3 V.
 - The next-stage load's switches in the harness switched 60 ns away from cunsc's own phase edges and
   added about 100 timepoints a cycle. Fix: they switch with cunsc's edges (30 ns non-overlap from CLK).
 
@@ -76,6 +98,45 @@ Short notes, newest knowledge kept; each says what was seen, its cause and what 
   capacitance on the side node): both nodes near 100 MHz, 62.7 deg at fast.
 - The startup bench took 2.5-3 min at slow and fast (0.9 min at tt) once the OTAs had their final
   sizes; it carries ten OTAs over 1.2 ms.
+
+- Stab bench operating point at tt: gmin and source stepping failed and ngspice's transient fallback left an
+  unsettled state (vcn 1.119 V against 1.108 V, an output 7 mV off AGND); with other fallback settings it
+  returned a dead bias core. Cause: ten OTAs and the bias cell starting from zero. Fix: nodesets near the tt
+  state and node windows in benches/stab.sp that fail the bench when a node is off.
+- Phase margin 55.9 deg at fast with the layout allowance (25 fF on na/nb, 20 fF on xa/xb, 10 fF on pm): i4p1
+  crossed at 18.4 MHz against node poles at 64.6 MHz (3.5x). Fix: the floor load on integrator 4 raised from
+  1.5 to 3.0 pF (capgen), giving 68.8 deg and 5.1x (schematic with the allowance).
+- An ngspice loop variable written as `$c` right before `[` or `.` is not substituted: `alter @Vp_$c[acmag]`
+  did nothing and the loop gain read 3.6e-3 at 180 deg. Fix: `{$c}`.
+- Settling spread under mismatch (0.72 to 0.95 us at slow, 20 samples) follows the bias reference's current
+  (tail sigma 4.1 %, correlation -0.69 with the settling time), not the I3 copy error (sigma 3.8 %), so the
+  tracking I6 sink was not added.
+- Startup with mismatch at tt: 6 of 20 samples stop with 'timestep too small' at xb2.pa1 near 0.56 ms of the
+  1 ms ramp, where bias_ok switches. Open (signoff/pending).
+- peak_ratio on the extracted OTA found no quiescent current: benches/peak.sp probed M10's drain current by its
+  schematic device name, which extraction renumbers and splits into fingers. Fix: a 10x copy of M10 in the
+  bench, held at M10's gate and drain nets (whose names survive extraction), reads the current.
+
+## Drawn core
+
+- LVS of the OTA: 9 pmos in the layout against 7 in the schematic. Cause: the input pair's end dummies had
+  their gate on s and both sides on na/nb, and only dummies shorted on every terminal are dropped. Fix: each
+  end dummy takes its neighbour's net on every terminal.
+- LVS of the OTA: M9/M5 at W = 10 um against 20 um. Cause: the ABBA pattern counted one device's fingers,
+  right for the two-row input pair, half for the one-row pmos mirror. Fix: it takes the total finger count.
+- xb wiring 29.7 fF against xa 20.7 fF. Cause: both trunks came down at the mirror row's left edge, so the xb
+  buses ran the whole row. Fix: each trunk comes down in the middle of its own side (xb 24.0 fF, xa 19.2 fF).
+- Magic moved port labels placed on via centres onto the via layers. Fix: labels are offset from the vias. A
+  Tcl procedure named `snap` replaced Magic's own command; it is named `grid`.
+- Bias cell: the generators' gate vias gave M2.b and M2.d errors (the gate's M2 bar 0.10 um from the M2
+  stripes), and the rppd heads' M2 was too small. Fix: `viagate 0` and `vias 0`, gates reached through the
+  script's own via stack over a finger, resistor heads through their own stubs.
+- Bias cell: 0.3 um wide devices (MDL1/2, MPDN) failed the M1 and M2 area rules at their contacts. Fix: the
+  generator's ring moved outward (`set_x_to_guard 1.0`) and the stripes' metal grown along them.
+- Magic writes rppd without EXTBlock; bars given it one by one failed EXTB.b. Fix: the scripts add EXTBlock
+  over each bar through KLayout's Python, merged across neighbouring bars.
+- The bias start-up on the extracted cell stopped at fast at 494 us in the 1 ms ramp, at a resistor link
+  node. Fix: a maximum step of 0.1 us in benches/startup_bias.sp (4.75 us settling).
 
 ## Level shifter, clock generator and control logic
 

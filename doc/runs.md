@@ -29,6 +29,44 @@ alone would give; ngspice's own analysis time is given beside them.
 - Full-range step at slow: OUT peaks at AGND + 1.1245 V (2.6245 V), 25 mV above the OTA's range (2.5998 V):
   out_in_range = 0. The four inner integrators stay inside (0.69 V to 2.23 V).
 
+## The control logic's two forms compared (tone, tt)
+
+Every whole-filter bench but power runs cunsc_ctrl's gate netlist in Icarus (benches/ctrl_cosim.inc), so the
+tone bench was run once at tt with the logic as the kit cells' transistors as the reference:
+`signoff sim benches/recorded.toml tone_gates --corner tt` (the tone deck with `--logic gates`), and the Icarus
+form on the same netlist (spice/ as committed before the integrator 4 floor load went from 1.5 to 3.0 pF) with
+`signoff sim signoff/cunsc.toml tone --corner tt`. Both ran on 2026-12-24 beside five to eight other
+simulations on 8 cores, schematic, one attempt each.
+
+| form | gain_1k_db | atten_4k2_db | READY | timepoints | s a clock cycle (wall) |
+|---|---|---|---|---|---|
+| gates (kit-cell transistors, reltol 1e-5, trtol 50, from the operating point) | -0.08161 | 45.908 | 136.72 us | 170,280 | 13.20 |
+| cosim (Icarus, reltol 1e-4, xtrtol 7, supplies ramped, uic) | -0.08355 | 45.895 | 136.72 us | 156,288 | about 5.3 |
+| difference | 0.0019 dB (limit 0.02) | 0.013 dB (limit 0.2) | | | |
+
+The Icarus form reproduces the reference within the plan's tolerance. With the 3.0 pF floor load on
+integrator 4 the Icarus form gave -0.08388 dB and 45.901 dB at tt, -0.08335 dB and 45.895 dB at slow, and
+-0.08425 dB and 45.860 dB at fast (`signoff sim signoff/cunsc.toml tone`, all three corners at once, 19.6 min
+wall, 55 CPU-min), each in one attempt. At slow the run passed 85.94 us, where every run with the transistor
+logic had stopped at one review.
+
+Trials that chose the Icarus form's settings (tone deck copies, tt; doc/failures.md has the causes): from the
+operating point with `gmin=1e-15` at reltol 1e-3 a 64-cycle run took 1.72 s a cycle and 209 timepoints a cycle,
+at 3e-4 2.85 s and 347, but with the tones running, 9 of 11 runs at 3e-4 and 1e-3 stopped within 450 us; at
+1e-4 the operating point failed. With supplies ramped, reltol 1e-4 and xtrtol 7, 64 cycles took 5.02 s a cycle
+(679 timepoints a cycle).
+
+## Clock chain (benches/chain.sp)
+
+`signoff sim signoff/cunsc.toml chain` on 2026-12-24 (schematic, rshunt 1e10): at tt it ran to the end:
+32 clk_run edges with rst high, 31 rising edges of p1 while the integrators' reset was high, READY 33.7 clock
+periods after EN, non-overlap 23.7 ns both ways and an early lead of 10.2 ns over eight running cycles. At
+slow and fast it stopped with 'timestep too small' (trouble with node vdd) at 39.06 us and 115.2 us. Attempts
+at slow, each stopping the same way: itl4 100 (39.06 us), itl4 1000 with itl3 20 (39.06 us), rshunt 1e9
+(17.58 us), the trapezoidal rule (19.53 us). At tt the deck with rshunt 1e12 stopped at 39.06 us with reltol
+1e-5 or 1e-6, maxord 1, VDD through 1 mOhm, a load on the supplies or 1 pF on each switch channel; rshunt 1e9
+and 1e10 ran.
+
 ## Power-up (benches/powerup.tcl, plan R4)
 
 The bench writes one deck a case. Its harness is benches/wf_common.inc's, written out in the deck because
