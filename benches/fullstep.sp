@@ -34,8 +34,8 @@ wrdata fullstep.dat v(OUT) v(AGND) v(IN) v(READY) v(xdut.v1) v(xdut.v2) v(xdut.v
 rusage time
 let tclk = 3.90625e-6
 let tstep = 60.25*tclk
-let vm = v(VDDD)[0] / 2
-let vddv = v(VDD)[0]
+let vm = v(VDDD)[length(v(VDDD)) - 1] / 2
+let vddv = v(VDD)[length(v(VDD)) - 1]
 let t_ready = -1
 meas tran t_ready when v(READY)=$&vm rise=1
 if (t_ready < 0) | (t_ready > tstep - 20*tclk)

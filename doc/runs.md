@@ -67,6 +67,17 @@ at slow, each stopping the same way: itl4 100 (39.06 us), itl4 1000 with itl3 20
 1e-5 or 1e-6, maxord 1, VDD through 1 mOhm, a load on the supplies or 1 pF on each switch channel; rshunt 1e9
 and 1e10 ran.
 
+## Full-range step at slow with the logic in Icarus
+
+`make fullstep` (`signoff sim benches/recorded.toml fullstep --corner slow`, now through benches/wfbench.tcl with
+the logic in Icarus), 2026-12-24, schematic, attempt 2 (attempt 1 stopped in the supply ramp at 0.67 us),
+161 clock cycles at 8.7 s a cycle beside other runs. OUT peaked at AGND + 1.1243 V (2.6244 V; the run with the
+logic as transistors gave 1.1245 V); the lowest OUT was 1.170 V; the inner integrators stayed within 0.688 V to
+2.228 V. The deck's out_in_range and ints_in_range read 0 in this run because it took VDD and VDDD at t = 0,
+which the Icarus form ramps from 0 (range_hi_v printed -0.4 V); the deck now reads them at the end of the run.
+Against the deck's fixed window (0.4 V from each rail, 2.6 V at slow) OUT is 24 mV over; against the OTA's
+measured range at slow (range rows: 60 dB of DC gain out to AGND + 1.189 V, 2.689 V) the peak is 65 mV inside.
+
 ## Power-up (benches/powerup.tcl, plan R4)
 
 The bench writes one deck a case. Its harness is benches/wf_common.inc's, written out in the deck because
