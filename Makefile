@@ -83,12 +83,14 @@ unit: check-caps
 rtl-test:
 	$(MAKE) -C syn test
 
-# every configuration in signoff/: the whole filter's in the background, the drawn blocks' beside it at a lower
-# priority and two simulations at a time; a failure in one still runs the others; the whole filter's verdict last
+# every configuration in signoff/: the whole filter's in the background with all its benches started at once (16
+# jobs on 8 cores: the block benches fill the cores beside the long whole-filter runs), the drawn blocks' beside
+# it at a lower priority and two simulations at a time; a failure in one still runs the others; the whole
+# filter's verdict last
 signoff: layout
 	@echo "signoff/pending:"; cat signoff/pending
 	@mkdir -p build; rc=0; \
-	  $(SIGNOFF) run $(CFG) > build/signoff_cunsc.txt 2>&1 & pid=$$!; \
+	  $(SIGNOFF) run $(CFG) -j 16 > build/signoff_cunsc.txt 2>&1 & pid=$$!; \
 	  for c in signoff/cunsc_ota.toml signoff/cunsc_bias.toml; do \
 	    echo "==== signoff run $$c"; nice -n 5 $(SIGNOFF) run $$c -j 2 || rc=1; done; \
 	  wait $$pid || rc=1; echo "==== signoff run $(CFG)"; cat build/signoff_cunsc.txt; exit $$rc
