@@ -78,6 +78,7 @@ unit: check-caps
 	$(TCLSH) tests/noise.test
 	$(TCLSH) tests/wfrun.test
 	$(TCLSH) tests/chain.test
+	$(TCLSH) tests/rules.test
 	$(MAKE) rtl-test
 
 rtl-test:
