@@ -13,7 +13,7 @@ MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS_DRAWN := cunsc_ota cunsc_bias cunsc_tg
 
-.PHONY: all main caps check-caps test unit signoff help powerup fullstep rtl-test synth clean layout
+.PHONY: all main caps check-caps test unit signoff help powerup fullstep rtl-test synth clean layout merged core-tone
 
 all: main
 
@@ -24,6 +24,7 @@ help:
 	@echo "make caps       regenerate spice/cunsc_caps.sp, spice/cunsc_loads.sp, model/ and the capgen report"
 	@echo "make powerup    recorded run: power-up orders and ramps, EN low and high (outside CI)"
 	@echo "make fullstep   recorded run: full-range step at slow (outside CI)"
+	@echo "make core-tone  recorded run: the tone bench with the drawn core extracted (outside CI; CORNER=tt)"
 
 # ---- generated files ---------------------------------------------------------------------------------------
 design/c05_20_51.tbl: design/protogen.tcl design/elliptic.tcl
@@ -62,10 +63,24 @@ main: caps
 	$(SIGNOFF) sim $(CFG) power --corner tt > build/main_power.txt 2>&1 & pid=$$!; \
 	  $(SIGNOFF) sim $(CFG) tone --corner tt; rc=$$?; wait $$pid || rc=1; cat build/main_power.txt; exit $$rc
 
+# ---- the drawn core's netlists for whole-filter runs: Magic's extraction with parallel fingers merged ----------
+CORE_MERGED := cunsc_ota cunsc_bias
+PYTHON ?= $(or $(PYTHON_EXE),python3)
+merged: $(CORE_MERGED:%=build/merged/%.spice)
+
+build/merged/%.spice: build/layout/%.gds layout/merge_fingers.py
+	@mkdir -p build/merged
+	$(SIGNOFF) extract signoff/cunsc_ota.toml $*
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice > $@.tmp && mv $@.tmp $@
+
 # ---- recorded runs kept outside CI (doc/runs.md; not part of make test) ----------------------------------------
 # power-up cases at CORNER (default tt); POWERUP_CASES=... runs a subset, POWERUP_JOBS=1 one ngspice at a time
 powerup:
 	$(SIGNOFF) sim benches/recorded.toml powerup --corner $(or $(CORNER),tt)
+
+# the tone bench with the drawn core extracted (benches/core.toml) at CORNER (default tt)
+core-tone: merged
+	$(SIGNOFF) sim benches/core.toml tone --corner $(or $(CORNER),tt)
 
 # full-range step at slow (plan R5)
 fullstep:
@@ -79,6 +94,7 @@ unit: check-caps
 	$(TCLSH) tests/wfrun.test
 	$(TCLSH) tests/chain.test
 	$(TCLSH) tests/rules.test
+	$(TCLSH) tests/merge.test
 	$(MAKE) rtl-test
 
 rtl-test:

@@ -7,12 +7,13 @@
 # with both supplies up: the same source impedances (VDD through 1 Ohm, VDDD through 5 Ohm, 1 nF at each pin;
 # AGND from its own source through 100 Ohm; IN through 1 kOhm; CLK and EN through 100 Ohm with 2 ns edges) and
 # the same next-stage load (2 pF sampled through a cunsc_tg in phase 2, reset to AGND in phase 1, 0.5 pF of
-# wire), and its options (rshunt 1e12 Ohm, KLU, reltol 1e-5, trtol 50: at reltol 1e-4 the supply ramps from 0 V
-# stopped with 'timestep too small', doc/runs.md). What differs: each supply source follows its case's schedule
-# (PWL from 0 V), and every source that the chip draws from a supply follows that supply: AGND's and IN's
-# sources stand at half the VDD source (the reference and the sensor sit on VDD), the next stage's switch drives
-# swing to the VDD source, CLK and EN to the VDDD source (the digital part sits on VDDD). A source held up
-# while its supply is at 0 V would feed the chip through its junctions, which no board does.
+# wire), and its options (KLU, reltol 1e-5, trtol 50: at reltol 1e-4 the supply ramps from 0 V stopped with
+# 'timestep too small', doc/runs.md), with rshunt 1e10 Ohm as the clock-chain bench has it (1e12 stopped there).
+# What differs: each supply source follows its case's schedule (PWL from 0 V), and every source that the chip
+# draws from a supply follows that supply: AGND's and IN's sources stand at half the VDD source (the reference
+# and the sensor sit on VDD), the next stage's switch drives swing to the VDD source, CLK and EN to the VDDD
+# source (the digital part sits on VDDD). A source held up while its supply is at 0 V would feed the chip
+# through its junctions, which no board does.
 #
 # Cases (name: VDD's and VDDD's start and ramp time, EN), most important first; a supply up from the start is
 # at its value in the operating point:
@@ -76,7 +77,7 @@ proc ::pu::body {name vt0 vtr dt0 dtr en tstop tmax} {
     append b ".include $root/spice/cunsc.sp\n"
     append b ".include $root/spice/cunsc_caps.sp\n"
     append b ".include $root/spice/cunsc_ctrl_gates.sp\n"
-    append b ".option rshunt=1e12 klu reltol=1e-5 trtol=50\n"
+    append b ".option rshunt=1e10 klu reltol=1e-5 trtol=50\n"
     append b ".param tclk = $tclk\n"
     append b "* supplies: VDD through 1 Ohm, VDDD through 5 Ohm, 1 nF at each pin (as benches/wf_common.inc)\n"
     append b "Vdd vdd_s 0 [pwl $vt0 $vtr {{vdd}}]\n"
