@@ -10,9 +10,12 @@ current, a cascoded output gives the gain, and the load capacitance compensates 
 
 State: every block exists as a schematic and the whole circuit is simulated at tt, slow and fast. The OTA,
 its bias cell and the switch are drawn in Magic (layout/, `make layout`) and pass DRC, LVS and extraction; their
-block rows are met on the extracted netlists. The whole filter is still simulated with the schematics of those
-blocks (see "Results"). The timed model of the ladder, the logic's flow and the datasheet are not built yet
-(signoff/pending).
+block rows are met on the extracted netlists, and the project's own LU.b and wide-line spacing checks
+(meas/rules.py) pass on the built layouts. The whole filter in CI is still simulated with the schematics of
+those blocks; one recorded tone run at tt has the drawn core in it (doc/runs.md). The blocks' short benches
+ran once at the five crossings of the specification's ranges (doc/runs.md): the OTA's range at 3.0 V hot and
+the logic's transistor bench at three crossings stay open. The timed model of the ladder, the logic's flow and
+the datasheet are not built yet (signoff/pending).
 
 ## Block diagram
 
@@ -56,6 +59,8 @@ run, figures are from `signoff run` on each configuration in `.ci/run`'s clean-c
 | startup (1 us and 1 ms ramps) | <= 50 us | 5.20 us (slow) extracted; @STARTUP@ schematic | both | met |
 | range_gain_low, _high, _inner (OTA DC gain at AGND -1.1, +1.1 V; over +-0.9 V) | >= 60, 60, 66 dB | @RANGE@ | schematic | met |
 | mismatch, 20 samples: stability (fast), pole ratio (fast), peak ratio (fast), settle (slow) | as the rows | @MISM@ | schematic | met |
+| latchup_ties, latchup_tie_distance (own LU.b: N+ outside a well within 20 um of a substrate tie) | 0 pieces; <= 20 um | @LUB@ | layout | met |
+| wide_line_space (own: Metal1 0.22 um, Metal2-5 0.24 um, 0.6 um past 10 um, TopMetal2 5 um) | 0 places | 0 (OTA, switch, bias) | layout | met |
 | startup_mismatch (tt, 20 samples) | <= 50 us | 6 of 20 samples stop in the 1 ms ramp | schematic | pending |
 | clock chain (logic as transistors, whole-filter supplies): reset cycles, non-overlap, lead | >= 32; 15-80 ns; >= 5 ns | tt: 32, 23.7 ns, 10.2 ns; slow and fast stop | schematic | pending |
 | model rows (gain_1k, atten_4k2, stopband, ripple), logic_bench, slack and route rows | | not built yet | | pending |
@@ -99,6 +104,11 @@ last line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN 
 failed stands in signoff/pending, which lists every row, part and planted fault not built or not met yet, with
 its reason; CI prints it. The project writes no check of its own for what signoff checks.
 
+Planted faults (patches that signoff applies to a copy; each must fail a check that passes without it):
+tests/faults/no_startup.patch removes the bias cell's start-up device (caught by the startup row) and
+tests/faults/ota_ring_ntap.patch draws the OTA's nmos ring with the n-tap types in its layout script (caught by
+the own LU.b row, latchup_ties).
+
 The project needs, on the machine: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk`), tclsh 8.6
 with tcllib (tcltest), Icarus Verilog, Yosys, Magic and Netgen, KLayout's Python module, and `signoff`.
 `.ci/run` installs what is missing from Debian's packages (the klayout module from PyPI) and fails when
@@ -110,7 +120,8 @@ signoff or the kit is missing.
                 # signoff/cunsc_ota.toml, signoff/cunsc_bias.toml and signoff/cunsc.toml
 
 `make help` lists the other targets, among them the recorded runs kept outside CI (`make powerup`,
-`make fullstep`).
+`make fullstep`, `make core-tone`). The crossings run through `signoff sim benches/crossings.toml BENCH
+--corner NAME` (doc/runs.md).
 
 ## Layout of the repository
 
@@ -120,8 +131,8 @@ signoff or the kit is missing.
 | spice/ | one block a file, hand-written: cunsc (top), cunsc_ota, cunsc_bias, cunsc_tg, cunsc_ls, cunsc_clkgen; generated: cunsc_caps, cunsc_loads (capgen), cunsc_ctrl_gates (syn/) |
 | rtl/, syn/ | the control logic in SystemVerilog, its Yosys script and gate netlist |
 | benches/ | ngspice decks and command benches; `wf_common.inc` is the whole-filter harness, `ctrl_cosim.*` the logic in Icarus |
-| layout/ | Magic Tcl scripts of the drawn cells (cunsc_ota, cunsc_bias, cunsc_tg) and `png.py`, which renders doc/*_layout.png |
-| meas/ | the benches' own measurement scripts (Tcl), tested by tests/meas.test and tests/chain.test |
+| layout/ | Magic Tcl scripts of the drawn cells (cunsc_ota, cunsc_bias, cunsc_tg); `png.py`, which renders doc/*_layout.png; `merge_fingers.py`, which merges the extracted fingers for whole-filter runs (tests/merge.test) |
+| meas/ | the benches' own measurement scripts (Tcl), tested by tests/meas.test and tests/chain.test; `rules.py`, the own LU.b and wide-line spacing checks on the built layouts (KLayout's Python), tested by tests/rules.test on the small layouts in tests/cases/rules/ |
 | model/ | generated: capacitor values, the ideal ladder's step response and natural modes |
 | signoff/ | the locked limits (copies), the configurations (cunsc, cunsc_ota, cunsc_bias), the pending list |
 | doc/ | design_review.rst (the review's table), failures.md (design failures, cause and fix), runs.md (recorded runs), the layout plots |

@@ -117,6 +117,18 @@ Short notes, newest knowledge kept; each says what was seen, its cause and what 
   schematic device name, which extraction renumbers and splits into fingers. Fix: a 10x copy of M10 in the
   bench, held at M10's gate and drain nets (whose names survive extraction), reads the current.
 
+## Crossings
+
+- The OTA's range at VDD 3.0 V hot (ff and ss at 85 C): DC gain at AGND -+ 1.1 V 44.7 / 54.6 dB (ff) and
+  43.9 / 53.5 dB (ss) against 60 dB; met at slow, the corner the plan budgets it at. Cause: the cascodes'
+  self-bias (I_ref R_sb) is proportional to absolute temperature while the cascodes' Vgs falls with
+  temperature, so the output cascode's source rises and the output ends lose headroom. Smaller self-bias
+  resistors (300 and 260 um of rppd for 350) cost the cold corners gain and did not bring the hot ends back.
+  Open: the output devices need a smaller saturation voltage (doc/runs.md, crossings; signoff/pending).
+- The logic's bench with kit-cell transistors stopped at three of the five crossings ('timestep too small',
+  trouble with node clk), with rshunt 1e10 and with the trapezoidal rule too. Cause: as for the whole-filter
+  stops above (the kit's lv gate-tunnelling current). Open, listed.
+
 ## Drawn core
 
 - LVS of the OTA: 9 pmos in the layout against 7 in the schematic. Cause: the input pair's end dummies had
@@ -137,6 +149,12 @@ Short notes, newest knowledge kept; each says what was seen, its cause and what 
   over each bar through KLayout's Python, merged across neighbouring bars.
 - The bias start-up on the extracted cell stopped at fast at 494 us in the 1 ms ramp, at a resistor link
   node. Fix: a maximum step of 0.1 us in benches/startup_bias.sp (4.75 us settling).
+- The whole filter with the extracted OTA and bias cost about 5x the schematic's time a clock cycle: Magic
+  gives every finger its own device (the OTA's 21 devices become 104). Fix: layout/merge_fingers.py merges
+  parallel fingers into one device (w, ng and the junction areas summed; the OTA back to 23 devices, the bias
+  to 55 with its resistor segments), which gives the stab bench's phase margin within 0.44 deg of the full
+  extraction (62.10 against 61.66 deg at fast). Still about 14 % slower a cycle than the schematics (tone at
+  tt, both runs side by side), which CI's time does not allow yet: open (signoff/pending, core_in_filter).
 
 ## Level shifter, clock generator and control logic
 

@@ -1,8 +1,8 @@
 # Recorded runs kept outside CI
 
-The whole-filter runs that CI does not carry (architecture, section 6: power-up, full-range step), with what
-was run, when, at which corner, what it printed, and what failed. Every figure here is from the schematic
-(no block is drawn yet) and names the run that made it.
+The runs that CI does not carry (architecture, section 6: power-up, full-range step, the crossings, the whole
+filter with the drawn core), with what was run, when, at which corner, what it printed, and what failed. Every
+figure here names the run that made it and is from the schematic unless its run says "extracted".
 
 How they run: `make powerup` and `make fullstep` call `signoff sim benches/recorded.toml BENCH --corner C`
 (the configuration lists the same cells as signoff/cunsc.toml and includes the locked limits; its [spice]
@@ -24,8 +24,10 @@ alone would give; ngspice's own analysis time is given beside them.
 - VDD first, VDDD up 7 us later (vddfirst_1us_en1, en0): READY at most 71 mV and 73 mV in VDDD's ramp; with
   EN high it rises 131.6 us after both supplies and the bias are up; largest |OUT - AGND| 0.32 V, in VDD's
   ramp, 1.1-1.2 mV once the bias is up. Ran to the end.
-- 1 ms ramps (ddfirst_1ms_en1, ddfirst_1ms_en0), VDDD ramps after a long VDD-up time, and the power-up at
-  slow: stopped with 'timestep too small' (trouble with node vdd); no figure.
+- 1 ms ramps (ddfirst_1ms_en1, ddfirst_1ms_en0) and VDDD ramps after a long VDD-up time: stopped with
+  'timestep too small' (trouble with node vdd); no figure. ddfirst_1us_en1 at slow and fast (rshunt 1e10):
+  ran to the end; READY 131.9 us after VDD passes 90 % at both, the bias within 2 % 127.6 and 128.1 us
+  before READY.
 - Full-range step at slow: OUT peaks at AGND + 1.1245 V (2.6245 V), 25 mV above the OTA's range (2.5998 V):
   out_in_range = 0. The four inner integrators stay inside (0.69 V to 2.23 V).
 
@@ -325,17 +327,128 @@ edge or on one, with IN at AGND - 0.8 V:
 - maximum step 60 ns, `.option sparse` (Sparse 1.3 in place of KLU; 06:47 UTC, 4 min 17 s wall, analysis
   254.2 s): `doAnalyses: TRAN:  Timestep too small; time = 9.76571e-05, timestep = 7.5e-20: trouble with node "vdd"`
 
+## Crossings (block benches, 2026-12-24, schematic)
+
+`signoff sim benches/crossings.toml BENCH --corner C` for each block bench (benches/crossings.toml adds five
+corners to signoff/cunsc.toml), one bench over the five corners at a time, three benches side by side, from
+22:30 UTC; the rows' mismatch samples ran with them where a row has `samples` (settle, peak, stab), except
+startup, run with `--samples 0` (its 20-sample row belongs to tt). Corners:
+
+| corner | process | VDD | temp | passives (res, cap) | VDDD |
+|---|---|---|---|---|---|
+| ff_hot_3v0 | ff | 3.0 V | 85 C | typical | 1.08 V |
+| ss_hot_3v0 | ss | 3.0 V | 85 C | typical | 1.08 V |
+| ff_cold_3v6 | ff | 3.6 V | -40 C | typical | 1.32 V |
+| ss_passive_bcs | ss | 3.0 V | -40 C | bcs | 1.08 V |
+| ff_passive_wcs | ff | 3.6 V | 85 C | wcs | 1.32 V |
+
+Worst figure of each row (the noise row carries its own 85 C at every corner):
+
+| row (limit) | ff_hot_3v0 | ss_hot_3v0 | ff_cold_3v6 | ss_passive_bcs | ff_passive_wcs |
+|---|---|---|---|---|---|
+| tg_ron (<= 20 kOhm) | 4.37 | 6.63 | 2.68 | 5.65 | 3.36 |
+| ls_delay (<= 20 ns), other ls rows | 2.16, met | 3.04, met | 1.44, met | 2.99, met | 1.65, met |
+| clkgen nonoverlap_12 / _21 (15-80 ns) | 28.6 / 28.6 | 34.4 / 34.4 | 15.2 / 15.2 | 21.2 / 21.2 | 25.5 / 25.5 |
+| clkgen early_lead (>= 5 ns), phase_edge, phase_duty | 12.4, met | 14.6, met | 7.1, met | 9.4, met | 10.9, met |
+| biasok rows | met | met | met | met | met |
+| settle (<= 1.0 us); 20 samples, largest | 0.677; 0.722 | 0.822; 0.851 | 0.630; 0.738 | 0.598; 0.673 | 0.716; 0.782 |
+| peak_ratio (>= 3); 20 samples, smallest | 4.83; 4.56 | 4.04; 3.83 | 6.61; 5.97 | 5.45; 5.01 | 5.90; 5.49 |
+| stability (>= 60 deg); 20 samples, smallest | 70.5; 69.4 | 71.6; 70.8 | 70.6; 69.3 | 69.7; 68.5 | 72.1; 71.0 |
+| pole_ratio (>= 4); 20 samples, smallest | 5.48; 5.18 | 5.58; 5.29 | 5.83; 5.39 | 5.43; 5.06 | 6.03; 5.70 |
+| range_gain_low / _high (>= 60 dB) | **44.7 / 54.6** | **43.9 / 53.5** | 82.6 / 70.8 | 67.6 / 71.8 | 81.7 / 71.8 |
+| range_gain_inner (>= 66 dB) | 75.0 | 73.8 | 75.3 | 80.7 | 77.0 |
+| startup (<= 50 us), line_sensitivity (<= 3 %/V) | 5.23, 0.10 | 3.82, 0.10 | 3.40, 0.21 | 4.16, 0.19 | 5.40, 0.11 |
+| noise (<= 220 uV rms, 85 C) | 189.5 | 204.2 | 189.6 | 209.4 | 185.5 |
+| ctrl rows (logic as kit-cell transistors) | **stopped** | met (32) | **stopped** | **stopped** | met (32) |
+
+What missed:
+- The OTA's range at VDD 3.0 V hot: the DC gain at AGND - 1.1 V and + 1.1 V (0.4 V and 2.6 V) falls to
+  44.7 and 54.6 dB at ff_hot_3v0 (60 dB reached out to -0.99 V and +1.04 V about AGND) and 43.9 and 53.5 dB at
+  ss_hot_3v0 (-0.99, +1.03 V); over +-0.9 V it keeps 74 dB or more. The plan budgets the range at slow, cold
+  (architecture, section 5); hot, the cascodes' self-bias (I_ref R_sb, proportional to absolute temperature in
+  the weak-inversion core) grows while the cascodes' Vgs falls, so the output cascode's source (n10) rises and
+  the nmos end loses headroom; the pmos end likewise. Two attempts on the bias schematic (copies, outside the
+  project): both self-bias resistors from 350 um to 300 um and to 260 um of rppd. Neither gave a figure at the
+  hot crossings (the range bench stops there because OUT no longer reaches AGND - 1.3 V within 5 mV), and both
+  cost gain at the cold corners that pass now: at slow 71.4 / 71.8 dB (300 um) and 67.6 / 68.2 dB (260 um)
+  at the ends, at ff_cold_3v6 over +-0.9 V 70.7 dB and 67.1 dB against 75.3 dB. The mend belongs to the
+  output stage (wider output devices for a smaller saturation voltage, which redraws the OTA) and stays open
+  (signoff/pending, crossing_range_hot). What it costs the filter: only the step's overshoot reaches 1.1 V
+  (doc/runs.md, full-range step), where a gain of 45 dB instead of 60 dB moves that integrator's output by a
+  few tenths of a per cent while it lasts.
+- The control logic's bench (benches/ctrl.sp, the logic as kit-cell transistors, ideal supplies) stopped with
+  'timestep too small' (trouble with node clk) at ff_hot_3v0 (171.9 us, a falling CLK edge), ff_cold_3v6
+  (222.7 us) and ss_passive_bcs (283.35 us, bias_ok_lv's fall); it ran at the other two (32 reset edges, READY
+  low while bias_ok_lv is low). Attempts at ff_hot_3v0 on copies of the deck: `.option rshunt=1e10` stopped
+  at 187.5 us, the trapezoidal rule at 179.7 us. The cause is the one doc/failures.md gives for the
+  whole-filter stops (the lv cells' gate-tunnelling current in the kit's model); the logic's function at
+  these corners is what its gate netlist gives in Icarus, which every whole-filter bench but power runs.
+  Listed (signoff/pending, crossing_ctrl).
+- clkgen's non-overlap at ff_cold_3v6 is 15.2 ns against the 15 ns floor: met with 0.2 ns to spare.
+
+## Clock chain at slow and fast, 2026-12-24 (schematic)
+
+Copies of benches/chain.sp with other options, through a configuration beside signoff/cunsc.toml
+(`signoff sim ... chainX --corner C`), 22:32 to 22:46 UTC:
+- slow, without KLU (Sparse): stopped at 15.63 us (trouble with node vdd).
+- slow, vntol 1e-5 and abstol 1e-10: stopped at 35.16 us.
+- slow, gmin 1e-10: stopped at 39.06 us.
+- slow, reltol 1e-4 (signoff's) and trtol 7 in place of 1e-5 and 50: stopped at 39.06 us.
+- fast, the same reltol 1e-4 deck: ran to the end: 32 clk_run edges with rst high, 31 rising edges of p1
+  with the integrators' reset high, READY 33.72 clock periods after EN, non-overlap 21.9 ns both ways,
+  early lead 9.40 ns.
+- tt, the same reltol 1e-4 deck: stopped at 48.83 us.
+The committed deck (reltol 1e-5) runs at tt; at fast the reltol 1e-4 copy runs; at slow nothing tried runs
+past 39.06 us. The chain rows stay open (signoff/pending).
+
+## Power-up, third attempts (2026-12-24, rshunt 1e10)
+
+benches/powerup.tcl now writes rshunt 1e10 (the clock chain's mend at tt) with reltol 1e-5 and trtol 50;
+maximum step 20 ns, one case a run (`POWERUP_CASES=... POWERUP_JOBS=1 POWERUP_TMAX=20n signoff sim
+benches/recorded.toml powerup --corner C --out ...`), from 22:37 UTC:
+- tt, ddfirst_1ms_en1: stopped at 321.2 us (trouble with node vdd), VDD in its 1 ms ramp; 351 s wall.
+- tt, ddfirst_1ms_en0: stopped at 518.2 us (trouble with node vdd), VDD in its ramp near 1.5 V; 421 s wall.
+- slow, ddfirst_1us_en1 (VDDD up, CLK running, EN high, VDD at 0 V for 1 ms then up in 1 us): ran to the end
+  (1209 s wall beside other runs, 118,585 timepoints), the first power-up run at slow to do so. Printed
+  (schematic): READY at most 49 nV while VDD was at 0 V; bias within 2 % at 1005.2 us; READY at 1132.8 us,
+  131.9 us after VDD passed 90 % and 127.6 us after the bias was within 2 % (bias2_after_ready -127.6 us,
+  the plan's figure wants <= 0); the largest |OUT - AGND| before READY, 1.17 V, at 1001.3 us in VDD's ramp
+  before the OTAs are biased; from the bias within 2 % until READY at most 0.85 mV (read from the run's data
+  file).
+- fast, ddfirst_1us_en1: ran to the end (1293 s wall, 115,530 timepoints). Printed (schematic): READY at most
+  4.8 uV while VDD was at 0 V; bias within 2 % at 1004.7 us; READY 131.9 us after VDD passed 90 %, 128.1 us
+  after the bias; the largest |OUT - AGND| before READY 0.60 V at 1001.0 us in VDD's ramp, at most 1.6 mV
+  from the bias within 2 % until READY.
+
+## The whole filter with the drawn core (tone, tt, 2026-12-24)
+
+`signoff sim benches/core.toml tone --corner tt` (the configuration `make core-tone` runs), started 22:41 UTC
+beside the same bench on the schematics (`signoff sim signoff/cunsc.toml tone --corner tt`) and other runs.
+cunsc_ota (all five) and cunsc_bias are their Magic extractions (`signoff extract`, wiring capacitance,
+parallel fingers merged by layout/merge_fingers.py); the switches, level shifters and clock generator are
+schematics; the logic runs in Icarus.
+
+| | gain_1k_db | atten_4k2_db | s a cycle | timepoints a cycle | iterations a point |
+|---|---|---|---|---|---|
+| drawn core, extracted | -0.0837 | 45.891 | 4.74 | 718 | 4 |
+| schematics | -0.0839 | 45.901 | 4.13 | 719 | 4 |
+
+The drawn core moves the tone figures by 0.0002 dB and 0.010 dB; a cycle costs 14.7 % more at the same
+timepoints and iterations, so the cost is in each iteration (two more devices an OTA for the input pair's
+end dummies, the bias's resistor segments, about 125 wiring capacitances an OTA). On the stab bench at fast
+the merged netlist gave a phase margin of 62.10 deg and a pole ratio of 4.284 against Magic's full
+extraction's 61.66 deg and 4.247.
+
 ## Not run
 
 - Power-up with 1 ms ramps: ddfirst_1ms_en1 (the plan's R4 case, and with it the plan's figure "time from
-  READY to bias within 2 %" on a slow VDD) stopped twice at reltol 1e-4 and was not run again at 1e-5;
-  vddfirst_1ms_en1 and vddfirst_1ms_en0 were not run. ddfirst_1ms_en0 stopped at reltol 1e-4 and at 1e-5
-  with a 20 ns maximum step, both with VDD near 1.5 V in its ramp.
-- Power-up at slow and fast: the most important case (ddfirst_1us_en1) stopped at slow at reltol 1e-4 and
-  at 1e-5, each in the reset count after VDD came up, so READY's rise at slow is not recorded (READY
-  stayed at 49 nV for the millisecond with VDD at 0 V in both); fast was not run.
+  READY to bias within 2 %" on a slow VDD) stopped three times (twice at reltol 1e-4, once at 1e-5 with
+  rshunt 1e10); ddfirst_1ms_en0 three times (reltol 1e-4; 1e-5; 1e-5 with rshunt 1e10), each with VDD in its
+  ramp; vddfirst_1ms_en1 and vddfirst_1ms_en0 were not run.
+- Power-up at slow and fast: only ddfirst_1us_en1 (it ran at both with rshunt 1e10, after two stops at slow
+  with 1e12); the other cases were not run there.
 - `make powerup` as one call over all eight cases: not run; the cases ran one or two at a time through
   POWERUP_CASES, one at a time, as listed above, and not all with the options the bench now carries
-  (reltol 1e-5, trtol 50).
+  (reltol 1e-5, trtol 50, rshunt 1e10).
 - The full-range step at tt and fast, and from a settled -0.8 V start (the ideal ladder's figure only).
 
