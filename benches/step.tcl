@@ -6,6 +6,8 @@
 # the first falling edge of p2e after t_step; OUT - AGND of both runs is read 5 ns before each of 100 edges and
 # their difference compared with 0.5 V times the model's unit-step response (model/cunsc_step_ideal.txt: capgen's
 # ideal ladder until the timed model lands) by meas/step.tcl, which prints err_max_mv (schematic).
+# Both runs take reltol 3e-5 in place of the harness's 1e-4: at 1e-4 five of eight step runs at slow stopped with
+# 'timestep too small' (CI of 2026-12-24 and its reruns; doc/failures.md), at 3e-5 they ran in one attempt.
 
 source [file join [file dirname [info script]] wfrun.tcl]
 
@@ -23,6 +25,7 @@ Vin in_s 0 PWL(0 {vdd/2} @TSTEP@ {vdd/2} {@TSTEP@ + 2n} {vdd/2 + @AMP@})
 .control
 set num_threads=1
 save v(OUT) v(AGND) v(xdut.p2e) v(READY)
+option reltol=3e-5
 tran 20n @TSTOP@ 0 60n
 rusage totiter
 meas tran t_ready when v(READY)=0.6 rise=1

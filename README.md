@@ -45,21 +45,21 @@ run, figures are from `signoff run` on each configuration in `.ci/run`'s clean-c
 
 | row | limit | figure (worst corner) | from | status |
 |---|---|---|---|---|
-| tr_gain_1k, tr_gain_1k_tt (tone) | -0.3 to 0.3 dB | @TONEG@ | schematic | met at every corner |
-| tr_atten_4k2, tr_atten_4k2_tt (tone) | >= 34 dB | @TONEA@ | schematic | met at every corner |
+| tr_gain_1k, tr_gain_1k_tt (tone) | -0.3 to 0.3 dB | -0.0842 dB (fast); tt -0.0839, slow -0.0833 | schematic | met at every corner |
+| tr_atten_4k2, tr_atten_4k2_tt (tone) | >= 34 dB | 45.86 dB (fast); tt 45.90, slow 45.90 | schematic | met at every corner |
 | step_match (against capgen's ideal ladder) | <= 5 mV | @STEP@ | schematic | met at every corner |
-| psrr (stretch, tt, 218 cycles) | >= 45 dB | @PSRR@ | schematic | printed |
-| thd (stretch, tt, 346 cycles) | <= -60 dB | @THD@ | schematic | printed |
-| power (tt, logic as transistors) | <= 1.5 mW | @POWER@ | schematic | met |
+| psrr (stretch, tt, 282 cycles) | >= 45 dB | @PSRR@ | schematic | printed |
+| thd (stretch, tt, 346 cycles) | <= -60 dB | -67.8 dB | schematic | printed |
+| power (tt, logic as transistors) | <= 1.5 mW | 1.023 mW | schematic | met |
 | peak_ratio | >= 3 | 5.55 (fast) extracted; 5.40 (fast) schematic | both | met |
-| settle (slow, heaviest load) | <= 1.0 us | @SETTLEX@ extracted; 0.847 us schematic | both | met |
+| settle (slow, heaviest load) | <= 1.0 us | 0.870 us (slow) extracted; 0.847 us schematic | both | met |
 | stability | >= 60 deg | 61.7 deg (fast) extracted; 68.8 deg (fast) schematic with the layout allowance | both | met |
 | pole_ratio (node poles over crossover) | >= 4 | 4.25 (fast) extracted; 5.12 (fast) schematic with the allowance | both | met |
-| noise (estimate: .noise of the OTAs plus folded kT/C, 85 C) | <= 220 uV rms | @NOISEX@ extracted; @NOISE@ schematic | both | met |
-| startup (1 us and 1 ms ramps) | <= 50 us | 5.20 us (slow) extracted; @STARTUP@ schematic | both | met |
-| range_gain_low, _high, _inner (OTA DC gain at AGND -1.1, +1.1 V; over +-0.9 V) | >= 60, 60, 66 dB | @RANGE@ | schematic | met |
-| mismatch, 20 samples: stability (fast), pole ratio (fast), peak ratio (fast), settle (slow) | as the rows | @MISM@ | schematic | met |
-| latchup_ties, latchup_tie_distance (own LU.b: N+ outside a well within 20 um of a substrate tie) | 0 pieces; <= 20 um | @LUB@ | layout | met |
+| noise (estimate: .noise of the OTAs plus folded kT/C, 85 C) | <= 220 uV rms | 198.4 uV rms (slow) extracted; 199.9 uV rms (slow) schematic | both | met |
+| startup (1 us and 1 ms ramps) | <= 50 us | 5.20 us (slow) extracted; 5.11 us (slow) schematic | both | met |
+| range_gain_low, _high, _inner (OTA DC gain at AGND -1.1, +1.1 V; over +-0.9 V) | >= 60, 60, 66 dB | 71.6, 71.2, 76.5 dB (slow, fast, fast) | schematic | met |
+| mismatch, 20 samples: stability (fast), pole ratio (fast), peak ratio (fast), settle (slow) | as the rows | stability 67.6 deg, pole ratio 4.86, peak ratio 5.08, settle 0.953 us (worst of 20 each) | schematic | met |
+| latchup_ties, latchup_tie_distance (own LU.b: N+ outside a well within 20 um of a substrate tie) | 0 pieces; <= 20 um | 0; 11.72 um (OTA), 5.44 um (bias) | layout | met |
 | wide_line_space (own: Metal1 0.22 um, Metal2-5 0.24 um, 0.6 um past 10 um, TopMetal2 5 um) | 0 places | 0 (OTA, switch, bias) | layout | met |
 | startup_mismatch (tt, 20 samples) | <= 50 us | 6 of 20 samples stop in the 1 ms ramp | schematic | pending |
 | clock chain (logic as transistors, whole-filter supplies): reset cycles, non-overlap, lead | >= 32; 15-80 ns; >= 5 ns | tt: 32, 23.7 ns, 10.2 ns; slow and fast stop | schematic | pending |
@@ -82,11 +82,11 @@ run is faster.
 
 | bench | logic | clock cycles | runs in CI | tt s/cycle (CI) |
 |---|---|---|---|---|
-| tone | Icarus | 218 | 3 | @TONES@ |
+| tone | Icarus | 218 | 3 | 5.42 (slow 5.58, fast 5.25) |
 | step | Icarus | 144 | 6 | @STEPS@ |
-| psrr | Icarus | 218 | 1 | @PSRRS@ |
-| thd | Icarus | 346 | 1 | @THDS@ |
-| power | transistors | 56 | 1 | @POWERS@ |
+| psrr | Icarus | 282 | 1 | @PSRRS@ |
+| thd | Icarus | 346 | 1 | 4.88 |
+| power | transistors | 56 | 1 | 26.6 |
 
 The tone bench at tt cost 13.2 s a cycle with the logic as transistors (reltol 1e-5, 741 timepoints a cycle
 in the older measurement) and about 5.3 s with the logic in Icarus (reltol 1e-4, about 720 timepoints a cycle)

@@ -70,6 +70,19 @@ Short notes, newest knowledge kept; each says what was seen, its cause and what 
 - The next-stage load's switches in the harness switched 60 ns away from cunsc's own phase edges and
   added about 100 timepoints a cycle. Fix: they switch with cunsc's edges (30 ns non-overlap from CLK).
 
+- The step bench at slow gave no figure in the clean-clone CI run: both runs (with and without the step), logic
+  in Icarus at reltol 1e-4, stopped with 'timestep too small' (cause unrecorded by ngspice) in attempts of
+  60, 53 and 47 ns maximum step (the run without the step ran at the third); reruns with 41 ns and 30 ns
+  stopped at 148 us and 1.9 us, with xtrtol 1 at 1.9 us. Five of eight runs at slow stopped. Fix: the step
+  bench's runs take reltol 3e-5 (about 1,100 timepoints a cycle against 720, so about half as much CPU again);
+  at slow that ran in one attempt (err_max 0.68 mV).
+- The psrr bench's CI form, cut to 218 clock cycles (128 samples, 0.5 ms) to save CPU, gave no figure in
+  the clean-clone CI run: the fit of DC, two tones and the ladder's modes over that window had a condition
+  number of 2.4e4 (fit.tcl refuses above 1e4). Fix: back to 282 cycles and 192 samples (0.75 ms).
+- The stab bench on the extracted OTA at slow did not finish in 15 minutes in CI (it ran in 3 minutes alone):
+  each of its four analyses repeats the operating point through gmin stepping, and the bench ran at a lower
+  priority beside sixteen whole-filter runs. Fix: 30 minutes for that bench.
+
 ## OTA and bias reference
 
 - Noise estimate 3.16 mV rms against the 220 uV limit (first cut, tt at 85 C). Cause: the input pair
