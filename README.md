@@ -47,16 +47,16 @@ run, figures are from `signoff run` on each configuration in `.ci/run`'s clean-c
 |---|---|---|---|---|
 | tr_gain_1k, tr_gain_1k_tt (tone) | -0.3 to 0.3 dB | -0.0842 dB (fast); tt -0.0839, slow -0.0833 | schematic | met at every corner |
 | tr_atten_4k2, tr_atten_4k2_tt (tone) | >= 34 dB | 45.86 dB (fast); tt 45.90, slow 45.90 | schematic | met at every corner |
-| step_match (against capgen's ideal ladder) | <= 5 mV | @STEP@ | schematic | met at every corner |
-| psrr (stretch, tt, 282 cycles) | >= 45 dB | @PSRR@ | schematic | printed |
+| step_match (against capgen's ideal ladder) | <= 5 mV | 0.677 mV (slow; reltol 3e-5); tt 0.632, fast 0.637 | schematic | met at every corner |
+| psrr (stretch, tt, 282 cycles) | >= 45 dB | 63.5 dB | schematic | printed |
 | thd (stretch, tt, 346 cycles) | <= -60 dB | -67.8 dB | schematic | printed |
 | power (tt, logic as transistors) | <= 1.5 mW | 1.023 mW | schematic | met |
-| peak_ratio | >= 3 | 5.55 (fast) extracted; 5.40 (fast) schematic | both | met |
-| settle (slow, heaviest load) | <= 1.0 us | 0.870 us (slow) extracted; 0.847 us schematic | both | met |
-| stability | >= 60 deg | 61.7 deg (fast) extracted; 68.8 deg (fast) schematic with the layout allowance | both | met |
-| pole_ratio (node poles over crossover) | >= 4 | 4.25 (fast) extracted; 5.12 (fast) schematic with the allowance | both | met |
-| noise (estimate: .noise of the OTAs plus folded kT/C, 85 C) | <= 220 uV rms | 198.4 uV rms (slow) extracted; 199.9 uV rms (slow) schematic | both | met |
-| startup (1 us and 1 ms ramps) | <= 50 us | 5.20 us (slow) extracted; 5.11 us (slow) schematic | both | met |
+| peak_ratio | >= 3 | 5.55 (fast) extracted, margin 2.55; 5.40 (fast) schematic | both | met |
+| settle (slow, heaviest load) | <= 1.0 us | 0.870 us (slow) extracted, margin 0.130 us; 0.847 us schematic | both | met |
+| stability | >= 60 deg | 61.7 deg (fast) extracted, margin 1.7 deg; 68.8 deg (fast) schematic with the layout allowance | both | met |
+| pole_ratio (node poles over crossover) | >= 4 | 4.25 (fast) extracted, margin 0.25; 5.12 (fast) schematic with the allowance | both | met |
+| noise (estimate: .noise of the OTAs plus folded kT/C, 85 C) | <= 220 uV rms | 198.4 uV rms (slow) extracted, margin 21.6 uV; 199.9 uV rms (slow) schematic | both | met |
+| startup (1 us and 1 ms ramps) | <= 50 us | 5.20 us (slow) extracted, margin 44.8 us; 5.11 us (slow) schematic | both | met |
 | range_gain_low, _high, _inner (OTA DC gain at AGND -1.1, +1.1 V; over +-0.9 V) | >= 60, 60, 66 dB | 71.6, 71.2, 76.5 dB (slow, fast, fast) | schematic | met |
 | mismatch, 20 samples: stability (fast), pole ratio (fast), peak ratio (fast), settle (slow) | as the rows | stability 67.6 deg, pole ratio 4.86, peak ratio 5.08, settle 0.953 us (worst of 20 each) | schematic | met |
 | latchup_ties, latchup_tie_distance (own LU.b: N+ outside a well within 20 um of a substrate tie) | 0 pieces; <= 20 um | 0; 11.72 um (OTA), 5.44 um (bias) | layout | met |
@@ -83,16 +83,19 @@ run is faster.
 | bench | logic | clock cycles | runs in CI | tt s/cycle (CI) |
 |---|---|---|---|---|
 | tone | Icarus | 218 | 3 | 5.42 (slow 5.58, fast 5.25) |
-| step | Icarus | 144 | 6 | @STEPS@ |
-| psrr | Icarus | 282 | 1 | @PSRRS@ |
+| step (reltol 3e-5) | Icarus | 144 | 6 | 12.3 (slow 12.8, fast 12.2; reltol 3e-5, CPU of the run with the step) |
+| psrr | Icarus | 282 | 1 | 4.86 |
 | thd | Icarus | 346 | 1 | 4.88 |
 | power | transistors | 56 | 1 | 26.6 |
 
 The tone bench at tt cost 13.2 s a cycle with the logic as transistors (reltol 1e-5, 741 timepoints a cycle
 in the older measurement) and about 5.3 s with the logic in Icarus (reltol 1e-4, about 720 timepoints a cycle)
-with a few other runs beside it (doc/runs.md). The aim of 3 s a cycle is not reached: at looser reltol the
-running filter stops with 'timestep too small' (doc/failures.md). `.ci/run` on a clean clone took @CIMIN@
-minutes on 8 cores and @CICPU@ CPU-minutes in all.
+with a few other runs beside it (doc/runs.md); the step bench's runs take reltol 3e-5 (about 1,050 timepoints
+a cycle), since at 1e-4 they stopped at slow. The aim of 3 s a cycle is not reached: at looser reltol the
+running filter stops with 'timestep too small' (doc/failures.md). `.ci/run` on a clean clone took 31.5
+minutes on 8 cores and 224 CPU-minutes in all (2026-12-24, commit e8b8f88: SIGNOFF PASS for cunsc_ota and
+cunsc_bias, SIGNOFF OPEN for cunsc); the aims of 30 minutes and 200 CPU-minutes are missed (signoff/pending,
+ci_time). With the drawn core in the whole filter a cycle costs about 14.7 % more (doc/runs.md).
 
 ## Set-up and use
 
