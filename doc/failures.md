@@ -125,7 +125,10 @@ Short notes, newest knowledge kept; each says what was seen, its cause and what 
   (tail sigma 4.1 %, correlation -0.69 with the settling time), not the I3 copy error (sigma 3.8 %), so the
   tracking I6 sink was not added.
 - Startup with mismatch at tt: 6 of 20 samples stop with 'timestep too small' at xb2.pa1 near 0.56 ms of the
-  1 ms ramp, where bias_ok switches. Open (signoff/pending).
+  1 ms ramp, where bias_ok switches (again 6 in CI). Attempts on copies of benches/startup.sp: a 0.1 us
+  maximum step, 8 of 20 stopped; reltol 3e-5, all 20 ran at tt (worst 13.7 us against 50 us) but the nominal
+  run at fast stopped at 0.49 ms; reltol 1e-5, 1 of 20 stopped at tt; reltol 3e-5 with 0.1 us, 3 of 20. The
+  stop moves with the solver's settings, as the whole-filter stops do. Open (signoff/pending).
 - peak_ratio on the extracted OTA found no quiescent current: benches/peak.sp probed M10's drain current by its
   schematic device name, which extraction renumbers and splits into fingers. Fix: a 10x copy of M10 in the
   bench, held at M10's gate and drain nets (whose names survive extraction), reads the current.
