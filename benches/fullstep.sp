@@ -27,11 +27,9 @@ Vin in_s 0 PWL(0 0 1u {vdd/2 - 0.8} {tstep} {vdd/2 - 0.8} {tstep + 2n} {vdd/2 + 
 set num_threads=1
 save v(OUT) v(AGND) v(IN) v(READY) v(xdut.v1) v(xdut.v2) v(xdut.v3) v(xdut.v4) v(VDD) v(VDDD)
 tran 20n 630.078u 0 60n
-rusage totiter
 set wr_singlescale
 set wr_vecnames
 wrdata fullstep.dat v(OUT) v(AGND) v(IN) v(READY) v(xdut.v1) v(xdut.v2) v(xdut.v3) v(xdut.v4) v(VDD) v(VDDD)
-rusage time
 let tclk = 3.90625e-6
 let tstep = 60.25*tclk
 let vm = v(VDDD)[length(v(VDDD)) - 1] / 2

@@ -27,7 +27,6 @@ set num_threads=1
 save v(OUT) v(AGND) v(xdut.p2e) v(READY)
 option reltol=3e-5
 tran 20n @TSTOP@ 0 60n
-rusage totiter
 meas tran t_ready when v(READY)=0.6 rise=1
 let late = t_ready - (@TSTEP@ - 2*3.90625u)
 if late > 0

@@ -17,7 +17,6 @@ Bin in_s 0 V = {vdd/2} + (time < t0 ? 0 : (time < t0 + tr ? 0.5*(1 - cos(pi*(tim
 set num_threads=1
 save v(OUT) v(AGND) v(IN) v(xdut.p2e) v(READY)
 tran 20n 0.85m 0 60n
-rusage totiter
 meas tran t_ready when v(READY)=0.6 rise=1
 if t_ready > 148u
   echo "READY came too late for the tone window (t_ready = $&t_ready)"

@@ -41,6 +41,13 @@ namespace eval ::wf {
     variable cosim_xtrtol 7
 }
 
+# the kit's standard cells as SPICE (the control logic's gates as transistors); an error when missing
+proc ::wf::stdcell_spice {} {
+    set std [file join [env PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    if {![file exists $std]} { error "kit standard cells $std are missing" }
+    return $std
+}
+
 # the lines that put the control logic of FORM into a deck in DIR; cosim compiles DIR/ctrl.vvp first
 proc ::wf::logic {dir form} {
     variable root
@@ -51,9 +58,8 @@ proc ::wf::logic {dir form} {
     set kit [file join [env PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell]
     set opt ".option [dict get $options $form]\n.param wf_ramp = [dict get $ramp $form]"
     if {$form eq "gates"} {
-        set std [file join $kit spice sg13g2_stdcell.spice]
-        if {![file exists $std]} { error "kit standard cells $std are missing" }
-        return [join [list ".include $std" ".include [file join $root spice cunsc_ctrl_gates.sp]" $opt] \n]
+        set gates [file join $root spice cunsc_ctrl_gates.sp]
+        return [join [list ".include [stdcell_spice]" ".include $gates" $opt] \n]
     }
     set cells [list [file join $kit verilog sg13g2_stdcell.v] [file join $kit verilog sg13g2_udp.v]]
     foreach c $cells { if {![file exists $c]} { error "kit cell model $c is missing" } }
@@ -94,8 +100,7 @@ proc ::wf::deck {dir name title body {form cosim} {harness 1}} {
         puts $f [string map [list {$ROOT} $root] $text]
         set body [with_usage [for_form $body $form]]
     } elseif {$form eq "gates"} {
-        set std [file join [env PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
-        if {![file exists $std]} { close $f; error "kit standard cells $std are missing" }
+        if {[catch stdcell_spice std]} { close $f; error $std }
         puts $f ".include $std"
     } elseif {$form ne "none"} {
         close $f; error "a deck without the harness takes logic form gates or none, not '$form'"
@@ -146,8 +151,9 @@ proc ::wf::logval {log name} {
 }
 
 # The maximum steps of successive attempts. A whole-filter run can stop with 'timestep too small' at a clock edge:
-# Newton fails in the kit's lv logic cells (their gate-current model; doc/failures.md) at a point that moves with
-# any small change of the time steps. A run that stops so is run again from the start with the next maximum step;
+# with the logic as transistors Newton fails in the kit's lv cells (their gate-current model; doc/failures.md);
+# with the logic in Icarus ngspice records no cause; either way the point moves with any small change of the
+# time steps. A run that stops so is run again from the start with the next maximum step;
 # any other error, or a stop in every attempt, fails the bench. The attempts are reported.
 namespace eval ::wf { variable tmax_attempts {gates {60n 53n 47n} cosim {60n 53n 47n}} }
 

@@ -103,10 +103,12 @@ that covers it now ("not yet" where nothing does).
        and fault reruns.
      - serious
      - the logic in Icarus in every whole-filter run but power, one tone run in each form at tt measured
-       first; trtol through xtrtol; psrr's CI form cut to the tone bench's window.
+       first; trtol through xtrtol; psrr's CI form at 282 cycles (the tone bench's 218-cycle window gave an
+       ill-conditioned fit); the step bench at reltol 3e-5, where 1e-4 stopped at slow.
      - doc/runs.md (the two forms compared: 13.2 against about 5.3 s a cycle, figures within 0.002 and
-       0.013 dB); README CPU table; CI time and summed CPU of the clean-clone run. The aim of 3 s a cycle is
-       not reached (signoff/pending, ci_time)
+       0.013 dB); README CPU table; CI time and summed CPU of the clean-clone run (31.5 minutes, 224
+       CPU-minutes). The aims of 3 s a cycle, 30 minutes and 200 CPU-minutes are not reached
+       (signoff/pending, ci_time)
    * - R14
      - The drawn OTA loses its phase margin at fast: on i4p1 the side-node and mirror-gate poles cost 19 deg,
        and a layout's 25 fF on na and 20 fF on xa leave about 55.6 deg.
@@ -121,7 +123,8 @@ that covers it now ("not yet" where nothing does).
      - mismatch rows at the corner where each row is tightest; a tracking I6 sink if the samples show the need
        (they did not: settling's spread follows the reference current, not I3).
      - stability_mismatch, pole_ratio_mismatch, peak_ratio_mismatch (fast), settle_mismatch (slow),
-       startup_mismatch (tt), 20 fixed-seed samples each
+       startup_mismatch (tt), 20 fixed-seed samples each; startup_mismatch gives 14 of its 20 (the others
+       stop in the simulator, signoff/pending)
    * - R16
      - An OTA bench with fixed bias voltages cannot judge peak_ratio: the tail and the I6 sinks stop tracking.
      - serious

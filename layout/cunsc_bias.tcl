@@ -406,20 +406,9 @@ pin vss m3 40.0 0.0
 select top cell
 gds write $out/cunsc_bias.gds
 
-# Magic leaves EXTBlock out of rppd: add it over each bar's pSD, merged across close bars.
+# Magic leaves EXTBlock out of rppd: layout/gds_post.py adds it over each bar's pSD, merged across close bars
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
-exec $python -c {
-import sys
-import klayout.db as db
-layout = db.Layout()
-layout.read(sys.argv[1])
-top = layout.top_cell()
-psd = db.Region(top.begin_shapes_rec(layout.layer(14, 0)))
-body = db.Region(top.begin_shapes_rec(layout.layer(128, 0)))
-grow = int(0.16 / layout.dbu)
-top.shapes(layout.layer(111, 0)).insert(psd.interacting(body).sized(grow).sized(-grow))
-layout.write(sys.argv[1])
-} $out/cunsc_bias.gds
+exec $python layout/gds_post.py $out/cunsc_bias.gds --extblock-bars
 
 } message]} {
     puts stderr "cunsc_bias.tcl: $message"

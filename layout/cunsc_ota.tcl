@@ -491,19 +491,7 @@ port_label vbn m3 $bx [expr {$vy0 - 1.9}]
 select top cell
 gds write $out_dir/cunsc_ota.gds
 
-# Magic writes no ThickGateOx between cells and no EXTBlock on rppd: one ThickGateOx over the whole block
-# (every device is 3.3 V) and EXTBlock over each resistor's poly, grown by 0.18 um (Rppd.d).
+# Magic writes no ThickGateOx between cells and no EXTBlock on rppd (layout/gds_post.py adds them)
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
-exec $python -c {
-import sys, klayout.db as db
-path = sys.argv[1]
-layout = db.Layout(); layout.read(path)
-top = layout.top_cell()
-poly, extblock, thickox = (layout.layer(n, 0) for n in (5, 111, 44))
-for cell in layout.each_cell():
-    if cell.name.startswith("rppd"):
-        cell.shapes(extblock).insert(cell.bbox_per_layer(poly).enlarged(int(0.18 / layout.dbu)))
-top.shapes(thickox).insert(top.bbox().enlarged(int(0.5 / layout.dbu)))
-layout.write(path)
-} $out_dir/cunsc_ota.gds
+exec $python layout/gds_post.py $out_dir/cunsc_ota.gds --extblock-cells --thick-oxide
 quit -noprompt

@@ -81,15 +81,7 @@ port_label vss m1 0 $vss_y
 select top cell
 gds write $out_dir/cunsc_tg.gds
 
-# Magic writes ThickGateOx only inside the device cells: one shape over the whole cell covers the ties too
-# (every device is 3.3 V).
+# Magic writes ThickGateOx only inside the device cells (layout/gds_post.py adds one over the cell)
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
-exec $python -c {
-import sys, klayout.db as db
-path = sys.argv[1]
-layout = db.Layout(); layout.read(path)
-top = layout.top_cell()
-top.shapes(layout.layer(44, 0)).insert(top.bbox().enlarged(int(0.5 / layout.dbu)))
-layout.write(path)
-} $out_dir/cunsc_tg.gds
+exec $python layout/gds_post.py $out_dir/cunsc_tg.gds --thick-oxide
 quit -noprompt

@@ -1,0 +1,47 @@
+"""Adds to a GDS written by Magic the layers that Magic leaves out (kit notes: drawn layouts, IHP).
+
+usage: gds_post.py GDS [--thick-oxide] [--extblock-cells] [--extblock-bars]
+
+  --thick-oxide     one ThickGateOx (44/0) over the whole top cell, grown by 0.5 um: Magic writes it only
+                    inside the device cells, and every device of the project's drawn cells is 3.3 V
+  --extblock-cells  EXTBlock (111/0) over each rppd cell's poly, grown by 0.18 um (Rppd.d)
+  --extblock-bars   EXTBlock over the pSD of every resistor bar (pSD touching the resistor body, 128/0),
+                    closed by 0.16 um so that bars side by side share one shape (EXTB.b)
+
+The file is rewritten in place.
+"""
+import sys
+
+import klayout.db as db
+
+FLAGS = ("--thick-oxide", "--extblock-cells", "--extblock-bars")
+
+
+def main(argv):
+    paths = [a for a in argv if not a.startswith("--")]
+    flags = [a for a in argv if a.startswith("--")]
+    if len(paths) != 1 or not flags or any(f not in FLAGS for f in flags):
+        print(__doc__.strip().splitlines()[2], file=sys.stderr)
+        return 2
+    path = paths[0]
+    layout = db.Layout()
+    layout.read(path)
+    top = layout.top_cell()
+    if "--extblock-cells" in flags:
+        poly, extblock = layout.layer(5, 0), layout.layer(111, 0)
+        for cell in layout.each_cell():
+            if cell.name.startswith("rppd"):
+                cell.shapes(extblock).insert(cell.bbox_per_layer(poly).enlarged(int(0.18 / layout.dbu)))
+    if "--extblock-bars" in flags:
+        psd = db.Region(top.begin_shapes_rec(layout.layer(14, 0)))
+        body = db.Region(top.begin_shapes_rec(layout.layer(128, 0)))
+        grow = int(0.16 / layout.dbu)
+        top.shapes(layout.layer(111, 0)).insert(psd.interacting(body).sized(grow).sized(-grow))
+    if "--thick-oxide" in flags:
+        top.shapes(layout.layer(44, 0)).insert(top.bbox().enlarged(int(0.5 / layout.dbu)))
+    layout.write(path)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -134,7 +134,7 @@ signoff or the kit is missing.
 | spice/ | one block a file, hand-written: cunsc (top), cunsc_ota, cunsc_bias, cunsc_tg, cunsc_ls, cunsc_clkgen; generated: cunsc_caps, cunsc_loads (capgen), cunsc_ctrl_gates (syn/) |
 | rtl/, syn/ | the control logic in SystemVerilog, its Yosys script and gate netlist |
 | benches/ | ngspice decks and command benches; `wf_common.inc` is the whole-filter harness, `ctrl_cosim.*` the logic in Icarus |
-| layout/ | Magic Tcl scripts of the drawn cells (cunsc_ota, cunsc_bias, cunsc_tg); `png.py`, which renders doc/*_layout.png; `merge_fingers.py`, which merges the extracted fingers for whole-filter runs (tests/merge.test) |
+| layout/ | Magic Tcl scripts of the drawn cells (cunsc_ota, cunsc_bias, cunsc_tg); `gds_post.py`, which adds the layers Magic leaves out of their GDS; `png.py`, which renders doc/*_layout.png; `merge_fingers.py`, which merges the extracted fingers for whole-filter runs (tests/merge.test) |
 | meas/ | the benches' own measurement scripts (Tcl), tested by tests/meas.test and tests/chain.test; `rules.py`, the own LU.b and wide-line spacing checks on the built layouts (KLayout's Python), tested by tests/rules.test on the small layouts in tests/cases/rules/ |
 | model/ | generated: capacitor values, the ideal ladder's step response and natural modes |
 | signoff/ | the locked limits (copies), the configurations (cunsc, cunsc_ota, cunsc_bias), the pending list |
