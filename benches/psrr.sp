@@ -1,9 +1,10 @@
 cunsc psrr: whole filter on transistors, a 50 mV 1 kHz tone on VDD (CI form)
 * IN rests at VDD/2 from its own source; AGND comes from its own DC source (never from VDD), so the tone reaches
 * OUT - AGND only through the circuit. The tone on VDD fades in with a raised cosine over 0.2 ms from 150 us
-* (after READY); the last 192 output samples (0.75 ms, ending at 1.1 ms: 282 clock cycles) are fitted by
-* meas/fit.tcl with DC, 1 and 2 kHz and the ladder's natural modes (model/cunsc_modes.txt). A 0.5 ms window
-* (218 cycles, 128 samples) left the fit ill-conditioned (condition number 2.4e4) in CI.
+* (after READY); the last 160 output samples (0.625 ms from the end of the fade, ending at 0.977 ms: 250 clock
+* cycles) are fitted by meas/fit.tcl with DC, 1 and 2 kHz and the ladder's natural modes
+* (model/cunsc_modes.txt). A 0.5 ms window (218 cycles, 128 samples) left the fit ill-conditioned (condition
+* number 2.4e4) in CI; on the 282-cycle CI run's data the 250-cycle window reads 63.81 dB against 63.53 dB.
 * Prints rej_db: the 1 kHz level of OUT - AGND in dB below 50 mV (schematic). A full-length form is not
 * built yet (signoff/pending).
 .include $ROOT/benches/wf_common.inc
@@ -13,7 +14,7 @@ Vin in_s 0 {vdd/2}
 .control
 set num_threads=1
 save v(OUT) v(AGND) v(xdut.p2e) v(READY)
-tran 20n 1.1m 0 60n
+tran 20n 0.9765625m 0 60n
 meas tran t_ready when v(READY)=0.6 rise=1
 if t_ready > 148u
   echo "READY came too late for the tone (t_ready = $&t_ready)"

@@ -103,8 +103,8 @@ that covers it now ("not yet" where nothing does).
        and fault reruns.
      - serious
      - the logic in Icarus in every whole-filter run but power, one tone run in each form at tt measured
-       first; trtol through xtrtol; psrr's CI form at 282 cycles (the tone bench's 218-cycle window gave an
-       ill-conditioned fit); the step bench at reltol 3e-5, where 1e-4 stopped at slow.
+       first; trtol through xtrtol; psrr's CI form at 250 cycles (the tone bench's 218-cycle window gave an
+       ill-conditioned fit); the step bench at reltol 3e-5 with slow transistors, where 1e-4 stopped.
      - doc/runs.md (the two forms compared: 13.2 against about 5.3 s a cycle, figures within 0.002 and
        0.013 dB); README CPU table; CI time and summed CPU of the clean-clone run (31.5 minutes, 224
        CPU-minutes). The aims of 3 s a cycle, 30 minutes and 200 CPU-minutes are not reached

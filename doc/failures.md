@@ -73,9 +73,12 @@ Short notes, newest knowledge kept; each says what was seen, its cause and what 
 - The step bench at slow gave no figure in the clean-clone CI run: both runs (with and without the step), logic
   in Icarus at reltol 1e-4, stopped with 'timestep too small' (cause unrecorded by ngspice) in attempts of
   60, 53 and 47 ns maximum step (the run without the step ran at the third); reruns with 41 ns and 30 ns
-  stopped at 148 us and 1.9 us, with xtrtol 1 at 1.9 us. Five of eight runs at slow stopped. Fix: the step
-  bench's runs take reltol 3e-5 (about 1,100 timepoints a cycle against 720, so about half as much CPU again);
-  at slow that ran in one attempt (err_max 0.68 mV).
+  stopped at 148 us and 1.9 us, with xtrtol 1 at 1.9 us, with xtrtol 20 at 0.5 us to 66 us (at tt too). Five
+  of eight runs at slow stopped. Fix: with slow transistors (ss) the step bench's runs take reltol 3e-5 (about
+  1,100 timepoints a cycle against 720); at slow that ran in one attempt (err_max 0.68 mV), and at 1e-5 too
+  (0.65 mV, 1,580 timepoints a cycle). At tt and fast the runs keep 1e-4, where they went through in both CI
+  runs: 3e-5 everywhere took CI to 224 CPU-minutes. The cause of the stops with the logic in Icarus is not
+  found (ngspice records none).
 - The psrr bench's CI form, cut to 218 clock cycles (128 samples, 0.5 ms) to save CPU, gave no figure in
   the clean-clone CI run: the fit of DC, two tones and the ladder's modes over that window had a condition
   number of 2.4e4 (fit.tcl refuses above 1e4). Fix: back to 282 cycles and 192 samples (0.75 ms).
