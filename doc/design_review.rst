@@ -106,7 +106,7 @@ that covers it now ("not yet" where nothing does).
        first; trtol through xtrtol; psrr's CI form at 250 cycles (the tone bench's 218-cycle window gave an
        ill-conditioned fit); the step bench at reltol 3e-5 with slow transistors, where 1e-4 stopped.
      - doc/runs.md (the two forms compared: 13.2 against about 5.3 s a cycle, figures within 0.002 and
-       0.013 dB); README CPU table; CI time and summed CPU of the clean-clone run (31.5 minutes, 224
+       0.013 dB); README CPU table; CI time and summed CPU of the clean-clone run (30.0 minutes, 207
        CPU-minutes). The aims of 3 s a cycle, 30 minutes and 200 CPU-minutes are not reached
        (signoff/pending, ci_time)
    * - R14
