@@ -87,7 +87,7 @@ XTr_5 AGND AGND reset resetb VDD 0 cunsc_tg
 .control
 set num_threads=1
 save v(en) v(vdd) v(vddd) v(clk_run) v(rst) v(ready) v(reset) v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p2e) v(p2eb)
-tran 1n 175u 0 60n
+tran 1n 81.25u 0 60n
 set wr_singlescale
 set wr_vecnames
 wrdata chain.dat v(en) v(vdd) v(vddd) v(clk_run) v(rst) v(ready) v(reset) v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p2e) v(p2eb)

@@ -5,14 +5,14 @@ cunsc_ctrl: reset sequence of the control logic as kit-cell transistors
 * that one state (a ramp from 0 V through the cells' near-threshold region made gear integration stop with
 * 'timestep too small': doc/failures). Loads as in spice/cunsc.sp: clk_run and rst each drive a cunsc_ls (on
 * VDD); the subcircuit carries its own port wire estimates.
-*   bias_ok_lv low until 143.3 us (36 clock periods with EN high and the clock running, longer than the
+*   bias_ok_lv low until 49.55 us (12 clock periods with EN high and the clock running, longer than the
 *   reset count takes: the case of VDD missing, READY must stay low), then high (off the clock edges); it falls
-*   at 283.35 us, 100 ns after a rising CLK edge, so that only an asynchronous reset drops READY before the
+*   at 189.6 us, 100 ns after a rising CLK edge, so that only an asynchronous reset drops READY before the
 *   next clock edge (1.85 us later). One instance only: two side by side made ngspice stop at -40 C with
 *   'timestep too small' (doc/failures).
 * Figures (crossings at VDDD/2):
 *   ready_cycles     clock periods from bias_ok_lv high to READY high
-*   rst_edges        rising clk_run edges while rst is high, counted from bias_ok_lv high (plan: >= 32)
+*   rst_edges        rising clk_run edges while rst is high, counted from bias_ok_lv high (the count: 8)
 *   ready_fall_ns    bias_ok_lv falling to READY falling
 *   ready_low_v      the highest READY while bias_ok_lv is low (from 2 us, and from 20 ns after READY fell)
 *   clk_run_low_v    the highest clk_run while bias_ok_lv is low (before, and after the pulse in progress at
@@ -25,7 +25,7 @@ Vclk clk_s 0 PULSE(0 {vddd} 2u 2n 2n {tclk/2 - 2n} {tclk})
 Rclk clk_s CLK 100
 Ven en_s 0 PWL(0 0 1.5u 0 1.502u {vddd})
 Ren en_s EN 100
-Vb1 b1_s 0 PWL(0 0 143.3u 0 143.302u {vddd} 283.35u {vddd} 283.352u 0)
+Vb1 b1_s 0 PWL(0 0 49.55u 0 49.552u {vddd} 189.6u {vddd} 189.602u 0)
 Rb1 b1_s bias1 100
 X1 CLK EN bias1 clk_run rst READY vddd 0 cunsc_ctrl
 XLc clk_run clk_hv clk_hvb vddd vdd 0 cunsc_ls
@@ -33,7 +33,7 @@ XLr rst rst_hv rst_hvb vddd vdd 0 cunsc_ls
 .control
 set num_threads=1
 save v(CLK) v(bias1) v(clk_run) v(rst) v(READY) v(vddd)
-tran 1n 292u 0 100n
+tran 1n 198.25u 0 100n
 let vm = v(vddd)[length(v(vddd)) - 1] / 2
 let tclk = 3.90625e-6
 let nerr = 0
@@ -83,9 +83,9 @@ let c1 = -1
 let c2 = -1
 meas tran r1 max v(READY) from=2u to=$&tb
 let trf2 = trf + 20e-9
-meas tran r2 max v(READY) from=$&trf2 to=292u
+meas tran r2 max v(READY) from=$&trf2 to=198.25u
 meas tran c1 max v(clk_run) from=2u to=$&tb
-meas tran c2 max v(clk_run) from=285.5u to=292u
+meas tran c2 max v(clk_run) from=191.75u to=198.25u
 if (r1 > -1) & (r2 > -1) & (c1 > -1) & (c2 > -1)
   let ready_low_v = r1
   if r2 > ready_low_v

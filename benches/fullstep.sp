@@ -1,12 +1,12 @@
 cunsc fullstep: full-range input step, -0.8 V to +0.8 V about AGND (plan R5), meant for the slow corner
 * The whole-filter harness as in every whole-filter deck (benches/wf_common.inc: EN high at 5 us, READY about
-* 35 clock periods later). IN stands at
+* 11 clock periods later). IN stands at
 * AGND - 0.8 V from the start (the integrators are held in reset until READY, so the filter sees that level
-* as a -0.8 V step at READY) and steps to AGND + 0.8 V at 60.25 clock periods, a quarter period after CLK rises
+* as a -0.8 V step at READY) and steps to AGND + 0.8 V at 36.25 clock periods, a quarter period after CLK rises
 * (about 1 us from IN's sampling edges), about 25 periods after READY; the run ends 101 periods later.
 * Why 25 periods and not a settled start: the slowest mode rings for hundreds of periods, which a whole-filter
 * run cannot afford (about 12 s a period). On the ideal ladder (model/cunsc_step_ideal.txt, superposition of
-* the -0.8 V step, first taken at clock edge 35 just after READY, and the +1.6 V step first taken at edge 61,
+* the -0.8 V step, first taken at clock edge 11 just after READY, and the +1.6 V step first taken at edge 37,
 * 26 periods later) this schedule peaks at AGND + 1.12 V, against AGND + 1.09 V from a settled -0.8 V: at least
 * as hard on the OTAs' range as the plan's case.
 * Runs through benches/wfbench.tcl with the control logic in Icarus (the harness's cosim form). With the logic as
@@ -20,18 +20,18 @@ cunsc fullstep: full-range input step, -0.8 V to +0.8 V about AGND (plan R5), me
 *   t_ready_us        READY's rise (crossing VDDD/2)
 .include $ROOT/benches/wf_common.inc
 Vddt vdd_t 0 0
-.param tstep = {60.25*tclk}
+.param tstep = {36.25*tclk}
 * IN follows the supplies up in 1 us (the harness ramps them from 0), then stands at AGND - 0.8 V
 Vin in_s 0 PWL(0 0 1u {vdd/2 - 0.8} {tstep} {vdd/2 - 0.8} {tstep + 2n} {vdd/2 + 0.8})
 .control
 set num_threads=1
 save v(OUT) v(AGND) v(IN) v(READY) v(xdut.v1) v(xdut.v2) v(xdut.v3) v(xdut.v4) v(VDD) v(VDDD)
-tran 20n 630.078u 0 60n
+tran 20n 536.328u 0 60n
 set wr_singlescale
 set wr_vecnames
 wrdata fullstep.dat v(OUT) v(AGND) v(IN) v(READY) v(xdut.v1) v(xdut.v2) v(xdut.v3) v(xdut.v4) v(VDD) v(VDDD)
 let tclk = 3.90625e-6
-let tstep = 60.25*tclk
+let tstep = 36.25*tclk
 let vm = v(VDDD)[length(v(VDDD)) - 1] / 2
 let vddv = v(VDD)[length(v(VDD)) - 1]
 let t_ready = -1
@@ -41,17 +41,17 @@ if (t_ready < 0) | (t_ready > tstep - 20*tclk)
   quit 1
 end
 let dout = v(OUT) - v(AGND)
-meas tran out_peak max dout from=$&tstep to=630.078u
-meas tran out_max max v(OUT) from=$&t_ready to=630.078u
-meas tran out_min min v(OUT) from=$&t_ready to=630.078u
-meas tran v1_max max v(xdut.v1) from=$&t_ready to=630.078u
-meas tran v1_min min v(xdut.v1) from=$&t_ready to=630.078u
-meas tran v2_max max v(xdut.v2) from=$&t_ready to=630.078u
-meas tran v2_min min v(xdut.v2) from=$&t_ready to=630.078u
-meas tran v3_max max v(xdut.v3) from=$&t_ready to=630.078u
-meas tran v3_min min v(xdut.v3) from=$&t_ready to=630.078u
-meas tran v4_max max v(xdut.v4) from=$&t_ready to=630.078u
-meas tran v4_min min v(xdut.v4) from=$&t_ready to=630.078u
+meas tran out_peak max dout from=$&tstep to=536.328u
+meas tran out_max max v(OUT) from=$&t_ready to=536.328u
+meas tran out_min min v(OUT) from=$&t_ready to=536.328u
+meas tran v1_max max v(xdut.v1) from=$&t_ready to=536.328u
+meas tran v1_min min v(xdut.v1) from=$&t_ready to=536.328u
+meas tran v2_max max v(xdut.v2) from=$&t_ready to=536.328u
+meas tran v2_min min v(xdut.v2) from=$&t_ready to=536.328u
+meas tran v3_max max v(xdut.v3) from=$&t_ready to=536.328u
+meas tran v3_min min v(xdut.v3) from=$&t_ready to=536.328u
+meas tran v4_max max v(xdut.v4) from=$&t_ready to=536.328u
+meas tran v4_min min v(xdut.v4) from=$&t_ready to=536.328u
 let lo = 0.4
 let hi = vddv - 0.4
 let out_in_range = 0

@@ -26,7 +26,7 @@
 #   ddfirst_1ms_en0   as ddfirst_1ms_en1 with EN low throughout
 #   vddfirst_1ms_en1  VDD up in 1 ms from 5 us; VDDD up in 1 ms from 1.1 ms
 #   vddfirst_1ms_en0  as vddfirst_1ms_en1 with EN low throughout
-# Each run ends 40 clock periods after the later supply reaches its value (READY needs about 35 periods from
+# Each run ends 16 clock periods after the later supply reaches its value (READY needs about 11 periods from
 # bias_ok_lv). POWERUP_CASES (names, space separated) runs a subset; POWERUP_JOBS (1 or 2) the parallel runs;
 # POWERUP_TMAX the maximum time step (default 60n).
 #
@@ -236,7 +236,7 @@ proc ::pu::main {} {
         if {[llength $want] && [lsearch -exact $want $name] < 0} continue
         set vup [expr {$vt0 < 0 ? 0 : $vt0 + $vtr}]
         set dup [expr {$dt0 < 0 ? 0 : $dt0 + $dtr}]
-        set tstop [expr {max($vup, $dup) + 40*$tclk}]
+        set tstop [expr {max($vup, $dup) + 16*$tclk}]
         set tstop [format %.6g $tstop]
         lappend decks [::wf::deck $dir $name "cunsc powerup, case $name" \
                            [body $name $vt0 $vtr $dt0 $dtr $en $tstop $tmax] gates 0]

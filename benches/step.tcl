@@ -1,7 +1,7 @@
 # step.tcl -- command bench 'step': the whole filter against the model for a 0.5 V input step (hand-written).
 #
 # Two whole-filter runs at the corner, identical but for a 0.5 V step on IN at t_step: their difference removes
-# the drift from the reset state and the offsets (R9). t_step lies 42.25 clock periods in (READY comes about 35 in), a quarter period after
+# the drift from the reset state and the offsets (R9). t_step lies 18.25 clock periods in (READY comes about 11 in), a quarter period after
 # CLK rises (mid phase 1), about 1 us from IN's sampling edges (falling p2e, near CLK's rising edges). Index 0 is
 # the first falling edge of p2e after t_step; OUT - AGND of both runs is read 5 ns before each of 100 edges and
 # their difference compared with 0.5 V times the model's unit-step response (model/cunsc_step_ideal.txt: capgen's
@@ -17,7 +17,7 @@ proc step_main {} {
     set dir [::wf::env SIGNOFF_DIR]
     ::wf::spiceinit $dir
     set tclk 3.90625e-6
-    set tstep [expr {42.25*$tclk}]
+    set tstep [expr {18.25*$tclk}]
     set tstop [expr {$tstep + 102*$tclk}]
     set reltol [expr {[::wf::env SIGNOFF_PROCESS] eq "ss" ? "option reltol=3e-5" : ""}]
     set specs {}

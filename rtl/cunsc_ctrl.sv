@@ -8,12 +8,15 @@
 // inferred): its latch is transparent while CLK is low, so the enable, which changes just after a
 // rising CLK edge or at once on reset, never cuts or adds a clk_run pulse.
 //
-// Reset count: rst stays high for exactly 32 rising edges of clk_run, then READY sets and rst falls.
-// Every flop and gate here is simulated as transistors in each whole-filter run, so the count uses the
-// fewest flops that reach 32 and the least logic: a 5-bit shift register q with one feedback bit
-// (x^5 + x^3 + 1 with the all-zero state inserted, a de Bruijn sequence) passes through all 32 states
-// from its reset state 00000; the 32nd state is 10000, the only one with q[4] = 1 and q[3:0] = 0, whose
-// decode shares the zero detect z of the feedback. READY samples that decode at the 32nd edge.
+// Reset count: rst stays high for exactly 8 rising edges of clk_run, then READY sets and rst falls.
+// Eight is the fewest with a margin of four: with rst high each integrator's reset switch closes it to
+// unity gain, which takes the largest integrating capacitor (14.3 pF, reset switch at most 5.65 kOhm) from
+// 0.9 V of stray charge to below 1 uV in about 1.1 us, and one clock cycle sets every sampling capacitor
+// and the clock generator's phases, so two cycles do; every whole-filter run pays each cycle of the count.
+// A 3-bit shift register q with one feedback bit (x^3 + x^2 + 1 with the all-zero state inserted, a de
+// Bruijn sequence) passes through all 8 states from its reset state 000; the 8th state is 100, the only one
+// with q[2] = 1 and q[1:0] = 0, whose decode shares the zero detect z of the feedback. READY samples that
+// decode at the 8th edge.
 // The count's clock cclk = clk_run OR READY stops high once READY sets (READY rises just after a
 // rising edge, while clk_run is high, so cclk has no glitch), which holds the count and READY
 // without enable logic and keeps them quiet while the filter runs; the OR is a kit cell, instantiated
@@ -32,8 +35,8 @@ module cunsc_ctrl (
   logic       arst_n;       // asynchronous reset, active low
   logic [1:0] sync;         // release synchroniser on CLK
   logic       cclk;         // the count's clock: clk_run until READY
-  logic [4:0] q;            // count state, 00000 after reset
-  logic       z;            // q[3:0] == 0 (with q[2] taken apart: z = NOR(q[0], q[1], q[3]))
+  logic [2:0] q;            // count state, 000 after reset
+  logic       z;            // q[1:0] == 0
 
   assign arst_n = EN & bias_ok_lv;
 
@@ -46,17 +49,17 @@ module cunsc_ctrl (
   // the count's clock stops high once READY is set
   sg13g2_or2_1 u_cc (.X(cclk), .A(clk_run), .B(READY));
 
-  // feedback q[4] ^ q[2] ^ (q[3:0] == 0): q[2] and the zero term never are 1 together, so
-  // q[2] ^ (q[3:0] == 0) = q[2] | z
-  assign z = ~(q[0] | q[1] | q[3]);
+  // feedback q[2] ^ q[1] ^ (q[1:0] == 0): q[1] and the zero term never are 1 together, so
+  // q[1] ^ (q[1:0] == 0) = q[1] | z
+  assign z = ~(q[0] | q[1]);
 
   always_ff @(posedge cclk or negedge arst_n)
     if (!arst_n) begin
-      q     <= 5'b00000;
+      q     <= 3'b000;
       READY <= 1'b0;
     end else begin
-      q     <= {q[3:0], q[4] ^ (q[2] | z)};
-      READY <= q[4] & ~q[2] & z;            // q == 5'b10000: the 32nd state
+      q     <= {q[1:0], q[2] ^ (q[1] | z)};
+      READY <= q[2] & z;                    // q == 3'b100: the 8th state
     end
 
   assign rst = ~READY;

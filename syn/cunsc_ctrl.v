@@ -17,92 +17,73 @@ module cunsc_ctrl(CLK, EN, bias_ok_lv, clk_run, rst, READY);
   wire _01_;
   wire _02_;
   wire _03_;
-  wire _04_;
   wire arst_n;
   wire cclk;
-  wire [4:0] q;
+  wire [2:0] q;
   wire [1:0] sync;
+  sg13g2_inv_1 _04_ (
+    .A(q[2]),
+    .Y(_02_)
+  );
   sg13g2_inv_1 _05_ (
     .A(READY),
     .Y(rst)
   );
-  sg13g2_nor3_1 _06_ (
-    .A(q[3]),
-    .B(q[0]),
-    .C(q[1]),
-    .Y(_02_)
-  );
-  sg13g2_nor2_1 _07_ (
-    .A(q[2]),
-    .B(_02_),
+  sg13g2_nor2b_1 _06_ (
+    .A(q[1]),
+    .B_N(q[0]),
     .Y(_03_)
   );
-  sg13g2_xnor2_1 _08_ (
-    .A(q[4]),
+  sg13g2_xnor2_1 _07_ (
+    .A(q[2]),
     .B(_03_),
     .Y(_00_)
   );
-  sg13g2_nand2_1 _09_ (
-    .A(q[4]),
-    .B(_02_),
-    .Y(_04_)
-  );
-  sg13g2_nor2_1 _10_ (
-    .A(q[2]),
-    .B(_04_),
+  sg13g2_nor3_1 _08_ (
+    .A(q[1]),
+    .B(q[0]),
+    .C(_02_),
     .Y(_01_)
   );
-  sg13g2_and2_1 _11_ (
+  sg13g2_and2_1 _09_ (
     .A(EN),
     .B(bias_ok_lv),
     .X(arst_n)
   );
-  sg13g2_dfrbpq_1 _12_ (
+  sg13g2_dfrbpq_1 _10_ (
     .CLK(CLK),
     .D(arst_n),
     .Q(sync[0]),
     .RESET_B(arst_n)
   );
-  sg13g2_dfrbpq_1 _13_ (
+  sg13g2_dfrbpq_1 _11_ (
     .CLK(CLK),
     .D(sync[0]),
     .Q(sync[1]),
     .RESET_B(arst_n)
   );
-  sg13g2_dfrbpq_1 _14_ (
+  sg13g2_dfrbpq_1 _12_ (
     .CLK(cclk),
     .D(_01_),
     .Q(READY),
     .RESET_B(arst_n)
   );
-  sg13g2_dfrbpq_1 _15_ (
+  sg13g2_dfrbpq_1 _13_ (
     .CLK(cclk),
     .D(_00_),
     .Q(q[0]),
     .RESET_B(arst_n)
   );
-  sg13g2_dfrbpq_1 _16_ (
+  sg13g2_dfrbpq_1 _14_ (
     .CLK(cclk),
     .D(q[0]),
     .Q(q[1]),
     .RESET_B(arst_n)
   );
-  sg13g2_dfrbpq_1 _17_ (
+  sg13g2_dfrbpq_1 _15_ (
     .CLK(cclk),
     .D(q[1]),
     .Q(q[2]),
-    .RESET_B(arst_n)
-  );
-  sg13g2_dfrbpq_1 _18_ (
-    .CLK(cclk),
-    .D(q[2]),
-    .Q(q[3]),
-    .RESET_B(arst_n)
-  );
-  sg13g2_dfrbpq_1 _19_ (
-    .CLK(cclk),
-    .D(q[3]),
-    .Q(q[4]),
     .RESET_B(arst_n)
   );
   sg13g2_or2_1 u_cc (

@@ -5,7 +5,7 @@
 // (CELLS = $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog; make -C syn test runs both).
 // Checks: no unknown output after the first nanosecond; held reset (en or bias_ok low) stops clk_run,
 // holds rst high and ready low; bias_ok first, EN first and both together; a release interrupted
-// during the count restarts it; >= 32 clk_run edges with rst high before ready; every clk_run pulse
+// during the count restarts it; exactly 8 clk_run edges with rst high before ready; every clk_run pulse
 // a whole clk pulse; ready drops within 3 cycles of EN or bias_ok falling. Last line: N passed, N failed;
 // the exit code is non-zero on any failure.
 `timescale 1ns / 1ps
@@ -79,7 +79,7 @@ module ctrl_tb;
     t_ready = $realtime;
     #1.0;
     check(ready === 1'b1 && rst === 1'b0, {name, ": ready within 60 cycles"});
-    check(nrun_rst >= 32, $sformatf("%s: %0d clk_run edges with rst high (>= 32)", name, nrun_rst));
+    check(nrun_rst == 8, $sformatf("%s: %0d clk_run edges with rst high (8)", name, nrun_rst));
     $display("%s: ready %0.2f cycles after both high, %0d clk_run edges in reset", name,
              (t_ready - t_up) / T, nrun_rst);
     #(5 * T);
@@ -124,7 +124,7 @@ module ctrl_tb;
     held(2);
     en = 1'b1;
     #(10.4 * T) bias_ok = 1'b1;
-    #(10.3 * T) bias_ok = 1'b0;
+    #(5.3 * T) bias_ok = 1'b0;
     check(ready === 1'b0 && rst === 1'b1, "interrupted count: still in reset");
     en = 1'b0;
     bring_up(2, "both together");

@@ -215,6 +215,13 @@ Short notes, newest knowledge kept; each says what was seen, its cause and what 
   ">= 32 cycles" needs. Fix: a 5-bit de Bruijn shift register (all 32 states from 00000, the 32nd decoded
   with the feedback's zero detect) and READY as the sixth bit, its clock stopped by an OR with READY:
   8 flops, 318 transistors, exactly 32 clk_run edges with rst high.
+- The reset count of 32 cost every whole-filter run 24 clock cycles that nothing needed: in reset each
+  integrator is closed to unity gain through its reset switch, which takes 0.9 V of stray charge off the
+  largest integrating capacitor (14.3 pF, at most 5.65 kOhm) to below 1 uV in about 1.1 us, and one clock
+  cycle sets the sampling capacitors and the clock generator's phases. Fix: a count of 8 (a 3-bit de Bruijn
+  register, 6 flops and 250 transistors with the synchroniser and READY), four times the two cycles needed;
+  the whole-filter schedules start 24 cycles (93.75 us) earlier. Tone at tt with the logic in Icarus, before
+  and after: -0.0839 / 45.901 dB and -0.0835 / 45.889 dB (schematic).
 
 ## Measurement scripts
 
