@@ -128,10 +128,36 @@ Short notes, newest knowledge kept; each says what was seen, its cause and what 
   (tail sigma 4.1 %, correlation -0.69 with the settling time), not the I3 copy error (sigma 3.8 %), so the
   tracking I6 sink was not added.
 - Startup with mismatch at tt: 6 of 20 samples stop with 'timestep too small' at xb2.pa1 near 0.56 ms of the
-  1 ms ramp, where bias_ok switches (again 6 in CI). Attempts on copies of benches/startup.sp: a 0.1 us
+  1 ms ramp (again 6 in CI). Attempts on copies of benches/startup.sp: a 0.1 us
   maximum step, 8 of 20 stopped; reltol 3e-5, all 20 ran at tt (worst 13.7 us against 50 us) but the nominal
   run at fast stopped at 0.49 ms; reltol 1e-5, 1 of 20 stopped at tt; reltol 3e-5 with 0.1 us, 3 of 20. The
   stop moves with the solver's settings, as the whole-filter stops do. Open (signoff/pending).
+
+  What happens at the stop: nothing in the bias. bias_ok asserts near 0.30 ms (VDD about 1.0 V) and toggles
+  18 to 22 times over the next 15 us, because det, sun and the start-up device form a loop without hysteresis
+  there; at the stop det, sun and pa1 move smoothly. The five OTAs on copy 2 switch instead. From VDD of about
+  1.1 V their input stages sit latched (one side node near 0 V, the other near VDD): with AGND at VDD/2 the
+  tail has no headroom and carries less than the two crossed-device sinks, which vcn already holds at full
+  current. Near 1.85 V the tail catches up and the latch lets go, and every stopping sample stops during that
+  release (samples 5, 6, 8, 16, 19, 20 checked). With AGND ramped to 0.3 VDD instead, the latch lets go at
+  1.21 V and samples 6 and 20 stop there (0.367 ms). xb2.pa1 is only the first unknown of copy 2 in ngspice's
+  node order, which the convergence test names first. The stop does not come from the iteration count (itl4
+  100 stops at the same instant) and a looser truncation test does not remove it (trtol 50 stops 0.16 us
+  later). Which model or node fails inside the release is not found.
+  Attempts on copies of the sample decks: the layout allowance of benches/stab.sp on the OTA loads, 19 of 20
+  ran (worst 13.6 us) but sample 12, which ran before, stopped at 0.570 ms; the extracted bias's capacitance
+  to ground on its inner nodes, 5 of the 6 stopping samples ran; the OTAs as followers, sample 5 stopped
+  earlier (0.485 ms) in the same latch. With the drawn bias and OTA (build/merged netlists) all 20 samples ran
+  at tt (worst 8.20 us), and tt, slow and fast ran nominally (2.97, 5.68, 4.52 us).
+- bias_ok rises at about VDD = 1.0 V in a 1 ms ramp (startup bench, copy 2, tt), once the reference passes
+  70 % of its final current, and toggles 18 to 22 times over the next 15 us because det, sun and the start-up
+  device form a loop without hysteresis there. The logic releases the reset 10 clock periods later, with VDD
+  near 1.1 V, while the OTAs' input stages are still latched (until about 1.85 V). In a 1 ms ramp the
+  integrators would then start from what the latched OTAs drive, and OUT would stay wrong for several of the
+  slowest mode's time constants (0.6 ms each) with READY high, which is the R4 case that bias_ok is meant to
+  cover. The 1 ms power-up runs stopped before they could show it. Open: bias_ok needs a supply condition
+  (VDD within the OTAs' working range, about 2.7 V) with hysteresis, a change to cunsc_bias and its layout
+  (signoff/pending, ready_low_vdd).
 - peak_ratio on the extracted OTA found no quiescent current: benches/peak.sp probed M10's drain current by its
   schematic device name, which extraction renumbers and splits into fingers. Fix: a 10x copy of M10 in the
   bench, held at M10's gate and drain nets (whose names survive extraction), reads the current.

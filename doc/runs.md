@@ -2,7 +2,7 @@
 
 The runs that CI does not carry (architecture, section 6: power-up, full-range step, the crossings, the whole
 filter with the drawn core), with what was run, when, at which corner, what it printed, and what failed. Every
-figure here names the run that made it and is from the schematic unless its run says "extracted".
+figure here names the run that made it and is from the schematic unless its run says "extracted". Runs dated 2026-12-24 had the logic's reset count of 32 cycles; the count is 8 from 2026-12-25.
 
 How they run: `make powerup` and `make fullstep` call `signoff sim benches/recorded.toml BENCH --corner C`
 (the configuration lists the same cells as signoff/cunsc.toml and includes the locked limits; its [spice]
@@ -438,6 +438,26 @@ timepoints and iterations, so the cost is in each iteration (two more devices an
 end dummies, the bias's resistor segments, about 125 wiring capacitances an OTA). On the stab bench at fast
 the merged netlist gave a phase margin of 62.10 deg and a pole ratio of 4.284 against Magic's full
 extraction's 61.66 deg and 4.247.
+
+## Reset count of 8 clock cycles (2026-12-25, commit 65f4ad0)
+
+The logic's reset count fell from 32 to 8 cycles (doc/failures.md), and every whole-filter schedule moved 24
+cycles (93.75 us) earlier. Every run above dated 2026-12-24 was made with the count of 32. These runs are
+`signoff sim CONFIG BENCH --corner C` with one ngspice each, beside four to eight other runs (load 5 to 10 on
+8 cores), schematic unless the line says extracted.
+
+| run | figures |
+|---|---|
+| tone, tt, logic in Icarus | gain_1k_db -0.0835, atten_4k2_db 45.889 (before: -0.0839, 45.901); READY at 42.97 us; 193.6 cycles, 720.8 timepoints and 4 iterations a point, 3.54 s a cycle |
+| tone, tt, drawn core extracted (benches/core.toml) | gain_1k_db -0.0836, atten_4k2_db 45.891; 720 timepoints a cycle; 5.20 s a cycle at a load of about 10 |
+| ctrl, tt | 8 clk_run edges with rst high, READY 9.83 periods after bias_ok_lv, READY falls 0.7 ns after bias_ok_lv, 11 mV while it is low |
+| chain, tt | 8 edges, non-overlap 23.71 / 23.71 ns, lead 10.16 ns |
+| chain, fast | 8 edges, non-overlap 21.91 / 21.91 ns, lead 9.40 ns, READY 9.72 periods after EN (with the count of 32 this run stopped at 115.2 us) |
+| chain, slow | stopped at 25.39 us, 'timestep too small', trouble with node vdd |
+| ctrl, crossings | ff_cold_3v6 ran (8 edges, 0.4 ns, 14 mV), where the count of 32 stopped; ff_hot_3v0 stopped at 66.45 us (node en), ss_passive_bcs at 52.78 us (node clk) |
+
+The two logic forms still agree at tt: the Icarus form's -0.0835 / 45.889 dB against the transistor form's
+-0.0816 / 45.908 dB recorded above (count of 32) differ by 0.0019 dB and 0.019 dB.
 
 ## Not run
 
