@@ -121,7 +121,7 @@ with tcllib (tcltest), Icarus Verilog, Yosys, Magic and Netgen, KLayout's Python
 signoff or the kit is missing.
 
     make        # the main job: capacitors from the prototype, then the whole filter at typical, tone and
-                # power side by side; prints gain_1k_db, atten_4k2_db and total_mw (about 20 minutes)
+                # power side by side; prints gain_1k_db, atten_4k2_db and total_mw (about 12 minutes)
     make test   # what CI runs (.ci/run): the project's own tests, the layouts, then `signoff run` on
                 # signoff/cunsc_ota.toml, signoff/cunsc_bias.toml and signoff/cunsc.toml
 

@@ -16,18 +16,13 @@ alone would give; ngspice's own analysis time is given beside them.
 
 ## At a glance (schematic; the runs below give each figure's run)
 
-- Power-up at tt, VDDD up, CLK running, EN high, VDD at 0 V for 1 ms then up in 1 us (ddfirst_1us_en1):
-  READY at most 0.13 uV while VDD is 0 V; READY rises 131.9 us after VDD passes 90 %; the bias is within
-  2 % 130.7 us before READY. Ran to the end.
-- The same with EN low (ddfirst_1us_en0): READY at most 0.14 uV; largest |OUT - AGND| 0.43 V, in VDD's
-  ramp before the bias is up, 0.21 mV once it is. Ran to the end.
-- VDD first, VDDD up 7 us later (vddfirst_1us_en1, en0): READY at most 71 mV and 73 mV in VDDD's ramp; with
-  EN high it rises 131.6 us after both supplies and the bias are up; largest |OUT - AGND| 0.32 V, in VDD's
-  ramp, 1.1-1.2 mV once the bias is up. Ran to the end.
-- 1 ms ramps (ddfirst_1ms_en1, ddfirst_1ms_en0) and VDDD ramps after a long VDD-up time: stopped with
-  'timestep too small' (trouble with node vdd); no figure. ddfirst_1us_en1 at slow and fast (rshunt 1e10):
-  ran to the end; READY 131.9 us after VDD passes 90 % at both, the bias within 2 % 127.6 and 128.1 us
-  before READY.
+- Power-up with the count of 8 (2026-12-25), VDDD up first, EN high, VDD at 0 V for 1 ms then up in 1 us
+  (ddfirst_1us_en1): READY rises 38.16 us after VDD passes 90 % at tt, slow and fast; the bias is within 2 %
+  33.9 to 36.9 us before READY, and READY stays below 7.5 uV until both supplies and the bias are up. With EN
+  low READY stays low at every corner (ddfirst_1us_en0; vddfirst_1us_en0 at fast). Once the bias is within
+  2 %, OUT stays within 1.6 mV of AGND in every run that ended.
+- VDD first (vddfirst_1us_*) at tt, slow and fast, and every 1 ms ramp: stopped with 'timestep too small'
+  (trouble with node vdd); no figure (the power-up section below gives where).
 - Full-range step at slow: OUT peaks at AGND + 1.1245 V (2.6245 V), 25 mV above the OTA's range (2.5998 V):
   out_in_range = 0. The four inner integrators stay inside (0.69 V to 2.23 V).
 
@@ -102,7 +97,7 @@ deck's options were `rshunt=1e12 klu` (reltol 1e-4 from signoff) until 07:45 UTC
 | vddfirst_1us_en0 | up in 1 us from 5 us | up in 1 us from 12 us (first from 200 us: stopped) | low |
 | ddfirst_1ms_en0, vddfirst_1ms_en1, vddfirst_1ms_en0 | as above with 1 ms ramps (VDDD from 1.1 ms) | | |
 
-Each run ends 40 clock periods after the later supply is up.
+Each run ends 40 clock periods after the later supply is up (16 with the count of 8).
 
 ### 2026-12-24, tt: ddfirst_1us_en1 (VDDD first, VDD after 1 ms in 1 us, EN high), ran to the end
 
@@ -439,6 +434,119 @@ end dummies, the bias's resistor segments, about 125 wiring capacitances an OTA)
 the merged netlist gave a phase margin of 62.10 deg and a pole ratio of 4.284 against Magic's full
 extraction's 61.66 deg and 4.247.
 
+## Power-up with the reset count of 8 (2026-12-25, commit 65f4ad0)
+
+The control logic now releases reset after 8 clock cycles, so these runs take the place of the power-up figures
+above, which were made with the count of 32. Each case ran on its own, two runs at a time, from 04:00 UTC:
+
+    POWERUP_CASES="CASE" POWERUP_JOBS=1 nice -n 5 signoff sim benches/recorded.toml powerup --corner C \
+        --out DIR
+
+The decks are the bench's as committed (`rshunt=1e10 klu reltol=1e-5 trtol=50`, one thread) with the default
+maximum step of 60 ns, since POWERUP_TMAX was not set. Other ngspice runs shared the machine
+(load 3 to 10 on 8 cores). Every figure is from the schematic. Wall is the `signoff sim` call, analysis is
+ngspice's own time.
+
+| case | corner | start (UTC) | wall (s) | analysis (s) | timepoints | result |
+|---|---|---|---|---|---|---|
+| ddfirst_1us_en1 | tt | 04:00:09 | 526 | 522.3 | 55,780 | ran to the end |
+| ddfirst_1us_en0 | tt | 04:00:11 | 429 | 427.7 | 47,912 | ran to the end |
+| vddfirst_1us_en1 | tt | 04:07:24 | 13 | 10.6 | 940 | stopped at 12.32 us |
+| vddfirst_1us_en0 | tt | 04:07:41 | 15 | 12.9 | 940 | stopped at 12.32 us |
+| ddfirst_1us_en1 | slow | 04:07:58 | 598 | 595.5 | 60,461 | ran to the end |
+| ddfirst_1us_en1 | fast | 04:08:56 | 649 | 646.7 | 57,956 | ran to the end |
+| ddfirst_1us_en0 | slow | 04:17:59 | 529 | 527.6 | 52,621 | ran to the end |
+| ddfirst_1us_en0 | fast | 04:19:46 | 590 | 588.1 | 50,588 | ran to the end |
+| vddfirst_1us_en1 | slow | 04:26:48 | 17 | 14.5 | 771 | stopped at 6.96 us |
+| vddfirst_1us_en1 | fast | 04:27:05 | 19 | 16.2 | 996 | stopped at 12.52 us |
+| vddfirst_1us_en0 | slow | 04:27:28 | 16 | 13.6 | 771 | stopped at 6.96 us |
+| vddfirst_1us_en0 | fast | 04:27:45 | 73 | 69.8 | 4,770 | ran to the end |
+| vddfirst_1ms_en1 | tt | 04:29:02 | 139 | 135.9 | 15,379 | stopped at 482.3 us |
+| vddfirst_1ms_en0 | tt | 04:29:39 | 125 | 122.5 | 15,379 | stopped at 482.3 us |
+
+### Figures of the runs that ended
+
+Printed by the bench, except the last column, which was read from each run's data file (largest |OUT - AGND|
+from the bias within 2 % until READY rises, or until the end with EN low).
+
+| case | corner | t_ready_after_vdd90_us | t_ready_after_up_us | bias2_after_ready_us | ready_max_vdd_off_v | ready_max_before_up_v | ready_waits | out_agnd_max (V) | after bias (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| ddfirst_1us_en1 | tt | 38.163 | 36.894 | -36.894 | 1.358e-7 | 2.995e-6 | 1 | 0.414 (before READY) | 1.12 |
+| ddfirst_1us_en1 | slow | 38.164 | 33.870 | -33.870 | 4.878e-8 | 2.482e-6 | 1 | 1.173 (before READY) | 0.85 |
+| ddfirst_1us_en1 | fast | 38.163 | 34.337 | -34.337 | 4.837e-6 | 7.497e-6 | 1 | 0.596 (before READY) | 1.58 |
+| ddfirst_1us_en0 | tt | | | | 1.358e-7 | 1.358e-7 | 1 | 0.414 | 0.20 |
+| ddfirst_1us_en0 | slow | | | | 4.878e-8 | 4.878e-8 | 1 | 1.174 | 0.11 |
+| ddfirst_1us_en0 | fast | | | | 4.837e-6 | 4.837e-6 | 1 | 0.596 | 0.33 |
+| vddfirst_1us_en0 | fast | | | | 2.25e-17 | 0.0467 | 1 | 0.319 | 1.57 |
+
+With VDDD up first, READY rises at 1039.06 us at every corner, 38.16 us (9.8 clock periods) after VDD passes
+90 %. That is 93.75 us (24 periods) earlier than with the count of 32 (131.91 us), as the change intends. The
+bias is within 2 % of its final value 33.9 to 36.9 us before READY, and READY stays below 7.5 uV until both
+supplies and the bias are up. R4's row (READY only after both supplies and the bias, bias2_after_ready_us
+<= 0) is therefore met by ddfirst_1us_en1 at tt, slow and fast.
+
+With EN low READY stays below 4.9 uV through the whole run at every corner (vddfirst_1us_en0 at fast: 47 mV
+at most, at 12.17 us with VDDD at 0.22 V in its ramp). The largest |OUT - AGND| falls in VDD's ramp or within
+0.3 us after it (1001.0 to 1001.3 us, and 5.89 us for vddfirst at fast), before the OTAs are biased. Once the
+bias is within 2 %, OUT stays within 1.6 mV of AGND in every run that ended.
+
+### Where the runs stopped
+
+Every stop is `doAnalyses: TRAN:  Timestep too small; ... timestep = 7.5e-20: trouble with node "vdd"`. The
+values at the stop are the last point of the run's data file. Bias is the voltage across xdut.xbias.nr, given
+against its final value in ddfirst_1us_en1 at the same corner (0.0645 V at tt, 0.0512 V at slow, 0.0770 V at
+fast).
+
+| case | corner | stop (us) | VDD (V) | VDDD (V) | READY (V) | bias at the stop | supply in motion |
+|---|---|---|---|---|---|---|---|
+| vddfirst_1us_en1, _en0 | tt | 12.3223 | 3.300 | 0.381 | 0.056 | 100 % | VDDD ramp (12 to 13 us) |
+| vddfirst_1us_en1, _en0 | slow | 6.96057 | 3.000 | 0.000 | 0.00016 | 145 % | none (VDD up at 6.0 us, VDDD not yet ramping) |
+| vddfirst_1us_en1 | fast | 12.5204 | 3.600 | 0.680 | 3.0e-5 | 100 % | VDDD ramp |
+| vddfirst_1ms_en1, _en0 | tt | 482.335 | 1.575 | 0.000 | 1.5e-5 | 98.8 % | VDD ramp (5 us to 1.005 ms) |
+
+- At tt the 1 us VDDD ramp stopped at 0.38 V, where every earlier VDDD ramp stopped at 60 ns (0.38 to 0.39 V).
+  At fast it stopped later in the ramp (0.68 V), and the EN-low case at fast ran through.
+- At slow both cases stopped before VDDD's ramp, 0.96 us after VDD reached 3.0 V, with the reference still
+  settling from its start-up (45 % above its final value). No earlier run stopped there. The two decks are the
+  same until 12 us, so they stop at the same point.
+- The 1 ms VDD ramp stopped at 1.575 V with VDDD still at 0 V. That is the region where ddfirst_1ms_en0 stopped
+  (1.50 and 1.52 V). Up to the stop READY stayed below 15 uV, and OUT stood 0.29 V above AGND (the OTAs held
+  in reset without headroom, as in ddfirst_1ms_en0). vddfirst_1ms_en1 and _en0 are the same deck until VDDD
+  starts at 1.1 ms, so they also stop at the same point.
+- Note that after such a stop ngspice can still run the deck's measurements on the truncated data, taking the
+  stop as the final point. vddfirst_1us_en0 at tt printed figures that way, so they are not results. The
+  bench marks the case as failed from the log's message.
+
+No run gives a figure for vddfirst_1us_en1 at any corner, for vddfirst_1us_en0 at tt or slow, or for any
+1 ms ramp. The maximum step of 20 ns, with which vddfirst_1us_en0 ran at tt on 2026-12-24 (rshunt 1e12), was
+not tried here.
+
+### VDD first with a smaller maximum step (2026-12-25, count of 8)
+
+The VDD-first cases that stopped above ran again with `POWERUP_TMAX=20n`, and those that stopped then with
+`POWERUP_TMAX=10n` (same command, one case a run, 04:36 to 04:52 UTC, schematic):
+
+| case | corner | 60 ns (above) | 20 ns | 10 ns |
+|---|---|---|---|---|
+| vddfirst_1us_en1 | tt | stopped, 12.32 us | stopped, 12.33 us | ran (18,101 timepoints, 224 s) |
+| vddfirst_1us_en1 | slow | stopped, 6.96 us | stopped, 12.49 us | stopped, 12.50 us |
+| vddfirst_1us_en1 | fast | stopped, 12.52 us | ran (14,421 timepoints, 184 s) | |
+| vddfirst_1us_en0 | tt | stopped, 12.32 us | ran (7,003 timepoints, 82 s) | |
+| vddfirst_1us_en0 | slow | stopped, 6.96 us | stopped, 12.48 us | stopped, 12.73 us |
+
+Each stop is 'timestep too small' (trouble with node vdd); at 20 and 10 ns every one falls in VDDD's ramp
+(12 to 13 us). Figures of the runs that ended:
+
+| case | corner | t_ready_after_up_us | bias2_after_ready_us | ready_max_vdd_off_v | ready_max_before_up_v | ready_waits | out_agnd_max_before_ready_v |
+|---|---|---|---|---|---|---|---|
+| vddfirst_1us_en1 | tt (10 ns) | 37.878 | -43.59 | 1.2e-17 | 0.0686 | 1 | 0.322 |
+| vddfirst_1us_en1 | fast (20 ns) | 37.878 | -41.04 | 1.1e-17 | 0.0461 | 1 | 0.319 |
+| vddfirst_1us_en0 | tt (20 ns) | | | 1.9e-17 | 0.0681 | 1 | (whole run) 0.322 |
+
+With VDD first, READY rises 37.9 us after both supplies and the bias are up and the bias is within 2 % 41 to
+44 us before it (R4's row met at tt and fast); READY's largest level before that, 46 to 69 mV, falls in
+VDDD's ramp. At slow both VDD-first cases stopped in three attempts.
+
 ## Reset count of 8 clock cycles (2026-12-25, commit 65f4ad0)
 
 The logic's reset count fell from 32 to 8 cycles (doc/failures.md), and every whole-filter schedule moved 24
@@ -461,14 +569,12 @@ The two logic forms still agree at tt: the Icarus form's -0.0835 / 45.889 dB aga
 
 ## Not run
 
-- Power-up with 1 ms ramps: ddfirst_1ms_en1 (the plan's R4 case, and with it the plan's figure "time from
-  READY to bias within 2 %" on a slow VDD) stopped three times (twice at reltol 1e-4, once at 1e-5 with
-  rshunt 1e10); ddfirst_1ms_en0 three times (reltol 1e-4; 1e-5; 1e-5 with rshunt 1e10), each with VDD in its
-  ramp; vddfirst_1ms_en1 and vddfirst_1ms_en0 were not run.
-- Power-up at slow and fast: only ddfirst_1us_en1 (it ran at both with rshunt 1e10, after two stops at slow
-  with 1e12); the other cases were not run there.
+- Power-up with the count of 8: every case with VDD first and EN high (vddfirst_1us_en1) and with EN low at
+  tt and slow stopped, as did every 1 ms ramp (three recorded attempts each for ddfirst_1ms_en1 and _en0 with
+  the count of 32, one each for vddfirst_1ms_en1 and _en0 with the count of 8). So the plan's figure "time
+  from READY to bias within 2 %" on a slow VDD ramp has no run, and neither has READY's level in a 1 ms ramp
+  (doc/failures.md: bias_ok rises near VDD = 1.0 V there).
 - `make powerup` as one call over all eight cases: not run; the cases ran one or two at a time through
-  POWERUP_CASES, one at a time, as listed above, and not all with the options the bench now carries
-  (reltol 1e-5, trtol 50, rshunt 1e10).
+  POWERUP_CASES.
 - The full-range step at tt and fast, and from a settled -0.8 V start (the ideal ladder's figure only).
 
