@@ -7,8 +7,8 @@ Vdd1 vdd1 0 0
 Vddd1 vddd1 0 PWL(0 0 1u {vddd})
 Vdd2 vdd2 0 PWL(0 0 1u {vdd})
 Vddd2 vddd2 0 PWL(0 0 1u {vddd})
-Xb1 vdd1 0 vbn1 vbp1 vcn1 vcp1 ok1 oklv1 vddd1 cunsc_bias
-Xb2 vdd2 0 vbn2 vbp2 vcn2 vcp2 ok2 oklv2 vddd2 cunsc_bias
+Xb1 vdd1 0 vbn1 vbp1 vcn1 vcp1 vcno1 ok1 oklv1 vddd1 cunsc_bias
+Xb2 vdd2 0 vbn2 vbp2 vcn2 vcp2 vcno2 ok2 oklv2 vddd2 cunsc_bias
 .control
 set num_threads=1
 tran 10n 20u 0 0.1u

@@ -29,7 +29,7 @@ Ren en_s EN 100
 Xctrl CLK EN bias_ok_lv clk_run rst READY VDDD 0 cunsc_ctrl
 Xlsc clk_run clk_hv clk_hvb VDDD VDD 0 cunsc_ls
 Xlsr rst rst_hv rst_hvb VDDD VDD 0 cunsc_ls
-Xbias VDD 0 vbn vbp vcn vcp bias_ok bias_ok_lv VDDD cunsc_bias
+Xbias VDD 0 vbn vbp vcn vcp vcno bias_ok bias_ok_lv VDDD cunsc_bias
 Xclk clk_hv p1 p1b p1e p1eb p2 p2b p2e p2eb VDD 0 cunsc_clkgen
 Xrg rst_hvb bias_ok reset resetb VDD 0 cunsc_rstgate
 

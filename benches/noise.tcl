@@ -26,8 +26,8 @@ proc noise_main {} {
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
 Vag agnd 0 dc {vdd/2} ac 1
-Xb vdd 0 vbn vbp vcn vcp bias_ok bias_ok_lv vddd cunsc_bias
-Xota agnd vg out vdd 0 vbn vbp vcn vcp cunsc_ota
+Xb vdd 0 vbn vbp vcn vcp vcno bias_ok bias_ok_lv vddd cunsc_bias
+Xota agnd vg out vdd 0 vbn vbp vcn vcp vcno cunsc_ota
 Xl vg out agnd agnd vdd 0 cunsc_load_i@K@@PH@
 Ldc out vg 1e12
 .control

@@ -14,8 +14,8 @@ Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
 Vag agsrc 0 {vdd/2}
 Rag agsrc agnd 100
-Xb vdd 0 vbn vbp vcn vcp bias_ok bias_ok_lv vddd cunsc_bias
-Xo agnd vg oo vdd 0 vbn vbp vcn vcp cunsc_ota
+Xb vdd 0 vbn vbp vcn vcp vcno bias_ok bias_ok_lv vddd cunsc_bias
+Xo agnd vg oo vdd 0 vbn vbp vcn vcp vcno cunsc_ota
 Viout oo out 0
 Xl vg out inj agnd vdd 0 cunsc_load_heavy
 Srst out vg rst 0 swrst
@@ -28,7 +28,7 @@ Vinj inj 0 PWL(0 {vdd/2-vstep/2} 1u {vdd/2-vstep/2} 1.01u {vdd/2+vstep/2} 3u {vd
 Erg rg 0 xo.xa 0 1
 Erd rd_s 0 xo.n10 0 1
 Vrd rd_s rd 0
-XMR rd rg 0 0 sg13_hv_nmos w=96u l=1.5u ng=80
+XMR rd rg 0 0 sg13_hv_nmos w=144u l=1.5u ng=80
 .control
 set num_threads=1
 set wr_singlescale

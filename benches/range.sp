@@ -14,9 +14,9 @@ Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
 Vag agsrc 0 {vdd/2}
 Rag agsrc agnd 100
-Xb vdd 0 vbn vbp vcn vcp bias_ok bias_ok_lv vddd cunsc_bias
+Xb vdd 0 vbn vbp vcn vcp vcno bias_ok bias_ok_lv vddd cunsc_bias
 Vin inp agnd 0 ac 1
-Xo inp vg out vdd 0 vbn vbp vcn vcp cunsc_ota
+Xo inp vg out vdd 0 vbn vbp vcn vcp vcno cunsc_ota
 Xl vg out agnd agnd vdd 0 cunsc_load_heavy
 Vsh out sh 0
 Lfb sh vg 1e12
@@ -29,7 +29,7 @@ Lfbcal shcal vgcal 1e12
 Caccal vgcal agnd 1
 
 * start near the tt state (see benches/stab.sp)
-.nodeset v(vbn)=0.62 v(vbp)={vdd-0.76} v(vcn)=1.11 v(vcp)={vdd-1.25} v(bias_ok)={vdd}
+.nodeset v(vbn)=0.62 v(vbp)={vdd-0.76} v(vcn)=1.11 v(vcp)={vdd-1.15} v(vcno)=0.95 v(bias_ok)={vdd}
 .nodeset v(xb.det)={vdd-0.11} v(xb.sun)=0 v(xb.pa1)={vdd-0.33} v(xb.pb1)={vdd-0.33} v(xb.pd1)={vdd-0.1}
 .nodeset v(xb.na1)=0.38 v(xb.nb1)=0.45 v(xb.nr)=0.065 v(xb.nk)=0.064
 .nodeset v(xo.s)={vdd-0.74} v(xo.na)=1.71 v(xo.nb)=1.71 v(xo.xa)=0.75 v(xo.xb)=0.75 v(xo.pm)={vdd-0.8}

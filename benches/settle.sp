@@ -12,8 +12,8 @@ Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
 Vag agsrc 0 {vdd/2}
 Rag agsrc agnd 100
-Xb vdd 0 vbn vbp vcn vcp bias_ok bias_ok_lv vddd cunsc_bias
-Xo agnd vg out vdd 0 vbn vbp vcn vcp cunsc_ota
+Xb vdd 0 vbn vbp vcn vcp vcno bias_ok bias_ok_lv vddd cunsc_bias
+Xo agnd vg out vdd 0 vbn vbp vcn vcp vcno cunsc_ota
 Xl vg out inj agnd vdd 0 cunsc_load_heavy
 Srst out vg rst 0 swrst
 Vrst rst 0 PWL(0 1 0.9u 1 0.91u 0)

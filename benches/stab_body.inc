@@ -15,8 +15,8 @@
 
 * The nodesets are a start near the tt state; gmin and source stepping failed from the default start and
 * ngspice then took an unsettled transient state as the operating point.
-.subckt stab_ota inp inm out vdd vss vbn vbp vcn vcp
-Xo inp inm out vdd vss vbn vbp vcn vcp cunsc_ota
+.subckt stab_ota inp inm out vdd vss vbn vbp vcn vcp vcno
+Xo inp inm out vdd vss vbn vbp vcn vcp vcno cunsc_ota
 Cna xo.na vss {c_side}
 Cnb xo.nb vss {c_side}
 Cxa xo.xa vss {c_mirror}
@@ -32,86 +32,86 @@ Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
 Vag agsrc 0 {vdd/2}
 Rag agsrc agnd 100
-Xb vdd 0 vbn vbp vcn vcp bias_ok bias_ok_lv vddd cunsc_bias
-.nodeset v(vbn)=0.62 v(vbp)={vdd-0.76} v(vcn)=1.11 v(vcp)={vdd-1.25} v(bias_ok)={vdd}
+Xb vdd 0 vbn vbp vcn vcp vcno bias_ok bias_ok_lv vddd cunsc_bias
+.nodeset v(vbn)=0.62 v(vbp)={vdd-0.76} v(vcn)=1.11 v(vcp)={vdd-1.15} v(vcno)=0.95 v(bias_ok)={vdd}
 .nodeset v(xb.det)={vdd-0.11} v(xb.sun)=0 v(xb.pa1)={vdd-0.33} v(xb.pb1)={vdd-0.33} v(xb.pd1)={vdd-0.1}
 .nodeset v(xb.na1)=0.38 v(xb.nb1)=0.45 v(xb.nr)=0.065 v(xb.nk)=0.064
 
 * ---- loops ----
-Xo_i1p1 agnd vg_i1p1 o_i1p1 vdd 0 vbn vbp vcn vcp stab_ota
+Xo_i1p1 agnd vg_i1p1 o_i1p1 vdd 0 vbn vbp vcn vcp vcno stab_ota
 Vp_i1p1 l_i1p1 o_i1p1 0 ac 1
 Ip_i1p1 0 l_i1p1 0 ac 0
 Xl_i1p1 vg_i1p1 l_i1p1 agnd agnd vdd 0 cunsc_load_i1p1
 Ldc_i1p1 l_i1p1 vg_i1p1 1e6
 
-Xo_i1p2 agnd vg_i1p2 o_i1p2 vdd 0 vbn vbp vcn vcp stab_ota
+Xo_i1p2 agnd vg_i1p2 o_i1p2 vdd 0 vbn vbp vcn vcp vcno stab_ota
 Vp_i1p2 l_i1p2 o_i1p2 0 ac 1
 Ip_i1p2 0 l_i1p2 0 ac 0
 Xl_i1p2 vg_i1p2 l_i1p2 agnd agnd vdd 0 cunsc_load_i1p2
 Ldc_i1p2 l_i1p2 vg_i1p2 1e6
 
-Xo_i2p1 agnd vg_i2p1 o_i2p1 vdd 0 vbn vbp vcn vcp stab_ota
+Xo_i2p1 agnd vg_i2p1 o_i2p1 vdd 0 vbn vbp vcn vcp vcno stab_ota
 Vp_i2p1 l_i2p1 o_i2p1 0 ac 1
 Ip_i2p1 0 l_i2p1 0 ac 0
 Xl_i2p1 vg_i2p1 l_i2p1 agnd agnd vdd 0 cunsc_load_i2p1
 Ldc_i2p1 l_i2p1 vg_i2p1 1e6
 
-Xo_i2p2 agnd vg_i2p2 o_i2p2 vdd 0 vbn vbp vcn vcp stab_ota
+Xo_i2p2 agnd vg_i2p2 o_i2p2 vdd 0 vbn vbp vcn vcp vcno stab_ota
 Vp_i2p2 l_i2p2 o_i2p2 0 ac 1
 Ip_i2p2 0 l_i2p2 0 ac 0
 Xl_i2p2 vg_i2p2 l_i2p2 agnd agnd vdd 0 cunsc_load_i2p2
 Ldc_i2p2 l_i2p2 vg_i2p2 1e6
 
-Xo_i3p1 agnd vg_i3p1 o_i3p1 vdd 0 vbn vbp vcn vcp stab_ota
+Xo_i3p1 agnd vg_i3p1 o_i3p1 vdd 0 vbn vbp vcn vcp vcno stab_ota
 Vp_i3p1 l_i3p1 o_i3p1 0 ac 1
 Ip_i3p1 0 l_i3p1 0 ac 0
 Xl_i3p1 vg_i3p1 l_i3p1 agnd agnd vdd 0 cunsc_load_i3p1
 Ldc_i3p1 l_i3p1 vg_i3p1 1e6
 
-Xo_i3p2 agnd vg_i3p2 o_i3p2 vdd 0 vbn vbp vcn vcp stab_ota
+Xo_i3p2 agnd vg_i3p2 o_i3p2 vdd 0 vbn vbp vcn vcp vcno stab_ota
 Vp_i3p2 l_i3p2 o_i3p2 0 ac 1
 Ip_i3p2 0 l_i3p2 0 ac 0
 Xl_i3p2 vg_i3p2 l_i3p2 agnd agnd vdd 0 cunsc_load_i3p2
 Ldc_i3p2 l_i3p2 vg_i3p2 1e6
 
-Xo_i4p1 agnd vg_i4p1 o_i4p1 vdd 0 vbn vbp vcn vcp stab_ota
+Xo_i4p1 agnd vg_i4p1 o_i4p1 vdd 0 vbn vbp vcn vcp vcno stab_ota
 Vp_i4p1 l_i4p1 o_i4p1 0 ac 1
 Ip_i4p1 0 l_i4p1 0 ac 0
 Xl_i4p1 vg_i4p1 l_i4p1 agnd agnd vdd 0 cunsc_load_i4p1
 Ldc_i4p1 l_i4p1 vg_i4p1 1e6
 
-Xo_i4p2 agnd vg_i4p2 o_i4p2 vdd 0 vbn vbp vcn vcp stab_ota
+Xo_i4p2 agnd vg_i4p2 o_i4p2 vdd 0 vbn vbp vcn vcp vcno stab_ota
 Vp_i4p2 l_i4p2 o_i4p2 0 ac 1
 Ip_i4p2 0 l_i4p2 0 ac 0
 Xl_i4p2 vg_i4p2 l_i4p2 agnd agnd vdd 0 cunsc_load_i4p2
 Ldc_i4p2 l_i4p2 vg_i4p2 1e6
 
-Xo_i5p1 agnd vg_i5p1 o_i5p1 vdd 0 vbn vbp vcn vcp stab_ota
+Xo_i5p1 agnd vg_i5p1 o_i5p1 vdd 0 vbn vbp vcn vcp vcno stab_ota
 Vp_i5p1 l_i5p1 o_i5p1 0 ac 1
 Ip_i5p1 0 l_i5p1 0 ac 0
 Xl_i5p1 vg_i5p1 l_i5p1 agnd agnd vdd 0 cunsc_load_i5p1
 Ldc_i5p1 l_i5p1 vg_i5p1 1e6
 
-Xo_i5p2 agnd vg_i5p2 o_i5p2 vdd 0 vbn vbp vcn vcp stab_ota
+Xo_i5p2 agnd vg_i5p2 o_i5p2 vdd 0 vbn vbp vcn vcp vcno stab_ota
 Vp_i5p2 l_i5p2 o_i5p2 0 ac 1
 Ip_i5p2 0 l_i5p2 0 ac 0
 Xl_i5p2 vg_i5p2 l_i5p2 agnd agnd vdd 0 cunsc_load_i5p2
 Ldc_i5p2 l_i5p2 vg_i5p2 1e6
 
 * ---- node poles ----
-Xz_na agnd agnd oz_na vdd 0 vbn vbp vcn vcp stab_ota
+Xz_na agnd agnd oz_na vdd 0 vbn vbp vcn vcp vcno stab_ota
 Vz_na oz_na agnd 0
 Iz_na 0 xz_na.xo.na 0 ac 0
-Xz_nb agnd agnd oz_nb vdd 0 vbn vbp vcn vcp stab_ota
+Xz_nb agnd agnd oz_nb vdd 0 vbn vbp vcn vcp vcno stab_ota
 Vz_nb oz_nb agnd 0
 Iz_nb 0 xz_nb.xo.nb 0 ac 0
-Xz_xa agnd agnd oz_xa vdd 0 vbn vbp vcn vcp stab_ota
+Xz_xa agnd agnd oz_xa vdd 0 vbn vbp vcn vcp vcno stab_ota
 Vz_xa oz_xa agnd 0
 Iz_xa 0 xz_xa.xo.xa 0 ac 0
-Xz_xb agnd agnd oz_xb vdd 0 vbn vbp vcn vcp stab_ota
+Xz_xb agnd agnd oz_xb vdd 0 vbn vbp vcn vcp vcno stab_ota
 Vz_xb oz_xb agnd 0
 Iz_xb 0 xz_xb.xo.xb 0 ac 0
-Xz_pm agnd agnd oz_pm vdd 0 vbn vbp vcn vcp stab_ota
+Xz_pm agnd agnd oz_pm vdd 0 vbn vbp vcn vcp vcno stab_ota
 Vz_pm oz_pm agnd 0
 Iz_pm 0 xz_pm.xo.pm 0 ac 0
 * known answer for the pole reading: 100 kOhm parallel 10 pF, 159.15 kHz
@@ -153,11 +153,18 @@ if x < lo or x > hi
   echo "stab: vcn at $&x V"
   let bad = 1
 end
-let lo = 1.0
-let hi = 1.5
+let lo = 0.8
+let hi = 1.4
 let x = v(vdd) - v(vcp)
 if x < lo or x > hi
   echo "stab: vdd - vcp at $&x V"
+  let bad = 1
+end
+let lo = 0.65
+let hi = 1.25
+let x = v(vcno)
+if x < lo or x > hi
+  echo "stab: vcno at $&x V"
   let bad = 1
 end
 foreach c $cases
@@ -209,6 +216,7 @@ let op_vbn_v = v(vbn)
 let op_vbp_v = v(vbp)
 let op_vcn_v = v(vcn)
 let op_vcp_v = v(vcp)
+let op_vcno_v = v(vcno)
 let op_s_v = v(xo_i4p1.xo.s)
 let op_na_v = v(xo_i4p1.xo.na)
 let op_nb_v = v(xo_i4p1.xo.nb)
@@ -220,6 +228,7 @@ echo "op_vbn_v = $&op_vbn_v"
 echo "op_vbp_v = $&op_vbp_v"
 echo "op_vcn_v = $&op_vcn_v"
 echo "op_vcp_v = $&op_vcp_v"
+echo "op_vcno_v = $&op_vcno_v"
 echo "op_s_v = $&op_s_v"
 echo "op_na_v = $&op_na_v"
 echo "op_nb_v = $&op_nb_v"

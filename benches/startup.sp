@@ -14,8 +14,8 @@ Vdd2 vdd2 0 PWL(0 0 1m {vdd})
 Vddd vddd 0 {vddd}
 Vag1 ag1 0 {vdd/2}
 Vag2 ag2 0 PWL(0 0 1m {vdd/2})
-Xb1 vdd1 0 vbn1 vbp1 vcn1 vcp1 ok1 oklv1 vddd cunsc_bias
-Xb2 vdd2 0 vbn2 vbp2 vcn2 vcp2 ok2 oklv2 vddd cunsc_bias
+Xb1 vdd1 0 vbn1 vbp1 vcn1 vcp1 vcno1 ok1 oklv1 vddd cunsc_bias
+Xb2 vdd2 0 vbn2 vbp2 vcn2 vcp2 vcno2 ok2 oklv2 vddd cunsc_bias
 * reference copies
 XMC1 c1 vbp1 vdd1 vdd1 sg13_hv_pmos w=20u l=2u ng=2
 XMCC1 d1 vcp1 c1 vdd1 sg13_hv_pmos w=20u l=2u ng=2
@@ -24,21 +24,21 @@ XMC2 c2 vbp2 vdd2 vdd2 sg13_hv_pmos w=20u l=2u ng=2
 XMCC2 d2 vcp2 c2 vdd2 sg13_hv_pmos w=20u l=2u ng=2
 Vi2 d2 0 0
 * five OTAs on each bias
-XO11 ag1 ag1 o11 vdd1 0 vbn1 vbp1 vcn1 vcp1 cunsc_ota
-XO12 ag1 ag1 o12 vdd1 0 vbn1 vbp1 vcn1 vcp1 cunsc_ota
-XO13 ag1 ag1 o13 vdd1 0 vbn1 vbp1 vcn1 vcp1 cunsc_ota
-XO14 ag1 ag1 o14 vdd1 0 vbn1 vbp1 vcn1 vcp1 cunsc_ota
-XO15 ag1 ag1 o15 vdd1 0 vbn1 vbp1 vcn1 vcp1 cunsc_ota
+XO11 ag1 ag1 o11 vdd1 0 vbn1 vbp1 vcn1 vcp1 vcno1 cunsc_ota
+XO12 ag1 ag1 o12 vdd1 0 vbn1 vbp1 vcn1 vcp1 vcno1 cunsc_ota
+XO13 ag1 ag1 o13 vdd1 0 vbn1 vbp1 vcn1 vcp1 vcno1 cunsc_ota
+XO14 ag1 ag1 o14 vdd1 0 vbn1 vbp1 vcn1 vcp1 vcno1 cunsc_ota
+XO15 ag1 ag1 o15 vdd1 0 vbn1 vbp1 vcn1 vcp1 vcno1 cunsc_ota
 C11 o11 0 2p
 C12 o12 0 2p
 C13 o13 0 2p
 C14 o14 0 2p
 C15 o15 0 2p
-XO21 ag2 ag2 o21 vdd2 0 vbn2 vbp2 vcn2 vcp2 cunsc_ota
-XO22 ag2 ag2 o22 vdd2 0 vbn2 vbp2 vcn2 vcp2 cunsc_ota
-XO23 ag2 ag2 o23 vdd2 0 vbn2 vbp2 vcn2 vcp2 cunsc_ota
-XO24 ag2 ag2 o24 vdd2 0 vbn2 vbp2 vcn2 vcp2 cunsc_ota
-XO25 ag2 ag2 o25 vdd2 0 vbn2 vbp2 vcn2 vcp2 cunsc_ota
+XO21 ag2 ag2 o21 vdd2 0 vbn2 vbp2 vcn2 vcp2 vcno2 cunsc_ota
+XO22 ag2 ag2 o22 vdd2 0 vbn2 vbp2 vcn2 vcp2 vcno2 cunsc_ota
+XO23 ag2 ag2 o23 vdd2 0 vbn2 vbp2 vcn2 vcp2 vcno2 cunsc_ota
+XO24 ag2 ag2 o24 vdd2 0 vbn2 vbp2 vcn2 vcp2 vcno2 cunsc_ota
+XO25 ag2 ag2 o25 vdd2 0 vbn2 vbp2 vcn2 vcp2 vcno2 cunsc_ota
 C21 o21 0 2p
 C22 o22 0 2p
 C23 o23 0 2p

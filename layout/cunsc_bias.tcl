@@ -124,7 +124,7 @@ proc tie {x y side} {
 
 # ---- buses (M5) and power; tracks run on M3, trunks on M4 ----
 # the bias buses and the start-up logic's buses are parted by a grounded shield
-bus vbn 41.0; bus vcn 41.9; bus vcp 42.8; bus vbp 43.7; bus nr 44.6; bus vss 45.5
+bus vcno 40.1; bus vbn 41.0; bus vcn 41.9; bus vcp 42.8; bus vbp 43.7; bus nr 44.6; bus vss 45.5
 bus det 46.4; bus sun 47.3; bus bias_ok 48.2; bus okb_lv 49.1; bus bias_ok_lv 50.0; bus vddd 50.9
 bus vdd 52.3 0.6
 set vss_left 15.0
@@ -198,13 +198,11 @@ trunk vbn 31.0 [expr {$ay0+5.22}] 41.0; tobus vbn 31.0
 trunk vcn 41.6 [expr {$ay0+5.22}] 65.78; tobus vcn 41.6
 trunk vcp 42.4 [expr {$ay0+0.8}] 67.4; tobus vcp 42.4
 
-# ---- core resistors: R_sbn (n), R_sbp (p), R (r), RK (k) as interleaved unit bars ----
-set order {}
-for {set i 0} {$i < 7} {incr i} { lappend order n p }
-lappend order r k k r
-for {set i 0} {$i < 7} {incr i} { lappend order p n }
-set rl [dict create n 25 p 25 r 23 k 27.5]
-set rw [dict create n 0.5 p 0.5 r 0.5 k 1]
+# ---- core resistors: R_sbn (n), R (r), RK (k) in rppd, R_sbp (p) and R_o (o) in rhigh, as unit bars ----
+set order [concat [lrepeat 7 n] {r k k r} [lrepeat 7 n] {p p o o}]
+set rl [dict create n 25 p 20 r 23 k 27.5 o 13]
+set rw [dict create n 0.5 p 0.5 r 0.5 k 1 o 0.5]
+set rhigh {p o}
 set rcy 27.5
 set x 46.5
 set segs [dict create]
@@ -212,8 +210,11 @@ set prev ""
 set i 0
 foreach s $order {
     if {$s eq "k" || $prev eq "k"} { set x [expr {$x + 0.25}] }
+    # rhigh keeps its pSD apart from the rppd bars' (layout/gds_post.py gives it the same nSD)
+    set gen [expr {$s in $rhigh ? "rhigh" : "rppd"}]
+    if {$gen eq "rhigh" && $prev ni $rhigh} { set x [expr {$x + 1.5}] }
     box 0 0 0 0
-    magic::gencell sg13g2::rppd xr$i w [dict get $rw $s] l [dict get $rl $s] bar 0 guard 0 vias 0
+    magic::gencell sg13g2::$gen xr$i w [dict get $rw $s] l [dict get $rl $s] bar 0 guard 0 vias 0
     select cell xr$i
     lassign [box values] x1 y1 x2 y2
     move to [expr {$x - ($x2 - $x1) / 2.0}]um [expr {$rcy - ($y2 - $y1) / 2.0}]um
@@ -224,8 +225,8 @@ foreach s $order {
     incr i
 }
 # series links alternate top and bottom; both ends of every resistor land at the bottom
-set ends {n {vcn vbn} p {vbp vcp} r {nr vss} k {nk vss}}
-set rtrunk {vcn 55.2 vbn 56.0 vbp 56.8 vcp 57.6 nr 58.4 vss 60.0 nk 80.8}
+set ends {n {vcn vbn} p {vbp vcp} r {nr vss} k {nk vss} o {no1 vss}}
+set rtrunk {vcn 55.2 vbn 56.0 vbp 56.8 vcp 57.6 nr 58.4 vss 60.0 nk 80.8 no1 77.4}
 set links {top {} bottom {}}
 dict for {s xs} $segs {
     set hy [expr {[dict get $rl $s] / 2.0 + 0.28}]
@@ -265,11 +266,36 @@ dict for {net ys} $rty {
         vssdrop $x 0.0
     } elseif {$net eq "nk"} {
         trunk nk $x 11.0 [tcl::mathfunc::min {*}$ys]
+    } elseif {$net eq "no1"} {
+        trunk no1 $x [expr {$rcy - 2.0}] [tcl::mathfunc::min {*}$ys]
     } else {
         trunk $net $x [tcl::mathfunc::min {*}$ys] [lindex [dict get $buses $net] 0]
         tobus $net $x
     }
 }
+
+# ---- MNO: the output cascodes' replica, right of the resistors ----
+set cx 74.0
+mos sg13_hv_nmos xmno $cx $rcy 10 1 1
+taps xmno 0 [expr {$rcy + 2.0}]
+m3 [expr {$rcy + 2.0}] [sx xmno 0] 76.6
+via 3 76.6 [expr {$rcy + 2.0}]
+taps xmno 1 [expr {$rcy - 2.0}]
+m3 [expr {$rcy - 2.0}] [sx xmno 1] 77.4
+via 3 77.4 [expr {$rcy - 2.0}]
+set g [gate xmno]
+set yg [expr {[gy xmno] + 0.75}]
+m3v $g [gy xmno] $yg
+m3 $yg $g 76.6
+via 3 76.6 $yg
+trunk vcno 76.6 [expr {$rcy + 2.0}] 40.1; tobus vcno 76.6
+set xt [expr {$cx - [rx xmno]}]
+tie $xt $rcy w
+set xt [expr {$xt - 0.07}]
+rect m3 [expr {$xt-0.15}] [expr {$rcy-0.3}] [expr {$xt+0.15}] [expr {$rcy+0.3}]
+via 3 $xt $rcy
+trunk vss $xt 0.0 $rcy 0.5
+vssdrop $xt 0.0
 
 # ---- MK: the bias_ok detector's 8x device ----
 mos sg13_hv_nmos xmk 93.0 13.0 10 1 16
@@ -334,14 +360,14 @@ dict for {net pts} $nety {
 m3 15.0 105.5 88.0
 via 3 88.0 15.0
 
-# ---- core pmos: MPD, MP1, MP2, MPD below their cascodes, rings shared ----
+# ---- core pmos: MPD, MP1, MP2, MPD, MPO below their cascodes, rings shared ----
 set px0 22.0; set py0 51.0; set ppx 5.78; set ppy 11.18
-set rows {{xmpda xmp1 xmp2 xmpdb} {xmpcda xmpc1 xmpc2 xmpcdb}}
+set rows {{xmpda xmp1 xmp2 xmpdb xmpo} {xmpcda xmpc1 xmpc2 xmpcdb xmpco}}
 set yr0 $py0; set yr1 [expr {$py0 + $ppy}]
 for {set r 0} {$r < 2} {incr r} {
     set y [expr {$py0 + $r * $ppy}]
     set gx {}
-    foreach name [lindex $rows $r] c {0 1 2 3} {
+    foreach name [lindex $rows $r] c {0 1 2 3 4} {
         mos sg13_hv_pmos $name [expr {$px0 + $c * $ppx}] $y 10 2 2
         lappend gx [gate $name]
     }
@@ -349,7 +375,7 @@ for {set r 0} {$r < 2} {incr r} {
     m3 [expr {$y+0.1}] [expr {$px0 - 2.89}] $vdd_left
     via 3 $vdd_left [expr {$y+0.1}]
 }
-# row 0: drains pa1 pb1 pd1, sources VDD; gates vbp
+# row 0: drains pa1 pb1 pd1 po1, sources VDD; gates vbp
 proc line {names parity y xt} {
     set xs [list $xt]
     foreach name $names { lappend xs {*}[taps $name $parity $y] }
@@ -359,22 +385,28 @@ proc line {names parity y xt} {
 line {xmpda xmpdb} 0 [expr {$yr0+0.8}] 23.5
 line xmp1 0 [expr {$yr0+3.6}] 25.0
 line xmp2 0 [expr {$yr0+2.2}] 26.0
-line {xmpda xmp1 xmp2 xmpdb} 1 [expr {$yr0-2.0}] $vdd_left
-m3 [gy xmpda] [expr {$px0 - 1.19}] 43.2
+line xmpo 0 [expr {$yr0+3.6}] 49.6
+line {xmpda xmp1 xmp2 xmpdb xmpo} 1 [expr {$yr0-2.0}] $vdd_left
+set gate_end [expr {$px0 + 4*$ppx - 1.19}]
+m3 [gy xmpda] [expr {$px0 - 1.19}] $gate_end
 via 3 43.2 [gy xmpda]
-# row 1: drains vcn vbp det, sources pa1 pb1 pd1; gates vcp
+# row 1: drains vcn vbp det vcno, sources pa1 pb1 pd1 po1; gates vcp
 line xmpc1 0 [expr {$yr1+3.6}] 41.6
 line xmpc2 0 [expr {$yr1+2.2}] 43.2
 line {xmpcda xmpcdb} 0 [expr {$yr1+0.8}] 17.8
 line {xmpcda xmpcdb} 1 [expr {$yr1-3.4}] 23.5
 line xmpc1 1 [expr {$yr1-0.6}] 25.0
 line xmpc2 1 [expr {$yr1-2.0}] 26.0
-m3 [gy xmpcda] [expr {$px0 - 1.19}] 42.4
+line xmpco 0 [expr {$yr1+0.8}] 48.8
+line xmpco 1 [expr {$yr1-0.6}] 49.6
+m3 [gy xmpcda] [expr {$px0 - 1.19}] $gate_end
 via 3 42.4 [gy xmpcda]
 foreach {net x ya yb} [list pd1 23.5 [expr {$yr0+0.8}] [expr {$yr1-3.4}] pa1 25.0 [expr {$yr0+3.6}] [expr {$yr1-0.6}] pb1 26.0 [expr {$yr0+2.2}] [expr {$yr1-2.0}]] {
     trunk $net $x $ya $yb
 }
 trunk vbp 43.2 43.7 [expr {$yr1+2.2}]; tobus vbp 43.2
+trunk po1 49.6 [expr {$yr0+3.6}] [expr {$yr1-0.6}]
+trunk vcno 48.8 40.1 [expr {$yr1+0.8}]; tobus vcno 48.8
 trunk det 17.8 3.48 [expr {$yr1+0.8}]; via 3 17.8 3.48; tobus det 17.8
 
 # ---- power trunks on the left ----
@@ -396,7 +428,7 @@ dict for {net xs} $busx {
 
 # ---- ports ----
 proc pin {name layer x y} { box ${x}um ${y}um ${x}um ${y}um; label $name c $layer; port make }
-foreach net {vbn vcn vcp vbp bias_ok bias_ok_lv vddd} {
+foreach net {vbn vcn vcp vcno vbp bias_ok bias_ok_lv vddd} {
     lassign [dict get $buses $net] y
     pin $net m5 [lindex [dict get $busx $net] 0] $y
 }
@@ -406,9 +438,9 @@ pin vss m3 40.0 0.0
 select top cell
 gds write $out/cunsc_bias.gds
 
-# Magic leaves EXTBlock out of rppd: layout/gds_post.py adds it over each bar's pSD, merged across close bars
+# Magic leaves EXTBlock out of rppd and rhigh, and nSD out of rhigh: layout/gds_post.py adds them
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
-exec $python layout/gds_post.py $out/cunsc_bias.gds --extblock-bars
+exec $python layout/gds_post.py $out/cunsc_bias.gds --extblock-bars --nsd-rhigh
 
 } message]} {
     puts stderr "cunsc_bias.tcl: $message"

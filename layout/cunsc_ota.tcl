@@ -6,18 +6,18 @@ set devices {
     M2    p     40   2    4   nb   inm  s
     M3TA  n     4    1    1   na   na   xa
     M3TB  n     4    1    1   nb   nb   xb
-    M3A   n     6    1.5  5   xa   xa   vss
-    M3B   n     6    1.5  5   xb   xb   vss
+    M3A   n     9    1.5  5   xa   xa   vss
+    M3B   n     9    1.5  5   xb   xb   vss
     M6A   n     4    1    1   na   nb   r6a
     M6B   n     4    1    1   nb   na   r6b
     MS6A  n     20   1    2   r6a  vcn  e6a
     MS6B  n     20   1    2   r6b  vcn  e6b
-    M10   n     9.6  1.5  8   n10  xa   vss
-    M10C  n     40   1    4   out  vcn  n10
-    M8    n     9.6  1.5  8   n8   xb   vss
-    M8C   n     40   1    4   pm   vcn  n8
-    M9    p     20   1    2   p9   pm   vdd
-    M5    p     20   1    2   p5   pm   vdd
+    M10   n     14.4 1.5  8   n10  xa   vss
+    M10C  n     40   1    4   out  vcno n10
+    M8    n     14.4 1.5  8   n8   xb   vss
+    M8C   n     40   1    4   pm   vcno n8
+    M9    p     40   1    4   p9   pm   vdd
+    M5    p     40   1    4   p5   pm   vdd
     M9C   p     60   1    6   pm   vcp  p9
     M5C   p     60   1    6   out  vcp  p5
 }
@@ -364,8 +364,8 @@ row MS6 n [finger_w MS6A] [finger_l MS6A] $ip_x $ms6_y 1 [solve [concat [fingers
 
 # output cascodes under the pmos mirror
 set over {n10 out n8 pm}
-lassign [row_height [finger_w M10C] $over {} {vcn}] up down
-row CAS n [finger_w M10C] [finger_l M10C] $pm_x [expr {$n_top - $up}] 1 [solve [concat [fingers M10C] [fingers M8C]]] $over {} {vcn}
+lassign [row_height [finger_w M10C] $over {} {vcno}] up down
+row CAS n [finger_w M10C] [finger_l M10C] $pm_x [expr {$n_top - $up}] 1 [solve [concat [fingers M10C] [fingers M8C]]] $over {} {vcno}
 
 # the mirror row: side b is side a mirrored about the row centre
 set side_a [solve [list dummy {*}[mirror_side M3A M10]]]
@@ -418,7 +418,7 @@ trunk pm  [gate_x CAS [expr {$m8c_gate + 1}]] {PM CAS}
 trunk n10 [gate_x CAS 0] {CAS MIR}
 trunk n8  [gate_x CAS $m8c_gate] {CAS MIR}
 set vcn_x [expr {[row_right MS6] + 1.0}]
-trunk vcn $vcn_x {MS6 CAS}
+trunk vcn $vcn_x {MS6}
 trunk vss [lindex $n_ring 0] {MIR} m1
 trunk vss [lindex $n_ring 2] {MIR} m1
 
@@ -480,8 +480,9 @@ port_label out m3 [gate_x CAS 1] [expr {[track_y CAS out] + 0.3}]
 port_label vdd m4 [expr {$vx0 + 1.0}] $vy1
 port_label vss m4 [expr {$nx0 + 1.0}] $ny0
 port_label vbp m2 [expr {[gate_x MT1 0] + 0.6}] [gate_y MT1 vbp]
-port_label vcn m3 $vcn_x [expr {[gate_y MS6 vcn] + 0.3}]
+port_label vcn m2 [expr {$vcn_x - 0.6}] [gate_y MS6 vcn]
 port_label vcp m2 [expr {[gate_x PM 0] + 0.6}] [gate_y PM vcp]
+port_label vcno m2 [expr {[gate_x CAS 0] + 0.6}] [gate_y CAS vcno]
 # vbn is a port with no device in this block
 set bx [expr {[lindex $vdd_ring 2] - 2.0}]
 rect m3 [expr {$bx - 0.2}] [expr {$vy0 - 2.4}] [expr {$bx + 0.2}] [expr {$vy0 - 1.4}]

@@ -1,12 +1,14 @@
 """Adds to a GDS written by Magic the layers that Magic leaves out (kit notes: drawn layouts, IHP).
 
-usage: gds_post.py GDS [--thick-oxide] [--extblock-cells] [--extblock-bars]
+usage: gds_post.py GDS [--thick-oxide] [--extblock-cells] [--extblock-bars] [--nsd-rhigh]
 
   --thick-oxide     one ThickGateOx (44/0) over the whole top cell, grown by 0.5 um: Magic writes it only
                     inside the device cells, and every device of the project's drawn cells is 3.3 V
   --extblock-cells  EXTBlock (111/0) over each rppd cell's poly, grown by 0.18 um (Rppd.d)
   --extblock-bars   EXTBlock over the pSD of every resistor bar (pSD touching the resistor body, 128/0),
                     closed by 0.16 um so that bars side by side share one shape (EXTB.b)
+  --nsd-rhigh       nSD (7/0) equal to the pSD around every rhigh bar (Rhi.b); rhigh bars must not share
+                    their pSD with an rppd bar
 
 The file is rewritten in place.
 """
@@ -14,7 +16,7 @@ import sys
 
 import klayout.db as db
 
-FLAGS = ("--thick-oxide", "--extblock-cells", "--extblock-bars")
+FLAGS = ("--thick-oxide", "--extblock-cells", "--extblock-bars", "--nsd-rhigh")
 
 
 def main(argv):
@@ -37,6 +39,20 @@ def main(argv):
         body = db.Region(top.begin_shapes_rec(layout.layer(128, 0)))
         grow = int(0.16 / layout.dbu)
         top.shapes(layout.layer(111, 0)).insert(psd.interacting(body).sized(grow).sized(-grow))
+    if "--nsd-rhigh" in flags:
+        psd = db.Region(top.begin_shapes_rec(layout.layer(14, 0))).merged()
+        bodies = {"rhigh": db.Region(), "rppd": db.Region()}
+        shapes = top.begin_shapes_rec(layout.layer(128, 0))
+        while not shapes.at_end():
+            kind = shapes.cell().name.split("_")[0]
+            if kind in bodies:
+                bodies[kind].insert(shapes.shape().polygon.transformed(shapes.trans()))
+            shapes.next()
+        nsd = psd.interacting(bodies["rhigh"])
+        if nsd.interacting(bodies["rppd"]).count():
+            print(f"gds_post.py: {path}: an rhigh bar shares its pSD with an rppd bar", file=sys.stderr)
+            return 1
+        top.shapes(layout.layer(7, 0)).insert(nsd)
     if "--thick-oxide" in flags:
         top.shapes(layout.layer(44, 0)).insert(top.bbox().enlarged(int(0.5 / layout.dbu)))
     layout.write(path)

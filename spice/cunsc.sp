@@ -29,17 +29,17 @@ XMRI2 resetb reset VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1   ; 2:1 for equal edge
 Xctrl CLK EN bias_ok_lv clk_run rst READY VDDD VSS cunsc_ctrl
 Xlsc clk_run clk_hv clk_hvb VDDD VDD VSS cunsc_ls
 Xlsr rst rst_hv rst_hvb VDDD VDD VSS cunsc_ls
-Xbias VDD VSS vbn vbp vcn vcp bias_ok bias_ok_lv VDDD cunsc_bias
+Xbias VDD VSS vbn vbp vcn vcp vcno bias_ok bias_ok_lv VDDD cunsc_bias
 Xclk clk_hv p1 p1b p1e p1eb p2 p2b p2e p2eb VDD VSS cunsc_clkgen
 
 Xrg rst_hvb bias_ok reset resetb VDD VSS cunsc_rstgate
 
 * ---- the five OTAs: non-inverting inputs at AGND -----------------------------------------------------------
-Xota1 AGND vg1 v1 VDD VSS vbn vbp vcn vcp cunsc_ota
-Xota2 AGND vg2 v2 VDD VSS vbn vbp vcn vcp cunsc_ota
-Xota3 AGND vg3 v3 VDD VSS vbn vbp vcn vcp cunsc_ota
-Xota4 AGND vg4 v4 VDD VSS vbn vbp vcn vcp cunsc_ota
-Xota5 AGND vg5 OUT VDD VSS vbn vbp vcn vcp cunsc_ota
+Xota1 AGND vg1 v1 VDD VSS vbn vbp vcn vcp vcno cunsc_ota
+Xota2 AGND vg2 v2 VDD VSS vbn vbp vcn vcp vcno cunsc_ota
+Xota3 AGND vg3 v3 VDD VSS vbn vbp vcn vcp vcno cunsc_ota
+Xota4 AGND vg4 v4 VDD VSS vbn vbp vcn vcp vcno cunsc_ota
+Xota5 AGND vg5 OUT VDD VSS vbn vbp vcn vcp vcno cunsc_ota
 
 * ---- integrator 1 (phase 1): IN (c1in, sampled in phase 2), damping c1d (the source termination),
 * v2 (c1v2), v3 unswitched (c1u3) -------------------------------------------------------------------------
@@ -138,4 +138,5 @@ XW21 vbn VSS cparasitic c=40f
 XW22 vbp VSS cparasitic c=40f
 XW23 vcn VSS cparasitic c=40f
 XW24 vcp VSS cparasitic c=40f
+XW25 vcno VSS cparasitic c=40f
 .ends cunsc

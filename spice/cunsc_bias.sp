@@ -2,21 +2,22 @@
 * Core: M1 (1x) and M2 (8x, source resistor R) in weak inversion: I_ref * R = n*Vt*ln 8, about 3 uA at tt.
 * Every diode of the core is a self-biased cascode: the cascode gate sits I_ref*R_sb (about 0.25 V) beyond
 * the mirror gate, so the mirror devices see equal drains in both branches and the current moves little
-* with VDD. The four bias nets are the core's own gates: vbn/vcn (nmos source and cascode), vbp/vcp
-* (pmos source and cascode); the OTAs load them with gates only.
+* with VDD. Four bias nets are the core's own gates: vbn/vcn (nmos source and cascode), vbp/vcp (pmos
+* source and cascode); vcno, for the OTAs' nmos output cascodes, comes from a replica branch. The OTAs load
+* them with gates only.
 * bias_ok: a pmos copy of I_ref against a degenerated nmos (8x, source resistor R/0.7) whose current equals
 * the copy at 0.7 I_final; the node swings rail to rail, so the start-up injector (gated by its inverse)
 * is off, and draws nothing, once the reference passes 70 % of its final value.
 * bias_ok_lv: bias_ok through two hv inverters on VDDD, with a weak pull-down on bias_ok, so that
 * VDD = 0 gives 0, and VDDD = 0 gives 0.
-.subckt cunsc_bias vdd vss vbn vbp vcn vcp bias_ok bias_ok_lv vddd
+.subckt cunsc_bias vdd vss vbn vbp vcn vcp vcno bias_ok bias_ok_lv vddd
 * ---- core, branch A: pmos copy into the nmos diode (self-biased cascode) ----
 * MP1/MPC1: W/L 10 at 3 uA, weak-moderate inversion; L 2 um for low output conductance and matching
 XMP1 pa1 vbp vdd vdd sg13_hv_pmos w=20u l=2u ng=2
 * cascode of MP1: same size as MP1 so its Vsg tracks the diode's
 XMPC1 vcn vcp pa1 vdd sg13_hv_pmos w=20u l=2u ng=2
 * R_sbn: self-bias of the nmos cascode, 182 kOhm (700 sq): about 0.5 V at I_ref (0.39 V at slow); vcn
-* also biases the OTAs' output cascodes (their n10 sits near 0.35 V) and the OTAs' crossed-device sinks
+* also biases the OTAs' crossed-device sinks, whose current follows I_ref through this PTAT drop
 XRSBN vcn vbn vss rppd w=0.5u l=350u
 * MC1: nmos cascode, W/L 10 like M1
 XMC1 vbn vcn na1 vss sg13_hv_nmos w=20u l=1u ng=2
@@ -29,11 +30,23 @@ XM2 nb1 vbn nr vss sg13_hv_nmos w=160u l=1u ng=16
 XR nr vss vss rppd w=0.5u l=46u
 * MC2: cascode of M2, same width as M2
 XMC2 vcp vcn nb1 vss sg13_hv_nmos w=160u l=1u ng=16
-* R_sbp: self-bias of the pmos cascode, as R_sbn
-XRSBP vbp vcp vss rppd w=0.5u l=350u
+* R_sbp: self-bias of the pmos cascode, about 130 kOhm of rhigh. vcp also biases the OTAs' output cascodes:
+* rhigh's -2300 ppm/K against the PTAT I_ref keeps I_ref*R_sbp nearly flat from -40 to 85 C, so the OTAs'
+* vdd - p5 stays at 0.24-0.30 V (0.44 V hot with 350 um of rppd, which left no headroom at out = 2.6 V)
+XRSBP vbp vcp vss rhigh w=0.5u l=40u
 * MPC2/MP2: pmos diode with its cascode, equal to MP1/MPC1
 XMPC2 vbp vcp pb1 vdd sg13_hv_pmos w=20u l=2u ng=2
 XMP2 pb1 vbp vdd vdd sg13_hv_pmos w=20u l=2u ng=2
+* ---- output cascode bias: pmos copy of I_ref into a replica of the OTAs' M10C over rhigh ----
+* vcno biases the OTAs' nmos output cascodes (M10C, M8C). vcn stays for the sinks MS6, whose current needs
+* vcn's PTAT self-bias. The replica's source sits at I_ref*R_o (0.19-0.25 V, nearly flat over temperature with
+* rhigh), so the OTAs' n10 sits 20-130 mV above M10's Vdsat and out reaches 0.4 V with M10C saturated
+XMPO po1 vbp vdd vdd sg13_hv_pmos w=20u l=2u ng=2
+XMPCO vcno vcp po1 vdd sg13_hv_pmos w=20u l=2u ng=2
+* MNO: one 10u/1u finger of M10C at I_ref (M10C carries about 3.3 I_ref on four fingers)
+XMNO vcno vcno no1 vss sg13_hv_nmos w=10u l=1u ng=1
+* R_o: about 85 kOhm of rhigh
+XRO no1 vss vss rhigh w=0.5u l=26u
 * ---- bias_ok detector: pmos copy of I_ref against the 70 % comparator ----
 * MPD/MPCD: 2x copy of MP1/MPC1 (the weak pull-down below then shifts the threshold by a few % only)
 XMPD pd1 vbp vdd vdd sg13_hv_pmos w=40u l=2u ng=4

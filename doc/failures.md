@@ -170,6 +170,15 @@ Short notes, newest knowledge kept; each says what was seen, its cause and what 
   temperature, so the output cascode's source rises and the output ends lose headroom. Smaller self-bias
   resistors (300 and 260 um of rppd for 350) cost the cold corners gain and did not bring the hot ends back.
   Open: the output devices need a smaller saturation voltage (doc/runs.md, crossings; signoff/pending).
+  At 3.0 V hot the device that leaves saturation is the cascode, not the output device: at out = 0.4 V,
+  M10C had 31 mV of Vds against a Vdsat of 0.17 V while M10 kept 0.37 V against 0.20 V (n10 at 0.43 V), and
+  at 2.6 V M5C had 32 mV against 0.19 V. Lowering vcn alone is not possible, because the sinks MS6 take their
+  current from it. Fix on the schematics: the output cascodes M10C and M8C on a net of their own (vcno, a
+  replica of M10C over rhigh in the bias cell), R_sbp in rhigh, so that both cascode biases stay nearly flat
+  over temperature, and wider output mirrors (M3, M10, M8 fingers 1.2 to 1.8 um; M9, M5 20 to 40 um) for a
+  smaller Vdsat. Range now 63.4 dB at both ends at ss_hot_3v0. The weakest rows are now range_gain_inner at
+  fast (67.3 dB; rhigh's bcs corner sits 17 % below rppd's) and peak_ratio at ss_hot_3v0 (3.82). The layouts
+  were redrawn to match (vcno port, wider fingers, rhigh).
 - The logic's bench with kit-cell transistors stopped at three of the five crossings ('timestep too small',
   trouble with node clk), with rshunt 1e10 and with the trapezoidal rule too. Cause: as for the whole-filter
   stops above (the kit's lv gate-tunnelling current). Open, listed.
@@ -200,6 +209,8 @@ Short notes, newest knowledge kept; each says what was seen, its cause and what 
   to 55 with its resistor segments), which gives the stab bench's phase margin within 0.44 deg of the full
   extraction (62.10 against 61.66 deg at fast). Still about 14 % slower a cycle than the schematics (tone at
   tt, both runs side by side), which CI's time does not allow yet: open (signoff/pending, core_in_filter).
+- Bias cell, redrawn with the vcno replica: the ring tie of MNO, which meets its VSS trunk through via3 only,
+  left 0.06 um^2 of Metal3 (M3.d). Fix: a 0.3 x 0.6 um Metal3 pad at the tie.
 
 ## Level shifter, clock generator and control logic
 

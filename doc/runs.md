@@ -367,10 +367,8 @@ What missed:
   hot crossings (the range bench stops there because OUT no longer reaches AGND - 1.3 V within 5 mV), and both
   cost gain at the cold corners that pass now: at slow 71.4 / 71.8 dB (300 um) and 67.6 / 68.2 dB (260 um)
   at the ends, at ff_cold_3v6 over +-0.9 V 70.7 dB and 67.1 dB against 75.3 dB. The mend belongs to the
-  output stage (wider output devices for a smaller saturation voltage, which redraws the OTA) and stays open
-  (signoff/pending, crossing_range_hot). What it costs the filter: only the step's overshoot reaches 1.1 V
-  (doc/runs.md, full-range step), where a gain of 45 dB instead of 60 dB moves that integrator's output by a
-  few tenths of a per cent while it lasts.
+  output stage; the third attempt, below (2026-12-25), mended it with the output cascodes on a bias of their
+  own and wider output mirrors, and the OTA and bias were redrawn.
 - The control logic's bench (benches/ctrl.sp, the logic as kit-cell transistors, ideal supplies) stopped with
   'timestep too small' (trouble with node clk) at ff_hot_3v0 (171.9 us, a falling CLK edge), ff_cold_3v6
   (222.7 us) and ss_passive_bcs (283.35 us, bias_ok_lv's fall); it ran at the other two (32 reset edges, READY
@@ -380,6 +378,27 @@ What missed:
   these corners is what its gate netlist gives in Icarus, which every whole-filter bench but power runs.
   Listed (signoff/pending, crossing_ctrl).
 - clkgen's non-overlap at ff_cold_3v6 is 15.2 ns against the 15 ns floor: met with 0.2 ns to spare.
+
+### The OTA's range at the crossings after the output-stage change (2026-12-25, schematic)
+
+The output cascodes moved to their own bias net vcno (a replica branch in cunsc_bias, with R_sbp and R_o in
+rhigh) and the output mirrors were widened (doc/failures.md, Crossings). `signoff sim benches/crossings.toml
+range --corner C` and `signoff sim signoff/cunsc.toml BENCH --corner C --schematic` on that design, one ngspice
+each, two at a time:
+
+| range rows (dB): low / high / inner | ff_hot_3v0 | ss_hot_3v0 | ff_cold_3v6 | ss_passive_bcs | ff_passive_wcs | tt | slow | fast |
+|---|---|---|---|---|---|---|---|---|
+| after (limits 60 / 60 / 66) | 65.3 / 64.5 / 76.1 | 63.4 / 63.4 / 74.8 | 81.4 / 68.7 / 73.1 | 73.9 / 72.4 / 76.7 | 79.8 / 67.3 / 71.9 | 78.0 / 70.2 / 74.8 | 76.1 / 74.6 / 80.5 | 71.7 / 63.4 / 67.3 |
+| before | 44.7 / 54.6 / 75.0 | 43.9 / 53.5 / 73.8 | 82.6 / 70.8 / 75.3 | 67.6 / 71.8 / 80.7 | 81.7 / 71.8 / 77.0 | | | |
+
+On the same design: settle 0.721 us (ff_hot_3v0) and 0.841 us (ss_hot_3v0), peak ratio 4.39 and 3.82 there;
+at the corners stab 68.3 deg and pole ratio 5.29 at fast (20 samples: 66.8 deg, 4.93), settle 0.842 us at
+slow (20 samples: 0.909 us), peak ratio 5.48 / 6.39 / 4.11 at tt / slow / fast (20 samples at fast: 3.93),
+noise 187.5 / 189.9 / 186.0 uV, startup 2.68 / 4.85 / 3.09 us. The thinnest margins are range_gain_inner at
+fast (1.3 dB; rhigh's sheet resistance spreads about 25 % over the corners against rppd's 10 %) and the peak
+ratio at ss_hot_3v0. The range rows have no mismatch samples, and stab and noise were not run at the
+crossings. The whole filter's tone at tt on this design (logic in Icarus): gain_1k_db -0.0848, atten_4k2_db
+45.911.
 
 ## Clock chain at slow and fast, 2026-12-24 (schematic)
 
