@@ -21,8 +21,9 @@ alone would give; ngspice's own analysis time is given beside them.
   33.9 to 36.9 us before READY, and READY stays below 7.5 uV until both supplies and the bias are up. With EN
   low READY stays low at every corner (ddfirst_1us_en0; vddfirst_1us_en0 at fast). Once the bias is within
   2 %, OUT stays within 1.6 mV of AGND in every run that ended.
-- VDD first (vddfirst_1us_*) at tt, slow and fast, and every 1 ms ramp: stopped with 'timestep too small'
-  (trouble with node vdd); no figure (the power-up section below gives where).
+- VDD first, VDDD up 7 us later (vddfirst_1us_en1, _en0): READY rises 37.9 us after both supplies and the
+  bias are up at tt and fast (10 and 20 ns maximum step), the bias within 2 % 41 to 44 us before it; at slow
+  both stopped in VDDD's ramp. Every 1 ms ramp stopped with VDD in its ramp; no figure.
 - Full-range step at slow: OUT peaks at AGND + 1.1245 V (2.6245 V), 25 mV above the OTA's range (2.5998 V):
   out_in_range = 0. The four inner integrators stay inside (0.69 V to 2.23 V).
 
@@ -566,6 +567,10 @@ With VDD first, READY rises 37.9 us after both supplies and the bias are up and 
 44 us before it (R4's row met at tt and fast); READY's largest level before that, 46 to 69 mV, falls in
 VDDD's ramp. At slow both VDD-first cases stopped in three attempts.
 
+The 1 ms VDD-first ramps (vddfirst_1ms_en1, _en0, the same deck until VDDD starts at 1.1 ms) stopped at
+482.3 us with 60 ns, 486.7 us with 20 ns and 477.1 us with 10 ns, each with VDD near 1.5 to 1.6 V in its ramp
+and VDDD at 0 V ('timestep too small', trouble with node vdd).
+
 ## Reset count of 8 clock cycles (2026-12-25, commit 65f4ad0)
 
 The logic's reset count fell from 32 to 8 cycles (doc/failures.md), and every whole-filter schedule moved 24
@@ -588,9 +593,9 @@ The two logic forms still agree at tt: the Icarus form's -0.0835 / 45.889 dB aga
 
 ## Not run
 
-- Power-up with the count of 8: every case with VDD first and EN high (vddfirst_1us_en1) and with EN low at
-  tt and slow stopped, as did every 1 ms ramp (three recorded attempts each for ddfirst_1ms_en1 and _en0 with
-  the count of 32, one each for vddfirst_1ms_en1 and _en0 with the count of 8). So the plan's figure "time
+- Power-up with the count of 8: both VDD-first cases at slow stopped (three maximum steps each), as did every
+  1 ms ramp (three recorded attempts each: ddfirst_1ms_en1 and _en0 with the count of 32, vddfirst_1ms_en1
+  and _en0 with the count of 8). So the plan's figure "time
   from READY to bias within 2 %" on a slow VDD ramp has no run, and neither has READY's level in a 1 ms ramp
   (doc/failures.md: bias_ok rises near VDD = 1.0 V there).
 - `make powerup` as one call over all eight cases: not run; the cases ran one or two at a time through
