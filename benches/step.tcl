@@ -6,10 +6,7 @@
 # the first falling edge of p2e after t_step; OUT - AGND of both runs is read 5 ns before each of 100 edges and
 # their difference compared with 0.5 V times the model's unit-step response (model/cunsc_step_ideal.txt: capgen's
 # ideal ladder until the timed model lands) by meas/step.tcl, which prints err_max_mv (schematic).
-# With slow transistors (process ss) both runs take reltol 3e-5 in place of the harness's 1e-4: there, at 1e-4,
-# five of eight step runs stopped with 'timestep too small' in every attempt's time-step ladder (CI of
-# 2026-12-24 and its reruns; doc/failures.md), at 3e-5 they ran in one attempt. At tt and ff the runs at 1e-4 went
-# through in one attempt, and 3e-5 costs about a fifth more CPU there for no figure.
+# With slow transistors both runs take reltol 3e-5, as every whole-filter run there (benches/wfrun.tcl).
 
 source [file join [file dirname [info script]] wfrun.tcl]
 
@@ -19,16 +16,14 @@ proc step_main {} {
     set tclk 3.90625e-6
     set tstep [expr {18.25*$tclk}]
     set tstop [expr {$tstep + 102*$tclk}]
-    set reltol [expr {[::wf::env SIGNOFF_PROCESS] eq "ss" ? "option reltol=3e-5" : ""}]
     set specs {}
     foreach {name amp} {with 0.5 without 0.0} {
-        set body [string map [list @AMP@ $amp @TSTEP@ $tstep @TSTOP@ $tstop @NAME@ $name @RELTOL@ $reltol] {
+        set body [string map [list @AMP@ $amp @TSTEP@ $tstep @TSTOP@ $tstop @NAME@ $name] {
 Vddt vdd_t 0 0
 Vin in_s 0 PWL(0 {vdd/2} @TSTEP@ {vdd/2} {@TSTEP@ + 2n} {vdd/2 + @AMP@})
 .control
 set num_threads=1
 save v(OUT) v(AGND) v(xdut.p2e) v(READY)
-@RELTOL@
 tran 20n @TSTOP@ 0 60n
 meas tran t_ready when v(READY)=0.6 rise=1
 let late = t_ready - (@TSTEP@ - 2*3.90625u)

@@ -34,11 +34,17 @@ proc ::wf::spiceinit {dir} {
 # with the bridges in place failed, so the supplies ramp from 0 in 1 us and the run starts with uic; the
 # header's reltol (1e-4: at 3e-4 and 1e-3 the running filter stopped within 450 us in every trial) with trtol
 # 7 through xtrtol (XSPICE would force it to 1).
+# chgtol 1e-13 (ngspice's default 1e-14) where it holds: the clock path's small charges then set fewer time steps
+# at each edge (about 420 timepoints a cycle for 720). With fast transistors the tone and step runs agree with the
+# default within 0.0002 dB, 0.006 dB and 0.01 mV; the power run's total within 0.0001 mW. At tt and slow the
+# cosim runs stopped with 'timestep too small' under it, so they keep the default (doc/failures.md).
 namespace eval ::wf {
     variable forms {gates cosim}
-    variable options {gates "rshunt=1e12 klu reltol=1e-5 trtol=50" cosim "rshunt=1e12 klu"}
+    variable options {gates "rshunt=1e12 klu reltol=1e-5 trtol=50 chgtol=1e-13" cosim "rshunt=1e12 klu"}
+    variable fast_chgtol 1e-13
     variable ramp {gates 0 cosim 1}
     variable cosim_xtrtol 7
+    variable slow_reltol 3e-5
 }
 
 # the kit's standard cells as SPICE (the control logic's gates as transistors); an error when missing
@@ -49,14 +55,16 @@ proc ::wf::stdcell_spice {} {
 }
 
 # the lines that put the control logic of FORM into a deck in DIR; cosim compiles DIR/ctrl.vvp first
-proc ::wf::logic {dir form} {
+proc ::wf::logic {dir form process} {
     variable root
     variable forms
     variable options
     variable ramp
+    variable fast_chgtol
     if {$form ni $forms} { error "unknown logic form '$form' (gates or cosim)" }
     set kit [file join [env PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell]
-    set opt ".option [dict get $options $form]\n.param wf_ramp = [dict get $ramp $form]"
+    set chg [expr {$form eq "cosim" && $process eq "ff" ? " chgtol=$fast_chgtol" : ""}]
+    set opt ".option [dict get $options $form]$chg\n.param wf_ramp = [dict get $ramp $form]"
     if {$form eq "gates"} {
         set gates [file join $root spice cunsc_ctrl_gates.sp]
         return [join [list ".include [stdcell_spice]" ".include $gates" $opt] \n]
@@ -74,12 +82,17 @@ proc ::wf::logic {dir form} {
     return [join [list $text $opt] \n]
 }
 
-# BODY for FORM: cosim sets xtrtol just before its one 'tran TSTEP TSTOP 0 TMAX' line and starts it with uic
-proc ::wf::for_form {body form} {
+# BODY for FORM: cosim sets xtrtol just before its one 'tran TSTEP TSTOP 0 TMAX' line and starts it with uic.
+# With slow transistors (PROCESS ss) cosim also sets reltol 3e-5 there: at 1e-4 five of eight step runs and a
+# tone run stopped with 'timestep too small' in every attempt at slow, at 3e-5 they ran (doc/failures.md).
+# tt and ff keep the header's 1e-4, where the runs went through and 3e-5 costs about a fifth more.
+proc ::wf::for_form {body form process} {
     variable cosim_xtrtol
+    variable slow_reltol
     if {$form ne "cosim"} { return $body }
+    set slow [expr {$process eq "ss" ? "\\1option reltol=$slow_reltol\n" : ""}]
     set n [regsub -all -line {^(\s*)(tran\s+\S+\s+\S+\s+0\s+\S+)\s*$} $body \
-               "\\1set xtrtol=$cosim_xtrtol\n\\1\\2 uic" b2]
+               "\\1set xtrtol=$cosim_xtrtol\n$slow\\1\\2 uic" b2]
     if {$n != 1} { error "the body needs exactly one 'tran TSTEP TSTOP 0 TMAX' line ($n found)" }
     return $b2
 }
@@ -94,11 +107,11 @@ proc ::wf::deck {dir name title body {form cosim} {harness 1}} {
     puts $f ".include [env SIGNOFF_HEADER]"
     puts $f ".include [env SIGNOFF_NETLIST]"
     if {$harness} {
-        puts $f [logic $dir $form]
+        puts $f [logic $dir $form [env SIGNOFF_PROCESS]]
         set h [open [file join $root benches wf_common.inc]]
         set text [read $h]; close $h
         puts $f [string map [list {$ROOT} $root] $text]
-        set body [with_usage [for_form $body $form]]
+        set body [with_usage [for_form $body $form [env SIGNOFF_PROCESS]]]
     } elseif {$form eq "gates"} {
         if {[catch stdcell_spice std]} { close $f; error $std }
         puts $f ".include $std"

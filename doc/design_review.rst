@@ -42,14 +42,19 @@ that covers it now ("not yet" where nothing does).
      - bias_ok / bias_ok_lv; reset forced in the VDD domain by rst_hv OR NOT bias_ok (spice/cunsc.sp); the
        logic's asynchronous reset is EN and bias_ok_lv through a two-flop synchroniser; cunsc_ls reads as reset
        with VDDD missing.
-     - power-up run (make powerup); rtl bench (tests/ctrl_tb.sv); benches/ls.sp (out_vddd_off_v)
+     - power-up run (make powerup; with the count of 8 READY follows bias and supplies in every case that
+       ran, doc/runs.md); rtl bench (tests/ctrl_tb.sv); benches/ls.sp (out_vddd_off_v). Open: on a 1 ms VDD
+       ramp bias_ok rises near VDD = 1.0 V, before the OTAs work (signoff/pending, ready_low_vdd), and no 1 ms
+       power-up run has ended
    * - R5
      - A full-range step overshoots 17 % at OUT (AGND + 1.08 V), above the planned swing.
      - serious
      - OTA linear over AGND +- 1.1 V at slow.
      - range rows (benches/range.sp, DC gain against output level on the heaviest load): at slow 71.6 and
        74.9 dB at AGND -1.1 and +1.1 V, 60 dB out to -1.147 and +1.189 V (schematic); the full-range step run at
-       slow (make fullstep) peaked at AGND + 1.1245 V with the logic as transistors, inside that range
+       slow (make fullstep) peaked at AGND + 1.1245 V with the logic as transistors, inside that range. Since
+       the output cascodes have their own bias (vcno), the range rows also hold at the five crossings, VDD
+       3.0 V hot included (doc/runs.md)
    * - R6
      - Only 4.2 kHz was judged in the stopband; a tank capacitor 20 % low passes it while the stopband
        minimum falls to 32.9 dB; a garbled table would pass a check on the specification's figures alone.
@@ -68,8 +73,9 @@ that covers it now ("not yet" where nothing does).
      - serious
      - seconds a cycle measured and written into the README; tone <= 1,000 cycles; short CI forms of thd and
        psrr; each bench's minutes from its measured time.
-     - README CPU table. A cycle costs about 5 s at tt with the logic in Icarus (planned 1.1 s), so tone and
-       psrr run 218 cycles and thd 346 (the fits take the ladder's natural modes); see R13
+     - README CPU table. A cycle costs about 3.5 to 5 s at tt with the logic in Icarus (planned 1.1 s); with
+       the reset count of 8 tone runs 194 cycles, psrr 226 and thd 322 (the fits take the ladder's natural
+       modes); see R13
    * - R9
      - The step bench subtracted one pre-step level while the slowest mode still settled from reset, and half a
        cycle of misalignment cost 6 mV.

@@ -82,6 +82,21 @@ Short notes, newest knowledge kept; each says what was seen, its cause and what 
 - The psrr bench's CI form, cut to 218 clock cycles (128 samples, 0.5 ms) to save CPU, gave no figure in
   the clean-clone CI run: the fit of DC, two tones and the ladder's modes over that window had a condition
   number of 2.4e4 (fit.tcl refuses above 1e4). Fix: back to 282 cycles and 192 samples (0.75 ms).
+- The clean-clone CI run of 2026-12-25 (commit 45526ae, the new output stage) ended SIGNOFF FAIL: the tone
+  run at slow stopped with 'timestep too small' in all three attempts (359, 613 and 43 us; reltol 1e-4, which
+  the step runs at slow no longer used), and the logic's bench at slow stopped at 70.36 us (trouble with node
+  x1._02_; the 8-cycle count's netlist, whose 32-cycle predecessor ran there). The failed attempts also cost
+  CI about 20 CPU-minutes (36.4 minutes, 218 CPU-minutes in all). Fixes: every whole-filter run with slow
+  transistors takes reltol 3e-5 (benches/wfrun.tcl, tests/wfrun.test). The logic's bench at slow stays open
+  (signoff/pending): rshunt 1e10 stopped at 52.78 us, reltol 1e-5 with trtol 50 at 70.36 us, a 20 ns maximum
+  step at 60.59 us, the three together at 52.78 us, and reltol 1e-6 ran at slow and fast but stopped at tt
+  (17.6 us).
+- A looser charge tolerance cut the whole-filter timepoints by 40 to 70 % (chgtol 1e-13 for the default
+  1e-14: 424 against 720 timepoints a cycle, 2.9 s a cycle, tone at fast within 0.0002 dB and 0.006 dB of the
+  default run), but with the logic in Icarus the runs stopped with 'timestep too small' at tt (54.7 us) and
+  at slow in the supply ramp, and with 3e-14 at slow in the ramp, in all three attempts each. Adopted where
+  it ran: the cosim runs with fast transistors (tone and step: 0.0002 dB, 0.006 dB and 0.01 mV from the
+  default) and the power run (gates form, 1.0307 mW either way); benches/wfrun.tcl.
 - The stab bench on the extracted OTA at slow did not finish in 15 minutes in CI (it ran in 3 minutes alone):
   each of its four analyses repeats the operating point through gmin stepping, and the bench ran at a lower
   priority beside sixteen whole-filter runs. Fix: 30 minutes for that bench.
