@@ -40,65 +40,73 @@ READY◄──│ (kit cells)│ rst ───►│cunsc_ls│─rst_hv──�
 Whole-filter figures come from the whole circuit on transistors through the plan's source impedances and with
 the next stage as load; the control logic runs as its synthesised gate netlist in Icarus (XSPICE d_cosim) in
 every whole-filter bench but power, where it runs as the kit cells' transistors. Unless a row names another
-run, figures are from `signoff run` on each configuration in `.ci/run`'s clean-clone run of 2026-12-24
-(build/signoff/NAME/spec/table.md of that run). "Schematic" and "extracted" say what was simulated.
+run, figures are from `signoff run` on each configuration in `.ci/run`'s clean-clone run of 2026-12-25,
+commit f937284 (build/signoff/NAME/spec/table.md of that run). "Schematic" and "extracted" say what was simulated.
 
 | row | limit | figure (worst corner) | from | status |
 |---|---|---|---|---|
-| tr_gain_1k, tr_gain_1k_tt (tone) | -0.3 to 0.3 dB | -0.0842 dB (fast); tt -0.0839, slow -0.0833 | schematic | met at every corner |
-| tr_atten_4k2, tr_atten_4k2_tt (tone) | >= 34 dB | 45.86 dB (fast); tt 45.90, slow 45.90 | schematic | met at every corner |
-| step_match (against capgen's ideal ladder) | <= 5 mV | 0.677 mV (slow; reltol 3e-5 there); tt 0.630, fast 0.638 | schematic | met at every corner |
-| psrr (stretch, tt, 250 cycles) | >= 45 dB | 63.8 dB | schematic | printed |
-| thd (stretch, tt, 346 cycles) | <= -60 dB | -67.8 dB | schematic | printed |
-| power (tt, logic as transistors) | <= 1.5 mW | 1.023 mW | schematic | met |
-| peak_ratio | >= 3 | 5.55 (fast) extracted, margin 2.55; 5.40 (fast) schematic | both | met |
-| settle (slow, heaviest load) | <= 1.0 us | 0.870 us (slow) extracted, margin 0.130 us; 0.847 us schematic | both | met |
-| stability | >= 60 deg | 61.7 deg (fast) extracted, margin 1.7 deg; 68.8 deg (fast) schematic with the layout allowance | both | met |
-| pole_ratio (node poles over crossover) | >= 4 | 4.25 (fast) extracted, margin 0.25; 5.12 (fast) schematic with the allowance | both | met |
-| noise (estimate: .noise of the OTAs plus folded kT/C, 85 C) | <= 220 uV rms | 198.4 uV rms (slow) extracted, margin 21.6 uV; 199.9 uV rms (slow) schematic | both | met |
-| startup (1 us and 1 ms ramps) | <= 50 us | 5.20 us (slow) extracted, margin 44.8 us; 5.11 us (slow) schematic | both | met |
-| range_gain_low, _high, _inner (OTA DC gain at AGND -1.1, +1.1 V; over +-0.9 V) | >= 60, 60, 66 dB | 71.6, 71.2, 76.5 dB (slow, fast, fast) | schematic | met |
-| mismatch, 20 samples: stability (fast), pole ratio (fast), peak ratio (fast), settle (slow) | as the rows | stability 67.6 deg, pole ratio 4.86, peak ratio 5.08, settle 0.953 us (worst of 20 each) | schematic | met |
+| tr_gain_1k, tr_gain_1k_tt (tone) | -0.3 to 0.3 dB | -0.0887 dB (fast); tt -0.0848, slow -0.0758 | schematic | met at every corner |
+| tr_atten_4k2, tr_atten_4k2_tt (tone) | >= 34 dB | 45.76 dB (slow); tt 45.91, fast 45.93 | schematic | met at every corner |
+| step_match (against capgen's ideal ladder) | <= 5 mV | 1.109 mV (fast); tt 0.730, slow 0.689 | schematic | met at every corner |
+| psrr (stretch, tt, 226 cycles) | >= 45 dB | 58.0 dB | schematic | printed |
+| thd (stretch, tt, 322 cycles) | <= -60 dB | -66.8 dB | schematic | printed |
+| power (tt, logic as transistors) | <= 1.5 mW | 1.031 mW | schematic | met |
+| peak_ratio | >= 3 | 4.14 (fast) extracted, margin 1.14; 4.11 (fast) schematic | both | met |
+| settle (slow, heaviest load) | <= 1.0 us | 0.848 us (slow) extracted, margin 0.152 us; 0.842 us schematic | both | met |
+| stability | >= 60 deg | 62.0 deg (fast) extracted, margin 2.0 deg; 68.3 deg (fast) schematic with the layout allowance | both | met |
+| pole_ratio (node poles over crossover) | >= 4 | 4.47 (fast) extracted, margin 0.47; 5.29 (fast) schematic with the allowance | both | met |
+| noise (estimate: .noise of the OTAs plus folded kT/C, 85 C) | <= 220 uV rms | 188.8 uV rms (slow) extracted, margin 31.2 uV; 189.9 uV rms (slow) schematic | both | met |
+| startup (1 us and 1 ms ramps) | <= 50 us | 4.91 us (slow) extracted, margin 45.1 us; 4.85 us (slow) schematic | both | met |
+| range_gain_low, _high, _inner (OTA DC gain at AGND -1.1, +1.1 V; over +-0.9 V) | >= 60, 60, 66 dB | 71.7, 63.4, 67.3 dB (slow, fast, fast) | schematic | met |
+| mismatch, 20 samples: stability (fast), pole ratio (fast), peak ratio (fast), settle (slow) | as the rows | stability 66.8 deg, pole ratio 4.93, peak ratio 3.93, settle 0.909 us (worst of 20 each) | schematic | met |
 | latchup_ties, latchup_tie_distance (own LU.b: N+ outside a well within 20 um of a substrate tie) | 0 pieces; <= 20 um | 0; 11.72 um (OTA), 5.44 um (bias) | layout | met |
 | wide_line_space (own: Metal1 0.22 um, Metal2-5 0.24 um, 0.6 um past 10 um, TopMetal2 5 um) | 0 places | 0 (OTA, switch, bias) | layout | met |
 | startup_mismatch (tt, 20 samples) | <= 50 us | 6 of 20 samples stop in the 1 ms ramp | schematic | pending |
+| ctrl rows (logic as transistors, ideal supplies): reset cycles, asynchronous reset, VDD missing | 8; <= 1000 ns; <= 0.1 V | tt 8, 0.7 ns, 11 mV; fast 8, 0.5 ns, 16 mV; slow stops | schematic | pending (slow) |
 | clock chain (logic as transistors, whole-filter supplies): reset cycles, non-overlap, lead | 8; 15-80 ns; >= 5 ns | tt: 8, 23.7 ns, 10.2 ns; fast: 8, 21.9 ns, 9.4 ns; slow stops | schematic | pending (slow) |
 | model rows (gain_1k, atten_4k2, stopband, ripple), logic_bench, slack and route rows | | not built yet | | pending |
 
 Block rows that are the project's own (bias line sensitivity, switch on-resistance, level shifter, clock
-generator, control logic) are met at every corner on the schematic; build/signoff/cunsc/spec/table.md lists
-them. The two logic forms agree within 0.002 dB on gain_1k and 0.013 dB on atten_4k2 at tt (doc/runs.md).
+generator) are met at every corner on the schematic, the control logic's at tt and fast;
+build/signoff/cunsc/spec/table.md lists them. The two logic forms agree within 0.002 dB on gain_1k and 0.019 dB
+on atten_4k2 at tt (doc/runs.md, the transistor form with the reset count of 32 against the Icarus form with
+8). The whole filter's figures moved with the output-stage change of 2026-12-25 (doc/runs.md): psrr from 63.8
+to 58.0 dB and step_match at fast from 0.64 to 1.11 mV, both within their limits.
 
 The OTA's output offset, estimated from 200 input-offset samples at tt (sigma 2.2 mV) through the ladder's DC
 gains from each OTA to OUT (-3.84, -1.74, +2.93, -1.33, -1.51, from capgen's charge equations), has a mean of
 -2.1 mV and a sigma of 13.6 mV over 40 draws of the five OTAs (-35 to +21 mV). That estimate was made outside
-CI from the stab bench's offset samples.
+CI from the stab bench's offset samples, on the OTA as it was before the output-stage change.
 
 ### CPU cost
 
 One ngspice thread a run. Seconds of wall time a simulated clock cycle as the benches print them
-(`*_s_per_cycle`) in the clean-clone CI run, with all whole-filter runs started together on 8 cores, so a lone
-run is faster.
+(`*_s_per_cycle`) in the clean-clone CI run of commit f937284, with all whole-filter runs started together on 8
+cores, so a lone run is faster. The control logic's reset count is 8 clock cycles, which every whole-filter run
+pays once (READY about 11 cycles in).
 
-| bench | logic | clock cycles | runs in CI | tt s/cycle (CI) |
+| bench | logic | clock cycles | runs in CI | s/cycle in CI (timepoints a cycle) |
 |---|---|---|---|---|
-| tone | Icarus | 218 | 3 | 7.71 (slow 7.89, fast 7.63) |
-| step (reltol 3e-5 at slow) | Icarus | 144 | 6 | 9.59 (slow 11.6, fast 9.69; the run with the step) |
-| psrr | Icarus | 250 | 1 | 7.04 |
-| thd | Icarus | 346 | 1 | 4.26 (at normal priority, the others at nice 5) |
-| power | transistors | 56 | 1 | 24.2 |
+| tone | Icarus | 194 | 3 | tt 8.07 (722), slow 9.83 (1,086), fast 6.77 (424) |
+| step | Icarus | 120 | 6 | tt 10.8 (728), slow 12.7 (1,119), fast 8.39 (425); the run with the step |
+| psrr | Icarus | 226 | 1 | 7.46 (690) |
+| thd | Icarus | 322 | 1 | 4.93 (752; at normal priority, the others at nice 5) |
+| power | transistors | 32 | 1 | 23.3 (414) |
 
-The tone bench at tt cost 13.2 s a cycle with the logic as transistors (reltol 1e-5, 741 timepoints a cycle
-in the older measurement) and about 5.3 s with the logic in Icarus (reltol 1e-4, about 720 timepoints a cycle)
-with a few other runs beside it (doc/runs.md); with slow transistors the step bench's runs take reltol 3e-5
-(about 1,100 timepoints a cycle), since at 1e-4 they stopped there. The aim of 3 s a cycle is not reached: at
-looser reltol the running filter stops with 'timestep too small' (doc/failures.md). `.ci/run` on a clean clone
-took 30.0 minutes on 8 cores and 207 CPU-minutes in all (2026-12-24, commit d607c32: SIGNOFF PASS for cunsc_ota
-and cunsc_bias, SIGNOFF OPEN for cunsc). Earlier clean-clone runs of the same day took 31.5 minutes and 224
-CPU-minutes (every step run at reltol 3e-5, thd sharing the cores equally: 39.2 minutes once); the times
-vary from run to run by a quarter on this shared machine. The aims of 30 minutes and 200 CPU-minutes are not
-met with margin (signoff/pending, ci_time). With the drawn core in the whole filter a cycle costs about 14.7 %
-more (doc/runs.md).
+The solver settings differ by corner (benches/wfrun.tcl): reltol 1e-4 at tt and fast, 3e-5 with slow
+transistors, where 1e-4 stopped the tone and step runs; chgtol 1e-13 with fast transistors and in the power
+run, which cuts the timepoints by about 40 % with the same figures, and the default 1e-14 at tt and slow, where
+1e-13 stopped the runs (doc/failures.md). Alone, on a machine with four other runs, the tone bench at tt took
+3.54 s a cycle with the logic in Icarus (doc/runs.md); with the logic as transistors it took 13.2 s. The aim
+of 3 s a cycle is not reached.
+
+`.ci/run` on a clean clone (git clone, empty HOME) took 32.6 minutes on 8 cores and 199.2 CPU-minutes in all
+(2026-12-25, commit f937284: SIGNOFF PASS for cunsc_ota and cunsc_bias, SIGNOFF OPEN for cunsc). The tone run
+at slow, the last to end, set the time. The clean-clone run before it (commit 45526ae) took 36.4 minutes and
+218 CPU-minutes and ended SIGNOFF FAIL (doc/failures.md). On this shared machine the same runs took about a
+fifth longer a cycle than the day before. The aims of 30 minutes and 200 CPU-minutes are not met with margin
+(signoff/pending, ci_time). With the drawn core in the whole filter a cycle costs about 14.7 % more
+(doc/runs.md), which CI cannot carry yet.
 
 ## Set-up and use
 

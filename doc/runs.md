@@ -591,6 +591,22 @@ cycles (93.75 us) earlier. Every run above dated 2026-12-24 was made with the co
 The two logic forms still agree at tt: the Icarus form's -0.0835 / 45.889 dB against the transistor form's
 -0.0816 / 45.908 dB recorded above (count of 32) differ by 0.0019 dB and 0.019 dB.
 
+## Clean-clone CI runs (2026-12-25)
+
+`git clone` of the project with ../shared beside it, `env -i` with PATH, PDK_ROOT, PDK, FLOW_HOME, PYTHON_EXE
+and an empty HOME, `/usr/bin/time -v bash .ci/run`, nothing else running on the 8 cores.
+
+| commit | wall | CPU (user + system) | verdicts | what failed |
+|---|---|---|---|---|
+| 45526ae | 36.4 min | 218 min | cunsc_ota PASS, cunsc_bias PASS, cunsc FAIL | tone at slow stopped in all three attempts (reltol 1e-4); the logic's bench at slow stopped |
+| f937284 | 32.6 min | 199.2 min | cunsc_ota PASS, cunsc_bias PASS, cunsc OPEN | only rows in signoff/pending |
+
+Figures of the second run (schematic unless marked): tone gain_1k_db -0.0848 / -0.0758 / -0.0887 and
+atten_4k2_db 45.911 / 45.765 / 45.929 at tt / slow / fast; step err_max_mv 0.730 / 0.689 / 1.109; psrr 58.0
+dB; thd -66.8 dB; power 1.031 mW; extracted: stability 62.05 deg and pole ratio 4.47 at fast, settle 0.848 us
+at slow, peak ratio 4.14 at fast, noise 188.8 uV, bias start-up 4.91 us at slow; cunsc_ota 7,044 um^2,
+cunsc_bias 7,337 um^2. The tone run at slow (reltol 3e-5, 1,086 timepoints a cycle) ended last.
+
 ## Not run
 
 - Power-up with the count of 8: both VDD-first cases at slow stopped (three maximum steps each), as did every
