@@ -594,7 +594,8 @@ The two logic forms still agree at tt: the Icarus form's -0.0835 / 45.889 dB aga
 ## Clean-clone CI runs (2026-12-25)
 
 `git clone` of the project with ../shared beside it, `env -i` with PATH, PDK_ROOT, PDK, FLOW_HOME, PYTHON_EXE
-and an empty HOME, `/usr/bin/time -v bash .ci/run`, nothing else running on the 8 cores.
+and an empty HOME, `/usr/bin/time -v bash .ci/run` on 8 cores. Nothing else ran beside the second run; in
+the last 10 minutes of the first, up to five test runs of the solver settings shared the machine.
 
 | commit | wall | CPU (user + system) | verdicts | what failed |
 |---|---|---|---|---|
