@@ -35,9 +35,10 @@ proc ::wf::spiceinit {dir} {
 # header's reltol (1e-4: at 3e-4 and 1e-3 the running filter stopped within 450 us in every trial) with trtol
 # 7 through xtrtol (XSPICE would force it to 1).
 # chgtol 1e-13 (ngspice's default 1e-14) where it holds: the clock path's small charges then set fewer time steps
-# at each edge (about 420 timepoints a cycle for 720). With fast transistors the tone and step runs agree with the
-# default within 0.0002 dB, 0.006 dB and 0.01 mV; the power run's total within 0.0001 mW. At tt and slow the
-# cosim runs stopped with 'timestep too small' under it, so they keep the default (doc/failures.md).
+# at each edge. Fast transistors: about 420 timepoints a cycle for 720, tone and step within 0.0002 dB, 0.006 dB
+# and 0.01 mV of the default; tt: with reltol 3e-5 (at 1e-4 it stopped) about 600 for 720, tone within 0.0004 dB
+# and 0.02 dB; the power run's total within 0.0001 mW. With slow transistors the cosim runs stopped under it at
+# either reltol, so they keep the default (doc/failures.md).
 namespace eval ::wf {
     variable forms {gates cosim}
     variable options {gates "rshunt=1e12 klu reltol=1e-5 trtol=50 chgtol=1e-13" cosim "rshunt=1e12 klu"}
@@ -63,7 +64,7 @@ proc ::wf::logic {dir form process} {
     variable fast_chgtol
     if {$form ni $forms} { error "unknown logic form '$form' (gates or cosim)" }
     set kit [file join [env PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell]
-    set chg [expr {$form eq "cosim" && $process eq "ff" ? " chgtol=$fast_chgtol" : ""}]
+    set chg [expr {$form eq "cosim" && $process in {ff tt} ? " chgtol=$fast_chgtol" : ""}]
     set opt ".option [dict get $options $form]$chg\n.param wf_ramp = [dict get $ramp $form]"
     if {$form eq "gates"} {
         set gates [file join $root spice cunsc_ctrl_gates.sp]
@@ -83,14 +84,14 @@ proc ::wf::logic {dir form process} {
 }
 
 # BODY for FORM: cosim sets xtrtol just before its one 'tran TSTEP TSTOP 0 TMAX' line and starts it with uic.
-# With slow transistors (PROCESS ss) cosim also sets reltol 3e-5 there: at 1e-4 five of eight step runs and a
-# tone run stopped with 'timestep too small' in every attempt at slow, at 3e-5 they ran (doc/failures.md).
-# tt and ff keep the header's 1e-4, where the runs went through and 3e-5 costs about a fifth more.
+# With slow and typical transistors (PROCESS ss, tt) cosim also sets reltol 3e-5 there: at slow, at 1e-4, five
+# of eight step runs and a tone run stopped with 'timestep too small' in every attempt; at tt 3e-5 is what lets
+# chgtol 1e-13 run (above). ff keeps the header's 1e-4 (doc/failures.md).
 proc ::wf::for_form {body form process} {
     variable cosim_xtrtol
     variable slow_reltol
     if {$form ne "cosim"} { return $body }
-    set slow [expr {$process eq "ss" ? "\\1option reltol=$slow_reltol\n" : ""}]
+    set slow [expr {$process in {ss tt} ? "\\1option reltol=$slow_reltol\n" : ""}]
     set n [regsub -all -line {^(\s*)(tran\s+\S+\s+\S+\s+0\s+\S+)\s*$} $body \
                "\\1set xtrtol=$cosim_xtrtol\n$slow\\1\\2 uic" b2]
     if {$n != 1} { error "the body needs exactly one 'tran TSTEP TSTOP 0 TMAX' line ($n found)" }

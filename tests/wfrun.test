@@ -61,12 +61,14 @@ test usage-4 {a garbled or missing figure fails} -body {
 file delete $ulog
 
 test form-1 {cosim: xtrtol before the tran line, which starts with uic; gates: the body as it is} -body {
-    list [::wf::for_form "Vx a 0 1\n  tran 20n 1m 0 60n\nquit" cosim tt] [::wf::for_form "tran 20n 1m 0 60n" gates ss]
+    list [::wf::for_form "Vx a 0 1\n  tran 20n 1m 0 60n\nquit" cosim ff] [::wf::for_form "tran 20n 1m 0 60n" gates ss]
 } -result [list "Vx a 0 1\n  set xtrtol=7\n  tran 20n 1m 0 60n uic\nquit" "tran 20n 1m 0 60n"]
-test form-1b {slow transistors take the tighter reltol in the cosim form only, at fast and typical not} -body {
-    list [::wf::for_form "  tran 20n 1m 0 60n" cosim ss] [::wf::for_form "tran 20n 1m 0 60n" cosim ff]
-} -result [list "  set xtrtol=7\n  option reltol=3e-5\n  tran 20n 1m 0 60n uic" "set xtrtol=7\ntran 20n 1m 0 60n uic"]
-test form-3 {chgtol 1e-13 in the gates form and in the cosim form with fast transistors only} -body {
+test form-1b {slow and typical transistors take the tighter reltol in the cosim form only, fast not} -body {
+    list [::wf::for_form "  tran 20n 1m 0 60n" cosim ss] [::wf::for_form "tran 20n 1m 0 60n" cosim ff] \
+        [::wf::for_form "tran 20n 1m 0 60n" cosim tt]
+} -result [list "  set xtrtol=7\n  option reltol=3e-5\n  tran 20n 1m 0 60n uic" "set xtrtol=7\ntran 20n 1m 0 60n uic" \
+               "set xtrtol=7\noption reltol=3e-5\ntran 20n 1m 0 60n uic"]
+test form-3 {chgtol 1e-13 in the gates form and in the cosim form with fast and typical transistors, slow not} -body {
     set ::env(PDK_ROOT) [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     set d [::tcltest::makeDirectory chgtol]
     set out {}
@@ -76,7 +78,7 @@ test form-3 {chgtol 1e-13 in the gates form and in the cosim form with fast tran
     }
     set out
 } -result [list ".option rshunt=1e12 klu reltol=1e-5 trtol=50 chgtol=1e-13" ".option rshunt=1e12 klu chgtol=1e-13" \
-               ".option rshunt=1e12 klu" ".option rshunt=1e12 klu"]
+               ".option rshunt=1e12 klu chgtol=1e-13" ".option rshunt=1e12 klu"]
 test form-2 {an unknown form fails} -body {
     set ::env(PDK_ROOT) [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     catch {::wf::logic [::tcltest::temporaryDirectory] nokit tt}

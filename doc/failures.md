@@ -94,9 +94,12 @@ Short notes, newest knowledge kept; each says what was seen, its cause and what 
 - A looser charge tolerance cut the whole-filter timepoints by 40 to 70 % (chgtol 1e-13 for the default
   1e-14: 424 against 720 timepoints a cycle, 2.9 s a cycle, tone at fast within 0.0002 dB and 0.006 dB of the
   default run), but with the logic in Icarus the runs stopped with 'timestep too small' at tt (54.7 us) and
-  at slow in the supply ramp, and with 3e-14 at slow in the ramp, in all three attempts each. Adopted where
-  it ran: the cosim runs with fast transistors (tone and step: 0.0002 dB, 0.006 dB and 0.01 mV from the
-  default) and the power run (gates form, 1.0307 mW either way); benches/wfrun.tcl.
+  at slow in the supply ramp, and with 3e-14 at slow in the ramp, in all three attempts each. With reltol
+  3e-5 it ran at tt (about 600 timepoints a cycle against 720 at 1e-4 with the default; tone within 0.0004 dB
+  and 0.02 dB, step within 0.001 mV) but at slow it still stopped (15.7 us, then 84 us). Adopted where it ran:
+  the cosim runs with fast transistors at 1e-4 (tone and step: 0.0002 dB, 0.006 dB and 0.01 mV from the
+  default), those with typical transistors at 3e-5, and the power run (gates form, 1.0307 mW either way);
+  benches/wfrun.tcl.
 - The stab bench on the extracted OTA at slow did not finish in 15 minutes in CI (it ran in 3 minutes alone):
   each of its four analyses repeats the operating point through gmin stepping, and the bench ran at a lower
   priority beside sixteen whole-filter runs. Fix: 30 minutes for that bench.
