@@ -110,11 +110,12 @@ that covers it now ("not yet" where nothing does).
      - serious
      - the logic in Icarus in every whole-filter run but power, one tone run in each form at tt measured
        first; trtol through xtrtol; psrr's CI form at 250 cycles (the tone bench's 218-cycle window gave an
-       ill-conditioned fit); the step bench at reltol 3e-5 with slow transistors, where 1e-4 stopped.
+       ill-conditioned fit); the solver settings by corner (reltol 3e-5 at slow and tt, chgtol 1e-13 at tt and
+       fast), each the loosest that ran.
      - doc/runs.md (the two forms compared: 13.2 against about 5.3 s a cycle, figures within 0.002 and
-       0.013 dB); README CPU table; CI time and summed CPU of the clean-clone run (32.6 minutes, 199.2
-       CPU-minutes, with the reset count of 8 and the solver settings by corner). The aims of 3 s a cycle and
-       30 minutes are not reached, and 200 CPU-minutes only without margin (signoff/pending, ci_time)
+       0.013 dB); README CPU table; CI time and summed CPU of the clean-clone run (28.1 minutes, 168.1
+       CPU-minutes, with the reset count of 8 and the solver settings by corner). The aim of 3 s a cycle is
+       not reached (signoff/pending, ci_time)
    * - R14
      - The drawn OTA loses its phase margin at fast: on i4p1 the side-node and mirror-gate poles cost 19 deg,
        and a layout's 25 fF on na and 20 fF on xa leave about 55.6 deg.

@@ -41,15 +41,15 @@ Whole-filter figures come from the whole circuit on transistors through the plan
 the next stage as load; the control logic runs as its synthesised gate netlist in Icarus (XSPICE d_cosim) in
 every whole-filter bench but power, where it runs as the kit cells' transistors. Unless a row names another
 run, figures are from `signoff run` on each configuration in `.ci/run`'s clean-clone run of 2026-12-25,
-commit f937284 (build/signoff/NAME/spec/table.md of that run). "Schematic" and "extracted" say what was simulated.
+commit 7a04f4a (build/signoff/NAME/spec/table.md of that run). "Schematic" and "extracted" say what was simulated.
 
 | row | limit | figure (worst corner) | from | status |
 |---|---|---|---|---|
-| tr_gain_1k, tr_gain_1k_tt (tone) | -0.3 to 0.3 dB | -0.0887 dB (fast); tt -0.0848, slow -0.0758 | schematic | met at every corner |
-| tr_atten_4k2, tr_atten_4k2_tt (tone) | >= 34 dB | 45.76 dB (slow); tt 45.91, fast 45.93 | schematic | met at every corner |
+| tr_gain_1k, tr_gain_1k_tt (tone) | -0.3 to 0.3 dB | -0.0887 dB (fast); tt -0.0851, slow -0.0758 | schematic | met at every corner |
+| tr_atten_4k2, tr_atten_4k2_tt (tone) | >= 34 dB | 45.76 dB (slow); tt 45.93, fast 45.93 | schematic | met at every corner |
 | step_match (against capgen's ideal ladder) | <= 5 mV | 1.109 mV (fast); tt 0.730, slow 0.689 | schematic | met at every corner |
-| psrr (stretch, tt, 226 cycles) | >= 45 dB | 58.0 dB | schematic | printed |
-| thd (stretch, tt, 322 cycles) | <= -60 dB | -66.8 dB | schematic | printed |
+| psrr (stretch, tt, 226 cycles) | >= 45 dB | 57.6 dB | schematic | printed |
+| thd (stretch, tt, 322 cycles) | <= -60 dB | -66.0 dB | schematic | printed |
 | power (tt, logic as transistors) | <= 1.5 mW | 1.031 mW | schematic | met |
 | peak_ratio | >= 3 | 4.14 (fast) extracted, margin 1.14; 4.11 (fast) schematic | both | met |
 | settle (slow, heaviest load) | <= 1.0 us | 0.848 us (slow) extracted, margin 0.152 us; 0.842 us schematic | both | met |
@@ -71,7 +71,8 @@ generator) are met at every corner on the schematic, the control logic's at tt a
 build/signoff/cunsc/spec/table.md lists them. The two logic forms agree within 0.002 dB on gain_1k and 0.019 dB
 on atten_4k2 at tt (doc/runs.md, the transistor form with the reset count of 32 against the Icarus form with
 8). The whole filter's figures moved with the output-stage change of 2026-12-25 (doc/runs.md): psrr from 63.8
-to 58.0 dB and step_match at fast from 0.64 to 1.11 mV, both within their limits.
+to 58.0 dB and step_match at fast from 0.64 to 1.11 mV, both within their limits; the solver settings at tt
+move psrr and thd by 0.36 and 0.86 dB more (doc/runs.md).
 
 The OTA's output offset, estimated from 200 input-offset samples at tt (sigma 2.2 mV) through the ladder's DC
 gains from each OTA to OUT (-3.84, -1.74, +2.93, -1.33, -1.51, from capgen's charge equations), has a mean of
@@ -81,32 +82,32 @@ CI from the stab bench's offset samples, on the OTA as it was before the output-
 ### CPU cost
 
 One ngspice thread a run. Seconds of wall time a simulated clock cycle as the benches print them
-(`*_s_per_cycle`) in the clean-clone CI run of commit f937284, with all whole-filter runs started together on 8
+(`*_s_per_cycle`) in the clean-clone CI run of commit 7a04f4a, with all whole-filter runs started together on 8
 cores, so a lone run is faster. The control logic's reset count is 8 clock cycles, which every whole-filter run
 pays once (READY about 11 cycles in).
 
 | bench | logic | clock cycles | runs in CI | s/cycle in CI (timepoints a cycle) |
 |---|---|---|---|---|
-| tone | Icarus | 194 | 3 | tt 8.07 (722), slow 9.83 (1,086), fast 6.77 (424) |
-| step | Icarus | 120 | 6 | tt 10.8 (728), slow 12.7 (1,119), fast 8.39 (425); the run with the step |
-| psrr | Icarus | 226 | 1 | 7.46 (690) |
-| thd | Icarus | 322 | 1 | 4.93 (752; at normal priority, the others at nice 5) |
-| power | transistors | 32 | 1 | 23.3 (414) |
+| tone | Icarus | 194 | 3 | tt 6.50 (598), slow 8.52 (1,086), fast 5.60 (424) |
+| step | Icarus | 120 | 6 | tt 8.32 (602), slow 10.9 (1,119), fast 7.06 (425); the run with the step |
+| psrr | Icarus | 226 | 1 | 5.89 (574) |
+| thd | Icarus | 322 | 1 | 3.82 (619; at normal priority, the others at nice 5) |
+| power | transistors | 32 | 1 | 19.4 (414) |
 
-The solver settings differ by corner (benches/wfrun.tcl): reltol 1e-4 at tt and fast, 3e-5 with slow
-transistors, where 1e-4 stopped the tone and step runs; chgtol 1e-13 with fast transistors and in the power
-run, which cuts the timepoints by about 40 % with the same figures, and the default 1e-14 at tt and slow, where
-1e-13 stopped the runs (doc/failures.md). Alone, on a machine with four other runs, the tone bench at tt took
-3.54 s a cycle with the logic in Icarus (doc/runs.md); with the logic as transistors it took 13.2 s. The aim
-of 3 s a cycle is not reached.
+The solver settings differ by corner (benches/wfrun.tcl), each the loosest that ran: with fast transistors
+reltol 1e-4 and chgtol 1e-13 (about 420 timepoints a cycle), with typical ones 3e-5 and chgtol 1e-13 (about
+600), with slow ones 3e-5 and the default chgtol 1e-14 (about 1,090); the power run (logic as transistors)
+takes reltol 1e-5 and chgtol 1e-13. The looser chgtol moves the tone and step figures by at most 0.02 dB and
+0.01 mV, psrr by 0.36 dB and thd by 0.86 dB (doc/failures.md, doc/runs.md). Alone, on a machine with four
+other runs, the tone bench at tt took 3.47 s a cycle with these settings and 3.54 s with the default ones
+(doc/runs.md); with the logic as transistors it took 13.2 s. The aim of 3 s a cycle is not reached.
 
-`.ci/run` on a clean clone (git clone, empty HOME) took 32.6 minutes on 8 cores and 199.2 CPU-minutes in all
-(2026-12-25, commit f937284: SIGNOFF PASS for cunsc_ota and cunsc_bias, SIGNOFF OPEN for cunsc). The tone run
-at slow, the last to end, set the time. The clean-clone run before it (commit 45526ae) took 36.4 minutes and
-218 CPU-minutes and ended SIGNOFF FAIL (doc/failures.md). On this shared machine the same runs took about a
-fifth longer a cycle than the day before. The aims of 30 minutes and 200 CPU-minutes are not met with margin
-(signoff/pending, ci_time). With the drawn core in the whole filter a cycle costs about 14.7 % more
-(doc/runs.md), which CI cannot carry yet.
+`.ci/run` on a clean clone (git clone, empty HOME) took 28.1 minutes on 8 cores and 168.1 CPU-minutes in all
+(2026-12-25, commit 7a04f4a: SIGNOFF PASS for cunsc_ota and cunsc_bias, SIGNOFF OPEN for cunsc). The tone run
+at slow, the last to end, set the time. The two clean-clone runs before it took 32.6 minutes and 199.2
+CPU-minutes (commit f937284, the default settings at tt) and 36.4 minutes and 218 CPU-minutes (commit 45526ae,
+SIGNOFF FAIL; doc/failures.md). The aim of 3 s a cycle is open (signoff/pending, ci_time). With the drawn core
+in the whole filter a cycle costs about 14.7 % more (doc/runs.md), which is not in CI yet.
 
 ## Set-up and use
 

@@ -591,6 +591,32 @@ cycles (93.75 us) earlier. Every run above dated 2026-12-24 was made with the co
 The two logic forms still agree at tt: the Icarus form's -0.0835 / 45.889 dB against the transistor form's
 -0.0816 / 45.908 dB recorded above (count of 32) differ by 0.0019 dB and 0.019 dB.
 
+## Solver settings of the whole-filter runs (2026-12-25, schematic, new output stage)
+
+`signoff sim signoff/cunsc.toml BENCH --corner C` on copies with the settings changed in benches/wfrun.tcl, one
+ngspice each, four to eight runs at a time, 05:37 to 07:11 UTC. "Default" is reltol 1e-4 and chgtol 1e-14 (the
+figures of the clean-clone CI run of f937284 unless marked).
+
+| bench, corner | setting | result | timepoints a cycle | figures (default in brackets) |
+|---|---|---|---|---|
+| tone, fast | chgtol 1e-13 | ran | 424 (722) | -0.0887 / 45.929 dB (-0.0886 / 45.923) |
+| step, fast | chgtol 1e-13 | ran | 425 | 1.109 mV (1.099) |
+| power, tt | chgtol 1e-13 (reltol 1e-5) | ran | 414 (707) | 1.0307 mW (1.0307) |
+| tone, tt | chgtol 1e-13 | stopped at 54.7 us in three attempts | | |
+| tone, slow | chgtol 1e-13; 3e-14 | stopped in the supply ramp in three attempts each | | |
+| step, slow | reltol 3e-5, chgtol 1e-13 | stopped at 15.7 us, then at 250 us (twice) | | |
+| tone, slow | reltol 3e-5 | ran | 1,086 | -0.0758 / 45.765 dB |
+| step, slow | reltol 3e-5 (set by the harness) | ran | 1,119 | 0.689 mV (0.689 with the step bench's own setting) |
+| tone, slow | reltol 3e-5, chgtol 1e-13 | stopped at 15.7 us and 84 us | | |
+| tone, tt | reltol 3e-5, chgtol 1e-13 | ran, 3.47 s a cycle | 598 (722) | -0.0851 / 45.931 dB (-0.0848 / 45.911) |
+| step, tt | reltol 3e-5, chgtol 1e-13 | ran | 602 (728) | 0.730 mV (0.730) |
+| psrr, tt | reltol 3e-5, chgtol 1e-13 | ran | 574 (690) | 57.63 dB (57.99) |
+| thd, tt | reltol 3e-5, chgtol 1e-13 | ran | 619 (752) | -65.95 dB (-66.81) |
+
+ngspice gives the same run the same result (the step at slow gave 0.689047677 mV alone and in CI), so a deck
+that ran here runs in CI. Adopted in benches/wfrun.tcl: fast 1e-4 with chgtol 1e-13, typical 3e-5 with 1e-13,
+slow 3e-5 with the default, power with 1e-13.
+
 ## Clean-clone CI runs (2026-12-25)
 
 `git clone` of the project with ../shared beside it, `env -i` with PATH, PDK_ROOT, PDK, FLOW_HOME, PYTHON_EXE
@@ -601,6 +627,11 @@ the last 10 minutes of the first, up to five test runs of the solver settings sh
 |---|---|---|---|---|
 | 45526ae | 36.4 min | 218 min | cunsc_ota PASS, cunsc_bias PASS, cunsc FAIL | tone at slow stopped in all three attempts (reltol 1e-4); the logic's bench at slow stopped |
 | f937284 | 32.6 min | 199.2 min | cunsc_ota PASS, cunsc_bias PASS, cunsc OPEN | only rows in signoff/pending |
+| 7a04f4a | 28.1 min | 168.1 min | cunsc_ota PASS, cunsc_bias PASS, cunsc OPEN | only rows in signoff/pending |
+
+The third run differs from the second only in the settings at tt (reltol 3e-5 with chgtol 1e-13): tone at tt
+-0.0851 / 45.931 dB, step 0.730 mV, psrr 57.6 dB, thd -66.0 dB; every other figure as in the second run.
+Nothing else ran beside it.
 
 Figures of the second run (schematic unless marked): tone gain_1k_db -0.0848 / -0.0758 / -0.0887 and
 atten_4k2_db 45.911 / 45.765 / 45.929 at tt / slow / fast; step err_max_mv 0.730 / 0.689 / 1.109; psrr 58.0
