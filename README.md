@@ -98,9 +98,10 @@ The solver settings differ by corner (benches/wfrun.tcl), each the loosest that 
 reltol 1e-4 and chgtol 1e-13 (about 420 timepoints a cycle), with typical ones 3e-5 and chgtol 1e-13 (about
 600), with slow ones 3e-5 and the default chgtol 1e-14 (about 1,090); the power run (logic as transistors)
 takes reltol 1e-5 and chgtol 1e-13. The looser chgtol moves the tone and step figures by at most 0.02 dB and
-0.01 mV, psrr by 0.36 dB and thd by 0.86 dB (doc/failures.md, doc/runs.md). Alone, on a machine with four
-other runs, the tone bench at tt took 3.47 s a cycle with these settings and 3.54 s with the default ones
-(doc/runs.md); with the logic as transistors it took 13.2 s. The aim of 3 s a cycle is not reached.
+0.01 mV, psrr by 0.36 dB and thd by 0.86 dB (doc/failures.md, doc/runs.md). Outside CI the tone bench at tt
+took 3.54 s a cycle with the default settings (before the output-stage change, beside four other runs) and
+3.47 s with these (beside five to seven); with the logic as transistors it took 13.2 s. The aim of 3 s a cycle
+on an idle core was not measured idle and is not reached in these runs.
 
 `.ci/run` on a clean clone (git clone, empty HOME) took 28.1 minutes on 8 cores and 168.1 CPU-minutes in all
 (2026-12-25, commit 7a04f4a: SIGNOFF PASS for cunsc_ota and cunsc_bias, SIGNOFF OPEN for cunsc). The tone run
