@@ -100,8 +100,9 @@ reltol 1e-4 and chgtol 1e-13 (about 420 timepoints a cycle), with typical ones 3
 takes reltol 1e-5 and chgtol 1e-13. The looser chgtol moves the tone and step figures by at most 0.02 dB and
 0.01 mV, psrr by 0.36 dB and thd by 0.86 dB (doc/failures.md, doc/runs.md). Outside CI the tone bench at tt
 took 3.54 s a cycle with the default settings (before the output-stage change, beside four other runs) and
-3.47 s with these (beside five to seven); with the logic as transistors it took 13.2 s. The aim of 3 s a cycle
-on an idle core was not measured idle and is not reached in these runs.
+3.47 s with these (beside five to seven), and 3.02 s with these on an otherwise idle machine (tt, 598
+timepoints and 4 iterations a point, the same figures); with the logic as transistors it took 13.2 s. The aim
+of 3 s a cycle on an idle core is missed by 0.02 s.
 
 `.ci/run` on a clean clone (git clone, empty HOME) took 28.1 minutes on 8 cores and 168.1 CPU-minutes in all
 (2026-12-25, commit 7a04f4a: SIGNOFF PASS for cunsc_ota and cunsc_bias, SIGNOFF OPEN for cunsc). The tone run

@@ -613,6 +613,9 @@ figures of the clean-clone CI run of f937284 unless marked).
 | psrr, tt | reltol 3e-5, chgtol 1e-13 | ran | 574 (690) | 57.63 dB (57.99) |
 | thd, tt | reltol 3e-5, chgtol 1e-13 | ran | 619 (752) | -65.95 dB (-66.81) |
 
+The same tone deck at tt (reltol 3e-5, chgtol 1e-13) ran once more at 07:42 UTC with nothing else on the
+machine: 3.02 s a cycle, 597.8 timepoints a cycle, -0.0851 / 45.931 dB, identical figures.
+
 ngspice gives the same run the same result (the step at slow gave 0.689047677 mV alone and in CI), so a deck
 that ran here runs in CI. Adopted in benches/wfrun.tcl: fast 1e-4 with chgtol 1e-13, typical 3e-5 with 1e-13,
 slow 3e-5 with the default, power with 1e-13.
