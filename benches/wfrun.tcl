@@ -42,10 +42,17 @@ proc ::wf::spiceinit {dir} {
 namespace eval ::wf {
     variable forms {gates cosim}
     variable options {gates "rshunt=1e12 klu reltol=1e-5 trtol=50 chgtol=1e-13" cosim "rshunt=1e12 klu"}
-    variable fast_chgtol 1e-13
     variable ramp {gates 0 cosim 1}
     variable cosim_xtrtol 7
-    variable slow_reltol 3e-5
+    # cosim settings by process: chgtol on the .option line, reltol in .control before the tran line
+    variable cosim_by_process {ff {chgtol 1e-13} tt {chgtol 1e-13 reltol 3e-5} ss {reltol 3e-5}}
+}
+
+# the cosim setting KEY for PROCESS, or "" where the header's value stands
+proc ::wf::cosim_setting {process key} {
+    variable cosim_by_process
+    if {[dict exists $cosim_by_process $process $key]} { return [dict get $cosim_by_process $process $key] }
+    return ""
 }
 
 # the kit's standard cells as SPICE (the control logic's gates as transistors); an error when missing
@@ -61,10 +68,10 @@ proc ::wf::logic {dir form process} {
     variable forms
     variable options
     variable ramp
-    variable fast_chgtol
     if {$form ni $forms} { error "unknown logic form '$form' (gates or cosim)" }
     set kit [file join [env PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell]
-    set chg [expr {$form eq "cosim" && $process in {ff tt} ? " chgtol=$fast_chgtol" : ""}]
+    set chgtol [cosim_setting $process chgtol]
+    set chg [expr {$form eq "cosim" && $chgtol ne "" ? " chgtol=$chgtol" : ""}]
     set opt ".option [dict get $options $form]$chg\n.param wf_ramp = [dict get $ramp $form]"
     if {$form eq "gates"} {
         set gates [file join $root spice cunsc_ctrl_gates.sp]
@@ -89,9 +96,9 @@ proc ::wf::logic {dir form process} {
 # chgtol 1e-13 run (above). ff keeps the header's 1e-4 (doc/failures.md).
 proc ::wf::for_form {body form process} {
     variable cosim_xtrtol
-    variable slow_reltol
     if {$form ne "cosim"} { return $body }
-    set slow [expr {$process in {ss tt} ? "\\1option reltol=$slow_reltol\n" : ""}]
+    set reltol [cosim_setting $process reltol]
+    set slow [expr {$reltol ne "" ? "\\1option reltol=$reltol\n" : ""}]
     set n [regsub -all -line {^(\s*)(tran\s+\S+\s+\S+\s+0\s+\S+)\s*$} $body \
                "\\1set xtrtol=$cosim_xtrtol\n$slow\\1\\2 uic" b2]
     if {$n != 1} { error "the body needs exactly one 'tran TSTEP TSTOP 0 TMAX' line ($n found)" }
