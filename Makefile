@@ -13,18 +13,19 @@ MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS_DRAWN := cunsc_ota cunsc_bias cunsc_tg
 
-.PHONY: all main caps check-caps test unit signoff help powerup fullstep rtl-test synth clean layout merged core-tone
+.PHONY: all main caps check-caps test unit signoff help powerup fullstep rtl-test synth clean layout reduced stab-allowance
 
 all: main
 
 help:
-	@echo "make            capacitors, then the whole filter at typical: tone and power (schematic)"
+	@echo "make            capacitors and the drawn core, then the whole filter at typical: tone and power"
 	@echo "make test       own tests (tcltest, RTL bench), then signoff run on every configuration in signoff/"
 	@echo "make layout     draw cunsc_ota, cunsc_bias and cunsc_tg (Magic) into build/layout/"
+	@echo "make reduced    the drawn OTA and bias extracted and reduced for the whole filter (build/reduced/)"
 	@echo "make caps       regenerate spice/cunsc_caps.sp, spice/cunsc_loads.sp, model/ and the capgen report"
 	@echo "make powerup    recorded run: power-up orders and ramps, EN low and high (outside CI)"
 	@echo "make fullstep   recorded run: full-range step at slow (outside CI)"
-	@echo "make core-tone  recorded run: the tone bench with the drawn core extracted (outside CI; CORNER=tt)"
+	@echo "make stab-allowance  recorded run: the OTA's loop on the schematic with the layout allowance (CORNER=fast)"
 
 # ---- generated files ---------------------------------------------------------------------------------------
 design/c05_20_51.tbl: design/protogen.tcl design/elliptic.tcl
@@ -58,33 +59,35 @@ build/layout/%.gds: layout/%.tcl
 
 # ---- main job ----------------------------------------------------------------------------------------------
 # tone and power at tt side by side (two ngspice runs of one thread each)
-main: caps
+main: caps layout reduced
 	@mkdir -p build
 	$(SIGNOFF) sim $(CFG) power --corner tt > build/main_power.txt 2>&1 & pid=$$!; \
 	  $(SIGNOFF) sim $(CFG) tone --corner tt; rc=$$?; wait $$pid || rc=1; cat build/main_power.txt; exit $$rc
 
-# ---- the drawn core's netlists for whole-filter runs: Magic's extraction with parallel fingers merged ----------
-CORE_MERGED := cunsc_ota cunsc_bias
+# ---- the drawn core's netlists for whole-filter runs: Magic's extraction reduced (layout/reduce_extracted.py) ---
+CORE_REDUCED := cunsc_ota cunsc_bias
+RESISTOR_LIB := $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/ngspice/models/resistors_mod.lib
 PYTHON ?= $(or $(PYTHON_EXE),python3)
-merged: $(CORE_MERGED:%=build/merged/%.spice)
+reduced: $(CORE_REDUCED:%=build/reduced/%.spice)
 
-build/merged/%.spice: build/layout/%.gds layout/merge_fingers.py
-	@mkdir -p build/merged
+build/reduced/%.spice: build/layout/%.gds layout/reduce_extracted.py
+	@mkdir -p build/reduced
 	$(SIGNOFF) extract signoff/cunsc_ota.toml $*
-	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice > $@.tmp && mv $@.tmp $@
+	$(PYTHON) layout/reduce_extracted.py --ground vss --resistor-lib $(RESISTOR_LIB) build/extracted/$*.spice \
+	  > $@.tmp && mv $@.tmp $@
 
 # ---- recorded runs kept outside CI (doc/runs.md; not part of make test) ----------------------------------------
 # power-up cases at CORNER (default tt); POWERUP_CASES=... runs a subset, POWERUP_JOBS=1 one ngspice at a time
 powerup:
 	$(SIGNOFF) sim benches/recorded.toml powerup --corner $(or $(CORNER),tt)
 
-# the tone bench with the drawn core extracted (benches/core.toml) at CORNER (default tt)
-core-tone: merged
-	$(SIGNOFF) sim benches/core.toml tone --corner $(or $(CORNER),tt)
-
 # full-range step at slow (plan R5)
 fullstep:
 	$(SIGNOFF) sim benches/recorded.toml fullstep --corner $(or $(CORNER),slow)
+
+# the OTA's loop on the schematic with the layout allowance at CORNER (default fast; plan R14)
+stab-allowance:
+	$(SIGNOFF) sim benches/recorded.toml stab --corner $(or $(CORNER),fast)
 
 # ---- tests (CI) --------------------------------------------------------------------------------------------
 unit: check-caps
@@ -94,7 +97,7 @@ unit: check-caps
 	$(TCLSH) tests/wfrun.test
 	$(TCLSH) tests/chain.test
 	$(TCLSH) tests/rules.test
-	$(TCLSH) tests/merge.test
+	$(TCLSH) tests/reduce.test
 	$(MAKE) rtl-test
 
 rtl-test:
@@ -104,7 +107,7 @@ rtl-test:
 # jobs on 8 cores: the block benches fill the cores beside the long whole-filter runs), the drawn blocks' beside
 # it at a lower priority and two simulations at a time; a failure in one still runs the others; the whole
 # filter's verdict last
-signoff: layout
+signoff: layout reduced
 	@echo "signoff/pending:"; cat signoff/pending
 	@mkdir -p build; rc=0; \
 	  $(SIGNOFF) run $(CFG) -j 16 > build/signoff_cunsc.txt 2>&1 & pid=$$!; \

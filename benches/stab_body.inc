@@ -13,8 +13,9 @@
 * The layout allowance c_side (na, nb), c_mirror (xa, xb) and c_pm (pm) comes from the deck that includes this
 * file: benches/stab.sp (schematic) or benches/stab_drawn.sp (extracted OTA, none).
 
-* The nodesets are a start near the tt state; gmin and source stepping failed from the default start and
-* ngspice then took an unsettled transient state as the operating point.
+* The nodesets are a start near the tt state (the drawn core's operating point, 2026-12-25); gmin and source
+* stepping failed from the default start and ngspice then took an unsettled transient state as the operating
+* point, and from a start off the state Newton needs gmin stepping, which takes most of the bench's time.
 .subckt stab_ota inp inm out vdd vss vbn vbp vcn vcp vcno
 Xo inp inm out vdd vss vbn vbp vcn vcp vcno cunsc_ota
 Cna xo.na vss {c_side}
@@ -22,9 +23,9 @@ Cnb xo.nb vss {c_side}
 Cxa xo.xa vss {c_mirror}
 Cxb xo.xb vss {c_mirror}
 Cpm xo.pm vss {c_pm}
-.nodeset v(xo.s)={vdd-0.74} v(xo.na)=1.71 v(xo.nb)=1.71 v(xo.xa)=0.75 v(xo.xb)=0.75 v(xo.pm)={vdd-0.8}
-.nodeset v(xo.n10)=0.37 v(xo.n8)=0.37 v(xo.p5)={vdd-0.38} v(xo.p9)={vdd-0.38}
-.nodeset v(xo.r6a)=0.66 v(xo.r6b)=0.66 v(xo.e6a)=0.3 v(xo.e6b)=0.3 v(out)={vdd/2}
+.nodeset v(xo.s)={vdd-0.74} v(xo.na)=1.67 v(xo.nb)=1.67 v(xo.xa)=0.72 v(xo.xb)=0.72 v(xo.pm)={vdd-0.73}
+.nodeset v(xo.n10)=0.25 v(xo.n8)=0.25 v(xo.p5)={vdd-0.29} v(xo.p9)={vdd-0.29}
+.nodeset v(xo.r6a)=0.63 v(xo.r6b)=0.63 v(xo.e6a)=0.3 v(xo.e6b)=0.3 v(out)={vdd/2}
 .ends stab_ota
 
 * ---- supplies and bias ----
@@ -33,8 +34,8 @@ Vddd vddd 0 {vddd}
 Vag agsrc 0 {vdd/2}
 Rag agsrc agnd 100
 Xb vdd 0 vbn vbp vcn vcp vcno bias_ok bias_ok_lv vddd cunsc_bias
-.nodeset v(vbn)=0.62 v(vbp)={vdd-0.76} v(vcn)=1.11 v(vcp)={vdd-1.15} v(vcno)=0.95 v(bias_ok)={vdd}
-.nodeset v(xb.det)={vdd-0.11} v(xb.sun)=0 v(xb.pa1)={vdd-0.33} v(xb.pb1)={vdd-0.33} v(xb.pd1)={vdd-0.1}
+.nodeset v(vbn)=0.62 v(vbp)={vdd-0.76} v(vcn)=1.11 v(vcp)={vdd-1.12} v(vcno)=0.95 v(bias_ok)={vdd}
+.nodeset v(xb.det)={vdd-0.11} v(xb.sun)=0 v(xb.pa1)={vdd-0.24} v(xb.pb1)={vdd-0.24} v(xb.pd1)={vdd-0.1}
 .nodeset v(xb.na1)=0.38 v(xb.nb1)=0.45 v(xb.nr)=0.065 v(xb.nk)=0.064
 
 * ---- loops ----

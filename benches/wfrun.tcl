@@ -34,18 +34,21 @@ proc ::wf::spiceinit {dir} {
 # with the bridges in place failed, so the supplies ramp from 0 in 1 us and the run starts with uic; the
 # header's reltol (1e-4: at 3e-4 and 1e-3 the running filter stopped within 450 us in every trial) with trtol
 # 7 through xtrtol (XSPICE would force it to 1).
-# chgtol 1e-13 (ngspice's default 1e-14) where it holds: the clock path's small charges then set fewer time steps
-# at each edge. Fast transistors: about 420 timepoints a cycle for 720, tone and step within 0.0002 dB, 0.006 dB
-# and 0.01 mV of the default; tt: with reltol 3e-5 (at 1e-4 it stopped) about 600 for 720, tone within 0.0004 dB
-# and 0.02 dB; the power run's total within 0.0001 mW. With slow transistors the cosim runs stopped under it at
-# either reltol, so they keep the default (doc/failures.md).
+# A chgtol over ngspice's default 1e-14 where it holds: the clock path's small charges then set fewer time steps
+# at each edge. tt: 1e-13 with reltol 3e-5 (at 1e-4 it stopped), about 600 timepoints a cycle for 720, tone
+# within 0.0004 dB and 0.02 dB of the default; the power run (gates) 1e-13, its total within 0.0001 mW. Fast
+# transistors: 5e-14, about 490 for 720 (drawn core: -0.0885 / 45.931 dB; schematic core at 1e-13: -0.0887 /
+# 45.929); 1e-13 ran on the schematic core but stopped at 0.3 us in the supply ramp with the drawn core, and
+# 2e-13 gave 45.870 dB there (doc/runs.md).
+# With slow transistors the cosim runs stopped under 1e-13 at either reltol, so they keep the default
+# (doc/failures.md).
 namespace eval ::wf {
     variable forms {gates cosim}
     variable options {gates "rshunt=1e12 klu reltol=1e-5 trtol=50 chgtol=1e-13" cosim "rshunt=1e12 klu"}
     variable ramp {gates 0 cosim 1}
     variable cosim_xtrtol 7
     # cosim settings by process: chgtol on the .option line, reltol in .control before the tran line
-    variable cosim_by_process {ff {chgtol 1e-13} tt {chgtol 1e-13 reltol 3e-5} ss {reltol 3e-5}}
+    variable cosim_by_process {ff {chgtol 5e-14} tt {chgtol 1e-13 reltol 3e-5} ss {reltol 3e-5}}
 }
 
 # the cosim setting KEY for PROCESS, or "" where the header's value stands
@@ -196,7 +199,7 @@ proc ::wf::run_retry {dir specs {form cosim}} {
             lappend decks [deck $dir ${name}_a$i $title [with_tmax $body $tmax $name] $form]
         }
         set t0 [clock milliseconds]
-        set st [run_status $dir $decks]
+        set st [run_status $dir $decks [niceness [lindex $specs 0 0] [env SIGNOFF_PROCESS]]]
         set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
         set next {}
         foreach s $pending d $decks {
@@ -229,12 +232,24 @@ proc ::wf::with_tmax {body tmax {name deck}} {
     return $b2
 }
 
-# run each deck (in parallel, one thread each); returns a dict deck -> {ok reason} once all are done
-proc ::wf::run_status {dir decks} {
+# The niceness of a whole-filter run by its name and process: the two longest runs in CI (thd, 322 cycles, and
+# the tone at slow, 194 cycles at about 1,090 timepoints a cycle) keep normal priority, so that they hold a core
+# each from the start; the other runs yield to them and to the block benches. Changes no deck.
+namespace eval ::wf { variable nice_by_run {thd {tt 0} tone {ss 0}} nice_default 5 }
+proc ::wf::niceness {name process} {
+    variable nice_by_run
+    variable nice_default
+    if {[dict exists $nice_by_run $name $process]} { return [dict get $nice_by_run $name $process] }
+    return $nice_default
+}
+
+# run each deck (in parallel, one thread each, at niceness NICE); returns a dict deck -> {ok reason} once all are
+# done
+proc ::wf::run_status {dir decks {nice 0}} {
     foreach d $decks {
         set log [file rootname $d].log
         file delete -force $log.rc
-        exec sh -c "cd [list $dir] && ngspice -b [list $d] > [list $log] 2>&1; echo \$? > [list $log].rc" &
+        exec sh -c "cd [list $dir] && nice -n $nice ngspice -b [list $d] > [list $log] 2>&1; echo \$? > [list $log].rc" &
     }
     foreach d $decks {
         set rc [file rootname $d].log.rc

@@ -122,16 +122,17 @@ that covers it now ("not yet" where nothing does).
      - serious
      - floor load on integrator 4 raised to 3.0 pF (MIM total 81.1 of 82 pF); stab with the layout allowance
        on the schematic; na and nb short and a grounded track between the xa and xb buses in the layout.
-     - stab with the allowance (schematic, doc/runs.md): 68.8 deg at fast, poles 5.1x the crossover;
-       stability and pole_ratio rows on the extracted OTA
+     - stab with the allowance (schematic, doc/runs.md, make stab-allowance): 68.8 deg at fast, poles 5.1x
+       the crossover; stability and pole_ratio rows and their mismatch rows on the extracted OTA
+       (signoff/cunsc_ota.toml on Magic's full extraction, signoff/cunsc.toml on its reduction)
    * - R15
      - I3 = I1 - I6 carries the tail's copy error about four times larger, and the plan sampled stab at tt.
      - moderate
      - mismatch rows at the corner where each row is tightest; a tracking I6 sink if the samples show the need
        (they did not: settling's spread follows the reference current, not I3).
      - stability_mismatch, pole_ratio_mismatch, peak_ratio_mismatch (fast), settle_mismatch (slow),
-       startup_mismatch (tt), 20 fixed-seed samples each; startup_mismatch gives 14 of its 20 (the others
-       stop in the simulator, signoff/pending)
+       startup_mismatch (tt), 20 fixed-seed samples each, on the drawn OTA and bias extracted (on the
+       schematics 6 of startup_mismatch's 20 samples stopped in the simulator; extracted all 20 run)
    * - R16
      - An OTA bench with fixed bias voltages cannot judge peak_ratio: the tail and the I6 sinks stop tracking.
      - serious

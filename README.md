@@ -11,8 +11,10 @@ current, a cascoded output gives the gain, and the load capacitance compensates 
 State: every block exists as a schematic and the whole circuit is simulated at tt, slow and fast. The OTA,
 its bias cell and the switch are drawn in Magic (layout/, `make layout`) and pass DRC, LVS and extraction; their
 block rows are met on the extracted netlists, and the project's own LU.b and wide-line spacing checks
-(meas/rules.py) pass on the built layouts. The whole filter in CI is still simulated with the schematics of
-those blocks; recorded tone runs at tt have the drawn core in it (doc/runs.md). The blocks' short benches
+(meas/rules.py) pass on the built layouts. Every bench of signoff/cunsc.toml, the whole filter included,
+simulates the drawn OTA and bias as extracted (Magic's extraction reduced by layout/reduce_extracted.py:
+parallel fingers merged, couplings under 1 fF moved to vss, resistor chains joined); the switches, level
+shifters and clock generator are schematics there. The blocks' short benches
 ran at the five crossings of the specification's ranges (doc/runs.md); the logic's transistor bench still
 stops at two of them. The timed model of the ladder, the logic's flow and the datasheet are not built yet
 (signoff/pending).
@@ -137,7 +139,7 @@ signoff or the kit is missing.
                 # signoff/cunsc_ota.toml, signoff/cunsc_bias.toml and signoff/cunsc.toml
 
 `make help` lists the other targets, among them the recorded runs kept outside CI (`make powerup`,
-`make fullstep`, `make core-tone`). The crossings run through `signoff sim benches/crossings.toml BENCH
+`make fullstep`, `make stab-allowance`). The crossings run through `signoff sim benches/crossings.toml BENCH
 --corner NAME` (doc/runs.md).
 
 ## Layout of the repository
@@ -148,7 +150,7 @@ signoff or the kit is missing.
 | spice/ | one block a file, hand-written: cunsc (top), cunsc_ota, cunsc_bias, cunsc_tg, cunsc_ls, cunsc_clkgen; generated: cunsc_caps, cunsc_loads (capgen), cunsc_ctrl_gates (syn/) |
 | rtl/, syn/ | the control logic in SystemVerilog, its Yosys script and gate netlist |
 | benches/ | ngspice decks and command benches; `wf_common.inc` is the whole-filter harness, `ctrl_cosim.*` the logic in Icarus |
-| layout/ | Magic Tcl scripts of the drawn cells (cunsc_ota, cunsc_bias, cunsc_tg); `gds_post.py`, which adds the layers Magic leaves out of their GDS; `png.py`, which renders doc/*_layout.png; `merge_fingers.py`, which merges the extracted fingers for whole-filter runs (tests/merge.test) |
+| layout/ | Magic Tcl scripts of the drawn cells (cunsc_ota, cunsc_bias, cunsc_tg); `gds_post.py`, which adds the layers Magic leaves out of their GDS; `png.py`, which renders doc/*_layout.png; `reduce_extracted.py`, which reduces Magic's extraction of the OTA and bias for signoff/cunsc.toml (fingers merged, couplings under 1 fF to vss, resistor chains joined; tests/reduce.test) |
 | meas/ | the benches' own measurement scripts (Tcl), tested by tests/meas.test and tests/chain.test; `rules.py`, the own LU.b and wide-line spacing checks on the built layouts (KLayout's Python), tested by tests/rules.test on the small layouts in tests/cases/rules/ |
 | model/ | generated: capacitor values, the ideal ladder's step response and natural modes |
 | signoff/ | the locked limits (copies), the configurations (cunsc, cunsc_ota, cunsc_bias), the pending list |

@@ -227,6 +227,13 @@ Short notes, newest knowledge kept; each says what was seen, its cause and what 
   to 55 with its resistor segments), which gives the stab bench's phase margin within 0.44 deg of the full
   extraction (62.10 against 61.66 deg at fast). Still about 14 % slower a cycle than the schematics (tone at
   tt, both runs side by side), which CI's time does not allow yet: open (signoff/pending, core_in_filter).
+- With fingers merged the drawn core still cost 13.4 % more CPU a timepoint than the schematics (tone at tt,
+  2026-12-25), at the same timepoints: Magic's 122 capacitances an OTA and 460 for the bias (most under 1 fF),
+  the bias's 22 resistor segments, each an r3_cmc instance with its own nodes, and 22 resistor-body pieces
+  held only by capacitance. Fix: layout/reduce_extracted.py (merge_fingers.py renamed) also moves couplings
+  under 1 fF to vss at both ends, leaves out the pieces so isolated, and joins each resistor chain into one
+  kit resistor with the joints' contacts as a plain resistor: +5.6 % a timepoint (doc/runs.md), and
+  signoff/cunsc.toml simulates the drawn core in every bench.
 - Bias cell, redrawn with the vcno replica: the ring tie of MNO, which meets its VSS trunk through via3 only,
   left 0.06 um^2 of Metal3 (M3.d). Fix: a 0.3 x 0.6 um Metal3 pad at the tie.
 

@@ -437,10 +437,11 @@ benches/recorded.toml powerup --corner C --out ...`), from 22:37 UTC:
 
 ## The whole filter with the drawn core (tone, tt, 2026-12-24)
 
-`signoff sim benches/core.toml tone --corner tt` (the configuration `make core-tone` runs), started 22:41 UTC
+`signoff sim benches/core.toml tone --corner tt` (the configuration `make core-tone` ran then; both are gone,
+signoff/cunsc.toml now holds the drawn core), started 22:41 UTC
 beside the same bench on the schematics (`signoff sim signoff/cunsc.toml tone --corner tt`) and other runs.
 cunsc_ota (all five) and cunsc_bias are their Magic extractions (`signoff extract`, wiring capacitance,
-parallel fingers merged by layout/merge_fingers.py); the switches, level shifters and clock generator are
+parallel fingers merged by layout/merge_fingers.py, now layout/reduce_extracted.py); the switches, level shifters and clock generator are
 schematics; the logic runs in Icarus.
 
 | | gain_1k_db | atten_4k2_db | s a cycle | timepoints a cycle | iterations a point |
@@ -453,6 +454,71 @@ timepoints and iterations, so the cost is in each iteration (two more devices an
 end dummies, the bias's resistor segments, about 125 wiring capacitances an OTA). On the stab bench at fast
 the merged netlist gave a phase margin of 62.10 deg and a pole ratio of 4.284 against Magic's full
 extraction's 61.66 deg and 4.247.
+
+## Reducing the drawn core's extraction for the whole filter (tone, tt, 2026-12-25)
+
+`signoff sim CONFIG tone --corner tt --out DIR`, each form of the drawn OTA and bias as `extracted` in a copy
+of the configuration that benches/core.toml was (not committed), the reduced netlists written by hand-run
+steps of what became layout/reduce_extracted.py; the logic in Icarus; the OTA and layout of commit 45526ae.
+Each group's runs were started together (four in groups 1 and 2, two in groups 3 and 4, from 08:41 UTC), so
+compare within a group. Milliseconds of CPU a
+timepoint (the bench's cpu_s_per_cycle over points_per_cycle), and the change against the schematic run of
+its group.
+
+| group | netlist of the OTA and bias | ms a point | against the schematics | gain_1k_db | atten_4k2_db |
+|---|---|---|---|---|---|
+| 1 | schematics | 5.427 | | -0.0851 | 45.931 |
+| 1 | Magic's extraction, fingers merged (the form of 2026-12-24) | 6.155 | +13.4 % | -0.0848 | 45.915 |
+| 1 | as above, couplings under 0.3 fF left out (99 % and 98 % of the capacitance kept; the first attempt stopped, figures of the second, 53 ns maximum step) | 5.888 | +8.5 % | -0.0852 | 45.930 |
+| 1 | as above, couplings under 1 fF left out (94 % kept) | 5.853 | +7.9 % | -0.0856 | 45.939 |
+| 2 | schematics | 5.335 | | -0.0851 | 45.931 |
+| 2 | couplings under 1 fF left out, the input pair's end dummies left out too | 5.493 | +3.0 % | -0.0849 | 45.916 |
+| 2 | OTA with couplings under 1 fF left out, bias schematic | 5.566 | +4.3 % | -0.0850 | 45.923 |
+| 3 | schematics | 5.276 | | -0.0851 | 45.931 |
+| 3 | fingers merged, couplings under 1 fF moved to vss at both ends, loose resistor-body pieces left out | 5.690 | +7.8 % | -0.0853 | 45.935 |
+| 4 | schematics (`--schematic`) | 5.222 | | -0.0851 | 45.931 |
+| 4 | as group 3, and the bias's resistor chains joined (layout/reduce_extracted.py, `make reduced`) | 5.515 | +5.6 % | -0.0855 | 45.939 |
+
+The cost lay in the number of elements and nodes, not in the timepoints (598 to 607 a cycle in every run): the
+small couplings (Magic writes 122 capacitances for the OTA and 460 for the bias), the two end dummies of the
+input pair in each OTA (about 4 %), and the bias's 22 resistor segments of the r3_cmc model (each with its
+own nodes). The dummies stay, as drawn devices on na and nb; couplings under 1 fF go to vss at both ends, so
+each net keeps its capacitance. The last form is what signoff/cunsc.toml simulates: it moves the tone figures
+by 0.0004 dB and 0.008 dB from the schematics. Joining the chains is exact at 27 C: the bias's operating point
+at 85 C with the joined chains against Magic's full extraction differed by at most 9 uV (vbn, vbp, vcn, vcp,
+vcno) and 0.02 % in supply current (a hand-run `op`, 2026-12-25).
+
+## The drawn core in every bench of signoff/cunsc.toml: first run (2026-12-25)
+
+`/usr/bin/time -v signoff run signoff/cunsc.toml -j 16` on the working tree (the drawn OTA and bias as
+build/reduced/, the tone at slow and thd at normal priority, the other whole-filter runs at nice 5), from
+09:24 UTC, nothing else on the machine for its first 20 minutes, then two `signoff sim` runs of three ngspice
+each beside it (below): 25.9 minutes, 158 CPU-minutes. Every whole-filter deck at tt and slow ran in its
+first attempt, with the same solver settings as on the schematics. At fast the tone and both step runs
+stopped in all three attempts at 0.299 us, in the supply ramp (chgtol 1e-13). startup_mismatch ran all 20
+samples. The clock-chain bench at slow stopped at 17.58 us (trouble with node vdd), the logic's bench at
+slow at 70.36 us, as before (signoff/pending). The planted no_startup fault could not run: its patch took
+the start-up device out of the schematic only, so the drawn bias no longer matched it (the patch now takes it
+out of the layout script too).
+
+Solver settings at fast with the drawn core: the tone deck cut to its first 3 us (`ngspice -b` by hand in a
+copy of the run folder), then the whole tone and step benches (`signoff sim signoff/cunsc.toml tone step
+--corner fast` in copies of the tree with the setting changed, two at a time, from 09:59 UTC).
+
+| setting (reltol 1e-4 unless named) | first 3 us | tone and step at fast | timepoints a cycle | figures |
+|---|---|---|---|---|
+| chgtol 1e-13 | stopped at 0.299 us | | | |
+| chgtol 1e-13, reltol 3e-5 | stopped at 0.394 us | | | |
+| chgtol 1e-13, rshunt 1e10 | stopped at 0.299 us | | | |
+| chgtol 1e-13, gmin 1e-11 | stopped at 0.299 us | | | |
+| chgtol 1e-13 without klu | stopped at 0.299 us | | | |
+| default chgtol (1e-14); the same at reltol 3e-5 | ran | | | |
+| chgtol 3e-14 | ran | | | |
+| chgtol 5e-14 | ran | ran | 492 (tone), 496 (step) | -0.0885 / 45.931 dB; 1.063 mV |
+| chgtol 2e-13 | ran | ran | 363, 366 (5 iterations a point) | -0.0870 / 45.870 dB; 1.060 mV |
+
+Adopted: chgtol 5e-14 at fast (benches/wfrun.tcl). 2e-13 costs fewer points, but it moved atten_4k2 by 0.06
+dB from the figure that every tighter setting gives (45.93 dB).
 
 ## Power-up with the reset count of 8 (2026-12-25, commit 65f4ad0)
 
