@@ -9,6 +9,13 @@ cunsc_bias start-up from the zero-current state, and its line sensitivity
 * rshunt 1e14 Ohm (36 fA at 3.6 V) and chgtol 1e-16: the core carries tens of nA while VDD is low;
 * without them the transient stopped on 'timestep too small' at node xb2.pa1 (tt, slow, fast)
 .option rshunt=1e14 chgtol=1e-16
+* Nodesets at copy 1's started state (tt): the DC sweep's first points then converge by source stepping in the
+* started state. Without them ngspice fell back to a transient operating point in mismatch samples and read
+* 2.727 uA at 2.7 V for 2.740 uA (tt sample 1, 0.72 %/V for 0.19). With VDD at 0 at t = 0 the transient's
+* start is the zero-current state with or without them (settle_us unchanged at tt, slow and fast).
+.nodeset v(vbn1)=0.62 v(vbp1)={vdd-0.76} v(vcn1)=1.11 v(vcp1)={vdd-1.12} v(vcno1)=0.95 v(ok1)={vdd}
+.nodeset v(xb1.det)={vdd-0.11} v(xb1.sun)=0 v(xb1.pa1)={vdd-0.24} v(xb1.pb1)={vdd-0.24} v(xb1.pd1)={vdd-0.1}
+.nodeset v(xb1.na1)=0.38 v(xb1.nb1)=0.45 v(xb1.nr)=0.065 v(xb1.nk)=0.064
 Vdd1 vdd1 0 PWL(0 0 1u {vdd})
 Vdd2 vdd2 0 PWL(0 0 1m {vdd})
 Vddd vddd 0 {vddd}
