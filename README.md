@@ -41,35 +41,44 @@ READY◄──│ (kit cells)│ rst ───►│cunsc_ls│─rst_hv──�
 
 Whole-filter figures come from the whole circuit on transistors through the plan's source impedances and with
 the next stage as load; the control logic runs as its synthesised gate netlist in Icarus (XSPICE d_cosim) in
-every whole-filter bench but power, where it runs as the kit cells' transistors. Unless a row names another
-run, figures are from `signoff run` on each configuration in `.ci/run`'s clean-clone run of 2026-12-25,
-commit 7a04f4a (build/signoff/NAME/spec/table.md of that run). "Schematic" and "extracted" say what was simulated.
+every whole-filter bench but power, where it runs as the kit cells' transistors. "Extracted" is the drawn OTA
+and bias as extracted, the switches, level shifters and clock generator as schematics (signoff/cunsc.toml, on
+Magic's extraction reduced by layout/reduce_extracted.py); "full extraction" is signoff/cunsc_ota.toml and
+signoff/cunsc_bias.toml, on Magic's extraction as it is; "schematic" is every block as its schematic. Unless a
+row names another run, the extracted and full-extraction figures are from `signoff run` on each configuration
+in `.ci/run`'s clean-clone run of 2026-12-25 on commit d06c2a3, and the schematic figures from the one on
+commit 7a04f4a (build/signoff/NAME/spec/table.md of each run). Margins are to the limit, at the worst corner.
 
-| row | limit | figure (worst corner) | from | status |
+| row | limit | extracted (worst corner; margin) | schematic (7a04f4a) | status |
 |---|---|---|---|---|
-| tr_gain_1k, tr_gain_1k_tt (tone) | -0.3 to 0.3 dB | -0.0887 dB (fast); tt -0.0851, slow -0.0758 | schematic | met at every corner |
-| tr_atten_4k2, tr_atten_4k2_tt (tone) | >= 34 dB | 45.76 dB (slow); tt 45.93, fast 45.93 | schematic | met at every corner |
-| step_match (against capgen's ideal ladder) | <= 5 mV | 1.109 mV (fast); tt 0.730, slow 0.689 | schematic | met at every corner |
-| psrr (stretch, tt, 226 cycles) | >= 45 dB | 57.6 dB | schematic | printed |
-| thd (stretch, tt, 322 cycles) | <= -60 dB | -66.0 dB | schematic | printed |
-| power (tt, logic as transistors) | <= 1.5 mW | 1.031 mW | schematic | met |
-| peak_ratio | >= 3 | 4.14 (fast) extracted, margin 1.14; 4.11 (fast) schematic | both | met |
-| settle (slow, heaviest load) | <= 1.0 us | 0.848 us (slow) extracted, margin 0.152 us; 0.842 us schematic | both | met |
-| stability | >= 60 deg | 62.0 deg (fast) extracted, margin 2.0 deg; 68.3 deg (fast) schematic with the layout allowance | both | met |
-| pole_ratio (node poles over crossover) | >= 4 | 4.47 (fast) extracted, margin 0.47; 5.29 (fast) schematic with the allowance | both | met |
-| noise (estimate: .noise of the OTAs plus folded kT/C, 85 C) | <= 220 uV rms | 188.8 uV rms (slow) extracted, margin 31.2 uV; 189.9 uV rms (slow) schematic | both | met |
-| startup (1 us and 1 ms ramps) | <= 50 us | 4.91 us (slow) extracted, margin 45.1 us; 4.85 us (slow) schematic | both | met |
-| range_gain_low, _high, _inner (OTA DC gain at AGND -1.1, +1.1 V; over +-0.9 V) | >= 60, 60, 66 dB | 71.7, 63.4, 67.3 dB (slow, fast, fast) | schematic | met |
-| mismatch, 20 samples: stability (fast), pole ratio (fast), peak ratio (fast), settle (slow) | as the rows | stability 66.8 deg, pole ratio 4.93, peak ratio 3.93, settle 0.909 us (worst of 20 each) | schematic | met |
-| latchup_ties, latchup_tie_distance (own LU.b: N+ outside a well within 20 um of a substrate tie) | 0 pieces; <= 20 um | 0; 11.72 um (OTA), 5.44 um (bias) | layout | met |
-| wide_line_space (own: Metal1 0.22 um, Metal2-5 0.24 um, 0.6 um past 10 um, TopMetal2 5 um) | 0 places | 0 (OTA, switch, bias) | layout | met |
-| startup_mismatch (tt, 20 samples) | <= 50 us | 6 of 20 samples stop in the 1 ms ramp | schematic | pending |
-| ctrl rows (logic as transistors, ideal supplies): reset cycles, asynchronous reset, VDD missing | 8; <= 1000 ns; <= 0.1 V | tt 8, 0.7 ns, 11 mV; fast 8, 0.5 ns, 16 mV; slow stops | schematic | pending (slow) |
-| clock chain (logic as transistors, whole-filter supplies): reset cycles, non-overlap, lead | 8; 15-80 ns; >= 5 ns | tt: 8, 23.7 ns, 10.2 ns; fast: 8, 21.9 ns, 9.4 ns; slow stops | schematic | pending (slow) |
+| tr_gain_1k, tr_gain_1k_tt (tone) | -0.3 to 0.3 dB | -0.0885 dB (fast; 0.21); tt -0.0855, slow -0.0807 | -0.0887 (fast); tt -0.0851, slow -0.0758 | met at every corner |
+| tr_atten_4k2, tr_atten_4k2_tt (tone) | >= 34 dB | 45.69 dB (slow; 11.7); tt 45.94, fast 45.93 | 45.76 (slow); tt 45.93, fast 45.93 | met at every corner |
+| step_match (against capgen's ideal ladder) | <= 5 mV | 1.063 mV (fast; 3.94); tt 0.720, slow 0.681 | 1.109 (fast); tt 0.730, slow 0.689 | met at every corner |
+| psrr (stretch, tt, 226 cycles) | >= 45 dB | 57.8 dB (12.8) | 57.6 | printed |
+| thd (stretch, tt, 322 cycles) | <= -60 dB | -66.3 dB (6.3) | -66.0 | printed |
+| power (tt, logic as transistors) | <= 1.5 mW | 1.017 mW (0.48) | 1.031 | met |
+| peak_ratio | >= 3 | 4.14 (fast; 1.14); full extraction 4.14 | 4.11 (fast) | met |
+| settle (slow, heaviest load) | <= 1.0 us | 0.838 us (0.162); full extraction 0.848 | 0.842 | met |
+| stability | >= 60 deg | 62.4 deg (fast; 2.4); full extraction 62.0 | 68.3 (fast, with the layout allowance) | met |
+| pole_ratio (node poles over crossover) | >= 4 | 4.46 (fast; 0.46); full extraction 4.47 | 5.29 (fast, with the allowance) | met |
+| noise (estimate: .noise of the OTAs plus folded kT/C, 85 C) | <= 220 uV rms | 188.9 uV rms (slow; 31.1); full extraction 188.8 | 189.9 (slow) | met |
+| startup (1 us and 1 ms ramps) | <= 50 us | 4.73 us (slow; 45.3); full extraction 4.91 | 4.85 (slow) | met |
+| line_sensitivity (bias current, 2.7 to 3.6 V) | <= 3 %/V | 0.207 %/V (fast; 2.79) | | met |
+| range_gain_low, _high, _inner (OTA DC gain at AGND -1.1, +1.1 V; over +-0.9 V) | >= 60, 60, 66 dB | 72.2, 63.7, 67.6 dB (fast each; 12.2, 3.7, 1.6) | 71.7, 63.4, 67.3 (slow, fast, fast) | met |
+| mismatch, 20 samples: stability, pole ratio, peak ratio (fast), settle (slow), startup (tt) | as the rows | 61.0 deg, 4.23, 3.96, 0.924 us, 3.17 us (worst of 20 each; margins 1.0 deg, 0.23, 0.96, 0.076 us, 46.8 us) | 66.8, 4.93, 3.93, 0.909 (startup: 6 of 20 stopped) | met |
+| latchup_ties, latchup_tie_distance (own LU.b: N+ outside a well within 20 um of a substrate tie) | 0 pieces; <= 20 um | 0; 11.72 um (OTA), 5.44 um (bias) | | met (layout) |
+| wide_line_space (own: Metal1 0.22 um, Metal2-5 0.24 um, 0.6 um past 10 um, TopMetal2 5 um) | 0 places | 0 (OTA, switch, bias) | | met (layout) |
+| ctrl rows (logic as transistors, ideal supplies): reset cycles, asynchronous reset, VDD missing | 8; <= 1000 ns; <= 0.1 V | (no drawn block in this bench) | tt 8, 0.7 ns, 11 mV; fast 8, 0.5 ns, 16 mV; slow stops | pending (slow) |
+| clock chain (logic as transistors, whole-filter supplies): reset cycles, non-overlap, lead | 8; 15-80 ns; >= 5 ns | tt: 8, 23.7 ns, 10.2 ns; fast: 8, 21.9 ns, 9.4 ns; slow stops (17.58 us) | the same at tt and fast; slow stops | pending (slow) |
 | model rows (gain_1k, atten_4k2, stopband, ripple), logic_bench, slack and route rows | | not built yet | | pending |
 
-Block rows that are the project's own (bias line sensitivity, switch on-resistance, level shifter, clock
-generator) are met at every corner on the schematic, the control logic's at tt and fast;
+On the whole filter the drawn core moves gain_1k by at most 0.005 dB and atten_4k2 by 0.08 dB (slow) from the
+schematics. The reduced extraction reads the OTA's block rows within 0.4 deg of phase margin (62.4 against
+62.0, so the full extraction is the sign-off figure), 0.013 in pole ratio and 0.01 us in settling of Magic's
+full extraction.
+
+Block rows that are the project's own (bias line sensitivity on the extracted bias; switch on-resistance, level
+shifter, clock generator on their schematics) are met at every corner, the control logic's at tt and fast;
 build/signoff/cunsc/spec/table.md lists them. The two logic forms agree within 0.002 dB on gain_1k and 0.019 dB
 on atten_4k2 at tt (doc/runs.md, the transistor form with the reset count of 32 against the Icarus form with
 8). The whole filter's figures moved with the output-stage change of 2026-12-25 (doc/runs.md): psrr from 63.8

@@ -103,6 +103,19 @@ Short notes, newest knowledge kept; each says what was seen, its cause and what 
 - The stab bench on the extracted OTA at slow did not finish in 15 minutes in CI (it ran in 3 minutes alone):
   each of its four analyses repeats the operating point through gmin stepping, and the bench ran at a lower
   priority beside sixteen whole-filter runs. Fix: 30 minutes for that bench.
+- With the drawn core in the whole filter, the tone and both step runs with fast transistors stopped in all
+  three attempts at 0.299 us, in the supply ramp, under chgtol 1e-13, which had run on the schematics (reltol
+  3e-5, rshunt 1e10, gmin 1e-11 or no klu beside it stopped too). Fix: chgtol 5e-14 at fast (492 timepoints
+  a cycle for 424; doc/runs.md); 2e-13 ran too but moved atten_4k2 by 0.06 dB.
+- The stab bench's nodesets were those of the OTA before its output cascodes took vcno (n10 and n8 at 0.37 V
+  for 0.25 V): every operating point at tt and slow went through gmin stepping, most of the bench's time on
+  Magic's full extraction. Fix: nodesets at the drawn core's tt state; at tt Newton converges from them
+  (2.8 s for the operating point against several times that), slow still steps.
+- The startup bench's line-sensitivity sweep fell back to ngspice's transient operating point in 16 of the
+  20 mismatch samples (signoff noted that a node may float): it starts from nothing near the started state of
+  a reference with a zero-current state. In tt sample 1 that gave 2.727 uA at 2.7 V for 2.740 uA, 0.72 %/V for
+  0.19 (no row reads the samples' figure). Fix: nodesets at copy 1's started state in benches/startup.sp;
+  source stepping then converges, the transient is unchanged.
 
 ## OTA and bias reference
 
@@ -226,7 +239,7 @@ Short notes, newest knowledge kept; each says what was seen, its cause and what 
   parallel fingers into one device (w, ng and the junction areas summed; the OTA back to 23 devices, the bias
   to 55 with its resistor segments), which gives the stab bench's phase margin within 0.44 deg of the full
   extraction (62.10 against 61.66 deg at fast). Still about 14 % slower a cycle than the schematics (tone at
-  tt, both runs side by side), which CI's time does not allow yet: open (signoff/pending, core_in_filter).
+  tt, both runs side by side), which CI's time did not allow then (the next entry mends it).
 - With fingers merged the drawn core still cost 13.4 % more CPU a timepoint than the schematics (tone at tt,
   2026-12-25), at the same timepoints: Magic's 122 capacitances an OTA and 460 for the bias (most under 1 fF),
   the bias's 22 resistor segments, each an r3_cmc instance with its own nodes, and 22 resistor-body pieces
