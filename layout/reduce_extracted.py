@@ -15,7 +15,8 @@ usage: reduce_extracted.py --ground NET [--couple-min FARADS] [--resistor-lib KI
 4. (before 2) Segments of one kit resistor model, width and bulk joined by nets that touch nothing else become
    one resistor of the summed length, with the contacts of the joints as a plain resistor (2 rzspec / w each,
    tc1 = tc1rc, read from KIT_LIB); a joining net's capacitances go to the chain's ends, split by where the
-   net sits along it. This is exact at tnom; away from it only the contacts' second-order tempco is lost.
+   net sits along it. The bias's operating point at 85 C with its chains joined was within 9 uV of Magic's
+   full extraction (doc/runs.md).
 Other resistors, kept couplings and ports are copied unchanged. The output is generated: its first line says so.
 """
 import re
