@@ -53,7 +53,7 @@ wrdata step_@NAME@.dat v(OUT) v(AGND) v(xdut.p2e)
     set cycles [expr {$tstop/$tclk}]
     set u [::wf::usage [dict get $runs step_with log]]
     puts "step_s_per_cycle = [format %.3f [expr {[dict get $runs step_with seconds] / $cycles}]]"
-    puts "step_cpu_s_per_cycle = [format %.3f [expr {[dict get $u cpu_s] / $cycles}]]"
+    puts "step_analysis_s_per_cycle = [format %.3f [expr {[dict get $u analysis_s] / $cycles}]]"
     puts "step_points_per_cycle = [format %.1f [expr {[dict get $u points] / $cycles}]]"
 }
 

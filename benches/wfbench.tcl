@@ -7,8 +7,9 @@
 # control logic (default cosim: the gate netlist in Icarus; gates: the kit cells' transistors) and the harness,
 # and run by ::wf::run_retry (benches/wfrun.tcl): a run that stops with
 # 'timestep too small' runs again with a smaller maximum step. Prints the figures that the deck printed, the
-# attempts and the CPU seconds a clock cycle, then runs the measurement script MEAS (in meas/) with ARGS, where
-# @DIR@ stands for $SIGNOFF_DIR, and prints its figures. Exits non-zero when a run or the measurement fails.
+# attempts and the analysis seconds (wall time) a clock cycle, then runs the measurement script MEAS (in meas/)
+# with ARGS, where @DIR@ stands for $SIGNOFF_DIR, and prints its figures. Exits non-zero when a run or the
+# measurement fails.
 
 source [file join [file dirname [info script]] wfrun.tcl]
 
@@ -48,7 +49,7 @@ proc wfbench_main {argv} {
     lappend out "${name}_attempts = [dict get $r attempts]"
     lappend out "${name}_cycles = [format %.1f $cycles]"
     lappend out "${name}_s_per_cycle = [format %.3f [expr {[dict get $r seconds] / $cycles}]]"
-    lappend out "${name}_cpu_s_per_cycle = [format %.3f [expr {[dict get $u cpu_s] / $cycles}]]"
+    lappend out "${name}_analysis_s_per_cycle = [format %.3f [expr {[dict get $u analysis_s] / $cycles}]]"
     lappend out "${name}_points_per_cycle = [format %.1f [expr {[dict get $u points] / $cycles}]]"
     lappend out "${name}_iter_per_point = [format %.2f [expr {[dict get $u iterations] / [dict get $u points]}]]"
     if {[llength $meas]} {

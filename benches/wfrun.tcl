@@ -142,12 +142,13 @@ proc ::wf::with_usage {body} {
     return $b2
 }
 
-# ngspice's resource report in LOG: a dict of cpu_s (transient analysis time), points (accepted timepoints)
-# and iterations (the total)
+# ngspice's resource report in LOG: a dict of analysis_s (transient analysis time, which ngspice counts in
+# seconds of wall time, not of CPU: 3,518 s of a run's 3,525 s elapsed in CI at 0.5 to 1 core), points (accepted
+# timepoints) and iterations (the total)
 proc ::wf::usage {log} {
     set f [open $log]; set text [read $f]; close $f
     set out [dict create]
-    foreach {key label} {cpu_s {Transient analysis time(?: \(seconds\))?} points {Accepted timepoints}
+    foreach {key label} {analysis_s {Transient analysis time(?: \(seconds\))?} points {Accepted timepoints}
                          iterations {Total iterations}} {
         if {![regexp -line "^\\s*$label\\s*=\\s*(\\S+)\\s*$" $text -> v] || ![string is double -strict $v]} {
             error "$log: no '[regsub -all {\(.*\)\?|\\} $label {}]' in ngspice's resource report"

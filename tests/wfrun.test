@@ -49,9 +49,9 @@ set f [open $ulog w]
 puts $f "Total iterations = 2017\nTransient timepoints = 1308\nAccepted timepoints = 1008\nTotal analysis time (seconds) = 9.5"
 puts $f "Transient analysis time = 0.00845666\nTransient load time = 0.0004"
 close $f
-test usage-3 {known answers: transient CPU (not the total), accepted points (not all), iterations} -body {
+test usage-3 {known answers: transient analysis time (not the total), accepted points (not all), iterations} -body {
     ::wf::usage $ulog
-} -result {cpu_s 0.00845666 points 1008 iterations 2017}
+} -result {analysis_s 0.00845666 points 1008 iterations 2017}
 set f [open $ulog w]
 puts $f "Total iterations = 2014\nAccepted timepoints = 1008\nTransient analysis time = x"
 close $f

@@ -461,9 +461,10 @@ extraction's 61.66 deg and 4.247.
 of the configuration that benches/core.toml was (not committed), the reduced netlists written by hand-run
 steps of what became layout/reduce_extracted.py; the logic in Icarus; the OTA and layout of commit 45526ae.
 Each group's runs were started together (four in groups 1 and 2, two in groups 3 and 4, from 08:41 UTC), so
-compare within a group. Milliseconds of CPU a
-timepoint (the bench's cpu_s_per_cycle over points_per_cycle), and the change against the schematic run of
-its group.
+compare within a group. Milliseconds of analysis time a
+timepoint (the bench's cpu_s_per_cycle, now analysis_s_per_cycle, over points_per_cycle; ngspice counts that
+time in seconds of wall time, so runs started together share the cores alike), and the change against the
+schematic run of its group.
 
 | group | netlist of the OTA and bias | ms a point | against the schematics | gain_1k_db | atten_4k2_db |
 |---|---|---|---|---|---|
