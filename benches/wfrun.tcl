@@ -143,8 +143,8 @@ proc ::wf::with_usage {body} {
 }
 
 # ngspice's resource report in LOG: a dict of analysis_s (transient analysis time, which ngspice counts in
-# seconds of wall time, not of CPU: 3,518 s of a run's 3,525 s elapsed in CI at 0.5 to 1 core), points (accepted
-# timepoints) and iterations (the total)
+# seconds of wall time, not of CPU: 3,518 s of a run's 3,525 s elapsed in CI, at nice 5 among about 20), points
+# (accepted timepoints) and iterations (the total)
 proc ::wf::usage {log} {
     set f [open $log]; set text [read $f]; close $f
     set out [dict create]

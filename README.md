@@ -46,8 +46,9 @@ and bias as extracted, the switches, level shifters and clock generator as schem
 Magic's extraction reduced by layout/reduce_extracted.py); "full extraction" is signoff/cunsc_ota.toml and
 signoff/cunsc_bias.toml, on Magic's extraction as it is; "schematic" is every block as its schematic. Unless a
 row names another run, the extracted and full-extraction figures are from `signoff run` on each configuration
-in `.ci/run`'s clean-clone run of 2026-12-25 on commit d06c2a3, and the schematic figures from the one on
-commit 7a04f4a (build/signoff/NAME/spec/table.md of each run). Margins are to the limit, at the worst corner.
+in `.ci/run`'s clean-clone run of 2026-12-25 on commit d06c2a3 (the runs of b23bae8 and 1ae4f1e gave the
+same figures), and the schematic figures from the one on commit 7a04f4a (build/signoff/NAME/spec/table.md of
+each run). Margins are to the limit, at the worst corner.
 
 | row | limit | extracted (worst corner; margin) | schematic (7a04f4a) | status |
 |---|---|---|---|---|
@@ -92,35 +93,51 @@ CI from the stab bench's offset samples, on the OTA as it was before the output-
 
 ### CPU cost
 
-One ngspice thread a run. Seconds of wall time a simulated clock cycle as the benches print them
-(`*_s_per_cycle`) in the clean-clone CI run of commit 7a04f4a, with all whole-filter runs started together on 8
-cores, so a lone run is faster. The control logic's reset count is 8 clock cycles, which every whole-filter run
-pays once (READY about 11 cycles in).
+One ngspice thread a run. The clean-clone CI runs have used machines of 8 cores: up to commit d06c2a3 the
+machine of earlier sessions ("first" below; its processor was not recorded, nor whether each run had the
+same one), and from commit b23bae8 an AMD EPYC of family 23 at 2.0 GHz under KVM, which runs a lone ngspice
+about 1.8 times as slowly. There the tone deck at tt, alone on an otherwise
+idle machine, took 5.73 s a clock cycle (1,110 s for 193.6 cycles, 599.5 timepoints and 4.6 iterations a
+timepoint, the drawn core extracted; a copy of the deck of CI's run of b23bae8), against 3.02 s on the first
+machine with the schematics, where the drawn core costs 5.6 % more a timepoint (doc/runs.md). The control
+logic's reset count is 8 clock cycles, which every whole-filter run pays once (READY about 11 cycles in).
 
-| bench | logic | clock cycles | runs in CI | s/cycle in CI (timepoints a cycle) |
-|---|---|---|---|---|
-| tone | Icarus | 194 | 3 | tt 6.50 (598), slow 8.52 (1,086), fast 5.60 (424) |
-| step | Icarus | 120 | 6 | tt 8.32 (602), slow 10.9 (1,119), fast 7.06 (425); the run with the step |
-| psrr | Icarus | 226 | 1 | 5.89 (574) |
-| thd | Icarus | 322 | 1 | 3.82 (619; at normal priority, the others at nice 5) |
-| power | transistors | 32 | 1 | 19.4 (414) |
+Seconds of wall time a simulated clock cycle as the benches print them (`*_s_per_cycle`), with all
+whole-filter runs started together on 8 cores beside the block benches, so a lone run is faster:
+
+| bench | logic | clock cycles | runs in CI | first machine, d06c2a3 | 2.0 GHz machine, 1ae4f1e | timepoints a cycle |
+|---|---|---|---|---|---|---|
+| tone | Icarus | 194 | 3 | tt 8.31, slow 7.38, fast 7.68 | tt 15.6, slow 15.7, fast 14.7 | tt 599.5, slow 1,058, fast 491.7 |
+| step | Icarus | 120 | 6 | tt 10.8, slow 13.7, fast 9.69 | tt 20.6, slow 25.7, fast 18.6 | tt 604.6, slow 1,072, fast 495.8 |
+| psrr | Icarus | 226 | 1 | 7.50 | 14.1 | 573.7 |
+| thd | Icarus | 322 | 1 | 4.72 | 9.47 | 620.6 |
+| power | transistors | 32 | 1 | 25.3 | 45.3 | 413.8 |
+
+The step figures are those of the run with the step. Thd and the tone at slow run at normal priority, the
+others at nice 5. The timepoints are the same on both machines (ngspice gives the same run for the same deck).
 
 The solver settings differ by corner (benches/wfrun.tcl), each the loosest that ran: with fast transistors
-reltol 1e-4 and chgtol 1e-13 (about 420 timepoints a cycle), with typical ones 3e-5 and chgtol 1e-13 (about
-600), with slow ones 3e-5 and the default chgtol 1e-14 (about 1,090); the power run (logic as transistors)
-takes reltol 1e-5 and chgtol 1e-13. The looser chgtol moves the tone and step figures by at most 0.02 dB and
-0.01 mV, psrr by 0.36 dB and thd by 0.86 dB (doc/failures.md, doc/runs.md). Outside CI the tone bench at tt
-took 3.54 s a cycle with the default settings (before the output-stage change, beside four other runs) and
-3.47 s with these (beside five to seven), and 3.02 s with these on an otherwise idle machine (tt, 598
-timepoints and 4 iterations a point, the same figures); with the logic as transistors it took 13.2 s. The aim
-of 3 s a cycle on an idle core is missed by 0.02 s.
+reltol 1e-4 and chgtol 5e-14, with typical ones 3e-5 and chgtol 1e-13, with slow ones 3e-5 and the default
+chgtol 1e-14; the power run (logic as transistors) takes reltol 1e-5 and chgtol 1e-13. The looser chgtol moves
+the tone and step figures by at most 0.02 dB and 0.01 mV, psrr by 0.36 dB and thd by 0.86 dB (doc/failures.md,
+doc/runs.md). The aim of 3 s a cycle at tt on one idle core is missed: 3.02 s with the schematics on the first
+machine, 5.73 s with the drawn core on the second.
 
-`.ci/run` on a clean clone (git clone, empty HOME) took 28.1 minutes on 8 cores and 168.1 CPU-minutes in all
-(2026-12-25, commit 7a04f4a: SIGNOFF PASS for cunsc_ota and cunsc_bias, SIGNOFF OPEN for cunsc). The tone run
-at slow, the last to end, set the time. The two clean-clone runs before it took 32.6 minutes and 199.2
-CPU-minutes (commit f937284, the default settings at tt) and 36.4 minutes and 218 CPU-minutes (commit 45526ae,
-SIGNOFF FAIL; doc/failures.md). The aim of 3 s a cycle is open (signoff/pending, ci_time). With the drawn core
-in the whole filter a cycle costs about 14.7 % more (doc/runs.md), which is not in CI yet.
+| commit | machine | wall | CPU (user + system) | verdicts |
+|---|---|---|---|---|
+| 45526ae | first | 36.4 min | 218 min | cunsc FAIL (doc/failures.md) |
+| f937284 | first | 32.6 min | 199.2 min | cunsc OPEN |
+| 7a04f4a | first | 28.1 min | 168.1 min | cunsc OPEN |
+| d06c2a3 | first | 29.2 min | 196.7 min | cunsc OPEN (drawn core extracted in every bench) |
+| b23bae8 | 2.0 GHz | 64.7 min | 458.9 min | cunsc_ota FAIL: its stab run at slow had not ended after 30 minutes; cunsc OPEN |
+| 1ae4f1e | 2.0 GHz | 54.6 min | 394.4 min | cunsc_ota PASS, cunsc_bias PASS, cunsc OPEN |
+
+`.ci/run` on a clean clone (git clone, empty HOME; doc/runs.md says what shared the machine) meets the limit of 40 minutes on 8
+cores and the aim of 200 CPU-minutes on the first machine and misses both on the second, by 1.4 and 2.0 times
+(commit 1ae4f1e); CI's own limit of 120 minutes holds there with 65 minutes to spare, but on a 2-core machine
+of that speed CI would not end inside it. The run of b23bae8 took 64.7 minutes and failed on a time-out of
+cunsc_ota's stab bench, since raised (doc/failures.md). Psrr and the tone at slow end last. This stays open
+in signoff/pending (ci_time); doc/runs.md has the runs.
 
 ## Set-up and use
 
@@ -143,7 +160,9 @@ with tcllib (tcltest), Icarus Verilog, Yosys, Magic and Netgen, KLayout's Python
 signoff or the kit is missing.
 
     make        # the main job: capacitors from the prototype, then the whole filter at typical, tone and
-                # power side by side; prints gain_1k_db, atten_4k2_db and total_mw (about 12 minutes)
+                # power side by side; prints gain_1k_db, atten_4k2_db and total_mw (about 12 minutes on
+                # the first machine of README's CPU cost; on the 2.0 GHz one, where make was not timed,
+                # the tone run alone took 18.5 minutes)
     make test   # what CI runs (.ci/run): the project's own tests, the layouts, then `signoff run` on
                 # signoff/cunsc_ota.toml, signoff/cunsc_bias.toml and signoff/cunsc.toml
 

@@ -103,6 +103,11 @@ Short notes, newest knowledge kept; each says what was seen, its cause and what 
 - The stab bench on the extracted OTA at slow did not finish in 15 minutes in CI (it ran in 3 minutes alone):
   each of its four analyses repeats the operating point through gmin stepping, and the bench ran at a lower
   priority beside sixteen whole-filter runs. Fix: 30 minutes for that bench.
+- On a slower machine (8 cores of an AMD EPYC of family 23 at 2.0 GHz, about 1.8 times as slow for a lone
+  run) the same run at slow, on Magic's full extraction, had not ended after its 30 minutes in CI (4 min 22 s
+  alone there), and peak used 8.0 of its 10 minutes; CI took 64.7 minutes and 458.9 CPU-minutes. Fix: the
+  time-outs at least twice the longest wall time seen there (stab 90, peak 30, bias startup 60, step 150,
+  power 90 minutes). The time and CPU stay over their aims there (signoff/pending, ci_time).
 - With the drawn core in the whole filter, the tone and both step runs with fast transistors stopped in all
   three attempts at 0.299 us, in the supply ramp, under chgtol 1e-13, which had run on the schematics (reltol
   3e-5, rshunt 1e10, gmin 1e-11 or no klu beside it stopped too). Fix: chgtol 5e-14 at fast (492 timepoints
@@ -114,8 +119,11 @@ Short notes, newest knowledge kept; each says what was seen, its cause and what 
 - The startup bench's line-sensitivity sweep fell back to ngspice's transient operating point in 16 of the
   20 mismatch samples (signoff noted that a node may float): it starts from nothing near the started state of
   a reference with a zero-current state. In tt sample 1 that gave 2.727 uA at 2.7 V for 2.740 uA, 0.72 %/V for
-  0.19 (no row reads the samples' figure). Fix: nodesets at copy 1's started state in benches/startup.sp;
-  source stepping then converges, the transient is unchanged.
+  0.19 (no row reads the samples' figure). Tried: nodesets at copy 1's started state in benches/startup.sp
+  (commit 761a107; tt sample 1 then read 0.19 %/V by source stepping, the transient unchanged). In the next
+  CI run 14 of the 20 samples still fell back, with line figures from -0.027 to 1.64 %/V, so this is not
+  mended: the nodesets are tt's state at VDD = {vdd} while the sweep starts at 2.65 V, one candidate cause
+  not yet tried. Open (signoff/pending, startup_line_samples).
 
 ## OTA and bias reference
 
@@ -309,3 +317,7 @@ Short notes, newest knowledge kept; each says what was seen, its cause and what 
   (or by its top-level name) and pass that name to --ph.
 - The fixture check of tests/meas.test looked up 1 kHz with lsearch -real and found nothing: lsearch
   defaults to glob matching even with -real. Fix: lsearch -exact -real.
+- The whole-filter benches printed `*_cpu_s_per_cycle` from ngspice's "Transient analysis time", which
+  ngspice counts in seconds of wall time: in CI it equalled the run's elapsed time (3,518 of 3,525 s) while
+  the run had about a third of a core (13 min 26 s of CPU in its first 41 minutes). Fix: the figure is
+  `*_analysis_s_per_cycle` (benches/wfrun.tcl, ::wf::usage); CPU time comes from /usr/bin/time or ps.

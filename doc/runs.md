@@ -693,7 +693,11 @@ slow 3e-5 with the default, power with 1e-13.
 and an empty HOME, `/usr/bin/time -v bash .ci/run` on 8 cores. Nothing else ran beside the second run; in
 the last 10 minutes of the first, up to five test runs of the solver settings shared the machine; beside the
 fourth, between its 5th and 17th minutes, one or two ngspice runs of the startup bench at a time (1 to 3
-minutes each).
+minutes each). The processor of the machines of the first four was not recorded; the runs of b23bae8 and
+1ae4f1e ran on another, an AMD EPYC of family 23 at 2.0 GHz (8 cores under KVM), with nothing else beside them
+but, in the second, a scan for repeated code of a few seconds.
+Two runs between them (of a50bc88, and an earlier one of b23bae8) were cut off by restarts of the machine and
+gave no figures.
 
 | commit | wall | CPU (user + system) | verdicts | what failed |
 |---|---|---|---|---|
@@ -701,6 +705,8 @@ minutes each).
 | f937284 | 32.6 min | 199.2 min | cunsc_ota PASS, cunsc_bias PASS, cunsc OPEN | only rows in signoff/pending |
 | 7a04f4a | 28.1 min | 168.1 min | cunsc_ota PASS, cunsc_bias PASS, cunsc OPEN | only rows in signoff/pending |
 | d06c2a3 | 29.2 min | 196.7 min | cunsc_ota PASS, cunsc_bias PASS, cunsc OPEN | only rows in signoff/pending |
+| b23bae8 | 64.7 min | 458.9 min | cunsc_ota FAIL, cunsc_bias PASS, cunsc OPEN | cunsc_ota's stab run at slow had not ended after its 30 minutes |
+| 1ae4f1e | 54.6 min | 394.4 min | cunsc_ota PASS, cunsc_bias PASS, cunsc OPEN | only rows in signoff/pending |
 
 The third run differs from the second only in the settings at tt (reltol 3e-5 with chgtol 1e-13): tone at tt
 -0.0851 / 45.931 dB, step 0.730 mV, psrr 57.6 dB, thd -66.0 dB; every other figure as in the second run.
@@ -720,8 +726,37 @@ bench of signoff/cunsc.toml: tone gain_1k_db -0.0855 / -0.0807 / -0.0885 and att
 deg, pole ratio 4.235, peak ratio 3.961, settle 0.924 us, start-up 3.17 us. Timepoints a cycle: tone 599.5 /
 1,058 / 491.7, step 604.6 / 1,072 / 495.8, psrr 573.7, thd 620.6, power 413.8. The tone at slow ran at normal
 priority beside thd and still ended last. In the startup bench, 16 of the 20 mismatch samples reached the
-line-sensitivity sweep's operating point only by ngspice's transient fallback (mended after this run,
-doc/failures.md).
+line-sensitivity sweep's operating point only by ngspice's transient fallback; the nodesets of commit 761a107
+were meant to mend that, and the next run shows that they did not (below).
+
+The run of b23bae8 (2.0 GHz machine) gave every figure given above for d06c2a3 unchanged, with the same timepoints a
+cycle, at 2.2 to 2.4 times the wall time a cycle of d06c2a3. cunsc_ota's stab run at slow, on Magic's
+full extraction at nice 5 beside the whole filter's 16 jobs, had not ended when its 30 minutes ran out; alone
+on the idle machine a copy of the same deck took 4 min 22 s (pm_min_deg 65.09, pole_ratio_min 5.103). With
+`klu` added to the copy's options it took 5 min 17 s, and the poles' operating point then came only by the
+transient fallback (pole_ratio_min 4.975), so the block benches keep the sparse solver. A copy of the startup
+deck of mismatch sample 2 took 1 min 41 s alone and 1 min 21 s with `klu`, the same fallback in both; not
+adopted. The time-outs went up in commit 0017552 (signoff/cunsc_ota.toml, signoff/cunsc.toml,
+signoff/cunsc_bias.toml). In the startup bench, 14 of the 20 mismatch samples still reached the
+line-sensitivity sweep's first point only by ngspice's transient fallback, and their line figures spread from
+-0.027 to 1.64 %/V (nominal tt, slow and fast: 0.193, 0.205 and 0.207 %/V, by source stepping). No row judges
+the samples' line figures (line_sensitivity is a nominal row); the start-up figures come from the transient
+before the sweep and are not touched. Open (signoff/pending, startup_line_samples; doc/failures.md).
+
+The tone deck at tt of that run, copied and run alone on the idle 2.0 GHz machine: 1,109.8 s of analysis and
+1,103.7 s of CPU (user + system) for 193.6 clock cycles, 5.73 s a cycle, 116,062 accepted timepoints (as in
+CI) and 538,377 iterations. In CI the same run took 18.2 s a cycle at nice 5 beside about 20 other runs, and
+its CPU time, read with ps 41 minutes in (13 min 26 s for 88.5 cycles, 9.1 s a cycle), was 1.6 times the lone
+figure a cycle: under that load a cycle costs more CPU as well as more wall time. The whole run's CPU, 458.9
+minutes, is 2.3 times that of d06c2a3 on the first machine.
+
+The run of 1ae4f1e (the time-outs raised, the per-cycle figure renamed; decks unchanged) gave the same
+table.md as b23bae8 in every figure and the same timepoints. It took 54.6 minutes and 394.4 CPU-minutes
+against 64.7 and 458.9 for b23bae8, with nothing else beside either; the cause of the difference was not
+found (the same decks, the same timepoints). Seconds a cycle: tone 15.6 / 15.7 / 14.7 at tt / slow / fast,
+step 20.6 / 25.7 / 18.6, psrr 14.1, thd 9.47, power 45.3, 1.8 to 2.0 times those of d06c2a3. cunsc_ota's
+spec checks took 2,044 s, its stab run at slow 27.5 minutes (the time-out had been 30, now 90). The
+startup bench's mismatch samples fell back as in b23bae8 (14 of 20, the same line figures).
 
 ## Not run
 
