@@ -122,8 +122,9 @@ Short notes, newest knowledge kept; each says what was seen, its cause and what 
   0.19 (no row reads the samples' figure). Tried: nodesets at copy 1's started state in benches/startup.sp
   (commit 761a107; tt sample 1 then read 0.19 %/V by source stepping, the transient unchanged). In the next
   CI run 14 of the 20 samples still fell back, with line figures from -0.027 to 1.64 %/V, so this is not
-  mended: the nodesets are tt's state at VDD = {vdd} while the sweep starts at 2.65 V, one candidate cause
-  not yet tried. Open (signoff/pending, startup_line_samples).
+  mended: the nodesets are tt's state at VDD = {vdd} while the sweep starts at 2.65 V. With the sweep
+  reversed (from 3.65 V down) sample 2 converged by gmin stepping and read 0.1733 %/V (doc/runs.md); one
+  sample, not in the bench yet. Open (signoff/pending, startup_line_samples).
 
 ## OTA and bias reference
 

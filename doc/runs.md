@@ -707,6 +707,7 @@ gave no figures.
 | d06c2a3 | 29.2 min | 196.7 min | cunsc_ota PASS, cunsc_bias PASS, cunsc OPEN | only rows in signoff/pending |
 | b23bae8 | 64.7 min | 458.9 min | cunsc_ota FAIL, cunsc_bias PASS, cunsc OPEN | cunsc_ota's stab run at slow had not ended after its 30 minutes |
 | 1ae4f1e | 54.6 min | 394.4 min | cunsc_ota PASS, cunsc_bias PASS, cunsc OPEN | only rows in signoff/pending |
+| 847d033 | 61.0 min | 432.2 min | cunsc_ota PASS, cunsc_bias PASS, cunsc OPEN | only rows in signoff/pending |
 
 The third run differs from the second only in the settings at tt (reltol 3e-5 with chgtol 1e-13): tone at tt
 -0.0851 / 45.931 dB, step 0.730 mV, psrr 57.6 dB, thd -66.0 dB; every other figure as in the second run.
@@ -757,6 +758,15 @@ found (the same decks, the same timepoints). Seconds a cycle: tone 15.6 / 15.7 /
 step 20.6 / 25.7 / 18.6, psrr 14.1, thd 9.47, power 45.3, 1.8 to 2.0 times those of d06c2a3. cunsc_ota's
 spec checks took 2,044 s, its stab run at slow 27.5 minutes (the time-out had been 30, now 90). The
 startup bench's mismatch samples fell back as in b23bae8 (14 of 20, the same line figures).
+
+The run of 847d033 (docs, pending and a comment on top of 1ae4f1e) gave the same table.md again and took 61.0
+minutes and 432.2 CPU-minutes; for its first 45 minutes one ngspice run at nice 19 shared the machine (the
+startup trial below, about 2 CPU-minutes). So the same decks vary by about 12 % in time on this machine.
+
+Startup deck of mismatch sample 2, run alone with the line sweep reversed (`dc Vdd1 3.65 2.65 -0.05`, from
+the top, nearer the nodesets' state at VDD = 3.3 V): its first point converged by dynamic gmin stepping, with
+no transient fallback, and read 0.1733 %/V (0.1777 with the fallback and the sweep upwards). One sample only;
+not in the bench yet (signoff/pending, startup_line_samples).
 
 ## Not run
 
