@@ -133,12 +133,12 @@ machine, 5.73 s with the drawn core on the second.
 | 1ae4f1e | 2.0 GHz | 54.6 min | 394.4 min | cunsc_ota PASS, cunsc_bias PASS, cunsc OPEN |
 | 847d033 | 2.0 GHz | 61.0 min | 432.2 min | cunsc_ota PASS, cunsc_bias PASS, cunsc OPEN (the decks of 1ae4f1e) |
 
-`.ci/run` on a clean clone (git clone, empty HOME; doc/runs.md says what shared the machine) meets the limit of 40 minutes on 8
-cores and the aim of 200 CPU-minutes on the first machine and misses both on the second, by 1.4 to 1.5 and
-2.0 to 2.2 times (commits 1ae4f1e and 847d033, the same decks); CI's own limit of 120 minutes holds there
-with about an hour to spare, but on a 2-core machine of that speed CI would not end inside it. The run of b23bae8 took 64.7 minutes and failed on a time-out of
-cunsc_ota's stab bench, since raised (doc/failures.md). Psrr and the tone at slow end last. This stays open
-in signoff/pending (ci_time); doc/runs.md has the runs.
+`.ci/run` on a clean clone (git clone, empty HOME; doc/runs.md says what shared the machine) meets the limit of
+40 minutes on 8 cores and the aim of 200 CPU-minutes on the first machine and misses both on the second, by 1.4
+to 1.5 and 2.0 to 2.2 times (commits 1ae4f1e and 847d033, the same decks); CI's own limit of 120 minutes holds
+there with about an hour to spare, but on a 2-core machine of that speed CI would not end inside it. The run of
+b23bae8 took 64.7 minutes and failed on a time-out of cunsc_ota's stab bench, since raised (doc/failures.md).
+Psrr and the tone at slow end last. This stays open in signoff/pending (ci_time); doc/runs.md has the runs.
 
 ## Set-up and use
 
