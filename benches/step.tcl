@@ -50,11 +50,7 @@ wrdata step_@NAME@.dat v(OUT) v(AGND) v(xdut.p2e)
     puts "step_cycles = [expr {round($tstop/$tclk)}]"
     puts "step_timepoints = [::wf::logval [dict get $runs step_with log] timepoints]"
     puts "step_attempts = [expr {max([dict get $runs step_with attempts], [dict get $runs step_without attempts])}]"
-    set cycles [expr {$tstop/$tclk}]
-    set u [::wf::usage [dict get $runs step_with log]]
-    puts "step_s_per_cycle = [format %.3f [expr {[dict get $runs step_with seconds] / $cycles}]]"
-    puts "step_analysis_s_per_cycle = [format %.3f [expr {[dict get $u analysis_s] / $cycles}]]"
-    puts "step_points_per_cycle = [format %.1f [expr {[dict get $u points] / $cycles}]]"
+    puts [join [::wf::cost_lines step [dict get $runs step_with] [expr {$tstop/$tclk}]] \n]
 }
 
 if {[catch step_main msg]} {

@@ -45,13 +45,9 @@ proc wfbench_main {argv} {
     set r [dict get [::wf::run_retry $dir [list [list $name $title [join $body \n]]] $form] $name]
     set out [::wf::logfigs [dict get $r log]]
     set cycles [expr {[::wf::spicenum $tstop] / 3.90625e-6}]
-    set u [::wf::usage [dict get $r log]]
     lappend out "${name}_attempts = [dict get $r attempts]"
     lappend out "${name}_cycles = [format %.1f $cycles]"
-    lappend out "${name}_s_per_cycle = [format %.3f [expr {[dict get $r seconds] / $cycles}]]"
-    lappend out "${name}_analysis_s_per_cycle = [format %.3f [expr {[dict get $u analysis_s] / $cycles}]]"
-    lappend out "${name}_points_per_cycle = [format %.1f [expr {[dict get $u points] / $cycles}]]"
-    lappend out "${name}_iter_per_point = [format %.2f [expr {[dict get $u iterations] / [dict get $u points]}]]"
+    lappend out {*}[::wf::cost_lines $name $r $cycles]
     if {[llength $meas]} {
         set script [file join $::wf::root meas [lindex $meas 0]]
         if {![file exists $script]} { error "no measurement script $script" }

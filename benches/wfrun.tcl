@@ -158,6 +158,18 @@ proc ::wf::usage {log} {
     return $out
 }
 
+# The cost figures of run R (a dict with log and seconds, from run_retry) over CYCLES clock cycles, as
+# "NAME_KEY = VALUE" lines: wall seconds, ngspice's analysis seconds and timepoints a cycle, iterations a point
+proc ::wf::cost_lines {name r cycles} {
+    if {![string is double -strict $cycles] || $cycles <= 0} { error "cycles must be a positive number ($cycles)" }
+    set u [usage [dict get $r log]]
+    return [list "${name}_s_per_cycle = [format %.3f [expr {[dict get $r seconds] / $cycles}]]" \
+                "${name}_analysis_s_per_cycle = [format %.3f [expr {[dict get $u analysis_s] / $cycles}]]" \
+                "${name}_points_per_cycle = [format %.1f [expr {[dict get $u points] / $cycles}]]" \
+                "${name}_iter_per_point = [format %.2f \
+                                              [expr {double([dict get $u iterations]) / [dict get $u points]}]]"]
+}
+
 # run each deck (in parallel, one thread each); returns when all are done, error if any failed
 proc ::wf::run_all {dir decks} {
     dict for {d st} [run_status $dir $decks] {

@@ -58,6 +58,21 @@ close $f
 test usage-4 {a garbled or missing figure fails} -body {
     catch {::wf::usage $ulog}
 } -result 1
+test cost-3 {a log with a garbled figure fails} -body {
+    catch {::wf::cost_lines tone [dict create log $ulog seconds 20.0] 4}
+} -result 1
+set f [open $ulog w]
+puts $f "Total iterations = 2520\nAccepted timepoints = 1008\nTransient analysis time = 8.4"
+close $f
+test cost-1 {known answers: 20 s of wall time and 8.4 s of analysis over 4 cycles, 1008 points, 2520 iterations} -body {
+    ::wf::cost_lines tone [dict create log $ulog seconds 20.0] 4
+} -result [list "tone_s_per_cycle = 5.000" "tone_analysis_s_per_cycle = 2.100" "tone_points_per_cycle = 252.0" \
+               "tone_iter_per_point = 2.50"]
+test cost-2 {no cycles, a cycle count that is not a number, or no log fails} -body {
+    list [catch {::wf::cost_lines tone [dict create log $ulog seconds 20.0] 0}] \
+        [catch {::wf::cost_lines tone [dict create log $ulog seconds 20.0] x}] \
+        [catch {::wf::cost_lines tone [dict create log $ulog.none seconds 20.0] 4}]
+} -result {1 1 1}
 file delete $ulog
 
 test form-1 {cosim: xtrtol before the tran line, which starts with uic; gates: the body as it is} -body {

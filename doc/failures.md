@@ -322,3 +322,8 @@ Short notes, newest knowledge kept; each says what was seen, its cause and what 
   ngspice counts in seconds of wall time: in CI it equalled the run's elapsed time (3,518 of 3,525 s) while
   the run had about a third of a core (13 min 26 s of CPU in its first 41 minutes). Fix: the figure is
   `*_analysis_s_per_cycle` (benches/wfrun.tcl, ::wf::usage); CPU time comes from /usr/bin/time or ps.
+- `*_iter_per_point` divided two integers in Tcl's expr and printed the whole part only (4.00 for 538,377
+  iterations over 116,062 points, 4.64), and its test could not see it. Fix: one proc for the run-cost
+  figures of wfbench.tcl and step.tcl (::wf::cost_lines) that divides in floating point, with a known answer
+  of 2.50 that the integer division fails. The "iterations a point" in doc/runs.md before this are whole
+  parts.

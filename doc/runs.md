@@ -444,6 +444,9 @@ cunsc_ota (all five) and cunsc_bias are their Magic extractions (`signoff extrac
 parallel fingers merged by layout/merge_fingers.py, now layout/reduce_extracted.py); the switches, level shifters and clock generator are
 schematics; the logic runs in Icarus.
 
+Iterations a point here and in the tables below are whole parts (the bench then truncated them,
+doc/failures.md).
+
 | | gain_1k_db | atten_4k2_db | s a cycle | timepoints a cycle | iterations a point |
 |---|---|---|---|---|---|
 | drawn core, extracted | -0.0837 | 45.891 | 4.74 | 718 | 4 |
