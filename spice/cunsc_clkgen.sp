@@ -51,7 +51,7 @@ XDEB wb peb vdd vss cunsc_clkgen_drv
 * line driver: up to 11 cunsc_tg gates (nmos 1u x 0.45u or pmos 2u x 0.45u, about 70 fF) and 150 fF of
 * wire: about 2 ns 10-90 % at slow (limit 5 ns)
 .subckt cunsc_clkgen_drv a y vdd vss
-XMN y a vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+XMN y a vss vss sg13_hv_nmos w=1u l=0.45u ng=1          ; with the pmos, the 2 ns edge above
 XMP y a vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1          ; 2:1 for equal edges
 .ends cunsc_clkgen_drv
 
