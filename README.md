@@ -132,6 +132,7 @@ machine, 5.73 s with the drawn core on the second.
 | b23bae8 | 2.0 GHz | 64.7 min | 458.9 min | cunsc_ota FAIL: its stab run at slow had not ended after 30 minutes; cunsc OPEN |
 | 1ae4f1e | 2.0 GHz | 54.6 min | 394.4 min | cunsc_ota PASS, cunsc_bias PASS, cunsc OPEN |
 | 847d033 | 2.0 GHz | 61.0 min | 432.2 min | cunsc_ota PASS, cunsc_bias PASS, cunsc OPEN (the decks of 1ae4f1e) |
+| 1f047e0 | 2.0 GHz | 59.6 min | 423.7 min | cunsc_ota PASS, cunsc_bias PASS, cunsc OPEN (::wf::cost_lines) |
 
 `.ci/run` on a clean clone (git clone, empty HOME; doc/runs.md says what shared the machine) meets the limit of
 40 minutes on 8 cores and the aim of 200 CPU-minutes on the first machine and misses both on the second, by 1.4

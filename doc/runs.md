@@ -711,6 +711,7 @@ gave no figures.
 | b23bae8 | 64.7 min | 458.9 min | cunsc_ota FAIL, cunsc_bias PASS, cunsc OPEN | cunsc_ota's stab run at slow had not ended after its 30 minutes |
 | 1ae4f1e | 54.6 min | 394.4 min | cunsc_ota PASS, cunsc_bias PASS, cunsc OPEN | only rows in signoff/pending |
 | 847d033 | 61.0 min | 432.2 min | cunsc_ota PASS, cunsc_bias PASS, cunsc OPEN | only rows in signoff/pending |
+| 1f047e0 | 59.6 min | 423.7 min | cunsc_ota PASS, cunsc_bias PASS, cunsc OPEN | only rows in signoff/pending; the same table.md as 847d033 |
 
 The third run differs from the second only in the settings at tt (reltol 3e-5 with chgtol 1e-13): tone at tt
 -0.0851 / 45.931 dB, step 0.730 mV, psrr 57.6 dB, thd -66.0 dB; every other figure as in the second run.
