@@ -13,7 +13,8 @@ MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS_DRAWN := cunsc_ota cunsc_bias cunsc_tg
 
-.PHONY: all main caps check-caps test unit signoff help powerup fullstep rtl-test synth clean layout reduced stab-allowance
+.PHONY: all main caps check-caps test unit signoff help powerup fullstep rtl-test synth clean layout reduced stab-allowance \
+        flow thd-full psrr-full model
 
 all: main
 
@@ -26,6 +27,10 @@ help:
 	@echo "make powerup    recorded run: power-up orders and ramps, EN low and high (outside CI)"
 	@echo "make fullstep   recorded run: full-range step at slow (outside CI)"
 	@echo "make stab-allowance  recorded run: the OTA's loop on the schematic with the layout allowance (CORNER=fast)"
+	@echo "make thd-full   recorded run: thd over 1,000 clock cycles, 512-sample fit (CORNER=tt)"
+	@echo "make psrr-full  recorded run: psrr over 1,000 clock cycles, 512-sample fit (CORNER=tt)"
+	@echo "make model      the ladder's timed model at CORNER (default tt) from its block runs, nominal only"
+	@echo "make flow       the control logic through the stock ORFS flow into build/flow/: slacks and DRC count"
 
 # ---- generated files ---------------------------------------------------------------------------------------
 design/c05_20_51.tbl: design/protogen.tcl design/elliptic.tcl
@@ -89,6 +94,19 @@ fullstep:
 stab-allowance:
 	$(SIGNOFF) sim benches/recorded.toml stab --corner $(or $(CORNER),fast)
 
+# full-length stretch runs at CORNER (default tt)
+thd-full:
+	$(SIGNOFF) sim benches/recorded.toml thd_full --corner $(or $(CORNER),tt)
+
+psrr-full:
+	$(SIGNOFF) sim benches/recorded.toml psrr_full --corner $(or $(CORNER),tt)
+
+model: layout reduced
+	$(SIGNOFF) sim $(CFG) model --corner $(or $(CORNER),tt) --samples 0
+
+flow:
+	sh flow/run.sh
+
 # ---- tests (CI) --------------------------------------------------------------------------------------------
 unit: check-caps
 	$(TCLSH) tests/capgen.test
@@ -96,8 +114,12 @@ unit: check-caps
 	$(TCLSH) tests/noise.test
 	$(TCLSH) tests/wfrun.test
 	$(TCLSH) tests/chain.test
+	$(TCLSH) tests/blockmeas.test
 	$(TCLSH) tests/rules.test
 	$(TCLSH) tests/reduce.test
+	$(TCLSH) tests/logic.test
+	$(TCLSH) tests/flow.test
+	$(TCLSH) tests/model.test
 	$(MAKE) rtl-test
 
 rtl-test:

@@ -2,7 +2,7 @@ cunsc_bias bias_ok and bias_ok_lv levels with VDD missing and with both supplies
 * Copy 1: VDD = 0, VDDD = {vddd}: bias_ok_lv must read low (below 0.1 VDDD).
 * Copy 2: VDD = {vdd}, VDDD = {vddd}: bias_ok_lv high (above 0.9 VDDD), bias_ok at VDD.
 * The levels are read at 20 us of a transient from the zero state (supplies stepped up in 1 us), so the
-* start-up runs and no operating-point guess is relied on.
+* start-up runs and no operating-point guess is relied on. meas/biasok.tcl (post) reads biasok.dat.
 Vdd1 vdd1 0 0
 Vddd1 vddd1 0 PWL(0 0 1u {vddd})
 Vdd2 vdd2 0 PWL(0 0 1u {vdd})
@@ -12,8 +12,9 @@ Xb2 vdd2 0 vbn2 vbp2 vcn2 vcp2 vcno2 ok2 oklv2 vddd2 cunsc_bias
 .control
 set num_threads=1
 tran 10n 20u 0 0.1u
-meas tran lv_vdd_off_v find v(oklv1) at=20u
-meas tran lv_up_v find v(oklv2) at=20u
-meas tran ok_up_v find v(ok2) at=20u
+set wr_singlescale
+set wr_vecnames
+set numdgt=16
+wrdata biasok.dat v(oklv1) v(oklv2) v(ok2)
 .endc
 .end

@@ -5,8 +5,9 @@ cunsc_ota peak output current against the output branch's quiescent current, hea
 * 10 ns edges and the 20 ns after them that the peaks leave out keep the capacitive feedthrough (the load's
 * coupling into OUT, not the OTA's drive) out of the figures.
 * The output branch's quiescent current is the drain current of the output sink device (equal to the source
-* device's), read at 0.95 us. Prints iq_ua, ipk_src_ua, ipk_snk_ua and ratio = the worse of the two peaks
-* over iq. A bench switch across the integrating capacitor sets the DC level (opened at 0.9 us).
+* device's), read at 0.95 us. meas/peak.tcl (post) reads peak.dat: iq_ua, ipk_src_ua, ipk_snk_ua and ratio = the
+* worse of the two peaks over iq. A bench switch across the integrating capacitor sets the DC level (opened at
+* 0.9 us).
 .include $ROOT/spice/cunsc_caps.sp
 .include $ROOT/spice/cunsc_loads.sp
 .param vstep = {1.2/load_heavy_gain}
@@ -37,33 +38,8 @@ save out viout#branch vrd#branch
 tran 1n 5u 0 1n
 * i(Viout) flows from the OTA's output (oo) through the source into the load: positive when sourcing
 let iout = i(Viout)
-meas tran iq10 find i(Vrd) at=0.95u
-let iq = iq10 / 10
-meas tran isrc max iout from=1.03u to=3u
-meas tran isnk min iout from=3.03u to=5u
-meas tran vhi max v(out) from=1u to=3u
-meas tran vlo min v(out) from=3u to=5u
-if (vhi - vlo) < 1.0
-  echo "peak: OUT moved $&vhi to $&vlo V only: the step did not make the OTA slew"
-  quit 1
-end
-if iq < 1u
-  echo "peak: no quiescent current"
-  quit 1
-end
-let iq_ua = iq * 1e6
-let ipk_src_ua = isrc * 1e6
-let ipk_snk_ua = -isnk * 1e6
-let r_src = isrc / iq
-let r_snk = -isnk / iq
-let ratio = r_src
-if r_snk < r_src
-  let ratio = r_snk
-end
-echo "iq_ua = $&iq_ua"
-echo "ipk_src_ua = $&ipk_src_ua"
-echo "ipk_snk_ua = $&ipk_snk_ua"
-echo "ratio = $&ratio"
-wrdata peak.dat iout
+let irep = i(Vrd)
+set numdgt=16
+wrdata peak.dat v(out) iout irep
 .endc
 .end

@@ -3,9 +3,10 @@ cunsc_ota DC gain against output level, heaviest integrator load, inputs at AGND
 * feedback path (Vsh, out to the inductor) shifts the loop's balance by the level. At AC the 1e12 H inductor is
 * open and 1 F holds the inverting input at AGND, so v(out)/v(inp) at 10 mHz is the open-loop DC gain with the
 * load on the output. Levels from -1.3 to +1.3 V in 50 mV steps.
-* Prints a0_lo_db and a0_hi_db (at -1.1 and +1.1 V), a0_09_db (smallest over +-0.9 V), a0_mid_db (at AGND),
-* range_lo_v and range_hi_v: how far the output goes below and above AGND with the gain still at 60 dB,
-* interpolated between levels (1.3 V where it never falls that low).
+* meas/range.tcl (post) reads range.dat: a0_lo_db and a0_hi_db (at -1.1 and +1.1 V), a0_09_db (smallest over
+* +-0.9 V), a0_mid_db (at AGND), range_lo_v and range_hi_v: how far the output goes below and above AGND with the
+* gain still at 60 dB, interpolated between levels (1.3 V where it never falls that low). Every level must be
+* reached to 5 mV.
 * A stand-in amplifier of exactly 60 dB (Ecal, bench only) sits in the same arrangement and is read the same
 * way at every level; the bench stops when it reads off by more than 0.05 dB.
 .include $ROOT/spice/cunsc_caps.sp
@@ -55,71 +56,6 @@ while i < length(levels)
   let i = i + 1
 end
 
-* SETTLED OUTPUT
-* Every level must be reached to 5 mV: a point that did not converge, or an output stage in saturation that
-* cannot reach the level at all, stops the bench here.
-let i = 0
-while i < length(levels)
-  if abs(outs[i] - levels[i]) > 5m
-    let x = outs[i]
-    let y = levels[i]
-    echo "range: output at $&x V for a level of $&y V"
-    quit 1
-  end
-  if abs(cals[i] - 60) > 0.05
-    let x = cals[i]
-    echo "range: the 60 dB stand-in reads $&x dB"
-    quit 1
-  end
-  let i = i + 1
-end
-
-* FIGURES
-let a0_lo_db = gains[4]
-let a0_hi_db = gains[48]
-let a0_mid_db = gains[26]
-let a0_09_db = 1000
-let i = 8
-while i <= 44
-  if gains[i] < a0_09_db
-    let a0_09_db = gains[i]
-  end
-  let i = i + 1
-end
-let range_hi_v = 1.3
-let i = 27
-while i < length(levels)
-  if gains[i] < 60
-    let g0 = gains[i - 1]
-    let g1 = gains[i]
-    let l0 = levels[i - 1]
-    let range_hi_v = l0 + 0.05 * (g0 - 60) / (g0 - g1)
-    break
-  end
-  let i = i + 1
-end
-let range_lo_v = 1.3
-let i = 25
-while i >= 0
-  if gains[i] < 60
-    let g0 = gains[i + 1]
-    let g1 = gains[i]
-    let l0 = levels[i + 1]
-    let range_lo_v = -(l0 - 0.05 * (g0 - 60) / (g0 - g1))
-    break
-  end
-  let i = i - 1
-end
-if a0_mid_db < 60
-  let range_hi_v = 0
-  let range_lo_v = 0
-end
-echo "a0_lo_db = $&a0_lo_db"
-echo "a0_hi_db = $&a0_hi_db"
-echo "a0_09_db = $&a0_09_db"
-echo "a0_mid_db = $&a0_mid_db"
-echo "range_lo_v = $&range_lo_v"
-echo "range_hi_v = $&range_hi_v"
 let i = 0
 while i < length(levels)
   let x = levels[i]
@@ -127,5 +63,17 @@ while i < length(levels)
   echo "level $&x V: $&y dB"
   let i = i + 1
 end
+
+* TABLE
+setplot new
+let level = const.levels
+let gain = const.gains
+let cal = const.cals
+let out = const.outs
+setscale level
+set wr_singlescale
+set wr_vecnames
+set numdgt=16
+wrdata range.dat gain cal out
 .endc
 .end

@@ -3,8 +3,8 @@ cunsc_ota settling on the heaviest integrator load (0.8 V output step to 0.1 %)
 * bias from cunsc_bias. A step on inj of 0.8 V / load_heavy_gain moves OUT by +0.8 V; it is launched at
 * 1 us, once the operating point has settled. A bench switch across the integrating capacitor (closed for the
 * operating point, opened at 0.9 us) gives the virtual ground its DC level, as the integrator's reset does.
-* Prints t_us: time from the step until OUT
-* stays within 0.8 mV (0.1 % of 0.8 V) of its value 2 us after the step.
+* meas/settle.tcl (post) reads settle.dat: t_us, the time from the step until OUT stays within 0.8 mV (0.1 % of
+* 0.8 V) of its value 2 us after the step.
 .include $ROOT/spice/cunsc_caps.sp
 .include $ROOT/spice/cunsc_loads.sp
 .param vstep = {0.8/load_heavy_gain}
@@ -25,17 +25,7 @@ set wr_singlescale
 set wr_vecnames
 save out
 tran 1n 3.2u 0 1n
-meas tran vpre find v(out) at=0.99u
-meas tran vfin find v(out) at=3.0u
-let dv = vfin - vpre
-if abs(dv - 0.8) > 0.08
-  echo "settle: output step $&dv V, not 0.8 V"
-  quit 1
-end
-let err = abs(v(out) - vfin)
-meas tran tlast when err=0.0008 cross=LAST from=1u to=3u
-let t_us = (tlast - 1u) * 1e6
-echo "t_us = $&t_us"
+set numdgt=16
 wrdata settle.dat v(out)
 .endc
 .end

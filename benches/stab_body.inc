@@ -6,7 +6,8 @@
 * T_i = -i_o/(i_o + 1) with i_o = -i(Vp); T = (T_v T_i - 1)/(T_v + T_i + 2). A bench inductor (1 MH) across
 * each integrating capacitor gives vg its DC level and is open far below crossover.
 * Run 3 reads the pole of each inner node on five more OTAs (inputs and output at AGND): the -3 dB frequency
-* of the node's driving-point impedance, against the highest loop crossover.
+* of the node's driving-point impedance, against the highest loop crossover. meas/stab.tcl (post) reads the loop
+* gains (stab_CASE.dat) and impedances (stab_pole_NODE.dat) and prints the margins and pole ratios.
 .include $ROOT/spice/cunsc_caps.sp
 .include $ROOT/spice/cunsc_loads.sp
 
@@ -254,43 +255,15 @@ foreach c $cases
 end
 ac dec 40 10 2g
 
-* PHASE MARGINS
-let pm_min_deg = 1000
-let fc_max_mhz = 0
+* LOOP GAINS
+set numdgt=16
 foreach c $cases
   let tv = -ac1.v(o_{$c}) / ac1.v(l_{$c})
   let io = -i(Vp_{$c})
   let ti = -io / (io + 1)
   let t_{$c} = (tv * ti - 1) / (tv + ti + 2)
-  let tm = mag(t_{$c})
-  let tp = cph(t_{$c}) * 180 / pi
-  let fc = -1
-  meas ac fc when tm=1 fall=LAST
-  if fc <= 0
-    echo "stab: {$c}: |T| does not cross 1"
-    quit 1
-  end
-  meas ac ph find tp at=fc
-  let pm = 180 + ph
-  while pm > 180
-    let pm = pm - 360
-  end
-  while pm < -180
-    let pm = pm + 360
-  end
-  let fc_mhz = fc / 1e6
-  echo "pm_{$c}_deg = $&pm"
-  echo "fc_{$c}_mhz = $&fc_mhz"
-  if pm < pm_min_deg
-    let pm_min_deg = pm
-  end
-  if fc_mhz > fc_max_mhz
-    let fc_max_mhz = fc_mhz
-  end
   wrdata stab_{$c}.dat t_{$c}
 end
-echo "pm_min_deg = $&pm_min_deg"
-echo "fc_max_mhz = $&fc_max_mhz"
 
 * NODE POLES
 foreach c $cases
@@ -301,37 +274,11 @@ foreach n $nodes
 end
 alter @Izcal[acmag] = 1
 ac dec 40 10 2g
-
-* POLE OVER CROSSOVER
-let z = mag(v(zcal))
-let z0 = z[0]
-let zc = z0 / sqrt(2)
-let fp = -1
-meas ac fp when z=zc fall=1
-if abs(fp / 159.155e3 - 1) > 0.02
-  echo "stab: the known 159.15 kHz pole reads $&fp Hz"
-  quit 1
-end
-let fcmax = ac2.fc_max_mhz
-let pole_ratio_min = 1000
+let z = v(zcal)
+wrdata stab_pole_cal.dat z
 foreach n $nodes
-  let z = mag(v(xz_{$n}.xo.{$n}))
-  let z0 = z[0]
-  let zc = z0 / sqrt(2)
-  let fp = -1
-  meas ac fp when z=zc fall=1
-  if fp <= 0
-    echo "stab: no pole found on {$n}"
-    quit 1
-  end
-  let fp_mhz = fp / 1e6
-  let ratio = fp_mhz / fcmax
-  echo "fp_{$n}_mhz = $&fp_mhz"
-  echo "pole_ratio_{$n} = $&ratio"
-  if ratio < pole_ratio_min
-    let pole_ratio_min = ratio
-  end
+  let z = v(xz_{$n}.xo.{$n})
+  wrdata stab_pole_{$n}.dat z
 end
-echo "pole_ratio_min = $&pole_ratio_min"
 .endc
 .end

@@ -3,9 +3,9 @@ cunsc_bias start-up from the zero-current state, and its line sensitivity
 * start from VDD = 0 (the operating point at t = 0 is the zero-current state): VDD ramps to {vdd} in 1 us
 * (copy 1) and in 1 ms (copy 2); VDDD is at {vddd} throughout. The reference current is read as a pmos
 * copy of the core's source and cascode (gate on vbp, cascode on vcp) into a 0 V source.
-* settle_Xus_us: time from VDD at 90 % until the copy is within 2 % of its final value (at 1.2 ms) and
-* stays there; settle_us is the worse ramp. line_pct_per_v: DC change of the copy from 2.7 V to 3.6 V,
-* in % per V of its value at 3.3 V (copy 1, DC sweep).
+* meas/startup.tcl (post) reads startup_1us.dat, startup_1ms.dat and line.dat: settle_Xus_us, the time from VDD
+* at 90 % until the copy is within 2 % of its final value (at 1.2 ms) and stays there; settle_us, the worse ramp;
+* line_pct_per_v, the DC change of the copy from 2.7 V to 3.6 V, in % per V of its value at 3.3 V (copy 1).
 * rshunt 1e14 Ohm (36 fA at 3.6 V) and chgtol 1e-16: the core carries tens of nA while VDD is low;
 * without them the transient stopped on 'timestep too small' at node xb2.pa1 (tt, slow, fast)
 .option rshunt=1e14 chgtol=1e-16
@@ -57,56 +57,15 @@ set wr_singlescale
 set wr_vecnames
 save vdd1 vdd2 vi1#branch vi2#branch
 tran 10n 1.2m 0 0.2u
-let iref1 = i(Vi1)
-let iref2 = i(Vi2)
-meas tran ifin1 find iref1 at=1.2m
-meas tran ifin2 find iref2 at=1.2m
-meas tran vdd_end find v(vdd1) at=1.2m
-let v90 = 0.9 * vdd_end
-meas tran t90_1 when v(vdd1)=$&v90 rise=1
-meas tran t90_2 when v(vdd2)=$&v90 rise=1
-* a copy whose current stays below 0.3 uA did not start: its figure is the whole run after VDD at 90 %, a lower
-* bound of its start-up time (far above the row's limit)
-if ifin1 < 0.3u
-  echo "startup: copy 1 did not start (final current $&ifin1 A); its settle time is the whole run, a lower bound"
-  let settle_1us_us = (1.2m - t90_1) * 1e6
-else
-  let err1 = abs(iref1 / ifin1 - 1)
-  meas tran tok_1 when err1=0.02 cross=LAST
-  let settle_1us_us = (tok_1 - t90_1) * 1e6
-end
-if ifin2 < 0.3u
-  echo "startup: copy 2 did not start (final current $&ifin2 A); its settle time is the whole run, a lower bound"
-  let settle_1ms_us = (1.2m - t90_2) * 1e6
-else
-  let err2 = abs(iref2 / ifin2 - 1)
-  meas tran tok_2 when err2=0.02 cross=LAST
-  let settle_1ms_us = (tok_2 - t90_2) * 1e6
-end
-if settle_1us_us < 0
-  let settle_1us_us = 0
-end
-if settle_1ms_us < 0
-  let settle_1ms_us = 0
-end
-let settle_us = settle_1us_us
-if settle_1ms_us > settle_us
-  let settle_us = settle_1ms_us
-end
-echo "settle_1us_us = $&settle_1us_us"
-echo "settle_1ms_us = $&settle_1ms_us"
-echo "settle_us = $&settle_us"
-let iref = iref1
-wrdata startup_1us.dat v(vdd1) iref
-let iref = iref2
-wrdata startup_1ms.dat v(vdd2) iref
+let iref = i(Vi1)
+let vsup = v(vdd1)
+set numdgt=16
+wrdata startup_1us.dat vsup iref
+let iref = i(Vi2)
+let vsup = v(vdd2)
+wrdata startup_1ms.dat vsup iref
 dc Vdd1 2.65 3.65 0.05
 let iref = i(Vi1)
-meas dc i27 find iref at=2.7
-meas dc i33 find iref at=3.3
-meas dc i36 find iref at=3.6
-let line_pct_per_v = (i36 - i27) / 0.9 / i33 * 100
-echo "line_pct_per_v = $&line_pct_per_v"
 wrdata line.dat iref
 .endc
 .end

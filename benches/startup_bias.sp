@@ -3,8 +3,8 @@ cunsc_bias start-up from the zero-current state, drawn cell with its five OTA lo
 * VDDD sits at {vddd}. Each copy carries five cunsc_ota on its bias lines (inputs on agnd, outputs on 2 pF),
 * taken from the OTA's schematic so that only the reference is judged drawn. The current is read as a pmos
 * copy of the core (gate on vbp, cascode on vcp) into a 0 V source.
-* settle_Xus_us: time from VDD at 90 % until the copy is within 2 % of its value at 1.2 ms and stays there;
-* settle_us is the worse ramp.
+* meas/startup.tcl (post) reads startup_1us.dat and startup_1ms.dat: settle_Xus_us, the time from VDD at 90 %
+* until the copy is within 2 % of its value at 1.2 ms and stays there; settle_us, the worse ramp.
 .include $ROOT/spice/cunsc_ota.sp
 * rshunt and chgtol as in benches/startup.sp: the core carries tens of nA while VDD is low
 .option rshunt=1e14 chgtol=1e-16
@@ -53,50 +53,12 @@ set wr_vecnames
 save vdd1 vdd2 vi1#branch vi2#branch
 * maximum step 0.1 us: at 0.2 us the fast corner stopped on 'timestep too small' in the 1 ms ramp (t = 494 us)
 tran 10n 1.2m 0 0.1u
-let iref1 = i(Vi1)
-let iref2 = i(Vi2)
-meas tran ifin1 find iref1 at=1.2m
-meas tran ifin2 find iref2 at=1.2m
-meas tran vdd_end find v(vdd1) at=1.2m
-let v90 = 0.9 * vdd_end
-meas tran t90_1 when v(vdd1)=$&v90 rise=1
-meas tran t90_2 when v(vdd2)=$&v90 rise=1
-
-* a copy below 0.3 uA did not start: its figure is the whole run after VDD at 90 %, a lower bound
-if ifin1 < 0.3u
-  echo "startup: copy 1 did not start (final current $&ifin1 A)"
-  let settle_1us_us = (1.2m - t90_1) * 1e6
-else
-  let err1 = abs(iref1 / ifin1 - 1)
-  meas tran tok_1 when err1=0.02 cross=LAST
-  let settle_1us_us = (tok_1 - t90_1) * 1e6
-end
-if ifin2 < 0.3u
-  echo "startup: copy 2 did not start (final current $&ifin2 A)"
-  let settle_1ms_us = (1.2m - t90_2) * 1e6
-else
-  let err2 = abs(iref2 / ifin2 - 1)
-  meas tran tok_2 when err2=0.02 cross=LAST
-  let settle_1ms_us = (tok_2 - t90_2) * 1e6
-end
-
-* settled before VDD reached 90 %
-if settle_1us_us < 0
-  let settle_1us_us = 0
-end
-if settle_1ms_us < 0
-  let settle_1ms_us = 0
-end
-let settle_us = settle_1us_us
-if settle_1ms_us > settle_us
-  let settle_us = settle_1ms_us
-end
-echo "settle_1us_us = $&settle_1us_us"
-echo "settle_1ms_us = $&settle_1ms_us"
-echo "settle_us = $&settle_us"
-let iref = iref1
-wrdata startup_1us.dat v(vdd1) iref
-let iref = iref2
-wrdata startup_1ms.dat v(vdd2) iref
+let iref = i(Vi1)
+let vsup = v(vdd1)
+set numdgt=16
+wrdata startup_1us.dat vsup iref
+let iref = i(Vi2)
+let vsup = v(vdd2)
+wrdata startup_1ms.dat vsup iref
 .endc
 .end

@@ -4,11 +4,11 @@
 # the drift from the reset state and the offsets (R9). t_step lies 18.25 clock periods in (READY comes about 11 in), a quarter period after
 # CLK rises (mid phase 1), about 1 us from IN's sampling edges (falling p2e, near CLK's rising edges). Index 0 is
 # the first falling edge of p2e after t_step; OUT - AGND of both runs is read 5 ns before each of 100 edges and
-# their difference compared with 0.5 V times the model's unit-step response (model/cunsc_step_ideal.txt: capgen's
-# ideal ladder until the timed model lands) by meas/step.tcl, which prints err_max_mv (schematic).
+# their difference compared with the timed model's response to the same step at this corner (benches/modelrun.tcl:
+# its own block runs, then the model in Icarus) by meas/step.tcl, which prints err_max_mv.
 # With slow transistors both runs take reltol 3e-5, as every whole-filter run there (benches/wfrun.tcl).
 
-source [file join [file dirname [info script]] wfrun.tcl]
+source [file join [file dirname [file normalize [info script]]] modelrun.tcl]
 
 proc step_main {} {
     set dir [::wf::env SIGNOFF_DIR]
@@ -40,11 +40,23 @@ wrdata step_@NAME@.dat v(OUT) v(AGND) v(xdut.p2e)
 }]
         lappend specs [list step_$name "cunsc step bench, run $name the step" $body]
     }
+
+    # the timed model at this corner from its own block runs, from rest, for the same step
+    set mdir [file join $dir model]
+    file mkdir $mdir
+    set params [::mdl::block_runs $mdir]
+    set model [::mdl::run $mdir $params step 101 model_step amp=0.5]
+    lassign [::mdlmeas::read_samples $model] vin vout
+    set f [open [file join $dir model_step.txt] w]
+    puts $f "# OUT - AGND of the timed model for the 0.5 V step (benches/model.tcl's block runs at this corner)"
+    puts $f [join $vout \n]
+    close $f
+
     set runs [::wf::run_retry $dir $specs]
     set root $::wf::root
     set r [exec tclsh [file join $root meas step.tcl] --with [file join $dir step_with.dat] \
                --without [file join $dir step_without.dat] --tstep $tstep \
-               --model [file join $root model cunsc_step_ideal.txt] --n 100 --amp 0.5 \
+               --model [file join $dir model_step.txt] --n 100 --amp 1.0 \
                --out v(OUT) --agnd v(AGND) --ph v(xdut.p2e)]
     puts $r
     puts "step_cycles = [expr {round($tstop/$tclk)}]"

@@ -1,6 +1,6 @@
 # wfbench.tcl -- a whole-filter deck as a command bench, hand-written:
 #
-#   tclsh benches/wfbench.tcl [--logic gates|cosim] DECK [-- MEAS ARGS...]
+#   tclsh benches/wfbench.tcl [--logic gates|cosim] [--tstop T] DECK [-- MEAS ARGS...]
 #
 # DECK is a plain ngspice deck (title line, `.include $ROOT/benches/wf_common.inc`, sources, .control with one
 # 'tran TSTEP TSTOP 0 TMAX' line). It is written into $SIGNOFF_DIR with the corner's header and cells, the
@@ -9,22 +9,24 @@
 # 'timestep too small' runs again with a smaller maximum step. Prints the figures that the deck printed, the
 # attempts and the analysis seconds (wall time) a clock cycle, then runs the measurement script MEAS (in meas/)
 # with ARGS, where @DIR@ stands for $SIGNOFF_DIR, and prints its figures. Exits non-zero when a run or the
-# measurement fails.
+# measurement fails. --tstop runs the deck's transient to T seconds in place of its own stop (the full-length
+# thd and psrr runs).
 
 source [file join [file dirname [info script]] wfrun.tcl]
 
 proc wfbench_main {argv} {
     set dir [::wf::env SIGNOFF_DIR]
     set form cosim
-    if {[lindex $argv 0] eq "--logic"} {
-        set form [lindex $argv 1]
+    set stop ""
+    while {[lindex $argv 0] in {--logic --tstop}} {
+        if {[lindex $argv 0] eq "--logic"} { set form [lindex $argv 1] } else { set stop [lindex $argv 1] }
         set argv [lrange $argv 2 end]
     }
     set i [lsearch -exact $argv --]
     set deckpath [lindex $argv 0]
     set meas [expr {$i < 0 ? {} : [lrange $argv [expr {$i + 1}] end]}]
     if {$deckpath eq "" || ($i >= 0 && $i != 1) || ($i < 0 && [llength $argv] != 1)} {
-        error "usage: wfbench.tcl \[--logic gates|cosim\] DECK \[-- MEAS ARGS...\]"
+        error "usage: wfbench.tcl \[--logic gates|cosim\] \[--tstop T\] DECK \[-- MEAS ARGS...\]"
     }
     set f [open $deckpath]; set text [read $f]; close $f
     set lines [split $text \n]
@@ -39,6 +41,13 @@ proc wfbench_main {argv} {
     if {$harness != 1} { error "$deckpath: it must include \$ROOT/benches/wf_common.inc once" }
     if {![regexp -line {^\s*tran\s+\S+\s+(\S+)\s+0\s+\S+\s*$} [join $body \n] -> tstop]} {
         error "$deckpath: no 'tran TSTEP TSTOP 0 TMAX' line"
+    }
+    if {$stop ne ""} {
+        if {![string is double -strict $stop] || $stop <= [::wf::spicenum $tstop]} {
+            error "--tstop $stop: not a time past the deck's own stop ($tstop)"
+        }
+        set body [split [regsub -line {^(\s*tran\s+\S+\s+)\S+(\s+0\s+\S+\s*)$} [join $body \n] "\\1$stop\\2"] \n]
+        set tstop $stop
     }
     ::wf::spiceinit $dir
     set name [file rootname [file tail $deckpath]]

@@ -641,23 +641,45 @@ proc ::capgen::write_loads {lad path} {
     list $heavy $light
 }
 proc ::capgen::write_svh {lad path} {
+    variable wire_vg
     set f [open $path w]
-    foreach l [header "cunsc_caps.svh: capacitor values (pF) and branch list of the ladder, for the model." "make caps"] { puts $f "// $l" }
+    foreach l [header "cunsc_caps.svh: capacitor values (pF), branches and loads of the ladder, for the model." "make caps"] { puts $f "// $l" }
     foreach c [all_caps $lad] {
         lassign $c name val what
         lassign [array_for $val] n us fw fl v
         puts $f [format "localparam real C_%s = %.6f; // %s" [string toupper $name] $v $what]
     }
-    puts $f "// Branches: destination, source (0 = IN), kind (0 uns, 1 ndi, 2 dni, 3 dmp), capacitor"
+    puts $f [format "localparam real C_WIRE_VG = %.6f; // estimated wiring on each virtual ground" $wire_vg]
     puts $f "localparam int NBR = [llength [dict get $lad branches]];"
-    set rows {}
+    puts $f ""
+    puts $f "// branch b: destination, source (0 = IN), kind (0 uns, 1 ndi, 2 dni, 3 dmp), capacitor and its name"
+    puts $f "task automatic ladder_branch(input int b, output int dst, output int src, output int kind, output real c,"
+    puts $f "                             output string name);"
+    puts $f "  case (b)"
+    set i 0
     foreach b [dict get $lad branches] {
         lassign $b dst src kind c name
         lassign [array_for $c] n us fw fl v
-        lappend rows [format "'{%d, %d, %d, %.6f}" $dst [expr {$src eq "in" ? 0 : $src}] \
-                          [lsearch {uns ndi dni dmp} $kind] $v]
+        puts $f [format "    %d: begin dst = %d; src = %d; kind = %d; c = %.6f; name = \"%s\"; end" $i $dst \
+                     [expr {$src eq "in" ? 0 : $src}] [lsearch {uns ndi dni dmp} $kind] $v $name]
+        incr i
     }
-    puts $f "localparam real BR \[NBR\]\[4\] = '{\n  [join $rows ",\n  "]\n};"
+    puts $f "    default: \$fatal(1, \"ladder_branch: no branch %0d\", b);"
+    puts $f "  endcase"
+    puts $f "endtask"
+    puts $f ""
+    puts $f "// integrator k in phase p (1, 2): C_L (pF) and beta, capacitors only"
+    puts $f "task automatic ladder_load(input int k, input int p, output real cl, output real beta);"
+    puts $f "  case (k * 10 + p)"
+    foreach k {1 2 3 4 5} {
+        foreach p {1 2} {
+            set c [case_figures [drawn $lad] $k p$p]
+            puts $f [format "    %d: begin cl = %.6f; beta = %.6f; end" [expr {$k*10 + $p}] [dict get $c cl] [dict get $c beta]]
+        }
+    }
+    puts $f "    default: \$fatal(1, \"ladder_load: no case %0d %0d\", k, p);"
+    puts $f "  endcase"
+    puts $f "endtask"
     close $f
 }
 # the drawn (rounded) ladder: every capacitor replaced by its array's value

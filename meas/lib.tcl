@@ -286,6 +286,100 @@ proc ::meas::diff_at {t a b times} {
     lmap x [sample $t $a $times] y [sample $t $b $times] {expr {$x - $y}}
 }
 
+# -------------------------------------------------------- window measures ---
+# These read a record as ngspice's meas does: only the points inside the
+# window count and its ends are not interpolated, so an average divides by the
+# span of those points.
+
+proc ::meas::window_points {t from to what} {
+    set out {}
+    set i 0
+    foreach x $t {
+        if {$x >= $from && $x <= $to} { lappend out $i }
+        incr i
+    }
+    if {[llength $out] < 2} {
+        error "$what: fewer than 2 points from [format %.6g $from] to [format %.6g $to]"
+    }
+    return $out
+}
+
+proc ::meas::points_mean {t v from to what} {
+    set idx [window_points $t $from $to $what]
+    set area 0.0
+    set i0 [lindex $idx 0]
+    set pt [lindex $t $i0]
+    set pv [lindex $v $i0]
+    foreach i [lrange $idx 1 end] {
+        set tt [lindex $t $i]
+        set vv [lindex $v $i]
+        set area [expr {$area + 0.5 * ($vv + $pv) * ($tt - $pt)}]
+        set pt $tt
+        set pv $vv
+    }
+    set span [expr {$pt - [lindex $t $i0]}]
+    if {!($span > 0)} { error "$what: the window's points span no time" }
+    expr {$area / $span}
+}
+
+proc ::meas::points_max {t v from to what} {
+    list_max [lmap i [window_points $t $from $to $what] {lindex $v $i}]
+}
+
+proc ::meas::points_min {t v from to what} {
+    worst_min [lmap i [window_points $t $from $to $what] {lindex $v $i}]
+}
+
+# Crossings of LEVEL by V among the points with FROM <= t <= TO, DIR rise,
+# fall or cross (either way), in time order.
+proc ::meas::crossings_in {t v level dir from to} {
+    set ts {}
+    set vs {}
+    foreach x $t y $v {
+        if {$x >= $from && $x <= $to} {
+            lappend ts $x
+            lappend vs $y
+        }
+    }
+    if {[llength $ts] < 2} { return {} }
+    switch -- $dir {
+        rise { return [crossings $ts $vs $level rising] }
+        fall { return [crossings $ts $vs $level falling] }
+        cross {
+            return [lsort -real [concat [crossings $ts $vs $level rising] [crossings $ts $vs $level falling]]]
+        }
+        default { error "crossings_in: direction must be rise, fall or cross" }
+    }
+}
+
+# The Nth crossing (N from 1, or last) of LEVEL by V at or after FROM and at
+# or before TO, as ngspice's 'meas when V=LEVEL rise=N td=FROM'. Error when
+# there is none.
+proc ::meas::crossing {t v level dir n what {from -Inf} {to Inf}} {
+    set c [crossings_in $t $v $level $dir $from $to]
+    if {$n eq "last"} {
+        if {[llength $c] == 0} { error "$what: no $dir crossing of [format %.6g $level]" }
+        return [lindex $c end]
+    }
+    set n [posint $n "$what: crossing number"]
+    if {[llength $c] < $n} {
+        error "$what: $dir crossing $n of [format %.6g $level] not found after [format %.6g $from] s"
+    }
+    return [lindex $c $n-1]
+}
+
+# V at time X, interpolated. An X past either end by less than 1e-9 of the
+# record's span reads the end point: a deck's "20u" (20 * 1e-6) and the run's
+# last time point may differ in the last bit from 20e-6.
+proc ::meas::value_at {t v x} {
+    set t0 [lindex $t 0]
+    set tn [lindex $t end]
+    set eps [expr {1e-9 * abs($tn - $t0)}]
+    if {$x > $tn && $x - $tn <= $eps} { set x $tn }
+    if {$x < $t0 && $t0 - $x <= $eps} { set x $t0 }
+    lindex [sample $t $v [list $x]] 0
+}
+
 # ---------------------------------------------------- least squares (QR) ---
 
 # Least squares: COLS is a list of basis columns (each a list of M numbers),

@@ -1,43 +1,38 @@
-# meas/settle.tcl -- settling time of a step (hand-written).
+# meas/settle.tcl -- settling time of the OTA's output step (hand-written).
 #
-#   tclsh meas/settle.tcl FILE --tstep T [--tol 0.001] [--time time] [--out v(out)]
+#   tclsh meas/settle.tcl FILE [--tstep 1e-6] [--before 0.99e-6] [--final 3e-6] [--step 0.8] [--tol 0.001]
+#         [--time time] [--out v(out)]
 #
-# FILE: wrdata output with columns time and OUT. The step starts at T:
-# initial = OUT at T; final = the time-weighted mean of OUT over the last 2 %
-# of the record; band = TOL * |final - initial|. Prints
-#   t_us = (the last time |OUT - final| > band, interpolated to the band's
-#           edge) - T, in us.
-# Error when OUT never stays inside the band (still outside at the last
-# point), when the step is smaller than 0.1 V, or when T is not before the
-# last 2 % of the record.
+# FILE: wrdata output with columns time and OUT; the step is launched at TSTEP. The step is OUT at FINAL less
+# OUT at BEFORE and must lie within 10 % of STEP (sign included). Prints
+#   t_us = the last time from TSTEP to FINAL that |OUT - OUT(FINAL)| crosses TOL * STEP, less TSTEP, in us
+# Error when the step is off, or |OUT - OUT(FINAL)| never crosses the band in that window.
 
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
 proc settle_main {argv} {
-    set o [::meas::options $argv {--tstep required --tol 0.001 --time time --out v(out)}]
+    set o [::meas::options $argv {--tstep 1e-6 --before 0.99e-6 --final 3e-6 --step 0.8 --tol 0.001
+                                  --time time --out v(out)}]
     set files [dict get $o args]
-    if {[llength $files] != 1} { error "usage: settle.tcl FILE --tstep T \[--tol 0.001\]" }
-    set tstep [::meas::num [dict get $o --tstep] --tstep]
-    set tol [::meas::num [dict get $o --tol] --tol]
-    if {!($tol > 0)} { error "--tol must be positive" }
+    if {[llength $files] != 1} { error "usage: settle.tcl FILE \[--tstep T\] \[--final T\] \[--step V\] \[--tol X\]" }
+    foreach k {--tstep --before --final --step --tol} { set p($k) [::meas::num [dict get $o $k] $k] }
+    if {!($p(--tol) > 0)} { error "--tol must be positive" }
+    if {!($p(--before) < $p(--tstep) && $p(--tstep) < $p(--final))} { error "--before, --tstep and --final are out of order" }
     set path [lindex $files 0]
     set d [::meas::read_wrdata $path]
     set t [::meas::column $d [dict get $o --time]]
     set v [::meas::column $d [dict get $o --out]]
-    set tend [lindex $t end]
-    set w0 [expr {$tend - 0.02 * ($tend - [lindex $t 0])}]
-    if {!($tstep < $w0)} { error "$path: the step at $tstep s is not before the last 2 % of the record" }
-    set init [lindex [::meas::sample $t $v [list $tstep]] 0]
-    set final [::meas::window_mean $t $v $w0 $tend]
-    set step [expr {abs($final - $init)}]
-    if {$step < 0.1} { error "$path: the step is [format %.4g $step] V, smaller than 0.1 V" }
-    set band [expr {$tol * $step}]
-    # the series from T on: the interpolated point at T, then every later point
-    set i [lsearch -sorted -increasing -real -bisect $t $tstep]
-    set ts [concat [list $tstep] [lrange $t $i+1 end]]
-    set vs [concat [list $init] [lrange $v $i+1 end]]
-    set te [::meas::last_entry $ts $vs $final $band $path]
-    list [::meas::figure t_us [expr {($te - $tstep) * 1e6}]]
+    ::meas::check_increasing $t "$path: time"
+    set vpre [::meas::value_at $t $v $p(--before)]
+    set vfin [::meas::value_at $t $v $p(--final)]
+    set dv [expr {$vfin - $vpre}]
+    if {abs($dv - $p(--step)) > 0.1 * abs($p(--step))} {
+        error "$path: output step [format %.4g $dv] V, not [format %.4g $p(--step)] V"
+    }
+    set err [lmap x $v {expr {abs($x - $vfin)}}]
+    set band [expr {$p(--tol) * abs($p(--step))}]
+    set tlast [::meas::crossing $t $err $band cross last "$path: |OUT - final|" $p(--tstep) $p(--final)]
+    list [::meas::figure t_us [expr {($tlast - $p(--tstep)) * 1e6}]]
 }
 
 ::meas::run settle.tcl settle_main $argv

@@ -1,19 +1,6 @@
 * cunsc: fifth-order elliptic switched-capacitor low-pass ladder, the top level (hand-written).
-* Five integrators (one cunsc_ota each), the input branch, the C2/C4 couplings that make the transmission zeros,
-* the reset switches, the bias, the clocking and the control logic. Capacitors are the generated subcircuits of
-* spice/cunsc_caps.sp (design/capgen.tcl, which also explains each branch kind); the switch topology here is the
-* one capgen's charge equations and spice/cunsc_loads.sp assume:
-*   every switched branch: a capacitor from a left node l_* (to its source, or to AGND, on the main phases) to
-*   its integrator's right node r<k> (to the virtual ground in the integrating phase, to AGND in the other, on the
-*   early phases, which open first: bottom-plate sampling). Odd integrators integrate in phase 1, even ones in
-*   phase 2. IN is sampled at the falling edge of p2e (c1in); OUT (v5) settles in phase 1 and is valid in phase 2.
-* Needs: cunsc_ota, cunsc_bias, cunsc_tg, cunsc_ls, cunsc_clkgen, cunsc_ctrl (spice/cunsc_ctrl_gates.sp, kit
-* cells), cunsc_cap_* (spice/cunsc_caps.sp).
-* Wire loads are estimates (cparasitic follows the corner's cap_cpara): 30 fF on each virtual ground, 60 fF on each
-* OTA output, 150 fF on each clock phase line, 200 fF on AGND, 50 fF on IN, 40 fF on each bias line.
-* Ports as in the plan: VDD VSS VDDD AGND IN OUT CLK EN READY.
-* reset in the VDD domain: reset = rst_hv OR NOT bias_ok = NAND(rst_hvb, bias_ok); resetb its complement.
-* Minimum hv devices: the gate drives five reset switches (10 gates, about 30 fF) and is timed by the logic.
+* RESET GATE
+* minimum hv devices: five reset switches (10 gates, about 30 fF)
 .subckt cunsc_rstgate rst_hvb bias_ok reset resetb VDD VSS
 XMRN1 reset rst_hvb nr VSS sg13_hv_nmos w=1u l=0.45u ng=1   ; NAND pull-down, series pair: 2x the inverter nmos
 XMRN2 nr bias_ok VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1     ; second of the series pair
@@ -25,7 +12,7 @@ XMRI2 resetb reset VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1   ; 2:1 for equal edge
 
 .subckt cunsc VDD VSS VDDD AGND IN OUT CLK EN READY
 
-* ---- control logic (VDDD), level shifters, bias, clock phases ----------------------------------------------
+* CONTROL LOGIC, LEVEL SHIFTERS, BIAS, CLOCK PHASES
 Xctrl CLK EN bias_ok_lv clk_run rst READY VDDD VSS cunsc_ctrl
 Xlsc clk_run clk_hv clk_hvb VDDD VDD VSS cunsc_ls
 Xlsr rst rst_hv rst_hvb VDDD VDD VSS cunsc_ls
@@ -34,15 +21,14 @@ Xclk clk_hv p1 p1b p1e p1eb p2 p2b p2e p2eb VDD VSS cunsc_clkgen
 
 Xrg rst_hvb bias_ok reset resetb VDD VSS cunsc_rstgate
 
-* ---- the five OTAs: non-inverting inputs at AGND -----------------------------------------------------------
+* OTAS
 Xota1 AGND vg1 v1 VDD VSS vbn vbp vcn vcp vcno cunsc_ota
 Xota2 AGND vg2 v2 VDD VSS vbn vbp vcn vcp vcno cunsc_ota
 Xota3 AGND vg3 v3 VDD VSS vbn vbp vcn vcp vcno cunsc_ota
 Xota4 AGND vg4 v4 VDD VSS vbn vbp vcn vcp vcno cunsc_ota
 Xota5 AGND vg5 OUT VDD VSS vbn vbp vcn vcp vcno cunsc_ota
 
-* ---- integrator 1 (phase 1): IN (c1in, sampled in phase 2), damping c1d (the source termination),
-* v2 (c1v2), v3 unswitched (c1u3) -------------------------------------------------------------------------
+* INTEGRATOR 1, PHASE 1
 XCI1 vg1 v1 VSS cunsc_cap_ci1
 XRS1 v1 vg1 reset resetb VDD VSS cunsc_tg
 XR1a r1 vg1 p1e p1eb VDD VSS cunsc_tg
@@ -58,7 +44,7 @@ XL1e l_c1v2 v2 p1 p1b VDD VSS cunsc_tg
 XL1f l_c1v2 AGND p2 p2b VDD VSS cunsc_tg
 Xc1u3 vg1 v3 VSS cunsc_cap_c1u3
 
-* ---- integrator 2 (phase 2): v1 (c2v1) and v3 (c2v3), both sampled in phase 1 -------------------------------
+* INTEGRATOR 2, PHASE 2
 XCI2 vg2 v2 VSS cunsc_cap_ci2
 XRS2 v2 vg2 reset resetb VDD VSS cunsc_tg
 XR2a r2 vg2 p2e p2eb VDD VSS cunsc_tg
@@ -72,7 +58,7 @@ XL2d l_c2v3 AGND p2 p2b VDD VSS cunsc_tg
 * floor load: keeps integrator 2's crossover within the OTA's reach when it holds (R3)
 Xfl2 AGND v2 VSS cunsc_cap_floor2
 
-* ---- integrator 3 (phase 1): v2 (c3v2), v4 (c3v4, sampled in phase 2), v1 and v5 unswitched ----------------
+* INTEGRATOR 3, PHASE 1
 XCI3 vg3 v3 VSS cunsc_cap_ci3
 XRS3 v3 vg3 reset resetb VDD VSS cunsc_tg
 XR3a r3 vg3 p1e p1eb VDD VSS cunsc_tg
@@ -86,7 +72,7 @@ XL3d l_c3v4 AGND p1 p1b VDD VSS cunsc_tg
 Xc3u1 vg3 v1 VSS cunsc_cap_c3u1
 Xc3u5 vg3 OUT VSS cunsc_cap_c3u5
 
-* ---- integrator 4 (phase 2): v3 (c4v3) and v5 (c4v5), both connected in phase 2 -----------------------------
+* INTEGRATOR 4, PHASE 2
 XCI4 vg4 v4 VSS cunsc_cap_ci4
 XRS4 v4 vg4 reset resetb VDD VSS cunsc_tg
 XR4a r4 vg4 p2e p2eb VDD VSS cunsc_tg
@@ -99,8 +85,7 @@ XL4c l_c4v5 OUT p2 p2b VDD VSS cunsc_tg
 XL4d l_c4v5 AGND p1 p1b VDD VSS cunsc_tg
 Xfl4 AGND v4 VSS cunsc_cap_floor4
 
-* ---- integrator 5 (phase 1) = OUT: v4 (c5v4, sampled in phase 2), v3 unswitched, damping c5d (the load
-* termination) ------------------------------------------------------------------------------------------------
+* INTEGRATOR 5, PHASE 1, OUT
 XCI5 vg5 OUT VSS cunsc_cap_ci5
 XRS5 OUT vg5 reset resetb VDD VSS cunsc_tg
 XR5a r5 vg5 p1e p1eb VDD VSS cunsc_tg
@@ -113,7 +98,7 @@ Xc5d r5 l_c5d VSS cunsc_cap_c5d
 XL5c l_c5d OUT p1 p1b VDD VSS cunsc_tg
 XL5d l_c5d AGND p2 p2b VDD VSS cunsc_tg
 
-* ---- estimated wire loads ------------------------------------------------------------------------------------
+* WIRE LOAD ESTIMATES
 XW1 vg1 VSS cparasitic c=30f
 XW2 vg2 VSS cparasitic c=30f
 XW3 vg3 VSS cparasitic c=30f

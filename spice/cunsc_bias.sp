@@ -1,17 +1,6 @@
 * cunsc_bias: constant-gm (beta-multiplier) bias reference with self-biased cascodes (hand-written)
-* Core: M1 (1x) and M2 (8x, source resistor R) in weak inversion: I_ref * R = n*Vt*ln 8, about 3 uA at tt.
-* Every diode of the core is a self-biased cascode: the cascode gate sits I_ref*R_sb (about 0.25 V) beyond
-* the mirror gate, so the mirror devices see equal drains in both branches and the current moves little
-* with VDD. Four bias nets are the core's own gates: vbn/vcn (nmos source and cascode), vbp/vcp (pmos
-* source and cascode); vcno, for the OTAs' nmos output cascodes, comes from a replica branch. The OTAs load
-* them with gates only.
-* bias_ok: a pmos copy of I_ref against a degenerated nmos (8x, source resistor R/0.7) whose current equals
-* the copy at 0.7 I_final; the node swings rail to rail, so the start-up injector (gated by its inverse)
-* is off, and draws nothing, once the reference passes 70 % of its final value.
-* bias_ok_lv: bias_ok through two hv inverters on VDDD, with a weak pull-down on bias_ok, so that
-* VDD = 0 gives 0, and VDDD = 0 gives 0.
 .subckt cunsc_bias vdd vss vbn vbp vcn vcp vcno bias_ok bias_ok_lv vddd
-* ---- core, branch A: pmos copy into the nmos diode (self-biased cascode) ----
+* CORE, BRANCH A
 * MP1/MPC1: W/L 10 at 3 uA, weak-moderate inversion; L 2 um for low output conductance and matching
 XMP1 pa1 vbp vdd vdd sg13_hv_pmos w=20u l=2u ng=2
 * cascode of MP1: same size as MP1 so its Vsg tracks the diode's
@@ -23,7 +12,7 @@ XRSBN vcn vbn vss rppd w=0.5u l=350u
 XMC1 vbn vcn na1 vss sg13_hv_nmos w=20u l=1u ng=2
 * M1: unit device of the beta multiplier, W/L 10, 0.3 uA/sq: weak inversion
 XM1 na1 vbn vss vss sg13_hv_nmos w=20u l=1u ng=2
-* ---- core, branch B: 8x nmos with R into the pmos diode (self-biased cascode) ----
+* CORE, BRANCH B
 * M2: 8 units (ln 8 sets I*R); ng=8 keeps each finger equal to M1
 XM2 nb1 vbn nr vss sg13_hv_nmos w=160u l=1u ng=16
 * R: sets I_ref = n*Vt*ln8 / R; 24 kOhm (92 sq of rppd): about 2.7 uA at tt (2.0 at slow, 3.6 at fast)
@@ -37,7 +26,7 @@ XRSBP vbp vcp vss rhigh w=0.5u l=40u
 * MPC2/MP2: pmos diode with its cascode, equal to MP1/MPC1
 XMPC2 vbp vcp pb1 vdd sg13_hv_pmos w=20u l=2u ng=2
 XMP2 pb1 vbp vdd vdd sg13_hv_pmos w=20u l=2u ng=2
-* ---- output cascode bias: pmos copy of I_ref into a replica of the OTAs' M10C over rhigh ----
+* OUTPUT CASCODE BIAS
 * vcno biases the OTAs' nmos output cascodes (M10C, M8C). vcn stays for the sinks MS6, whose current needs
 * vcn's PTAT self-bias. The replica's source sits at I_ref*R_o (0.19-0.25 V, nearly flat over temperature with
 * rhigh), so the OTAs' n10 sits 20-130 mV above M10's Vdsat and out reaches 0.4 V with M10C saturated
@@ -47,7 +36,7 @@ XMPCO vcno vcp po1 vdd sg13_hv_pmos w=20u l=2u ng=2
 XMNO vcno vcno no1 vss sg13_hv_nmos w=10u l=1u ng=1
 * R_o: about 85 kOhm of rhigh
 XRO no1 vss vss rhigh w=0.5u l=26u
-* ---- bias_ok detector: pmos copy of I_ref against the 70 % comparator ----
+* BIAS_OK DETECTOR
 * MPD/MPCD: 2x copy of MP1/MPC1 (the weak pull-down below then shifts the threshold by a few % only)
 XMPD pd1 vbp vdd vdd sg13_hv_pmos w=40u l=2u ng=4
 XMPCD det vcp pd1 vdd sg13_hv_pmos w=40u l=2u ng=4
@@ -61,17 +50,17 @@ XRK nk vss vss rppd w=1u l=55u
 * all, so the zero-current state always starts; a few tenths of a uA against the 2x copy
 XMDL1 det vdd ndl vss sg13_hv_nmos w=0.3u l=100u ng=1
 XMDL2 ndl vdd vss vss sg13_hv_nmos w=0.3u l=100u ng=1
-* ---- inverters in the VDD domain: det -> sun (start-up enable) -> bias_ok ----
+* VDD INVERTERS, DET TO SUN TO BIAS_OK
 * INV A: small; det swings rail to rail, so no static current once settled
 XMIAN sun det vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 XMIAP sun det vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1
 * INV B: drives bias_ok (the reset gate's input and the VDDD inverters)
 XMIBN bias_ok sun vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 XMIBP bias_ok sun vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
-* ---- start-up: pulls the pmos gate line down while det is low (sun high) ----
+* START-UP
 * MS: W/L 1/4 limits the kick to some tens of uA; off (gate at 0 V) once det is high
 XMS vbp sun vss vss sg13_hv_nmos w=1u l=4u ng=1
-* ---- bias_ok_lv: two hv inverters on VDDD ----
+* BIAS_OK_LV, VDDD INVERTERS
 * MPDN: weak pull-down on bias_ok (gate at VDDD): keeps the first VDDD inverter's input at 0 V when
 * VDD is missing; long so that its current stays below 0.1 uA against INV B
 XMPDN bias_ok vddd vss vss sg13_hv_nmos w=0.3u l=20u ng=1

@@ -1,25 +1,6 @@
 * cunsc_ota: slew-boosted current-mirror OTA, single-ended, load-compensated (hand-written)
-* The current-mirror OTA of the reference design ported to sg13_hv at 3.0-3.6 V:
-* - pmos input pair (M1, M2) on one tail, no degeneration: G_m = M * gm1 with M = 1.6 (M10 : M3), about
-*   200 uS at slow, 213 at tt, 233 at fast (heavy load settles, lightest load keeps 60 deg);
-* - each side node (na, nb) loads into a stacked nmos diode pair (M3T over M3): M3 is the mirror input, M3T
-*   lifts the side node to about 1.7 V so that the crossed device below has headroom;
-* - crossed devices M6a/M6b (gate on the other side) are followers on a degenerated sink (MS6 + R6 from
-*   vcn): quiescently each steals I6 of about 15 uA from its side, so M3 carries only I3 = I1 - I6 of about
-*   6 uA; the sink is a high impedance, so the crossed device adds no small-signal conductance (no
-*   positive feedback, no latch). While slewing the other side collapses, its gate falls, the crossed
-*   device turns off and M3 takes the whole tail: the output branch goes from M * I3 to M * 2 I1, about
-*   5.5 times its quiescent current each way;
-* - noise: the input pair's gm/I (about 6.9 /V) and the small I3 keep gm3 / gm1 near 0.4, so the mirror's
-*   1/f noise referred to the input stays small; the sink's degeneration (gm * R6 about 3) keeps MS6 out
-*   of the noise; the stacked M3T is fed by current sources on both ends and adds no noise current;
-* - side a is mirrored 1:1.6 to the output sink M10; side b 1:1.6 (M8) into the pmos diode M9 and 1:1
-*   to the output source M5; both output devices are cascoded (M10C on vcno, M5C on vcp) for the DC gain;
-* - no Miller capacitor: the load capacitance sets the dominant pole.
-* out rises when inp > inm. The bias inputs are gates only; vbn is not used by this OTA.
-* Quiescent supply current about 59 uA at tt (tail 41 uA, output branch 9 uA, M8 branch 9 uA).
 .subckt cunsc_ota inp inm out vdd vss vbn vbp vcn vcp vcno
-* ---- input stage ----
+* INPUT STAGE
 * MT: tail, 15x the bias core's pmos MP1 (30 fingers of its 10u/2u; about 41 uA at tt, 30 uA at slow)
 XMT s vbp vdd vdd sg13_hv_pmos w=300u l=2u ng=30
 * M1/M2: W/L 20 at 20 uA: gm/I about 6.9 /V (moderate inversion), which sets the peak current per G_m;
@@ -27,7 +8,7 @@ XMT s vbp vdd vdd sg13_hv_pmos w=300u l=2u ng=30
 * bulk on the common source s: no body effect, so the tail keeps headroom at slow (VDD 3.0, AGND 1.5 V)
 XM1 na inp s s sg13_hv_pmos w=40u l=2u ng=4
 XM2 nb inm s s sg13_hv_pmos w=40u l=2u ng=4
-* ---- side nodes: stacked diodes ----
+* SIDE NODES, STACKED DIODES
 * M3T: upper diode, W/L 4: about 0.95 V, so the side node sits near 1.7 V (M1 keeps 0.85 V of Vsd)
 XM3TA na na xa vss sg13_hv_nmos w=4u l=1u ng=1
 XM3TB nb nb xb vss sg13_hv_nmos w=4u l=1u ng=1
@@ -35,7 +16,7 @@ XM3TB nb nb xb vss sg13_hv_nmos w=4u l=1u ng=1
 * its 1.8 um fingers set M10's (see M10)
 XM3A xa xa vss vss sg13_hv_nmos w=9u l=1.5u ng=5
 XM3B xb xb vss vss sg13_hv_nmos w=9u l=1.5u ng=5
-* ---- crossed devices ----
+* CROSSED DEVICES
 * M6: follower, W/L 4: small gate load on the other side node
 XM6A na nb r6a vss sg13_hv_nmos w=4u l=1u ng=1
 XM6B nb na r6b vss sg13_hv_nmos w=4u l=1u ng=1
@@ -46,7 +27,7 @@ XMS6A r6a vcn e6a vss sg13_hv_nmos w=20u l=1u ng=2
 XR6A e6a vss vss rppd w=0.5u l=40u
 XMS6B r6b vcn e6b vss sg13_hv_nmos w=20u l=1u ng=2
 XR6B e6b vss vss rppd w=0.5u l=40u
-* ---- output sink path: side a 1:1.6 ----
+* OUTPUT SINK, SIDE A 1:1.6
 * M10: 8 fingers of M3's (5 fingers): 9 uA at tt, 6 uA at slow. Fingers of 1.8 um (W/L 9.6) keep its Vdsat
 * near 0.19 V at 85 C: with M10C's 0.14 V, the pair fits under out = 0.4 V at VDD 3.0 V hot
 XM10 n10 xa vss vss sg13_hv_nmos w=14.4u l=1.5u ng=8
@@ -54,7 +35,7 @@ XM10 n10 xa vss vss sg13_hv_nmos w=14.4u l=1.5u ng=8
 * corners); wide (weak inversion) so that its Vgs grows little at 5x current and M10 keeps its headroom
 * while slewing
 XM10C out vcno n10 vss sg13_hv_nmos w=40u l=1u ng=4
-* ---- output source path: side b 1:1.6, then pmos 1:1 ----
+* OUTPUT SOURCE, SIDE B 1:1.6 THEN PMOS 1:1
 * M8: equal to M10, into the pmos diode M9
 XM8 n8 xb vss vss sg13_hv_nmos w=14.4u l=1.5u ng=8
 * M8C: cascode on vcno, so that M8 sees the drain voltage of M10 (offset)

@@ -384,31 +384,32 @@ proc expo_file {name v0 dv tau tstep tend} {
     wr $name {time v(out)} $rows
 }
 set tau 1e-6
-# 12 time constants: the last 2 % of the record is settled to 6e-6.
-set settle_rise [expo_file rise.dat 1.0 1.0 $tau 2e-6 [expr {2e-6 + 12 * $tau}]]
-set settle_fall [expo_file fall.dat 2.5 -1.2 $tau 2e-6 [expr {2e-6 + 12 * $tau}]]
+# 12 time constants to FINAL: OUT is within 6e-6 of its last value there.
+set settle_rise [expo_file rise.dat 1.0 1.0 $tau 2e-6 [expr {2e-6 + 12.2 * $tau}]]
+set settle_fall [expo_file fall.dat 2.5 -1.2 $tau 2e-6 [expr {2e-6 + 12.2 * $tau}]]
+set settle_args [list --tstep 2e-6 --before 1.99e-6 --final [expr {2e-6 + 12 * $tau}]]
 
 test settle-rising {rising exponential: tau ln(1000) within 1 %} -body {
-    set f [figures settle.tcl $settle_rise --tstep 2e-6]
+    set f [figures settle.tcl $settle_rise {*}$settle_args --step 1.0]
     near [dict get $f t_us] [expr {1e6 * $tau * log(1000)}] [expr {0.01 * 1e6 * $tau * log(1000)}]
 } -result 1
 
 test settle-falling {falling exponential: tau ln(1000) within 1 %} -body {
-    set f [figures settle.tcl $settle_fall --tstep 2e-6]
+    set f [figures settle.tcl $settle_fall {*}$settle_args --step -1.2]
     near [dict get $f t_us] [expr {1e6 * $tau * log(1000)}] [expr {0.01 * 1e6 * $tau * log(1000)}]
 } -result 1
 
 test settle-tol {--tol 0.01: tau ln(100) within 1 %} -body {
-    set f [figures settle.tcl $settle_rise --tstep 2e-6 --tol 0.01]
+    set f [figures settle.tcl $settle_rise {*}$settle_args --step 1.0 --tol 0.01]
     near [dict get $f t_us] [expr {1e6 * $tau * log(100)}] [expr {0.01 * 1e6 * $tau * log(100)}]
 } -result 1
 
-test settle-small-step {a step below 0.1 V is an error} -body {
-    fails settle.tcl [expo_file small.dat 1.0 0.05 $tau 2e-6 [expr {2e-6 + 20 * $tau}]] --tstep 2e-6
+test settle-small-step {a step of 0.05 V where 1 V is expected is an error} -body {
+    fails settle.tcl [expo_file small.dat 1.0 0.05 $tau 2e-6 [expr {2e-6 + 20 * $tau}]] {*}$settle_args --step 1.0
 } -result 1
 
-test settle-never {a ramp that never stops never settles: error} -body {
-    fails settle.tcl [wr ramp.dat {time v(out)} [lmap i [lsearch -all [lrepeat 1000 x] x] {list [expr {$i * 1e-8}] [expr {$i * 1e-3}]}]] --tstep 1e-7
+test settle-ramp {a ramp that never stops is no step: error} -body {
+    fails settle.tcl [wr ramp.dat {time v(out)} [lmap i [lsearch -all [lrepeat 1000 x] x] {list [expr {$i * 1e-8}] [expr {$i * 1e-3}]}]]
 } -result 1
 
 # -------------------------------------------------------------------- pm ---
@@ -549,19 +550,19 @@ test pm-real-columns {--re and --im name real columns (wrdata real(t) imag(t))} 
 } -result 1
 
 # --------------------------------------------------------------- startup ---
-# VDD ramps from 0 to 3.3 V over TR; the reference current (negative: drawn
-# out of the measuring source) starts at TON and rises with TAU to 10 uA.
-# t90 = 0.9 TR; settle = TON + TAU ln 50 - t90, or 0 when that is before t90.
+# VDD ramps from 0 to 3.3 V over TR; the reference current starts at TON and
+# rises with TAU to 10 uA. t90 = 0.9 TR; settle = TON + TAU ln 50 - t90, or 0
+# when that is before t90.
 
 proc ramp_file {name tr ton tau tend dt} {
     set rows {}
     for {set i 0} {$i * $dt <= $tend} {incr i} {
         set t [expr {$i * $dt}]
         set v [expr {$t < $tr ? 3.3 * $t / $tr : 3.3}]
-        set cur [expr {$t <= $ton ? 0.0 : -1e-5 * (1 - exp(-($t - $ton) / $tau))}]
+        set cur [expr {$t <= $ton ? 0.0 : 1e-5 * (1 - exp(-($t - $ton) / $tau))}]
         lappend rows [list $t $v $cur]
     }
-    wr $name {time v(vdd) i(vref)} $rows
+    wr $name {time vsup iref} $rows
 }
 set ramp_a [ramp_file ramp_1us.dat 1e-6 0.5e-6 2e-6 50e-6 1e-8]
 set ramp_c [ramp_file ramp_fast.dat 1e-6 0.5e-6 1e-6 50e-6 1e-8]
@@ -570,40 +571,41 @@ set settle_a [expr {1e6 * (0.5e-6 + 2e-6 * log(50) - 0.9e-6)}]
 set settle_c [expr {1e6 * (0.5e-6 + 1e-6 * log(50) - 0.9e-6)}]
 
 test startup-known {1 us ramp: settle = ton + tau ln 50 - 0.9 tr; 1 ms ramp: 0} -body {
-    set f [figures startup.tcl --ramp $ramp_a --ramp $ramp_b --i i(vref)]
+    set f [figures startup.tcl --ramp $ramp_a --ramp $ramp_b]
     list [near [dict get $f settle_ramp_1us_us] $settle_a [expr {0.005 * $settle_a}]] \
         [dict get $f settle_ramp_1ms_us] [near [dict get $f settle_us] $settle_a [expr {0.005 * $settle_a}]]
 } -result {1 0 1}
 
 test startup-worst-both-orders {two ramps with unequal settling: settle_us is the larger, either order} -body {
-    set f1 [figures startup.tcl --ramp $ramp_a --ramp $ramp_c --i i(vref)]
-    set f2 [figures startup.tcl --ramp $ramp_c --ramp $ramp_a --i i(vref)]
+    set f1 [figures startup.tcl --ramp $ramp_a --ramp $ramp_c]
+    set f2 [figures startup.tcl --ramp $ramp_c --ramp $ramp_a]
     list [near [dict get $f1 settle_us] $settle_a 0.02] [near [dict get $f2 settle_us] $settle_a 0.02] \
         [near [dict get $f2 settle_ramp_fast_us] $settle_c 0.02] [expr {$settle_a - $settle_c > 1}]
 } -result {1 1 1 1}
 
-set line_file [wr line.dat {v-sweep v(vdd) i(vref)} [lmap j [lsearch -all [lrepeat 27 x] x] {
+set line_file [wr line.dat {v-sweep iref} [lmap j [lsearch -all [lrepeat 27 x] x] {
     set v [expr {2.5 + 0.05 * $j}]
-    list $v $v [expr {-1e-5 * (1 + 0.02 * ($v - 3.3) + 0.01 * ($v - 3.3) ** 2)}]
+    list $v [expr {1e-5 * (1 + 0.02 * ($v - 3.3) + 0.01 * ($v - 3.3) ** 2)}]
 }]]
 
 test startup-line {line regulation from a DC sweep, known quadratic} -body {
-    set f [figures startup.tcl --ramp $ramp_a --line $line_file --i i(vref)]
+    set f [figures startup.tcl --ramp $ramp_a --line $line_file]
     set i27 [expr {1 + 0.02 * (-0.6) + 0.01 * 0.36}]
     set i36 [expr {1 + 0.02 * 0.3 + 0.01 * 0.09}]
     near [dict get $f line_pct_per_v] [expr {($i36 - $i27) / 0.9 * 100}] 1e-6
 } -result 1
 
 test startup-line-short {a sweep not reaching 3.6 V is an error} -body {
-    fails startup.tcl --ramp $ramp_a --i i(vref) --line [wr line2.dat {v-sweep v(vdd) i(vref)} {{2.5 2.5 -1e-5} {3.5 3.5 -1e-5}}]
+    fails startup.tcl --ramp $ramp_a --line [wr line2.dat {v-sweep iref} {{2.5 1e-5} {3.5 1e-5}}]
 } -result 1
 
-test startup-never-started {a current that stays at zero is an error} -body {
-    fails startup.tcl --i i(vref) --ramp [wr dead.dat {time v(vdd) i(vref)} {{0 0 0} {1e-6 3.3 1e-13} {2e-6 3.3 1e-13}}]
+test startup-never-started {a current that stays near zero: the whole run after t90, a lower bound} -body {
+    set f [figures startup.tcl --ramp [wr dead.dat {time vsup iref} {{0 0 0} {1e-6 3.3 1e-13} {2e-6 3.3 1e-12}}]]
+    near [dict get $f settle_us] 1.1 1e-9
 } -result 1
 
 test startup-no-ramp {no --ramp is an error} -body {
-    fails startup.tcl --i i(vref)
+    fails startup.tcl
 } -result 1
 
 # -------------------------------------------- garbled inputs, every script ---
@@ -620,7 +622,7 @@ proc mutate {src name how} {
         garbled { lset lines $mid [regsub {\d\.\d+e[-+]\d+} [lindex $lines $mid] {1.2.3e-4}] }
         word { lset lines $mid [regsub {\S+$} [lindex $lines $mid] {abc}] }
         short { lset lines $mid [regsub {\s+\S+\s*$} [lindex $lines $mid] {}] }
-        column { lset lines 0 [regsub {v\(out\)|v\(vdd\)|\mt\M} [lindex $lines 0] {v(zz)}] }
+        column { lset lines 0 [regsub {v\(out\)|v\(vdd\)|\mt\M|\mvsup\M|\miref\M} [lindex $lines 0] {v(zz)}] }
     }
     set path [file join $::tmp $name]
     set fh [open $path w]
@@ -634,10 +636,10 @@ set cases [list \
     fit     $fit_file    {fit.tcl @ --f0 1000 --harm 5 --ph v(xdut.p2)} \
     stepA   $step_with   [list step.tcl --with @ --without $step_without --tstep [expr {10.25 * $TC}] --model $model --ph v(xdut.p2)] \
     stepB   $step_without [list step.tcl --with $step_with --without @ --tstep [expr {10.25 * $TC}] --model $model --ph v(xdut.p2)] \
-    settle  $settle_rise {settle.tcl @ --tstep 2e-6} \
+    settle  $settle_rise [list settle.tcl @ {*}$settle_args --step 1.0] \
     pm      $stab_a      [list pm.tcl $stab_b @] \
-    startup $ramp_a      [list startup.tcl --ramp $ramp_b --ramp @ --i i(vref)] \
-    line    $line_file   [list startup.tcl --ramp $ramp_a --line @ --i i(vref)] \
+    startup $ramp_a      [list startup.tcl --ramp $ramp_b --ramp @] \
+    line    $line_file   [list startup.tcl --ramp $ramp_a --line @] \
 ]
 foreach {key src cmd} $cases {
     test bad-$key-good "$key: the unmutated input passes" -body {

@@ -1,0 +1,28 @@
+# meas/biasok.tcl -- bias_ok and bias_ok_lv levels with VDD missing and with both supplies up (hand-written).
+#
+#   tclsh meas/biasok.tcl FILE [--at 20e-6]
+#
+# FILE: wrdata output of benches/biasok.sp with time, v(oklv1) (copy 1, VDD missing), v(oklv2) and v(ok2)
+# (copy 2, both supplies up), read at AT. Prints lv_vdd_off_v, lv_up_v and ok_up_v.
+
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
+
+proc biasok_main {argv} {
+    set o [::meas::options $argv {--at 20e-6}]
+    set files [dict get $o args]
+    if {[llength $files] != 1} { error "usage: biasok.tcl FILE \[--at T\]" }
+    set at [::meas::num [dict get $o --at] --at]
+    set path [lindex $files 0]
+    set d [::meas::read_wrdata $path]
+    set t [::meas::column $d time]
+    ::meas::check_increasing $t "$path: time"
+    set lines {}
+    foreach {name col} {lv_vdd_off_v v(oklv1) lv_up_v v(oklv2) ok_up_v v(ok2)} {
+        set v [::meas::column $d $col]
+        if {[catch {::meas::value_at $t $v $at} x]} { error "$path: $x" }
+        lappend lines [::meas::figure $name $x]
+    }
+    return $lines
+}
+
+::meas::run biasok.tcl biasok_main $argv

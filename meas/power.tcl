@@ -1,0 +1,36 @@
+# meas/power.tcl -- supply power of the running filter (hand-written).
+#
+#   tclsh meas/power.tcl FILE [--from 62.5e-6] [--to 125e-6] [--ready 0.6]
+#
+# FILE: wrdata output of benches/power.sp with time, v(READY), v(vdd_s), i(Vdd), v(vddd_s) and i(Vddd) (each
+# supply's source node and the current into its source). Power is the source voltage times the current drawn,
+# averaged from FROM to TO. Prints vdd_mw, vddd_mw and total_mw.
+# Error when READY has not risen through READY volts by FROM (the filter was not running through the window).
+
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
+
+proc power_main {argv} {
+    set o [::meas::options $argv {--from 62.5e-6 --to 125e-6 --ready 0.6}]
+    set files [dict get $o args]
+    if {[llength $files] != 1} { error "usage: power.tcl FILE \[--from T\] \[--to T\] \[--ready V\]" }
+    foreach k {--from --to --ready} { set p($k) [::meas::num [dict get $o $k] $k] }
+    set path [lindex $files 0]
+    set d [::meas::read_wrdata $path]
+    set t [::meas::column $d time]
+    ::meas::check_increasing $t "$path: time"
+    set tready [::meas::crossing $t [::meas::column $d v(READY)] $p(--ready) rise 1 "$path: READY"]
+    if {$tready > $p(--from)} {
+        error "$path: READY came after the averaging window ([format %.4g [expr {$tready * 1e6}]] us)"
+    }
+    set lines {}
+    set total 0.0
+    foreach {name node source} {vdd_mw vdd_s Vdd vddd_mw vddd_s Vddd} {
+        set pw [lmap v [::meas::column $d v($node)] i [::meas::column $d i($source)] {expr {-$v * $i}}]
+        set mw [expr {[::meas::points_mean $t $pw $p(--from) $p(--to) "$path: $source"] * 1000}]
+        set total [expr {$total + $mw}]
+        lappend lines [::meas::figure $name $mw]
+    }
+    lappend lines [::meas::figure total_mw $total]
+}
+
+::meas::run power.tcl power_main $argv
