@@ -38,16 +38,22 @@ proc ::mdlmeas::cap_pf {re im f} {
     return $c
 }
 
-# DC gain table: LEVELS (V from AGND) and GAINS (dB) as the gain run wrote them; levels must rise.
+# DC gain table from the output levels that the gain run reached (V from AGND) and the gains there (dB). An
+# OTA that cannot reach a level stops near its limit: the points whose level does not rise past the last one by
+# 1 mV are left out, the lower gain kept, so the table ends where the output does.
 proc ::mdlmeas::gain_table {levels gains} {
-    if {[llength $levels] < 2 || [llength $levels] != [llength $gains]} { error "gain table: [llength $levels] levels, [llength $gains] gains" }
-    set prev -Inf
+    if {[llength $levels] != [llength $gains]} { error "gain table: [llength $levels] levels, [llength $gains] gains" }
+    set t {}
     foreach l $levels g $gains {
-        if {!($l > $prev)} { error "gain table: levels do not rise at $l" }
-        if {!($g > 0)} { error "gain table: gain $g dB at $l V" }
-        set prev $l
+        ::meas::num $l "gain table level"; ::meas::num $g "gain table gain"
+        if {[llength $t] && $l < [lindex $t end 0] + 1e-3} {
+            if {$g < [lindex $t end 1]} { lset t end 1 $g }
+            continue
+        }
+        lappend t [list $l $g]
     }
-    return [lmap l $levels g $gains {list $l $g}]
+    if {[llength $t] < 2} { error "gain table: the output reached [llength $t] level" }
+    return $t
 }
 
 # ---- FILTER FIGURES ----

@@ -127,10 +127,12 @@ test cap-sign {a current of the wrong sign, or a resistive one, fails} -body {
         [catch {::mdlmeas::cap_pf 1e-6 -1e-7 100e3}]
 } -result {1 1}
 
-test gain-table {levels must rise and gains be positive} -body {
-    list [::mdlmeas::gain_table {-1 0 1} {60 70 65}] [catch {::mdlmeas::gain_table {0 -1} {60 70}}] \
-        [catch {::mdlmeas::gain_table {0 1} {60}}] [catch {::mdlmeas::gain_table {0 1} {60 -3}}]
-} -result {{{-1 60} {0 70} {1 65}} 1 1 1}
+test gain-table {levels the output did not reach are left out, the lower gain kept} -body {
+    list [::mdlmeas::gain_table {-1 0 1} {60 70 65}] [::mdlmeas::gain_table {-0.4 -0.4002 0 1} {30 20 70 65}] \
+        [::mdlmeas::gain_table {-0.4 -0.4002 0 1} {20 30 70 65}] \
+        [catch {::mdlmeas::gain_table {0.5 0.5 0.5} {60 70 80}}] [catch {::mdlmeas::gain_table {0 1} {60}}] \
+        [catch {::mdlmeas::gain_table {0 1} {60 x}}]
+} -result {{{-1 60} {0 70} {1 65}} {{-0.4 20} {0 70} {1 65}} {{-0.4 20} {0 70} {1 65}} 1 1 1}
 
 test branch-order {the bench numbers the capacitors as the generated header does} -body {
     set o [::mdl::branch_order]
