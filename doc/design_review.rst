@@ -61,7 +61,8 @@ that covers it now ("not yet" where nothing does).
      - serious
      - stopband row on the model; capgen checks As 36.12 +- 0.05 dB and each zero within 0.1 %; a table with
        one value 5 % off must fail.
-     - tests/capgen.test (table-3, table-6); stopband row: not yet (the model is not built)
+     - tests/capgen.test (table-3, table-6); stopband row on the timed model at every corner (benches/model.tcl,
+       4.2 to 128 kHz with each lobe refined; tests/model.test)
    * - R7
      - The start-up figure on a 1 ms ramp counted from VDD at 90 % while a plain beta multiplier still moved
        with VDD.
@@ -82,7 +83,8 @@ that covers it now ("not yet" where nothing does).
      - moderate
      - the step response is the difference of two runs; the step lies >= 100 ns from IN's sampling edges; the
        model's index counts from the input-sampling edge (falling p2e) that capgen reports.
-     - step bench (benches/step.tcl); tests/meas.test (step cases, half-cycle shift)
+     - step bench (benches/step.tcl), against the timed model at the corner from its own block runs;
+       tests/meas.test (step cases, half-cycle shift); tests/model.test (the ideal model against capgen's step)
    * - R10
      - A tone on VDD reached AGND through a VDD/2 source, so psrr read 6 dB for a good design.
      - moderate

@@ -9,15 +9,12 @@ a slew-boosted current-mirror OTA: crossed devices lift the peak output current 
 current, a cascoded output gives the gain, and the load capacitance compensates it (no Miller capacitor).
 
 State: every block exists as a schematic and the whole circuit is simulated at tt, slow and fast. The OTA,
-its bias cell and the switch are drawn in Magic (layout/, `make layout`) and pass DRC, LVS and extraction; their
-block rows are met on the extracted netlists, and the project's own LU.b and wide-line spacing checks
-(meas/rules.py) pass on the built layouts. Every bench of signoff/cunsc.toml, the whole filter included,
-simulates the drawn OTA and bias as extracted (Magic's extraction reduced by layout/reduce_extracted.py:
-parallel fingers merged, couplings under 1 fF moved to vss, resistor chains joined); the switches, level
-shifters and clock generator are schematics there. The blocks' short benches
-ran at the five crossings of the specification's ranges (doc/runs.md); the logic's transistor bench still
-stops at two of them. The timed model of the ladder, the logic's flow and the datasheet are not built yet
-(signoff/pending).
+its bias cell and the switch are drawn in Magic (layout/, `make layout`) and pass DRC, LVS and extraction, and
+every bench of signoff/cunsc.toml, the whole filter included, simulates the drawn OTA and bias as extracted.
+The timed model of the ladder (model/) takes the OTA's gain, peak currents and settling and every capacitor
+from its own block runs at each corner; the control logic has a self-checking bench and goes through the stock
+OpenROAD flow (flow/). doc/datasheet.md describes the design and gives every row with its source. What is not
+met yet stands in signoff/pending.
 
 ## Block diagram
 
@@ -152,12 +149,17 @@ failed stands in signoff/pending, which lists every row, part and planted fault 
 its reason; CI prints it. The project writes no check of its own for what signoff checks.
 
 Planted faults (patches that signoff applies to a copy; each must fail a check that passes without it):
-tests/faults/no_startup.patch removes the bias cell's start-up device (caught by the startup row) and
-tests/faults/ota_ring_ntap.patch draws the OTA's nmos ring with the n-tap types in its layout script (caught by
-the own LU.b row, latchup_ties).
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| tests/faults/no_startup.patch | the bias cell's start-up device left out (schematic and layout) | startup |
+| tests/faults/bias_replica_source.patch | the output-cascode replica's source on vss in cunsc_bias, R_o hanging (schematic and layout) | gain_1k (model) |
+| tests/faults/ota_ring_ntap.patch | the OTA's nmos ring drawn with n-taps | latchup_ties (own LU.b) |
+| tests/faults/ctrl_count7.patch | the reset count's decode drops q[1], so READY sets after 7 edges | logic_bench |
 
 The project needs, on the machine: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk`), tclsh 8.6
-with tcllib (tcltest), Icarus Verilog, Yosys, Magic and Netgen, KLayout's Python module, and `signoff`.
+with tcllib (tcltest), Icarus Verilog 13, Yosys, Magic and Netgen, KLayout's Python module, OpenROAD with the
+flow scripts under `$FLOW_HOME` (`/opt/orfs/flow`), and `signoff`.
 `.ci/run` installs what is missing from Debian's packages (the klayout module from PyPI) and fails when
 signoff or the kit is missing.
 
@@ -169,7 +171,8 @@ signoff or the kit is missing.
                 # signoff/cunsc_ota.toml, signoff/cunsc_bias.toml and signoff/cunsc.toml
 
 `make help` lists the other targets, among them the recorded runs kept outside CI (`make powerup`,
-`make fullstep`, `make stab-allowance`). The crossings run through `signoff sim benches/crossings.toml BENCH
+`make fullstep`, `make stab-allowance`, `make thd-full`, `make psrr-full`), the model at one corner (`make model`)
+and the logic's flow (`make flow`). The crossings run through `signoff sim benches/crossings.toml BENCH
 --corner NAME` (doc/runs.md).
 
 ## Layout of the repository
@@ -182,6 +185,7 @@ signoff or the kit is missing.
 | benches/ | ngspice decks and command benches; `wf_common.inc` is the whole-filter harness, `ctrl_cosim.*` the logic in Icarus |
 | layout/ | Magic Tcl scripts of the drawn cells (cunsc_ota, cunsc_bias, cunsc_tg); `gds_post.py`, which adds the layers Magic leaves out of their GDS; `png.py`, which renders doc/*_layout.png; `reduce_extracted.py`, which reduces Magic's extraction of the OTA and bias for signoff/cunsc.toml (fingers merged, couplings under 1 fF to vss, resistor chains joined; tests/reduce.test) |
 | meas/ | the benches' own measurement scripts (Tcl), tested by tests/meas.test and tests/chain.test; `rules.py`, the own LU.b and wide-line spacing checks on the built layouts (KLayout's Python), tested by tests/rules.test on the small layouts in tests/cases/rules/ |
-| model/ | generated: capacitor values, the ideal ladder's step response and natural modes |
+| model/ | the timed model of the ladder (cunsc_ladder.sv) and its testbench, hand-written; generated by capgen: capacitor values, branches and loads (cunsc_caps.svh), the ideal ladder's step response and natural modes |
+| flow/ | the control logic through the stock ORFS flow: config.mk, the SDC, run.sh and the report reader figures.tcl |
 | signoff/ | the locked limits (copies), the configurations (cunsc, cunsc_ota, cunsc_bias), the pending list |
-| doc/ | design_review.rst (the review's table), failures.md (design failures, cause and fix), runs.md (recorded runs), the layout plots |
+| doc/ | datasheet.md, design_review.rst (the review's table), failures.md (design failures, cause and fix), runs.md (recorded runs), the plots and plots.py, which draws response.png and step.png from named runs |

@@ -327,3 +327,35 @@ Short notes, newest knowledge kept; each says what was seen, its cause and what 
   figures of wfbench.tcl and step.tcl (::wf::cost_lines) that divides in floating point, with a known answer
   of 2.50 that the integer division fails. The "iterations a point" in doc/runs.md before this are whole
   parts.
+
+## Logic bench and flow
+
+- The first logic fault to plant (the clock gate's enable from the first synchroniser stage) could not be
+  built: syn/gates2spice.tcl rejects a synthesised netlist with an `assign` or a constant on a cell pin, which
+  that slip and a synchronous-reset slip both give. The planted fault is a count of 7 (the decode drops q[1]),
+  which the bench catches in 600 of its checks. The older directed bench had missed the first-stage slip (73
+  passed); the self-checking bench with its reference model catches it.
+- With Icarus 12 (/usr/bin/iverilog) the kit's sg13g2_lgcp_1 model gives clk_run = X and the old directed
+  bench crashed vvp with an assertion. Icarus 13 (/usr/local/bin, first on PATH here) is what the benches use;
+  under 12 the bench reports 602 failures rather than a pass.
+- The stock ORFS flow stopped at the power grid (PDN-0185: too little width for the TopMetal1 and TopMetal2
+  straps) with a core sized from utilisation, about 39 um for cunsc_ctrl. Cause: the platform's grid needs a
+  core about 54 um wide. Fix: an explicit DIE_AREA of 96 x 96 um and CORE_AREA in flow/config.mk.
+
+## Timed model
+
+- Icarus rejected the first model: unpacked array parameters ('sorry'), a task named `solve` (an
+  SV keyword), and a string `case` (wrong compares at run time); an automatic task with string locals crashed
+  vvp. Fix: design/capgen.tcl writes the branches and the per-case loads into model/cunsc_caps.svh as tasks,
+  the model builds its connection tables once when it reads its parameters (a static task), and the parameter
+  file takes capacitors by index (ci K, cb BRANCH).
+- The first model ran at 3.4 ms a sample in Icarus (10 s for 3,072 samples): every phase scanned all 15
+  branches through function calls. Fix: per integrator and phase connection lists built once, two passes of
+  the gain iteration, and 1,024 tone samples with the ladder's modes in the fit; about 3 s a run now.
+- The model's block runs took 44 s at slow: the steps deck ran at reltol 1e-5 with a 2 ns maximum step over
+  7 us. At the header's reltol with 5 ns over 5 us it takes 14 s; the model's figures at tt are unchanged to
+  their printed digits (gain_1k -0.079 dB, atten_4k2 45.935 dB, ripple 0.1782 dB).
+- The gain run stopped the model bench when the OTA's output missed a level by 5 mV, as the range bench does.
+  Under the planted bias fault the output cannot reach AGND - 1.2 V, and the bench gave no figure at all.
+  Fix: the gain run keeps the levels the output reached and the gains there (meas/model.tcl, gain_table), so
+  an OTA with a short range shows as a model with a short range.
