@@ -22,17 +22,23 @@ namespace eval ::mdl {
 
 # ---- BLOCK DECKS ----
 
-proc ::mdl::gain_body {} {
-    variable levels
-    lassign $levels first step n
-    return [string map [list @N@ $n @FIRST@ $first @STEP@ $step] {
+# the capacitors and loads, ideal supplies, AGND through 100 Ohm and one bias cell, as on the OTA's block benches
+proc ::mdl::supplies {} {
+    return [string trimright {
 .include $ROOT/spice/cunsc_caps.sp
 .include $ROOT/spice/cunsc_loads.sp
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
 Vag agsrc 0 {vdd/2}
 Rag agsrc agnd 100
-Xb vdd 0 vbn vbp vcn vcp vcno bias_ok bias_ok_lv vddd cunsc_bias
+Xb vdd 0 vbn vbp vcn vcp vcno bias_ok bias_ok_lv vddd cunsc_bias}]
+}
+
+proc ::mdl::gain_body {} {
+    variable levels
+    lassign $levels first step n
+    return [string map [list @SUPPLIES@ [supplies] @N@ $n @FIRST@ $first @STEP@ $step] {
+@SUPPLIES@
 Vin inp agnd 0 ac 1
 Xo inp vg out vdd 0 vbn vbp vcn vcp vcno cunsc_ota
 Xl vg out agnd agnd vdd 0 cunsc_load_heavy
@@ -87,14 +93,8 @@ proc ::mdl::steps_body {} {
         }
     }
     set outs [join [lmap {k load dv} $cases {string cat "v(out$k)"}] " "]
-    return [string map [list @DUT@ [join $lines \n] @OUTS@ $outs @TEND@ $t_end] {
-.include $ROOT/spice/cunsc_caps.sp
-.include $ROOT/spice/cunsc_loads.sp
-Vdd vdd 0 {vdd}
-Vddd vddd 0 {vddd}
-Vag agsrc 0 {vdd/2}
-Rag agsrc agnd 100
-Xb vdd 0 vbn vbp vcn vcp vcno bias_ok bias_ok_lv vddd cunsc_bias
+    return [string map [list @SUPPLIES@ [supplies] @DUT@ [join $lines \n] @OUTS@ $outs @TEND@ $t_end] {
+@SUPPLIES@
 * each OTA in its integrating load; a bench switch across its integrating capacitor until 0.9 us sets the
 * virtual ground's level, as the integrator's reset does
 @DUT@

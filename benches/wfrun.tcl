@@ -40,15 +40,15 @@ proc ::wf::spiceinit {dir} {
 # transistors: 5e-14, about 490 for 720 (drawn core: -0.0885 / 45.931 dB; schematic core at 1e-13: -0.0887 /
 # 45.929); 1e-13 ran on the schematic core but stopped at 0.3 us in the supply ramp with the drawn core, and
 # 2e-13 gave 45.870 dB there (doc/runs.md).
-# With slow transistors the cosim runs stopped under 1e-13 at either reltol, so they keep the default
-# (doc/failures.md).
+# Slow transistors: 3e-14 with reltol 3e-5, about 800 for 1,070 with the drawn core; 1e-13 stopped at either
+# reltol, and 5e-14 stopped the step bench's run with the step twice (doc/runs.md).
 namespace eval ::wf {
     variable forms {gates cosim}
     variable options {gates "rshunt=1e12 klu reltol=1e-5 trtol=50 chgtol=1e-13" cosim "rshunt=1e12 klu"}
     variable ramp {gates 0 cosim 1}
     variable cosim_xtrtol 7
     # cosim settings by process: chgtol on the .option line, reltol in .control before the tran line
-    variable cosim_by_process {ff {chgtol 5e-14} tt {chgtol 1e-13 reltol 3e-5} ss {reltol 3e-5}}
+    variable cosim_by_process {ff {chgtol 5e-14} tt {chgtol 1e-13 reltol 3e-5} ss {chgtol 3e-14 reltol 3e-5}}
 }
 
 # the cosim setting KEY for PROCESS, or "" where the header's value stands

@@ -83,7 +83,7 @@ test form-1b {slow and typical transistors take the tighter reltol in the cosim 
         [::wf::for_form "tran 20n 1m 0 60n" cosim tt]
 } -result [list "  set xtrtol=7\n  option reltol=3e-5\n  tran 20n 1m 0 60n uic" "set xtrtol=7\ntran 20n 1m 0 60n uic" \
                "set xtrtol=7\noption reltol=3e-5\ntran 20n 1m 0 60n uic"]
-test form-3 {chgtol 1e-13 in the gates form and the cosim form at tt, 5e-14 at ff, the default at ss} -body {
+test form-3 {chgtol 1e-13 in the gates form and the cosim form at tt, 5e-14 at ff, 3e-14 at ss} -body {
     set ::env(PDK_ROOT) [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     set d [::tcltest::makeDirectory chgtol]
     set out {}
@@ -93,7 +93,7 @@ test form-3 {chgtol 1e-13 in the gates form and the cosim form at tt, 5e-14 at f
     }
     set out
 } -result [list ".option rshunt=1e12 klu reltol=1e-5 trtol=50 chgtol=1e-13" ".option rshunt=1e12 klu chgtol=5e-14" \
-               ".option rshunt=1e12 klu chgtol=1e-13" ".option rshunt=1e12 klu"]
+               ".option rshunt=1e12 klu chgtol=1e-13" ".option rshunt=1e12 klu chgtol=3e-14"]
 test nice-1 {thd at tt and the tone at slow keep normal priority; the same names at the other's process, step and
         psrr take nice 5} -body {
     list [::wf::niceness thd tt] [::wf::niceness tone ss] [::wf::niceness thd ss] [::wf::niceness tone tt] \
