@@ -2,8 +2,8 @@
 
     python3 doc/plots.py MODEL_RUN STEP_RUN
 
-MODEL_RUN: the model bench's run folder (build/signoff/cunsc.sim.model/spec/model), with one folder per corner
-holding model_impulse.txt. STEP_RUN: a step bench's corner folder (build/signoff/cunsc.sim.step/spec/step/fast),
+MODEL_RUN: the model bench's run folder (build/signoff/cunsc/spec/model), with one folder per corner holding
+model_impulse.txt. STEP_RUN: a step bench's corner folder (build/signoff/cunsc/spec/step/fast),
 with step_with.dat, step_without.dat and model_step.txt. The transistor tone points are typed in below with
 the run that made them.
 """
@@ -23,8 +23,8 @@ T_STEP = 18.25 * TCLK   # the step bench's launch time
 GUARD = 5e-9
 
 # whole filter on transistors, drawn core extracted (tone bench): corner -> (gain_1k_db, atten_4k2_db)
-TONE_POINTS = {"tt": (-0.0855, 45.94), "slow": (-0.0807, 45.69), "fast": (-0.0885, 45.93)}
-TONE_RUN = "signoff run of signoff/cunsc.toml, clean-clone CI run of d06c2a3"
+TONE_POINTS = {"tt": (-0.0855, 45.939), "slow": (-0.0769, 45.508), "fast": (-0.0885, 45.931)}
+TONE_RUN = "signoff run of signoff/cunsc.toml, clean-clone CI run of ed851cb"
 
 COLOURS = {"tt": "tab:blue", "slow": "tab:green", "fast": "tab:red"}
 

@@ -36,52 +36,41 @@ READY◄──│ (kit cells)│ rst ───►│cunsc_ls│─rst_hv──�
 
 ## Results
 
-Whole-filter figures come from the whole circuit on transistors through the plan's source impedances and with
-the next stage as load; the control logic runs as its synthesised gate netlist in Icarus (XSPICE d_cosim) in
-every whole-filter bench but power, where it runs as the kit cells' transistors. "Extracted" is the drawn OTA
-and bias as extracted, the switches, level shifters and clock generator as schematics (signoff/cunsc.toml, on
-Magic's extraction reduced by layout/reduce_extracted.py); "full extraction" is signoff/cunsc_ota.toml and
-signoff/cunsc_bias.toml, on Magic's extraction as it is; "schematic" is every block as its schematic. Unless a
-row names another run, the extracted and full-extraction figures are from `signoff run` on each configuration
-in `.ci/run`'s clean-clone run of 2026-12-25 on commit d06c2a3 (the runs of b23bae8 and 1ae4f1e gave the
-same figures), and the schematic figures from the one on commit 7a04f4a (build/signoff/NAME/spec/table.md of
-each run). Margins are to the limit, at the worst corner.
+doc/datasheet.md gives every row with its figure, limit, margin, corner and source, the curves and the
+circuit description. The figures below are from `signoff run` on each configuration in `.ci/run`'s clean-clone
+run of 2026-12-25 on commit ed851cb (build/signoff/NAME/spec/table.md of that run). "Model" is the timed model
+of the ladder with the OTA and capacitor figures of its own block runs at the corner; "extracted" is the drawn
+OTA and bias as extracted (Magic's extraction reduced by layout/reduce_extracted.py in signoff/cunsc.toml),
+the switches, level shifters and clock generator as schematics; "full extraction" is signoff/cunsc_ota.toml
+and signoff/cunsc_bias.toml on Magic's extraction as it is. Whole-filter runs take the control logic as its
+gate netlist in Icarus, except power, where it runs as the kit cells' transistors. Margins are to the limit at
+the worst corner.
 
-| row | limit | extracted (worst corner; margin) | schematic (7a04f4a) | status |
-|---|---|---|---|---|
-| tr_gain_1k, tr_gain_1k_tt (tone) | -0.3 to 0.3 dB | -0.0885 dB (fast; 0.21); tt -0.0855, slow -0.0807 | -0.0887 (fast); tt -0.0851, slow -0.0758 | met at every corner |
-| tr_atten_4k2, tr_atten_4k2_tt (tone) | >= 34 dB | 45.69 dB (slow; 11.7); tt 45.94, fast 45.93 | 45.76 (slow); tt 45.93, fast 45.93 | met at every corner |
-| step_match (against capgen's ideal ladder) | <= 5 mV | 1.063 mV (fast; 3.94); tt 0.720, slow 0.681 | 1.109 (fast); tt 0.730, slow 0.689 | met at every corner |
-| psrr (stretch, tt, 226 cycles) | >= 45 dB | 57.8 dB (12.8) | 57.6 | printed |
-| thd (stretch, tt, 322 cycles) | <= -60 dB | -66.3 dB (6.3) | -66.0 | printed |
-| power (tt, logic as transistors) | <= 1.5 mW | 1.017 mW (0.48) | 1.031 | met |
-| peak_ratio | >= 3 | 4.14 (fast; 1.14); full extraction 4.14 | 4.11 (fast) | met |
-| settle (slow, heaviest load) | <= 1.0 us | 0.838 us (0.162); full extraction 0.848 | 0.842 | met |
-| stability | >= 60 deg | 62.4 deg (fast; 2.4); full extraction 62.0 | 68.3 (fast, with the layout allowance) | met |
-| pole_ratio (node poles over crossover) | >= 4 | 4.46 (fast; 0.46); full extraction 4.47 | 5.29 (fast, with the allowance) | met |
-| noise (estimate: .noise of the OTAs plus folded kT/C, 85 C) | <= 220 uV rms | 188.9 uV rms (slow; 31.1); full extraction 188.8 | 189.9 (slow) | met |
-| startup (1 us and 1 ms ramps) | <= 50 us | 4.73 us (slow; 45.3); full extraction 4.91 | 4.85 (slow) | met |
-| line_sensitivity (bias current, 2.7 to 3.6 V) | <= 3 %/V | 0.207 %/V (fast; 2.79) | | met |
-| range_gain_low, _high, _inner (OTA DC gain at AGND -1.1, +1.1 V; over +-0.9 V) | >= 60, 60, 66 dB | 72.2, 63.7, 67.6 dB (fast each; 12.2, 3.7, 1.6) | 71.7, 63.4, 67.3 (slow, fast, fast) | met |
-| mismatch, 20 samples: stability, pole ratio, peak ratio (fast), settle (slow), startup (tt) | as the rows | 61.0 deg, 4.23, 3.96, 0.924 us, 3.17 us (worst of 20 each; margins 1.0 deg, 0.23, 0.96, 0.076 us, 46.8 us) | 66.8, 4.93, 3.93, 0.909 (startup: 6 of 20 stopped) | met |
-| latchup_ties, latchup_tie_distance (own LU.b: N+ outside a well within 20 um of a substrate tie) | 0 pieces; <= 20 um | 0; 11.72 um (OTA), 5.44 um (bias) | | met (layout) |
-| wide_line_space (own: Metal1 0.22 um, Metal2-5 0.24 um, 0.6 um past 10 um, TopMetal2 5 um) | 0 places | 0 (OTA, switch, bias) | | met (layout) |
-| ctrl rows (logic as transistors, ideal supplies): reset cycles, asynchronous reset, VDD missing | 8; <= 1000 ns; <= 0.1 V | (no drawn block in this bench) | tt 8, 0.7 ns, 11 mV; fast 8, 0.5 ns, 16 mV; slow stops | pending (slow) |
-| clock chain (logic as transistors, whole-filter supplies): reset cycles, non-overlap, lead | 8; 15-80 ns; >= 5 ns | tt: 8, 23.7 ns, 10.2 ns; fast: 8, 21.9 ns, 9.4 ns; slow stops (17.58 us) | the same at tt and fast; slow stops | pending (slow) |
-| model rows (gain_1k, atten_4k2, stopband, ripple), logic_bench, slack and route rows | | not built yet | | pending |
+| row | limit | figure (worst corner; margin) | other corners | source | status |
+|---|---|---|---|---|---|
+| gain_1k, atten_4k2, stopband | -0.3 to 0.3 dB; >= 34; >= 34 dB | -0.0824 dB, 45.927 dB, 35.878 dB (fast; 0.218, 11.9, 1.88) | tt -0.0790, 45.935, 35.879; slow -0.0792, 45.966, 35.879 | model | met |
+| ripple (30 samples) | <= 0.3 dB | 0.1865 dB (sample 17; 0.114) | nominal 0.1782 | model | met |
+| step_match (against the timed model) | <= 5 mV | 0.553 mV (fast; 4.45) | tt 0.459, slow 0.400 | extracted | met |
+| tr_gain_1k, tr_atten_4k2 | -0.3 to 0.3 dB; >= 34 dB | -0.0885 dB (fast; 0.212); 45.508 dB (slow; 11.5) | tt -0.0855, 45.939; slow -0.0769; fast 45.931 | extracted | met |
+| psrr, thd (stretch, tt) | >= 45 dB; <= -60 dB | 57.76 dB; -66.29 dB | | extracted | printed |
+| power (tt, logic as transistors) | <= 1.5 mW | 1.017 mW (0.48) | | extracted | met |
+| settle (slow), peak_ratio, stability, pole_ratio | <= 1.0 us; >= 3; >= 60 deg; >= 4 | 0.848 us; 4.14; 62.0 deg; 4.47 (fast) | | full extraction | met |
+| noise (estimate, 85 C) | <= 220 uV rms | 188.8 uV rms (slow; 31.2) | | full extraction | met |
+| startup; line_sensitivity | <= 50 us; <= 3 %/V | 4.91 us (slow); 0.207 %/V (fast) | | full extraction; extracted | met |
+| range_gain_low, _high, _inner | >= 60, 60, 66 dB | 72.2, 63.7, 67.6 dB (fast each) | | extracted | met |
+| mismatch, 20 samples: stability, pole ratio, peak ratio (fast), settle (slow), startup (tt) | as the rows | 61.0 deg, 4.23, 3.96, 0.924 us, 3.17 us | | extracted | met |
+| latchup_ties, latchup_tie_distance, wide_line_space (own rules) | 0; <= 20 um; 0 | 0; 11.72 um (OTA), 5.44 um (bias); 0 | | layout | met |
+| switch, level shifter, clock generator, bias_ok rows | see table.md | every corner | | schematic | met |
+| logic_bench | 0 | 0 (302 checks each on the RTL and the gate netlist) | | Icarus | met |
+| setup_slack, hold_slack, route_violations | >= 0 ns; >= 0 ns; 0 | 3123.4 ns; 0.108 ns; 0 | | ORFS flow | met |
+| ctrl and clock-chain rows (logic as transistors) | | tt and fast as before (8 edges, 23.7 ns, 10.2 ns) | slow stops | schematic | pending |
 
-On the whole filter the drawn core moves gain_1k by at most 0.005 dB and atten_4k2 by 0.08 dB (slow) from the
-schematics. The reduced extraction reads the OTA's block rows within 0.4 deg of phase margin (62.4 against
-62.0, so the full extraction is the sign-off figure), 0.013 in pole ratio and 0.01 us in settling of Magic's
-full extraction.
+The routed control logic (flow/, `make flow`) has 35 cells on a 96 x 96 um die with a core of 60.48 x 56.70 um
+(3,429 um^2).
 
-Block rows that are the project's own (bias line sensitivity on the extracted bias; switch on-resistance, level
-shifter, clock generator on their schematics) are met at every corner, the control logic's at tt and fast;
-build/signoff/cunsc/spec/table.md lists them. The two logic forms agree within 0.002 dB on gain_1k and 0.019 dB
-on atten_4k2 at tt (doc/runs.md, the transistor form with the reset count of 32 against the Icarus form with
-8). The whole filter's figures moved with the output-stage change of 2026-12-25 (doc/runs.md): psrr from 63.8
-to 58.0 dB and step_match at fast from 0.64 to 1.11 mV, both within their limits; the solver settings at tt
-move psrr and thd by 0.36 and 0.86 dB more (doc/runs.md).
+The model and the transistors agree within 0.007 dB on gain_1k at every corner and within 0.005 dB on
+atten_4k2 at tt and fast. At slow they differ by 0.46 dB on atten_4k2 (45.966 against 45.508 dB), of which
+0.17 dB is the slow runs' solver setting (doc/runs.md: a reference run at reltol 1e-5 reads 45.682 dB).
 
 The OTA's output offset, estimated from 200 input-offset samples at tt (sigma 2.2 mV) through the ladder's DC
 gains from each OTA to OUT (-3.84, -1.74, +2.93, -1.33, -1.51, from capgen's charge equations), has a mean of
@@ -90,53 +79,34 @@ CI from the stab bench's offset samples, on the OTA as it was before the output-
 
 ### CPU cost
 
-One ngspice thread a run. The clean-clone CI runs have used machines of 8 cores: up to commit d06c2a3 the
-machine of earlier sessions ("first" below; its processor was not recorded, nor whether each run had the
-same one), and from commit b23bae8 an AMD EPYC of family 23 at 2.0 GHz under KVM, which runs a lone ngspice
-about 1.8 times as slowly. There the tone deck at tt, alone on an otherwise
-idle machine, took 5.73 s a clock cycle (1,110 s for 193.6 cycles, 599.5 timepoints and 4.6 iterations a
-timepoint, the drawn core extracted; a copy of the deck of CI's run of b23bae8), against 3.02 s on the first
-machine with the schematics, where the drawn core costs 5.6 % more a timepoint (doc/runs.md). The control
-logic's reset count is 8 clock cycles, which every whole-filter run pays once (READY about 11 cycles in).
+One ngspice thread a run. `.ci/run` on a clean clone of ed851cb (empty HOME, 8 cores of an AMD EPYC of family
+23, model 49, at 2.25 GHz under KVM) took 28.7 minutes and 193.2 CPU-minutes (user + system of all its
+processes). For its first five minutes one more ngspice run (the slow-corner reference of doc/runs.md) shared
+the machine. Seconds of wall time a simulated clock cycle as the benches print them, all whole-filter runs
+started together beside the block benches:
 
-Seconds of wall time a simulated clock cycle as the benches print them (`*_s_per_cycle`), with all
-whole-filter runs started together on 8 cores beside the block benches, so a lone run is faster:
-
-| bench | logic | clock cycles | runs in CI | first machine, d06c2a3 | 2.0 GHz machine, 1ae4f1e | timepoints a cycle |
-|---|---|---|---|---|---|---|
-| tone | Icarus | 194 | 3 | tt 8.31, slow 7.38, fast 7.68 | tt 15.6, slow 15.7, fast 14.7 | tt 599.5, slow 1,058, fast 491.7 |
-| step | Icarus | 120 | 6 | tt 10.8, slow 13.7, fast 9.69 | tt 20.6, slow 25.7, fast 18.6 | tt 604.6, slow 1,072, fast 495.8 |
-| psrr | Icarus | 226 | 1 | 7.50 | 14.1 | 573.7 |
-| thd | Icarus | 322 | 1 | 4.72 | 9.47 | 620.6 |
-| power | transistors | 32 | 1 | 25.3 | 45.3 | 413.8 |
-
-The step figures are those of the run with the step. Thd and the tone at slow run at normal priority, the
-others at nice 5. The timepoints are the same on both machines (ngspice gives the same run for the same deck).
+| bench | logic | clock cycles | runs | tt | slow | fast | timepoints a cycle (tt, slow, fast) |
+|---|---|---|---|---|---|---|---|
+| tone | Icarus | 194 | 3 | 7.95 | 6.28 | 7.35 | 599.5, 800.2, 491.7 |
+| step | Icarus | 120 | 6 | 10.6 | 11.5 | 9.84 | 604.6, 808.0, 495.8 |
+| psrr | Icarus | 226 | 1 | 7.27 | | | 573.7 |
+| thd | Icarus | 322 | 1 | 4.72 | | | 620.6 |
+| power | transistors | 32 | 1 | 25.7 | | | 413.8 |
 
 The solver settings differ by corner (benches/wfrun.tcl), each the loosest that ran: with fast transistors
-reltol 1e-4 and chgtol 5e-14, with typical ones 3e-5 and chgtol 1e-13, with slow ones 3e-5 and the default
-chgtol 1e-14; the power run (logic as transistors) takes reltol 1e-5 and chgtol 1e-13. The looser chgtol moves
-the tone and step figures by at most 0.02 dB and 0.01 mV, psrr by 0.36 dB and thd by 0.86 dB (doc/failures.md,
-doc/runs.md). The aim of 3 s a cycle at tt on one idle core is missed: 3.02 s with the schematics on the first
-machine, 5.73 s with the drawn core on the second.
+reltol 1e-4 and chgtol 5e-14, with typical ones 3e-5 and 1e-13, with slow ones 3e-5 and 3e-14 (since ed851cb;
+1,070 timepoints a cycle before at the default chgtol); the power run takes reltol 1e-5 and chgtol 1e-13.
 
 | commit | machine | wall | CPU (user + system) | verdicts |
 |---|---|---|---|---|
-| 45526ae | first | 36.4 min | 218 min | cunsc FAIL (doc/failures.md) |
-| f937284 | first | 32.6 min | 199.2 min | cunsc OPEN |
-| 7a04f4a | first | 28.1 min | 168.1 min | cunsc OPEN |
-| d06c2a3 | first | 29.2 min | 196.7 min | cunsc OPEN (drawn core extracted in every bench) |
-| b23bae8 | 2.0 GHz | 64.7 min | 458.9 min | cunsc_ota FAIL: its stab run at slow had not ended after 30 minutes; cunsc OPEN |
-| 1ae4f1e | 2.0 GHz | 54.6 min | 394.4 min | cunsc_ota PASS, cunsc_bias PASS, cunsc OPEN |
-| 847d033 | 2.0 GHz | 61.0 min | 432.2 min | cunsc_ota PASS, cunsc_bias PASS, cunsc OPEN (the decks of 1ae4f1e) |
-| 1f047e0 | 2.0 GHz | 59.6 min | 423.7 min | cunsc_ota PASS, cunsc_bias PASS, cunsc OPEN (::wf::cost_lines) |
+| d06c2a3 | first | 29.2 min | 196.7 min | cunsc OPEN |
+| 1f047e0 | 2.0 GHz | 59.6 min | 423.7 min | cunsc_ota PASS, cunsc_bias PASS, cunsc OPEN |
+| ed851cb | 2.25 GHz (this session's) | 28.7 min | 193.2 min | cunsc_ota PASS, cunsc_bias PASS, cunsc OPEN (model, logic and flow benches added) |
 
-`.ci/run` on a clean clone (git clone, empty HOME; doc/runs.md says what shared the machine) meets the limit of
-40 minutes on 8 cores and the aim of 200 CPU-minutes on the first machine and misses both on the second, by 1.4
-to 1.5 and 2.0 to 2.2 times (commits 1ae4f1e and 847d033, the same decks); CI's own limit of 120 minutes holds
-there with about an hour to spare, but on a 2-core machine of that speed CI would not end inside it. The run of
-b23bae8 took 64.7 minutes and failed on a time-out of cunsc_ota's stab bench, since raised (doc/failures.md).
-Psrr and the tone at slow end last. This stays open in signoff/pending (ci_time); doc/runs.md has the runs.
+The per-cycle figures of ed851cb match those of the first machine (tone at tt 7.95 against 8.31 s a cycle)
+and not the 2.0 GHz machine's (15.6). On a machine of that speed CI would take about 55 minutes (an estimate:
+28.7 minutes times the ratio of the per-cycle figures, about 1.9); doc/runs.md
+keeps every run.
 
 ## Set-up and use
 

@@ -53,31 +53,29 @@ The corners of sign-off are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives w
 
 Margins are to the limit at the worst corner. Runs:
 
-- CI: `signoff run` in `.ci/run`'s clean-clone run of 2026-12-25 on commit d06c2a3 (the runs of b23bae8, 1ae4f1e
-  and 1f047e0 gave the same figures);
-- S: `signoff sim signoff/cunsc.toml BENCH` in this repository on 2026-12-25 (model with `--samples` at its
-  default, step at fast, logic, flow);
+- CI: `signoff run` on each configuration in `.ci/run`'s clean-clone run of 2026-12-25 on commit ed851cb
+  (build/signoff/NAME/spec/table.md and values.csv of that run);
 - R: a recorded run outside CI (doc/runs.md).
 
 | Row | Limit | Figure (worst corner) | Margin | Other corners | Source | Run |
 |---|---|---|---|---|---|---|
-| gain_1k | -0.3 to 0.3 dB | -0.0824 dB (fast) | 0.218 dB | tt -0.0790, slow -0.0792 | model | S |
-| atten_4k2 | >= 34 dB | 45.927 dB (fast) | 11.9 dB | tt 45.935, slow 45.966 | model | S |
-| stopband (4.2 to 128 kHz) | >= 34 dB | 35.878 dB (fast), at 10.93 kHz | 1.88 dB | tt 35.879, slow 35.879 | model | S |
-| ripple (0 to 3.2 kHz, 30 mismatch samples) | <= 0.3 dB | 0.1865 dB (sample 17) | 0.114 dB | nominal 0.1782 | model | S |
-| step_match (against the timed model) | <= 5 mV | 0.553 mV (fast) | 4.45 mV | | extracted | S |
-| tr_gain_1k | -0.3 to 0.3 dB | -0.0885 dB (fast) | 0.212 dB | tt -0.0855, slow -0.0807 | extracted | CI |
-| tr_atten_4k2 | >= 34 dB | 45.69 dB (slow) | 11.7 dB | tt 45.94, fast 45.93 | extracted | CI |
+| gain_1k | -0.3 to 0.3 dB | -0.0824 dB (fast) | 0.218 dB | tt -0.0790, slow -0.0792 | model | CI |
+| atten_4k2 | >= 34 dB | 45.927 dB (fast) | 11.9 dB | tt 45.935, slow 45.966 | model | CI |
+| stopband (4.2 to 128 kHz) | >= 34 dB | 35.878 dB (fast), at 10.93 kHz | 1.88 dB | tt 35.879, slow 35.879 | model | CI |
+| ripple (0 to 3.2 kHz, 30 mismatch samples) | <= 0.3 dB | 0.1865 dB (sample 17) | 0.114 dB | nominal 0.1782 | model | CI |
+| step_match (against the timed model) | <= 5 mV | 0.553 mV (fast) | 4.45 mV | tt 0.459, slow 0.400 | extracted | CI |
+| tr_gain_1k | -0.3 to 0.3 dB | -0.0885 dB (fast) | 0.212 dB | tt -0.0855, slow -0.0769 | extracted | CI |
+| tr_atten_4k2 | >= 34 dB | 45.51 dB (slow) | 11.5 dB | tt 45.94, fast 45.93 | extracted | CI |
 | power (tt) | <= 1.5 mW | 1.017 mW | 0.48 mW | | extracted, logic as transistors | CI |
 | noise (85 C, estimate) | <= 220 uV rms | 188.8 uV rms (slow) | 31.2 uV | | full extraction | CI |
 | settle (slow, heaviest load) | <= 1.0 us | 0.848 us | 0.152 us | | full extraction | CI |
 | peak_ratio | >= 3 | 4.14 (fast) | 1.14 | | full extraction | CI |
 | stability | >= 60 deg | 62.0 deg (fast) | 2.0 deg | | full extraction | CI |
-| startup | <= 50 us | 4.91 us (slow) | 45.1 us | | full extraction | CI |
-| logic_bench | 0 failures | 0 (302 checks each on the RTL and the gate netlist) | | | Icarus | S |
-| setup_slack (slow and fast Liberty, 5 % derate) | >= 0 ns | 3123.4 ns | | | ORFS flow | S |
-| hold_slack | >= 0 ns | 0.108 ns (fast) | | | ORFS flow | S |
-| route_violations | 0 | 0 | | | ORFS flow | S |
+| startup | <= 50 us | 4.91 us (slow) | 45.1 us | tt 2.97, fast 3.51 | full extraction | CI |
+| logic_bench | 0 failures | 0 (302 checks each on the RTL and the gate netlist) | | | Icarus | CI |
+| setup_slack (slow and fast Liberty, 5 % derate) | >= 0 ns | 3123.4 ns | | | ORFS flow | CI |
+| hold_slack | >= 0 ns | 0.108 ns (fast) | | | ORFS flow | CI |
+| route_violations | 0 | 0 | | | ORFS flow | CI |
 | psrr (stretch, tt) | >= 45 dB | 57.8 dB | 12.8 dB | | extracted | CI |
 | thd (stretch, tt, 0.8 V peak) | <= -60 dB | -66.3 dB | 6.3 dB | | extracted | CI |
 
@@ -92,23 +90,24 @@ change of 2026-12-25; doc/runs.md).
 
 ![Frequency response](response.png)
 
-The curves are the model's response at each corner, from the impulse response of the model bench's run (S).
-The points are the transistor tone bench's gain at 1 kHz and its gain at 4.2 kHz (extracted, CI). The model
-and the transistors agree within 0.01 dB on gain_1k at every corner (model -0.0790, -0.0792, -0.0824 dB
-against -0.0855, -0.0807, -0.0885 dB at tt, slow and fast) and within 0.3 dB on atten_4k2 (45.935, 45.966,
-45.927 dB against 45.94, 45.69, 45.93 dB). At 4.2 kHz the response is 50 Hz below the first transmission zero
-and falls quickly, so the attenuation there moves most with any error. The smallest stopband attenuation,
-35.88 dB, lies near 10.9 kHz.
+The curves are the model's response at each corner, from the impulse response of the model bench's runs in
+CI. The points are the transistor tone bench's gain at 1 kHz and its gain at 4.2 kHz (extracted, CI). The
+model and the transistors agree within 0.007 dB on gain_1k at every corner (model -0.0790, -0.0792, -0.0824 dB
+against -0.0855, -0.0769, -0.0885 dB at tt, slow and fast). On atten_4k2 they agree within 0.005 dB at tt and
+fast (45.935 and 45.927 dB against 45.939 and 45.931 dB) and differ by 0.46 dB at slow (45.966 against 45.508
+dB). About 0.17 dB of that is the slow runs' solver setting: a reference run at reltol 1e-5 reads 45.682 dB
+(doc/runs.md). At 4.2 kHz the response is 50 Hz below the first transmission zero and falls quickly, so the
+attenuation there moves most with any error. The smallest stopband attenuation, 35.88 dB, lies near 10.9 kHz.
 
 ## Step response
 
 ![Step response](step.png)
 
-The step bench (S, fast, extracted) runs the whole filter twice, with and without a 0.5 V input step launched
-after READY, and compares the difference with the timed model's response to the same step at the same corner.
-The largest difference over 100 samples is 0.553 mV (step_match). Against capgen's ideal ladder the same
-transistor response read 1.063 mV (CI), so the model's finite gain and settling account for about half of the
-difference.
+The step bench (CI, fast, extracted) runs the whole filter twice, with and without a 0.5 V input step
+launched after READY, and compares the difference with the timed model's response to the same step at the same
+corner. The largest difference over 100 samples is 0.553 mV at fast (step_match; 0.459 mV at tt, 0.400 mV at
+slow). Against capgen's ideal ladder the same transistor response read 1.063 mV at fast (clean-clone CI run of
+d06c2a3), so the model's finite gain and settling account for about half of the difference.
 
 ## Power and noise
 

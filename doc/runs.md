@@ -772,6 +772,76 @@ the top, nearer the nodesets' state at VDD = 3.3 V): its first point converged b
 no transient fallback, and read 0.1733 %/V (0.1777 with the fallback and the sweep upwards). One sample only;
 not in the bench yet (signoff/pending, startup_line_samples).
 
+## The timed model and the step bench against it (2026-12-25, extracted)
+
+`signoff sim signoff/cunsc.toml model` (every corner and the 30 ripple samples, 21:38 UTC, 1.5 minutes wall,
+7.9 CPU-minutes with up to eight runs at once beside two whole-filter runs):
+
+| corner | gain_1k_db | atten_4k2_db | stop_min_db (at) | ripple_db | tau1..tau5 (ns) | peak currents (uA) |
+|---|---|---|---|---|---|---|
+| tt | -0.0790 | 45.935 | 35.879 (10.93 kHz) | 0.1782 | 70.3, 38.6, 91.6, 30.7, 34.5 | 48.3 / 70.1 |
+| slow | -0.0792 | 45.966 | 35.879 | 0.1782 | 82.7, 36.9, 96.5, 38.1, 40.6 | 39.6 / 84.5 |
+| fast | -0.0824 | 45.927 | 35.878 | 0.1792 | 58.4, 33.5, 77.1, 24.8, 28.4 | 50.1 / 54.2 |
+| tt, 30 samples | -0.0996 to -0.0598 | 45.385 to 46.608 | 35.857 to 35.898 | 0.1774 to 0.1865 | | |
+
+Each run takes about 23 s of CPU: 14 s for the settling and peak-current run of five OTAs, 4.6 s for the gain
+run at nine levels, 3 s for the model in Icarus and 1 s for the figures.
+
+The planted fault tests/faults/bias_replica_source.patch, applied to a copy with the bias redrawn and
+extracted (`make -B build/reduced/cunsc_bias.spice`), gave gain_1k_db -0.3229, -0.3481 and -0.3818 dB at slow,
+tt and fast (the OTA's mid-range gain about 46 dB, peak currents 6 to 22 uA, ripple 0.65 to 0.77 dB). Two
+slips tried before it moved too little: R_o of 8 um (a third) gave -0.1046 dB at slow (schematic), and R_o of
+2.6 um gave -0.2075, -0.2488 and -0.3017 dB at slow, tt and fast (schematic).
+
+The step bench at fast against the timed model (`signoff sim signoff/cunsc.toml step --corner fast`, 21:15
+UTC, 7.8 minutes wall, 14.9 CPU-minutes, two whole-filter runs beside other work): err_max_mv 0.5528 at sample
+95, against 1.063 mV for the same transistor runs against capgen's ideal ladder (CI, d06c2a3); 495.8
+timepoints and 3.65 s a cycle.
+
+## Solver settings at slow and tt, drawn core (2026-12-25)
+
+`signoff sim signoff/cunsc.toml BENCH --corner C` on clones with benches/wfrun.tcl's settings changed, five to
+eight ngspice runs at a time, 21:24 to 22:05 UTC. The settings before were reltol 3e-5 with the default chgtol
+(1e-14) at slow, and reltol 3e-5 with chgtol 1e-13 at tt; the figures in brackets are CI's (d06c2a3).
+
+| bench, corner | setting | result | timepoints a cycle | figures |
+|---|---|---|---|---|
+| tone, slow | chgtol 5e-14, reltol 3e-5 | ran, 5.00 s a cycle | 708 (1,058) | -0.0809 / 45.987 dB (-0.0807 / 45.69) |
+| step, slow | chgtol 5e-14, reltol 3e-5 | the run without the step ran; the run with it stopped at 418.0 us and again early, ran at the third maximum step | | |
+| tone, slow | chgtol 3e-14, reltol 3e-5 | ran, 5.40 s a cycle | 800 | -0.0769 / 45.508 dB |
+| step, slow | chgtol 3e-14, reltol 3e-5 | both runs ran, 5.09 s a cycle | 808 (1,072) | 0.400 mV against the timed model |
+| tone, slow | reltol 1e-5, default chgtol (a reference) | ran, 9.09 s a cycle | 1,488 | -0.0749 / 45.682 dB |
+| tone, tt | chgtol 5e-14, reltol 1e-4 | ran, 3.38 s a cycle | 495 (600) | -0.0845 / 45.898 dB (-0.0855 / 45.94) |
+| step, tt | chgtol 5e-14, reltol 1e-4 | the run with the step stopped at the first maximum step | | |
+
+ngspice gives the same deck the same run, so a setting under which a CI deck ran runs in CI. Adopted in
+benches/wfrun.tcl: chgtol 3e-14 with reltol 3e-5 at slow. tt keeps its setting. Against the reference run at
+reltol 1e-5 the adopted setting reads atten_4k2 0.17 dB low at slow (45.508 against 45.682 dB) and gain_1k
+0.002 dB low; the setting before read 45.69 dB and chgtol 5e-14 0.31 dB high. At 4.2 kHz the response lies
+50 Hz below a transmission zero, where the solver's error weighs most; the row's margin is 11.5 dB.
+
+## Clean-clone CI run of ed851cb (2026-12-25)
+
+`git clone` of ed851cb into /tmp, `HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run`, 22:06 to 22:35 UTC
+on 8 cores of an AMD EPYC (family 23, model 49, 2.25 GHz) under KVM: exit 0, 28.7 minutes, 11,539 s user and
+56 s system (193.2 CPU-minutes). Beside it for its first five minutes ran the slow-corner reference tone run
+of the section above (one ngspice); the full-length thd run was stopped (SIGSTOP) for the whole of it.
+
+- cunsc_ota: SIGNOFF PASS (spec 827 s); cunsc_bias: SIGNOFF PASS (spec 452 s); cunsc: SIGNOFF OPEN, spec 42 of
+  49 items (the seven rows of the clock chain and the logic as transistors stop at slow, as listed), faults 3
+  of 3 caught in 34 s.
+- Every block figure equals that of d06c2a3 (the decks did not change, and ngspice repeats a run). The model,
+  logic and flow rows are new; tone and step at slow moved with the slow corner's chgtol (tr_gain_1k -0.0769
+  dB, tr_atten_4k2 45.508 dB; step_match 0.400 mV against the timed model).
+- Every whole-filter run ended in its first attempt.
+
+## Full-length thd and psrr (make thd-full, make psrr-full; 2026-12-25, schematic, tt)
+
+The CI decks run to 1,000 clock cycles and fitted over the last 512 samples (benches/recorded.toml).
+
+- psrr-full: stopped with 'timestep too small' in all three attempts, at 1.811 ms (maximum step 60 ns),
+  0.356 ms (53 ns) and 0.889 ms (47 ns); started 21:14 UTC.
+
 ## Not run
 
 - Power-up with the count of 8: both VDD-first cases at slow stopped (three maximum steps each), as did every
