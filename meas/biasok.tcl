@@ -13,9 +13,7 @@ proc biasok_main {argv} {
     if {[llength $files] != 1} { error "usage: biasok.tcl FILE \[--at T\]" }
     set at [::meas::num [dict get $o --at] --at]
     set path [lindex $files 0]
-    set d [::meas::read_wrdata $path]
-    set t [::meas::column $d time]
-    ::meas::check_increasing $t "$path: time"
+    lassign [::meas::read_timed $path] d t
     set lines {}
     foreach {name col} {lv_vdd_off_v v(oklv1) lv_up_v v(oklv2) ok_up_v v(ok2)} {
         set v [::meas::column $d $col]

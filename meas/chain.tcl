@@ -50,9 +50,7 @@ proc chain_main {argv} {
     set ncyc [::meas::posint [dict get $o --cycles] --cycles]
     set tclk [::meas::num [dict get $o --tclk] --tclk]
     set path [lindex $files 0]
-    set d [::meas::read_wrdata $path]
-    set t [::meas::column $d time]
-    ::meas::check_increasing $t "$path: time"
+    lassign [::meas::read_timed $path] d t
     foreach n {en vdd clk_run rst ready reset p1 p1b p1e p1eb p2 p2b p2e p2eb} {
         set c($n) [::meas::column $d v($n)]
     }

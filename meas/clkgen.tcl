@@ -24,9 +24,7 @@ proc clkgen_main {argv} {
     set tstart [::meas::num [dict get $o --tstart] --tstart]
     set ncyc [::meas::posint [dict get $o --cycles] --cycles]
     set path [lindex $files 0]
-    set d [::meas::read_wrdata $path]
-    set t [::meas::column $d time]
-    ::meas::check_increasing $t "$path: time"
+    lassign [::meas::read_timed $path] d t
     set lines {p1 p1b p1e p1eb p2 p2b p2e p2eb}
     foreach n $lines { set c($n) [::meas::column $d v($n)] }
     set idd [::meas::column $d i(Vdd)]

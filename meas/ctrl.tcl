@@ -24,9 +24,7 @@ proc ctrl_main {argv} {
     set tclock [::meas::num [dict get $o --tclock] --tclock]
     set tail [::meas::num [dict get $o --tail] --tail]
     set path [lindex $files 0]
-    set d [::meas::read_wrdata $path]
-    set t [::meas::column $d time]
-    ::meas::check_increasing $t "$path: time"
+    lassign [::meas::read_timed $path] d t
     foreach n {bias1 clk_run rst READY vddd} { set c($n) [::meas::column $d v($n)] }
     set vm [expr {[lindex $c(vddd) end] / 2}]
     if {!($vm > 0)} { error "$path: VDDD is not up at the end" }

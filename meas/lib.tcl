@@ -119,6 +119,14 @@ proc ::meas::read_wrdata {path} {
                 nrows [expr {[llength $lines] - 1}]]
 }
 
+# A wrdata file with its time column, which must rise: {data time}.
+proc ::meas::read_timed {path} {
+    set d [read_wrdata $path]
+    set t [column $d time]
+    check_increasing $t "$path: time"
+    list $d $t
+}
+
 # One column of a read file, by name.
 proc ::meas::column {data name} {
     set cols [dict get $data cols]

@@ -22,9 +22,7 @@ proc ls_main {argv} {
     set files [dict get $o args]
     if {[llength $files] != 1} { error "usage: ls.tcl FILE" }
     set path [lindex $files 0]
-    set d [::meas::read_wrdata $path]
-    set t [::meas::column $d time]
-    ::meas::check_increasing $t "$path: time"
+    lassign [::meas::read_timed $path] d t
     foreach n {in out outb out2 outb2 out3 outb3 x1.vdoff x2.vdoff x3.vdoff vdd vddd} {
         set c($n) [::meas::column $d v($n)]
     }

@@ -17,9 +17,7 @@ proc peak_main {argv} {
     set files [dict get $o args]
     if {[llength $files] != 1} { error "usage: peak.tcl FILE" }
     set path [lindex $files 0]
-    set d [::meas::read_wrdata $path]
-    set t [::meas::column $d time]
-    ::meas::check_increasing $t "$path: time"
+    lassign [::meas::read_timed $path] d t
     set out [::meas::column $d v(out)]
     set iout [::meas::column $d iout]
     set irep [::meas::column $d irep]

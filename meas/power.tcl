@@ -15,9 +15,7 @@ proc power_main {argv} {
     if {[llength $files] != 1} { error "usage: power.tcl FILE \[--from T\] \[--to T\] \[--ready V\]" }
     foreach k {--from --to --ready} { set p($k) [::meas::num [dict get $o $k] $k] }
     set path [lindex $files 0]
-    set d [::meas::read_wrdata $path]
-    set t [::meas::column $d time]
-    ::meas::check_increasing $t "$path: time"
+    lassign [::meas::read_timed $path] d t
     set tready [::meas::crossing $t [::meas::column $d v(READY)] $p(--ready) rise 1 "$path: READY"]
     if {$tready > $p(--from)} {
         error "$path: READY came after the averaging window ([format %.4g [expr {$tready * 1e6}]] us)"

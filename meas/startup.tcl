@@ -16,9 +16,7 @@ source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
 # {settle_s note}
 proc startup_ramp {path imin tol} {
-    set d [::meas::read_wrdata $path]
-    set t [::meas::column $d time]
-    ::meas::check_increasing $t "$path: time"
+    lassign [::meas::read_timed $path] d t
     set vsup [::meas::column $d vsup]
     set iref [::meas::column $d iref]
     set ifin [lindex $iref end]

@@ -93,6 +93,7 @@ module cunsc_ladder (
         cvg[kp] = ci[k] + C_WIRE_VG;
         for (int b = 0; b < NBR; b++)
           if (bdst[b] == k && on_vg(b, p)) begin
+            if (nconn[kp] == 8) $fatal(1, "cunsc_ladder: more than 8 branches on virtual ground %0d", k);
             conn[8*kp + nconn[kp]] = b;
             nconn[kp]++;
             cvg[kp] += cb[b];
@@ -249,6 +250,7 @@ module cunsc_ladder (
       if (n != want) $fatal(1, "cunsc_ladder: garbled line in %s: %s", path, line);
     end
     $fclose(fd);
+    if (na0 == 1) $fatal(1, "cunsc_ladder: one a0 level in %s, two or none needed", path);
     connect();
     for (k = 1; k <= 5; k++) begin vo[k] = 0.0; vx[k] = 0.0; end
     vout = 0.0;

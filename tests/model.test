@@ -77,10 +77,11 @@ test model-garbled {a garbled or unknown parameter line fails the run} -body {
     set bad1 [write bad1.txt "tau 1 abc"]
     set bad2 [write bad2.txt "gain 3 60"]
     set bad3 [write bad3.txt "a0 1 60\na0 0 70"]
+    set bad4 [write bad4.txt "a0 0 70"]
     list [catch {::mdl::run $work $bad1 step 5 b1 amp=1}] [catch {::mdl::run $work $bad2 step 5 b2 amp=1}] \
-        [catch {::mdl::run $work $bad3 step 5 b3 amp=1}] \
+        [catch {::mdl::run $work $bad3 step 5 b3 amp=1}] [catch {::mdl::run $work $bad4 step 5 b5 amp=1}] \
         [catch {::mdl::run $work [file join $work missing.txt] step 5 b4 amp=1}]
-} -result {1 1 1 1}
+} -result {1 1 1 1 1}
 
 # ---- BLOCK-RUN MEASUREMENTS ----
 
