@@ -76,8 +76,9 @@ Margins are to the limit at the worst corner. Runs:
 | setup_slack (slow and fast Liberty, 5 % derate) | >= 0 ns | 3123.4 ns | | | ORFS flow | CI |
 | hold_slack | >= 0 ns | 0.108 ns (fast) | | | ORFS flow | CI |
 | route_violations | 0 | 0 | | | ORFS flow | CI |
-| psrr (stretch, tt) | >= 45 dB | 57.8 dB | 12.8 dB | | extracted | CI |
+| psrr (stretch, tt; the full-length run stopped in three attempts) | >= 45 dB | 57.8 dB | 12.8 dB | | extracted | CI |
 | thd (stretch, tt, 0.8 V peak) | <= -60 dB | -66.3 dB | 6.3 dB | | extracted | CI |
+| thd, full length (1,000 cycles, 512-sample fit) | <= -60 dB | -79.6 dB | 19.6 dB | | schematic | R |
 
 The project's own block rows (OTA range and node poles, bias line sensitivity, switch, level shifter, clock
 generator, clock chain, logic as transistors) and the mismatch rows are listed with their figures in README.md

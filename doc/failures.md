@@ -126,6 +126,15 @@ Short notes, newest knowledge kept; each says what was seen, its cause and what 
   reversed (from 3.65 V down) sample 2 converged by gmin stepping and read 0.1733 %/V (doc/runs.md); one
   sample, not in the bench yet. Open (signoff/pending, startup_line_samples).
 
+- The full-length psrr run (make psrr-full: the CI deck to 1,000 cycles at tt, schematic) stopped with
+  'timestep too small' (cause unrecorded) in all three attempts, at 1.811, 0.356 and 0.889 ms, where the CI form
+  of 226 cycles runs in one attempt. Cause: as above, a stop that moves with any change of the time steps, and
+  a run four times as long draws it more often. Open (signoff/pending, full_thd_psrr); thd-full ran.
+- With slow transistors chgtol 5e-14 cut a cycle from about 1,070 to 708 timepoints, but the step bench's run
+  with the step stopped twice (at 418 us, then early) before it ran at the third maximum step. Fix: chgtol
+  3e-14 (808 timepoints), under which the tone and both step runs at slow run in one attempt; at tt chgtol 5e-14
+  with reltol 1e-4 stopped the step run too and was not adopted (doc/runs.md).
+
 ## OTA and bias reference
 
 - Noise estimate 3.16 mV rms against the 220 uV limit (first cut, tt at 85 C). Cause: the input pair

@@ -839,8 +839,14 @@ of the section above (one ngspice); the full-length thd run was stopped (SIGSTOP
 
 The CI decks run to 1,000 clock cycles and fitted over the last 512 samples (benches/recorded.toml).
 
+- thd-full (`make thd-full`, 21:14 to 22:52 UTC, stopped with SIGSTOP for the 29 minutes of the CI run above,
+  one or two other ngspice runs beside it): thd_db -79.64 dB, one attempt, 628 timepoints and 5.80 s a cycle.
+  The CI form (322 cycles, a 256-sample window right after the fade) reads -66.29 dB on the extracted core, so
+  it reads the distortion about 13 dB high: what is left of the fade's transient in its short window is fitted
+  partly as harmonics. Both meet the stretch limit of -60 dB.
 - psrr-full: stopped with 'timestep too small' in all three attempts, at 1.811 ms (maximum step 60 ns),
-  0.356 ms (53 ns) and 0.889 ms (47 ns); started 21:14 UTC.
+  0.356 ms (53 ns) and 0.889 ms (47 ns); started 21:14 UTC. The CI form (226 cycles) runs in one attempt and
+  reads 57.76 dB.
 
 ## Not run
 
