@@ -103,7 +103,9 @@ reltol 1e-4 and chgtol 5e-14, with typical ones 3e-5 and 1e-13, with slow ones 3
 | 1f047e0 | 2.0 GHz | 59.6 min | 423.7 min | cunsc_ota PASS, cunsc_bias PASS, cunsc OPEN |
 | ed851cb | 2.25 GHz (this session's) | 28.7 min | 193.2 min | cunsc_ota PASS, cunsc_bias PASS, cunsc OPEN (model, logic and flow benches added) |
 
-The per-cycle figures of ed851cb match those of the first machine (tone at tt 7.95 against 8.31 s a cycle)
+The tone at tt alone on this machine took 3.67 s a cycle (599.5 timepoints; 11.9 minutes), so the plan's aim
+of 3 s a cycle on one idle core is missed (signoff/pending, ci_time). The per-cycle figures of ed851cb match
+those of the first machine (tone at tt 7.95 against 8.31 s a cycle)
 and not the 2.0 GHz machine's (15.6). On a machine of that speed CI would take about 55 minutes (an estimate:
 28.7 minutes times the ratio of the per-cycle figures, about 1.9); doc/runs.md
 keeps every run.

@@ -835,6 +835,13 @@ of the section above (one ngspice); the full-length thd run was stopped (SIGSTOP
   dB, tr_atten_4k2 45.508 dB; step_match 0.400 mV against the timed model).
 - Every whole-filter run ended in its first attempt.
 
+## The tone at tt alone (2026-12-25, extracted)
+
+`signoff sim signoff/cunsc.toml tone --corner tt` at 22:53 UTC with nothing else on the machine (8 cores of an
+AMD EPYC, family 23, model 49, 2.25 GHz): 11.9 minutes wall, 11.8 CPU-minutes; 3.67 s a cycle, 599.5
+timepoints a cycle, 4.64 iterations a point, one attempt; gain_1k_db -0.085472 and atten_4k2_db 45.939, as in
+CI to every digit.
+
 ## Full-length thd and psrr (make thd-full, make psrr-full; 2026-12-25, schematic, tt)
 
 The CI decks run to 1,000 clock cycles and fitted over the last 512 samples (benches/recorded.toml).
