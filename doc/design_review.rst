@@ -113,13 +113,14 @@ that covers it now ("not yet" where nothing does).
      - the logic in Icarus in every whole-filter run but power, one tone run in each form at tt measured
        first; trtol through xtrtol; psrr's CI form at 250 cycles (the tone bench's 218-cycle window gave an
        ill-conditioned fit); the solver settings by corner (reltol 3e-5 at slow and tt, chgtol 1e-13 at tt and
-       fast), each the loosest that ran.
+       fast, 3e-14 at slow), each the loosest that ran.
      - doc/runs.md (the two forms compared: 13.2 against about 5.3 s a cycle, figures within 0.002 and
        0.013 dB); README CPU table; CI time and summed CPU of the clean-clone runs (7a04f4a: 28.1 minutes,
        168.1 CPU-minutes, with the reset count of 8 and the solver settings by corner; d06c2a3, the drawn
        core extracted: 29.2 and 196.7; 1ae4f1e on a 2.0 GHz machine about 1.8 times as slow: 54.6 and
-       394.4). The aim of 3 s a cycle is not reached, and on the slower machine neither the 40 minutes nor
-       the 200 CPU-minutes (signoff/pending, ci_time)
+       394.4; ed851cb with the model, logic and flow benches and chgtol 3e-14 at slow: 28.7 and 193.2). The aim
+       of 3 s a cycle is not reached (3.67 s alone at tt), and on the slower machine neither the 40 minutes
+       nor the 200 CPU-minutes would be (signoff/pending, ci_time)
    * - R14
      - The drawn OTA loses its phase margin at fast: on i4p1 the side-node and mirror-gate poles cost 19 deg,
        and a layout's 25 fF on na and 20 fF on xa leave about 55.6 deg.

@@ -835,6 +835,16 @@ of the section above (one ngspice); the full-length thd run was stopped (SIGSTOP
   dB, tr_atten_4k2 45.508 dB; step_match 0.400 mV against the timed model).
 - Every whole-filter run ended in its first attempt.
 
+## Clean-clone CI run of a537bab (2026-12-25)
+
+As the run of ed851cb, 23:06 to 23:38 UTC, with nothing else on the machine: exit 0, 31.7 minutes, 12,763 s
+user and 62 s system (213.8 CPU-minutes). cunsc_ota and cunsc_bias SIGNOFF PASS, cunsc SIGNOFF OPEN (42 of 49
+spec items, the same seven pending rows), faults 3 of 3 in 42 s. values.csv equals that of ed851cb in every
+figure. Every whole-filter run ended in its first attempt and took about 10 % longer a cycle (tone at tt 8.80
+against 7.95 s, step at slow 12.7 against 11.5, thd 5.11 against 4.72); the commits between change a
+measurement reader and the model's input checks, not a deck. The same decks thus vary by about 10 % in time
+on this machine, as they did by 12 % on the 2.0 GHz one.
+
 ## The tone at tt alone (2026-12-25, extracted)
 
 `signoff sim signoff/cunsc.toml tone --corner tt` at 22:53 UTC with nothing else on the machine (8 cores of an
