@@ -120,6 +120,7 @@ unit: check-caps
 	$(TCLSH) tests/logic.test
 	$(TCLSH) tests/flow.test
 	$(TCLSH) tests/model.test
+	python3 -m unittest tests/test_plots.py
 	$(MAKE) rtl-test
 
 rtl-test:

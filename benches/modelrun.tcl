@@ -103,7 +103,7 @@ Vrst rst 0 PWL(0 1 0.9u 1 0.91u 0)
 .control
 set num_threads=1
 save @OUTS@ viout3#branch
-tran 1n @TEND@ 0 5n
+tran 2n @TEND@ 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata steps.dat @OUTS@ i(viout3)

@@ -10,11 +10,7 @@ the run that made them.
 import os
 import sys
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
+import numpy as np
 
 FCLK = 256e3
 TCLK = 1.0 / FCLK
@@ -62,7 +58,17 @@ def step_samples(path, n):
     return np.interp(ts, t, d["v(OUT)"] - d["v(AGND)"])
 
 
+def pyplot():
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    return plt
+
+
 def plot_response(model_run, out):
+    plt = pyplot()
     fig, (ax, az) = plt.subplots(1, 2, figsize=(9, 3.6))
     f = np.concatenate([np.linspace(10, 4000, 800), np.geomspace(4000, FCLK / 2, 800)])
     for corner in ("tt", "slow", "fast"):
@@ -88,6 +94,7 @@ def plot_response(model_run, out):
 
 
 def plot_step(step_run, out, n=100):
+    plt = pyplot()
     with_step = step_samples(os.path.join(step_run, "step_with.dat"), n)
     without = step_samples(os.path.join(step_run, "step_without.dat"), n)
     model = np.array([float(x) for x in open(os.path.join(step_run, "model_step.txt")) if not x.startswith("#")])[:n]

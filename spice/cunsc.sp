@@ -19,6 +19,7 @@ Xlsr rst rst_hv rst_hvb VDDD VDD VSS cunsc_ls
 Xbias VDD VSS vbn vbp vcn vcp vcno bias_ok bias_ok_lv VDDD cunsc_bias
 Xclk clk_hv p1 p1b p1e p1eb p2 p2b p2e p2eb VDD VSS cunsc_clkgen
 
+* reset in the VDD domain: rst_hv or bias missing
 Xrg rst_hvb bias_ok reset resetb VDD VSS cunsc_rstgate
 
 * OTAS

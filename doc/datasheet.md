@@ -324,4 +324,4 @@ The model bench (benches/model.tcl) measures at each corner and sample:
 - every capacitor through the kit's cap_cmim model, with the kit's mismatch when the row is sampled.
 
 It then runs the model with two 0.4 V tones (gain_1k_db, atten_4k2_db) and with a 10 mV impulse (stop_min_db,
-ripple_db). A model run takes about 23 s of CPU.
+ripple_db). A model run takes about 13 s of CPU.

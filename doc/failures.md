@@ -362,8 +362,10 @@ Short notes, newest knowledge kept; each says what was seen, its cause and what 
   branches through function calls. Fix: per integrator and phase connection lists built once, two passes of
   the gain iteration, and 1,024 tone samples with the ladder's modes in the fit; about 3 s a run now.
 - The model's block runs took 44 s at slow: the steps deck ran at reltol 1e-5 with a 2 ns maximum step over
-  7 us. At the header's reltol with 5 ns over 5 us it takes 14 s; the model's figures at tt are unchanged to
-  their printed digits (gain_1k -0.079 dB, atten_4k2 45.935 dB, ripple 0.1782 dB).
+  7 us. At the header's reltol with 5 ns over 5 us it took 14 s, and with 10 ns 4 s; the model's figures are
+  unchanged to their printed digits at every corner (tt: gain_1k -0.079 dB, atten_4k2 45.935 dB, ripple
+  0.1782 dB), the time constants move by under 2 % and the sinking peak current reads 5 % lower (66.6 against
+  70.1 uA at tt), which only sets the slew rate of a step that does not slew.
 - The gain run stopped the model bench when the OTA's output missed a level by 5 mV, as the range bench does.
   Under the planted bias fault the output cannot reach AGND - 1.2 V, and the bench gave no figure at all.
   Fix: the gain run keeps the levels the output reached and the gains there (meas/model.tcl, gain_table), so

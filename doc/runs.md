@@ -785,7 +785,9 @@ not in the bench yet (signoff/pending, startup_line_samples).
 | tt, 30 samples | -0.0996 to -0.0598 | 45.385 to 46.608 | 35.857 to 35.898 | 0.1774 to 0.1865 | | |
 
 Each run takes about 23 s of CPU: 14 s for the settling and peak-current run of five OTAs, 4.6 s for the gain
-run at nine levels, 3 s for the model in Icarus and 1 s for the figures.
+run at nine levels, 3 s for the model in Icarus and 1 s for the figures. With a 10 ns maximum step in the settling run (adopted
+after the CI run of a537bab) that run takes 4 s and a model run about 13 s; the figures at tt, slow and fast are unchanged to
+their printed digits.
 
 The planted fault tests/faults/bias_replica_source.patch, applied to a copy with the bias redrawn and
 extracted (`make -B build/reduced/cunsc_bias.spice`), gave gain_1k_db -0.3229, -0.3481 and -0.3818 dB at slow,
