@@ -82,9 +82,10 @@ CI from the stab bench's offset samples, on the OTA as it was before the output-
 One ngspice thread a run. `.ci/run` on a clean clone of ed851cb (empty HOME, 8 cores of an AMD EPYC of family
 23, model 49, at 2.25 GHz under KVM) took 28.7 minutes and 193.2 CPU-minutes (user + system of all its
 processes); for its first five minutes one more ngspice run (the slow-corner reference of doc/runs.md) shared
-the machine. The run of a537bab, alone on the machine, gave the same figures in 31.7 minutes and 213.8
-CPU-minutes, every whole-filter run about 10 % slower a cycle: over the aims of 30 minutes and 200
-CPU-minutes, inside the limit of 40 minutes. Seconds of wall time a simulated clock cycle as the benches print
+the machine. The runs of a537bab and 6c9a789, alone on the machine, gave the same figures in 31.7 and 31.5
+minutes and 213.8 and 211.4 CPU-minutes, every whole-filter run about 10 % slower a cycle: over the aims of
+30 minutes and 200 CPU-minutes, inside the limit of 40 minutes. The wall time sits at the floor that the CPU
+sets (211 CPU-minutes over 8 cores is 26 minutes), and the longest run, thd, takes 27 minutes of it. Seconds of wall time a simulated clock cycle as the benches print
 them in the run of ed851cb, all whole-filter runs started together beside the block benches:
 
 | bench | logic | clock cycles | runs | tt | slow | fast | timepoints a cycle (tt, slow, fast) |
@@ -105,6 +106,7 @@ reltol 1e-4 and chgtol 5e-14, with typical ones 3e-5 and 1e-13, with slow ones 3
 | 1f047e0 | 2.0 GHz | 59.6 min | 423.7 min | cunsc_ota PASS, cunsc_bias PASS, cunsc OPEN |
 | ed851cb | 2.25 GHz (this session's) | 28.7 min | 193.2 min | cunsc_ota PASS, cunsc_bias PASS, cunsc OPEN (model, logic and flow benches added) |
 | a537bab | 2.25 GHz | 31.7 min | 213.8 min | the same verdicts and figures (a measurement reader shared, model input checks, docs) |
+| 6c9a789 | 2.25 GHz | 31.5 min | 211.4 min | the same verdicts and figures (the model's settling run at a 10 ns maximum step, plot tests) |
 
 The tone at tt alone on this machine took 3.67 s a cycle (599.5 timepoints; 11.9 minutes), so the plan's aim
 of 3 s a cycle on one idle core is missed (signoff/pending, ci_time). The per-cycle figures of ed851cb match

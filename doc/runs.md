@@ -847,6 +847,14 @@ against 7.95 s, step at slow 12.7 against 11.5, thd 5.11 against 4.72); the comm
 measurement reader and the model's input checks, not a deck. The same decks thus vary by about 10 % in time
 on this machine, as they did by 12 % on the 2.0 GHz one.
 
+## Clean-clone CI run of 6c9a789 (2026-12-25)
+
+As the run of a537bab, 23:42 to 00:14 UTC, alone on the machine: exit 0, 31.5 minutes, 12,628 s user and 59 s
+system (211.4 CPU-minutes); the same verdicts, values.csv equal to a537bab's in every figure, faults 3 of 3
+in 39 s. The model bench's settling run at a 10 ns maximum step saved about 10 CPU-s a model run (36 runs),
+less than the machine's run-to-run spread. Seconds a cycle: tone 8.68 / 6.71 at tt / slow, step at slow
+12.6, thd 5.15 (27.6 minutes of the run's 31.5).
+
 ## The tone at tt alone (2026-12-25, extracted)
 
 `signoff sim signoff/cunsc.toml tone --corner tt` at 22:53 UTC with nothing else on the machine (8 cores of an
