@@ -1,16 +1,15 @@
 cunsc_bias bias_ok and bias_ok_lv levels with VDD missing and with both supplies up
-* Copy 1: VDD = 0, VDDD = {vddd}: bias_ok_lv must read low (below 0.1 VDDD).
-* Copy 2: VDD = {vdd}, VDDD = {vddd}: bias_ok_lv high (above 0.9 VDDD), bias_ok at VDD.
-* The levels are read at 20 us of a transient from the zero state (supplies stepped up in 1 us), so the
-* start-up runs and no operating-point guess is relied on. meas/biasok.tcl (post) reads biasok.dat.
+* copy 1: VDD missing
 Vdd1 vdd1 0 0
 Vddd1 vddd1 0 PWL(0 0 1u {vddd})
+* copy 2: both supplies up
 Vdd2 vdd2 0 PWL(0 0 1u {vdd})
 Vddd2 vddd2 0 PWL(0 0 1u {vddd})
 Xb1 vdd1 0 vbn1 vbp1 vcn1 vcp1 vcno1 ok1 oklv1 vddd1 cunsc_bias
 Xb2 vdd2 0 vbn2 vbp2 vcn2 vcp2 vcno2 ok2 oklv2 vddd2 cunsc_bias
 .control
 set num_threads=1
+* levels 20 us after start
 tran 10n 20u 0 0.1u
 set wr_singlescale
 set wr_vecnames

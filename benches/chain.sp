@@ -1,18 +1,11 @@
 cunsc clock chain: control logic as kit-cell transistors through the level shifters, reset gate and clock generator
-* cunsc_ctrl (spice/cunsc_ctrl_gates.sp), both cunsc_ls, cunsc_bias, the reset gate and cunsc_clkgen as the top
-* level connects them, in the whole-filter supply arrangement (VDD through 1 Ohm, VDDD through 5 Ohm, 1 nF at each
-* pin; CLK and EN through 100 Ohm with 2 ns edges). Loads as in spice/cunsc.sp: the cunsc_tg switches on each
-* phase line (11 on p1 and p2, 5 on p1e and p2e, their pmos on the complements), the five reset switches, and
-* the wire estimates. Start: the operating point with the supplies up and EN low; EN rises at 5 us.
-* meas/chain.tcl (post) reads chain.dat: reset count, READY's cycles, and non-overlap and early lead over
-* eight running cycles after the reset falls.
 .include $ROOT/spice/cunsc.sp
 .include $ROOT/spice/cunsc_ctrl_gates.sp
-* rshunt 1e10 Ohm (0.33 nA at 3.3 V): with 1e12, as the whole-filter decks have, the run stopped at the same CLK
-* edge at 39.06 us (trouble with node vdd) at reltol 1e-5 and 1e-6, with maxord 1, 1 mOhm in VDD, or loaded switch
-* channels (doc/failures.md)
+* rshunt 1e10 Ohm (0.33 nA a node at 3.3 V): at the whole-filter decks' 1e12 this run stops at a CLK edge.
 .option rshunt=1e10 klu reltol=1e-5 trtol=50
 .param tclk = 3.90625u
+
+* SUPPLIES, CLOCK AND ENABLE
 Vdd vdd_s 0 {vdd}
 Rdd vdd_s VDD 1
 Cdd VDD 0 1n
@@ -23,9 +16,11 @@ Vag ag_s 0 {vdd/2}
 Rag ag_s AGND 100
 Vclk clk_s 0 PULSE(0 {vddd} 0 2n 2n {tclk/2 - 2n} {tclk})
 Rclk clk_s CLK 100
+* EN high at 5 us
 Ven en_s 0 PWL(0 0 5u 0 5.002u {vddd})
 Ren en_s EN 100
 
+* CHAIN
 Xctrl CLK EN bias_ok_lv clk_run rst READY VDDD 0 cunsc_ctrl
 Xlsc clk_run clk_hv clk_hvb VDDD VDD 0 cunsc_ls
 Xlsr rst rst_hv rst_hvb VDDD VDD 0 cunsc_ls
@@ -33,7 +28,8 @@ Xbias VDD 0 vbn vbp vcn vcp vcno bias_ok bias_ok_lv VDDD cunsc_bias
 Xclk clk_hv p1 p1b p1e p1eb p2 p2b p2e p2eb VDD 0 cunsc_clkgen
 Xrg rst_hvb bias_ok reset resetb VDD 0 cunsc_rstgate
 
-* ---- loads ----
+* LOADS
+* wire estimates
 XW1 p1 0 cparasitic c=150f
 XW2 p1b 0 cparasitic c=150f
 XW3 p2 0 cparasitic c=150f
@@ -46,6 +42,7 @@ XW9 vbn 0 cparasitic c=40f
 XW10 vbp 0 cparasitic c=40f
 XW11 vcn 0 cparasitic c=40f
 XW12 vcp 0 cparasitic c=40f
+* phase-line switches
 XT1_1 AGND AGND p1 p1b VDD 0 cunsc_tg
 XT1_2 AGND AGND p1 p1b VDD 0 cunsc_tg
 XT1_3 AGND AGND p1 p1b VDD 0 cunsc_tg
@@ -78,6 +75,7 @@ XT2e_2 AGND AGND p2e p2eb VDD 0 cunsc_tg
 XT2e_3 AGND AGND p2e p2eb VDD 0 cunsc_tg
 XT2e_4 AGND AGND p2e p2eb VDD 0 cunsc_tg
 XT2e_5 AGND AGND p2e p2eb VDD 0 cunsc_tg
+* reset switches
 XTr_1 AGND AGND reset resetb VDD 0 cunsc_tg
 XTr_2 AGND AGND reset resetb VDD 0 cunsc_tg
 XTr_3 AGND AGND reset resetb VDD 0 cunsc_tg

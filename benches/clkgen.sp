@@ -1,21 +1,18 @@
 cunsc_clkgen: non-overlap, early lead, duty, edges and power at the switch gates
-* CLK: a 256 kHz clock at VDDD levels through 100 Ohm with 2 ns edges into cunsc_ls (the top level's Xlsc),
-* whose out drives cunsc_clkgen. Each phase line carries what spice/cunsc.sp hangs on it: the gates of its
-* cunsc_tg switches (p1, p2: 11 each; p1e, p2e: 5 each; the complement lines the same switches' pmos), channels
-* at AGND = VDD/2, and 150 fF of wire (cparasitic, which follows the corner).
-* Supplies ramp from 0 in 1 us (the all-off state is the operating point); the clock starts at 2.1 us.
-* meas/clkgen.tcl (post) reads clkgen.dat: non-overlap, early lead, duty and edges at VDD/2 over cycles 4 and 5
-* (from 2.1 us + 3.25 periods, mid phase 1), and cunsc_clkgen's own VDD power over them (the switch gates'
-* charge included).
+* Supplies ramp from 0 in 1 us: with them up the latch has no unique DC state.
 Vdd vdd 0 PWL(0 0 1u {vdd})
 Vddl vddl 0 PWL(0 0 1u {vdd})
 Vdda vdda 0 PWL(0 0 1u {vdd})
 Vagnd agnd 0 PWL(0 0 1u {vdd/2})
 Vddd vddd 0 PWL(0 0 1u {vddd})
+* clock through the shifter
 Vclk src 0 PULSE(0 {vddd} 2.1u 2n 2n 1.95112u 3.90625u)
 Rclk src clkl 100
 XLS clkl clk clkb vddd vddl 0 cunsc_ls
+* DUT
 XCG clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 cunsc_clkgen
+* LOADS
+* wire estimates
 XW1 p1 0 cparasitic c=150f
 XW2 p1b 0 cparasitic c=150f
 XW3 p1e 0 cparasitic c=150f
@@ -24,7 +21,7 @@ XW5 p2 0 cparasitic c=150f
 XW6 p2b 0 cparasitic c=150f
 XW7 p2e 0 cparasitic c=150f
 XW8 p2eb 0 cparasitic c=150f
-* p1 and p2: 11 switches each
+* p1 and p2 switches
 XT1_1 agnd agnd p1 p1b vdda 0 cunsc_tg
 XT1_2 agnd agnd p1 p1b vdda 0 cunsc_tg
 XT1_3 agnd agnd p1 p1b vdda 0 cunsc_tg
@@ -47,7 +44,7 @@ XT2_8 agnd agnd p2 p2b vdda 0 cunsc_tg
 XT2_9 agnd agnd p2 p2b vdda 0 cunsc_tg
 XT2_10 agnd agnd p2 p2b vdda 0 cunsc_tg
 XT2_11 agnd agnd p2 p2b vdda 0 cunsc_tg
-* p1e and p2e: 5 switches each
+* p1e and p2e switches
 XT1e_1 agnd agnd p1e p1eb vdda 0 cunsc_tg
 XT1e_2 agnd agnd p1e p1eb vdda 0 cunsc_tg
 XT1e_3 agnd agnd p1e p1eb vdda 0 cunsc_tg

@@ -1,27 +1,11 @@
 cunsc fullstep: full-range input step, -0.8 V to +0.8 V about AGND (plan R5), meant for the slow corner
-* The whole-filter harness as in every whole-filter deck (benches/wf_common.inc: EN high at 5 us, READY about
-* 11 clock periods later). IN stands at
-* AGND - 0.8 V from the start (the integrators are held in reset until READY, so the filter sees that level
-* as a -0.8 V step at READY) and steps to AGND + 0.8 V at 36.25 clock periods, a quarter period after CLK rises
-* (about 1 us from IN's sampling edges), about 25 periods after READY; the run ends 101 periods later.
-* Why 25 periods and not a settled start: the slowest mode rings for hundreds of periods, which a whole-filter
-* run cannot afford (about 12 s a period). On the ideal ladder (model/cunsc_step_ideal.txt, superposition of
-* the -0.8 V step, first taken at clock edge 11 just after READY, and the +1.6 V step first taken at edge 37,
-* 26 periods later) this schedule peaks at AGND + 1.12 V, against AGND + 1.09 V from a settled -0.8 V: at least
-* as hard on the OTAs' range as the plan's case.
-* Runs through benches/wfbench.tcl with the control logic in Icarus (the harness's cosim form). With the logic as
-* transistors it needed reltol 1e-5: at 1e-4 the run at slow stopped in the reset count (doc/runs.md).
-* Figures (schematic), all from READY to the end of the run, on the continuous waveforms:
-*   out_peak_v        largest OUT - AGND after the step (plan: about 1.08 V, 17 % overshoot)
-*   out_max_v         highest OUT;  out_min_v  lowest OUT
-*   out_in_range      1 if OUT stays within the OTA's range, 0.4 V to VDD - 0.4 V, else 0
-*   v1..v4_max_v, v1..v4_min_v   each inner integrator's output, against the same range
-*   ints_in_range     1 if all four inner integrator outputs stay within that range, else 0
-*   t_ready_us        READY's rise (crossing VDDD/2)
 .include $ROOT/benches/wf_common.inc
 Vddt vdd_t 0 0
+* step in mid phase 1
 .param tstep = {36.25*tclk}
-* IN follows the supplies up in 1 us (the harness ramps them from 0), then stands at AGND - 0.8 V
+* IN stands at AGND - 0.8 V through the reset, so READY gives the first step. The second comes only 25 periods
+* later because a whole-filter run cannot wait for the slowest mode. On the ideal ladder this schedule peaks at
+* AGND + 1.12 V against 1.09 V from a settled start, so it is the harder case.
 Vin in_s 0 PWL(0 0 1u {vdd/2 - 0.8} {tstep} {vdd/2 - 0.8} {tstep + 2n} {vdd/2 + 0.8})
 .control
 set num_threads=1
@@ -30,6 +14,8 @@ tran 20n 536.328u 0 60n
 set wr_singlescale
 set wr_vecnames
 wrdata fullstep.dat v(OUT) v(AGND) v(IN) v(READY) v(xdut.v1) v(xdut.v2) v(xdut.v3) v(xdut.v4) v(VDD) v(VDDD)
+
+* FIGURES FROM READY ON
 let tclk = 3.90625e-6
 let tstep = 36.25*tclk
 let vm = v(VDDD)[length(v(VDDD)) - 1] / 2
@@ -52,6 +38,7 @@ meas tran v3_max max v(xdut.v3) from=$&t_ready to=536.328u
 meas tran v3_min min v(xdut.v3) from=$&t_ready to=536.328u
 meas tran v4_max max v(xdut.v4) from=$&t_ready to=536.328u
 meas tran v4_min min v(xdut.v4) from=$&t_ready to=536.328u
+* the OTA's range
 let lo = 0.4
 let hi = vddv - 0.4
 let out_in_range = 0

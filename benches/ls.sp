@@ -1,28 +1,25 @@
 cunsc_ls: delay, output swing, rest current and the output with VDDD missing
-* X1 as the top level's shifters: in from a VDDD-level source through 100 Ohm with 2 ns edges; out drives a
-* cunsc_clkgen (Xlsc's load, on its own supply, outside the figures), outb the reset NAND's input pair
-* (Xlsr's load in spice/cunsc.sp: one hv nmos and one hv pmos, 1u x 0.45u, the other input held high).
-* Supplies ramp from 0 in 1 us (the all-off state is the operating point); in toggles from 3 us, period 2 us.
-* X2 and X3 have their own supplies. VDDD missing, VDD up: the top level's reset copy must read as reset (out = rst_hv high, outb low).
-*   X2: VDD ramps up in 1 us with VDDD at 0; X3: running with in low (out low, the state it must leave),
-*   VDDD falls to 0 in 1 us at 5 us; both are read at 20 us.
-* meas/ls.tcl (post) reads ls.dat: delay, swing, rest current and the VDDD-missing levels.
+* Supplies ramp from 0 in 1 us: with them up the latch has no unique DC state.
 Vdd vdd 0 PWL(0 0 1u {vdd})
 Vddl vddl 0 PWL(0 0 1u {vdd})
 Vddd vddd 0 PWL(0 0 1u {vddd})
+* input toggling from 3 us
 Vsrc src 0 PULSE(0 {vddd} 3u 2n 2n 998n 2u)
 Rsrc src in 100
+* X1 as the top level's shifters
 X1 in out outb vddd vdd 0 cunsc_ls
+* top-level loads
 XL1 out la1 la2 la3 la4 la5 la6 la7 la8 vddl 0 cunsc_clkgen
 XLN1 lb outb ln 0 sg13_hv_nmos w=1u l=0.45u ng=1
 XLN2 ln vddl 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
 XLP1 lb outb vddl vddl sg13_hv_pmos w=1u l=0.45u ng=1
 XLP2 lb vddl vddl vddl sg13_hv_pmos w=1u l=0.45u ng=1
-* power-up with VDDD missing
+* Each copy has its own supplies, which keeps its current out of X1's figures.
+* X2: power-up with VDDD missing
 Vdd2 vdd2 0 PWL(0 0 1u {vdd})
 Rin2 in2 0 100
 X2 in2 out2 outb2 0 vdd2 0 cunsc_ls
-* VDDD falls while running, in low
+* X3: VDDD falls, in low
 Vdd3 vdd3 0 PWL(0 0 1u {vdd})
 Vddd3 vddd3 0 PWL(0 0 1u {vddd} 5u {vddd} 6u 0)
 Rin3 in3 0 100

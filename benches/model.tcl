@@ -1,24 +1,21 @@
-# model.tcl -- command bench 'model': the ladder's timed model with this corner's OTA and capacitor figures
-# (hand-written).
-
 source [file join [file dirname [file normalize [info script]]] modelrun.tcl]
 
 proc model_main {} {
     set dir [::wf::env SIGNOFF_DIR]
     set params [::mdl::block_runs $dir]
 
-    # two tones as on the transistor tone bench, 0.4 V each; the ladder's modes join the fit because the run
-    # starts from rest
+    # Two 0.4 V tones as on the tone bench. The ladder's modes join the fit because the run starts from rest.
     set tone [::mdl::run $dir $params tone 1024 model_tone f1=1000 a1=0.4 f2=4200 a2=0.4]
     lassign [::mdlmeas::read_samples $tone] vin vout
     set modes [::meas::read_modes [file join $::wf::root model cunsc_modes.txt]]
     set t [::mdlmeas::tone_figures $vin $vout 512 1000.0 4200.0 $modes]
 
-    # a small impulse, so that no OTA slews, for the response over frequency
+    # small impulse, no slewing
     set amp 0.01
     set imp [::mdl::run $dir $params impulse 1536 model_impulse amp=$amp]
     lassign [::mdlmeas::read_samples $imp] vin h
     set r [::mdlmeas::impulse_figures $h $amp]
+
 
     puts [format "gain_1k_db = %.4f" [dict get $t gain_1k_db]]
     puts [format "atten_4k2_db = %.4f" [dict get $t atten_4k2_db]]

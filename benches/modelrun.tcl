@@ -1,18 +1,15 @@
-# modelrun.tcl -- the ladder model's block runs at the corner and its runs in Icarus, for the model and step
-# benches (hand-written).
-
 source [file join [file dirname [file normalize [info script]]] wfrun.tcl]
 source [file join $::wf::root meas model.tcl]
 
 namespace eval ::mdl {
-    # Time each phase leaves the OTA (ns): the phase's high time less the early lead, from the clkgen bench
-    # at each process corner (schematic; measured constants, doc/runs.md), duty x 3906.25 ns - lead.
+    # Settling time each phase leaves the OTA (ns): the high time less the early lead, as measured on the
+    # clkgen bench (schematic) at each process corner.
     variable t_settle {tt 1907.4 ss 1904.0 ff 1911.0}
-    # integrating load of each OTA and the output step of its small-signal run (V)
+    # integrator, load and small step (V)
     variable cases {1 i1p1 0.1 2 i2p2 0.04 3 i3p1 0.1 4 i4p2 0.04 5 i5p1 0.1}
-    # output levels of the gain run (V from AGND): first, step, count
+    # gain run levels: first, step, count
     variable levels {-1.2 0.3 9}
-    # the large steps on integrator 3's load (the heaviest) for the peak currents
+    # large step on the heaviest load
     variable big 1.2
     variable t_small 1e-6
     variable t_up 3e-6
@@ -22,7 +19,7 @@ namespace eval ::mdl {
 
 # ---- BLOCK DECKS ----
 
-# the capacitors and loads, ideal supplies, AGND through 100 Ohm and one bias cell, as on the OTA's block benches
+# supplies and bias
 proc ::mdl::supplies {} {
     return [string trimright {
 .include $ROOT/spice/cunsc_caps.sp
@@ -84,7 +81,7 @@ proc ::mdl::steps_body {} {
         lappend lines "Srst$k out$k vg$k rst 0 swrst"
         lappend lines ".param d$k = {$dv/load_${load}_gain}"
         if {$k == 3} {
-            # small step, then the large one up and back down
+            # small step, then large
             lappend lines ".param lo$k = {vdd/2 - $big/2/load_${load}_gain} hi$k = {vdd/2 + $big/2/load_${load}_gain}"
             lappend lines "Vinj$k inj$k 0 PWL(0 {lo$k} $t_small {lo$k} [expr {$t_small + 10e-9}] {lo$k + d$k}\
  $t_up {lo$k + d$k} [expr {$t_up + 10e-9}] {hi$k} $t_down {hi$k} [expr {$t_down + 10e-9}] {lo$k})"
@@ -140,7 +137,7 @@ wrdata caps.dat @VECS@
 
 # ---- BLOCK RUNS ----
 
-# Runs the three block decks at the corner in DIR and writes DIR/params.txt for the model. Returns the path.
+# block runs into DIR/params.txt
 proc ::mdl::block_runs {dir} {
     variable cases; variable t_settle; variable t_small; variable t_up; variable t_down; variable t_end
     set root $::wf::root
@@ -171,7 +168,7 @@ proc ::mdl::block_runs {dir} {
     foreach {k load dv} $cases {
         set v [::meas::column $d v(out$k)]
         set tau [::mdlmeas::tau_ns $t $v $t_small [expr {$t_small + 1.9e-6}]]
-        # the holding phase's constant scales with C_L / beta
+        # holding phase by C_L / beta
         set other [expr {$k % 2 ? 2 : 1}]
         set own [expr {3 - $other}]
         set scale [expr {[load_clb $k $other]/[load_clb $k $own]}]
@@ -200,7 +197,7 @@ proc ::mdl::block_runs {dir} {
     return [file join $dir params.txt]
 }
 
-# branch name -> index, as the generated model/cunsc_caps.svh numbers them
+# branch index by name
 proc ::mdl::branch_order {} {
     set f [open [file join $::wf::root model cunsc_caps.svh]]; set text [read $f]; close $f
     set r [dict create]
@@ -211,7 +208,7 @@ proc ::mdl::branch_order {} {
     return $r
 }
 
-# C_L / beta of integrator K in phase P, from model/cunsc_caps.svh
+# load C_L / beta
 proc ::mdl::load_clb {k p} {
     set f [open [file join $::wf::root model cunsc_caps.svh]]; set text [read $f]; close $f
     if {![regexp "\\m$k$p: begin cl = (\\S+); beta = (\\S+); end" $text -> cl beta]} {
@@ -222,8 +219,7 @@ proc ::mdl::load_clb {k p} {
 
 # ---- MODEL ----
 
-# Runs the model in Icarus with PARAMS: MODE step, impulse or tone, N samples, ARGS more plusargs
-# (amp=, f1=, a1=, f2=, a2=). Returns the samples file.
+# model run in Icarus
 proc ::mdl::run {dir params mode n name args} {
     set root $::wf::root
     set vvp [file join $dir model.vvp]

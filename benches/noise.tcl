@@ -1,15 +1,8 @@
-# noise.tcl -- command bench 'noise': output noise estimate at the corner (hand-written).
-#
-# An ESTIMATE, not a simulation of the clocked circuit: ngspice has no periodic noise analysis and its devices
-# are silent in transient. For each integrator, .noise of cunsc_ota (biased by cunsc_bias) in its integrating-phase
-# load (spice/cunsc_loads.sp, cunsc_tg switches on, so their resistance noise is counted too), with a bench
-# inductor (1e12 H: its resonance with C_I lies near 0.05 Hz, far below the band) for the DC level; the OTA's output noise over 10 Hz-1 GHz (all of it folds when the
-# output is sampled) and over 20 Hz-3.2 kHz (its 1/f part, already in band) go to meas/noise.tcl with capgen's
-# noise gains and the folded kT/C of every switched capacitor at the corner's temperature. Prints out_uvrms.
-
 source [file join [file dirname [info script]] wfrun.tcl]
 source [file join [file dirname [info script]] .. design capgen.tcl]
 
+# An estimate, since ngspice has no periodic noise analysis and its devices are silent in transient. Each OTA's
+# output noise in its integrating-phase load goes to meas/noise.tcl with capgen's noise gains.
 proc noise_main {} {
     set dir [::wf::env SIGNOFF_DIR]
     set temp [::wf::env SIGNOFF_TEMP]
@@ -20,6 +13,7 @@ proc noise_main {} {
     set decks {}
     foreach k {1 2 3 4 5} {
         set ph [::capgen::int_phase $k]
+        # The noise over 10 Hz to 1 GHz all folds when sampled; 20 Hz to 3.2 kHz is its 1/f part, already in band.
         set body [string map [list @K@ $k @PH@ $ph @ROOT@ $root] {
 .include @ROOT@/spice/cunsc_caps.sp
 .include @ROOT@/spice/cunsc_loads.sp
@@ -45,7 +39,7 @@ echo "inband_v = $&inb"
 }]
         lappend decks [::wf::deck $dir noise_i$k "cunsc noise: OTA in integrator $k" $body none 0]
     }
-    # two ngspice runs at a time (one thread each)
+    # two runs at a time
     for {set i 0} {$i < [llength $decks]} {incr i 2} {
         ::wf::run_all $dir [lrange $decks $i [expr {$i + 1}]]
     }

@@ -1,52 +1,8 @@
-# powerup.tcl -- command bench 'powerup': the whole filter through power-up (plan R4), hand-written.
-#
-# Kept outside CI (make powerup). One deck a case, run two at a time at most, one thread each. A case that
-# ngspice cannot finish fails the bench (exit 1) after the others have run, with its message.
-#
-# The harness is benches/wf_common.inc's, written out here because that file starts from the operating point
-# with both supplies up: the same source impedances (VDD through 1 Ohm, VDDD through 5 Ohm, 1 nF at each pin;
-# AGND from its own source through 100 Ohm; IN through 1 kOhm; CLK and EN through 100 Ohm with 2 ns edges) and
-# the same next-stage load (2 pF sampled through a cunsc_tg in phase 2, reset to AGND in phase 1, 0.5 pF of
-# wire), and its options (KLU, reltol 1e-5, trtol 50: at reltol 1e-4 the supply ramps from 0 V stopped with
-# 'timestep too small', doc/runs.md), with rshunt 1e10 Ohm as the clock-chain bench has it (1e12 stopped there).
-# What differs: each supply source follows its case's schedule (PWL from 0 V), and every source that the chip
-# draws from a supply follows that supply: AGND's and IN's sources stand at half the VDD source (the reference
-# and the sensor sit on VDD), the next stage's switch drives swing to the VDD source, CLK and EN to the VDDD
-# source (the digital part sits on VDDD). A source held up while its supply is at 0 V would feed the chip
-# through its junctions, which no board does.
-#
-# Cases (name: VDD's and VDDD's start and ramp time, EN), most important first; a supply up from the start is
-# at its value in the operating point:
-#   ddfirst_1us_en1   VDDD up, CLK running, EN high; VDD at 0 V for 1 ms, then up in 1 us
-#   ddfirst_1ms_en1   VDDD up, EN high; VDD at 0 V for 50 us, then up in 1 ms (the plan's R4 case)
-#   ddfirst_1us_en0   as ddfirst_1us_en1 with EN low throughout
-#   vddfirst_1us_en1  VDD up in 1 us from 5 us; VDDD (and with it CLK and EN) up in 1 us from 12 us (from
-#                     200 us the run stopped in VDDD's ramp: doc/runs.md)
-#   vddfirst_1us_en0  as vddfirst_1us_en1 with EN low throughout
-#   ddfirst_1ms_en0   as ddfirst_1ms_en1 with EN low throughout
-#   vddfirst_1ms_en1  VDD up in 1 ms from 5 us; VDDD up in 1 ms from 1.1 ms
-#   vddfirst_1ms_en0  as vddfirst_1ms_en1 with EN low throughout
-# Each run ends 16 clock periods after the later supply reaches its value (READY needs about 11 periods from
-# bias_ok_lv). POWERUP_CASES (names, space separated) runs a subset; POWERUP_JOBS (1 or 2) the parallel runs;
-# POWERUP_TMAX the maximum time step (default 60n).
-#
-# Figures, each prefixed with the case's name (schematic); crossings of READY at VDDD/2:
-#   ready_max_vdd_off_v       largest READY while VDD's source is still at 0 V (VDD-last cases)
-#   ready_max_before_up_v     largest READY until both supplies are at 90 % and the bias within 2 % of final
-#   ready_waits               1 if READY stays below VDDD/2 until then (and, with EN high, rises afterwards)
-#   t_ready_after_vdd90_us    VDD at 90 % to READY rising (EN high)
-#   t_ready_after_up_us       the later of VDD 90 %, VDDD 90 % and bias within 2 %, to READY rising (EN high)
-#   bias2_after_ready_us      bias within 2 % of final, less READY's rise: the plan's row wants <= 0 (EN high)
-#   out_agnd_max_v            largest |OUT - AGND| over the run (EN low: the whole run is with EN low)
-#   out_agnd_max_before_ready_v  the same until READY rises (EN high)
-# "Bias" is the reference current, read as the voltage across the core's source resistor (xdut.xbias.nr,
-# I_ref times R); its final value is the last point of the run.
-
 source [file join [file dirname [info script]] wfrun.tcl]
 
 namespace eval ::pu {
     variable tclk 3.90625e-6
-    # name vdd_t0 vdd_tr vddd_t0 vddd_tr en ; t0 < 0: up from the start
+    # name vdd_t0 vdd_tr vddd_t0 vddd_tr en (t0 < 0: up from the start)
     variable cases {
         ddfirst_1us_en1  1e-3  1e-6  -1     0     1
         ddfirst_1ms_en1  50e-6 1e-3  -1     0     1
@@ -59,7 +15,7 @@ namespace eval ::pu {
     }
 }
 
-# PWL of a supply-level source: up from the start, or 0 V until t0 then a ramp of tr to LEVEL
+# supply PWL
 proc ::pu::pwl {t0 tr level} {
     if {$t0 < 0} { return "PWL(0 $level)" }
     return "PWL(0 0 $t0 0 [expr {$t0 + $tr}] $level)"
@@ -72,11 +28,16 @@ proc ::pu::body {name vt0 vtr dt0 dtr en tstop tmax} {
     set dup [expr {$dt0 < 0 ? 0 : $dt0 + $dtr}]
     set vddd_ramps [expr {$dt0 >= 0}]
     set b ""
+
+    # The harness of benches/wf_common.inc, written out because that file starts with both supplies up. Every
+    # source follows the supply that feeds it on the board, as a source held up while its supply is at 0 V would
+    # feed the chip through its junctions.
     append b "* case $name: VDD [expr {$vt0 < 0 ? {up} : "from $vt0 s in $vtr s"}],\
         VDDD [expr {$dt0 < 0 ? {up} : "from $dt0 s in $dtr s"}], EN [expr {$en ? {high} : {low}}]\n"
     append b ".include $root/spice/cunsc.sp\n"
     append b ".include $root/spice/cunsc_caps.sp\n"
     append b ".include $root/spice/cunsc_ctrl_gates.sp\n"
+    # reltol 1e-5, because the ramps from 0 V stop at 1e-4; rshunt 1e10 as in the clock-chain bench
     append b ".option rshunt=1e10 klu reltol=1e-5 trtol=50\n"
     append b ".param tclk = $tclk\n"
     append b "* supplies: VDD through 1 Ohm, VDDD through 5 Ohm, 1 nF at each pin (as benches/wf_common.inc)\n"
@@ -108,6 +69,8 @@ proc ::pu::body {name vt0 vtr dt0 dtr en tstop tmax} {
     append b "Xnr nsc AGND nr_on_d nr_onb_d VDD 0 cunsc_tg\n"
     append b "Xnsc nsc AGND cap_cmim w=36.45u l=36.45u\n"
     append b "Xnsw OUT 0 cparasitic c=0.5p\n"
+
+    # FIGURES
     append b [string map [list @TSTOP@ $tstop @TMAX@ $tmax @VT0@ [expr {$vt0 < 0 ? 0 : $vt0}] @EN@ $en \
                               @DRAMP@ $vddd_ramps @NAME@ $name] {
 .control
@@ -236,6 +199,7 @@ proc ::pu::main {} {
         if {[llength $want] && [lsearch -exact $want $name] < 0} continue
         set vup [expr {$vt0 < 0 ? 0 : $vt0 + $vtr}]
         set dup [expr {$dt0 < 0 ? 0 : $dt0 + $dtr}]
+        # 16 periods past the later supply
         set tstop [expr {max($vup, $dup) + 16*$tclk}]
         set tstop [format %.6g $tstop]
         lappend decks [::wf::deck $dir $name "cunsc powerup, case $name" \
@@ -244,7 +208,8 @@ proc ::pu::main {} {
     foreach w $want {
         if {[lsearch -exact $known $w] < 0} { error "unknown case $w (cases: $known)" }
     }
-    # run at most $jobs at a time; each deck's log and exit code beside it
+
+    # $jobs runs at a time
     set queue $decks
     set running {}
     set failed {}

@@ -1,21 +1,14 @@
 cunsc_ota DC gain against output level, heaviest integrator load, inputs at AGND
-* The inputs stay at AGND, as in the integrator, while the output is set to AGND + level: a source in the DC
-* feedback path (Vsh, out to the inductor) shifts the loop's balance by the level. At AC the 1e12 H inductor is
-* open and 1 F holds the inverting input at AGND, so v(out)/v(inp) at 10 mHz is the open-loop DC gain with the
-* load on the output. Levels from -1.3 to +1.3 V in 50 mV steps.
-* meas/range.tcl (post) reads range.dat: a0_lo_db and a0_hi_db (at -1.1 and +1.1 V), a0_09_db (smallest over
-* +-0.9 V), a0_mid_db (at AGND), range_lo_v and range_hi_v: how far the output goes below and above AGND with the
-* gain still at 60 dB, interpolated between levels (1.3 V where it never falls that low). Every level must be
-* reached to 5 mV.
-* A stand-in amplifier of exactly 60 dB (Ecal, bench only) sits in the same arrangement and is read the same
-* way at every level; the bench stops when it reads off by more than 0.05 dB.
 .include $ROOT/spice/cunsc_caps.sp
 .include $ROOT/spice/cunsc_loads.sp
+* SUPPLIES AND BIAS
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
 Vag agsrc 0 {vdd/2}
 Rag agsrc agnd 100
 Xb vdd 0 vbn vbp vcn vcp vcno bias_ok bias_ok_lv vddd cunsc_bias
+* Vsh in the DC feedback path sets the output level with the inputs at AGND. At AC the 1e12 H inductor is open
+* and 1 F holds vg at AGND, so v(out)/v(inp) at 10 mHz is the open-loop gain into the load.
 Vin inp agnd 0 ac 1
 Xo inp vg out vdd 0 vbn vbp vcn vcp vcno cunsc_ota
 Xl vg out agnd agnd vdd 0 cunsc_load_heavy
@@ -23,13 +16,14 @@ Vsh out sh 0
 Lfb sh vg 1e12
 Cac vg agnd 1
 
+* 60 dB stand-in
 Vincal inpcal agnd 0 ac 1
 Ecal outcal agnd inpcal vgcal 1000
 Vshcal outcal shcal 0
 Lfbcal shcal vgcal 1e12
 Caccal vgcal agnd 1
 
-* start near the tt state (see benches/stab.sp)
+* start near the tt state
 .nodeset v(vbn)=0.62 v(vbp)={vdd-0.76} v(vcn)=1.11 v(vcp)={vdd-1.15} v(vcno)=0.95 v(bias_ok)={vdd}
 .nodeset v(xb.det)={vdd-0.11} v(xb.sun)=0 v(xb.pa1)={vdd-0.33} v(xb.pb1)={vdd-0.33} v(xb.pd1)={vdd-0.1}
 .nodeset v(xb.na1)=0.38 v(xb.nb1)=0.45 v(xb.nr)=0.065 v(xb.nk)=0.064
@@ -37,6 +31,7 @@ Caccal vgcal agnd 1
 
 .control
 set num_threads=1
+* LEVELS FROM -1.3 TO +1.3 V
 let levels = vector(53) * 0.05 - 1.3
 let gains = levels * 0
 let cals = levels * 0

@@ -1,22 +1,8 @@
-* cunsc_ota loop gain in every integrator and phase, the body of benches/stab.sp and benches/stab_drawn.sp
-* Each of the ten generated loads (spice/cunsc_loads.sp, cunsc_tg switches in place) hangs on its own OTA, all
-* biased from one cunsc_bias. The loop is broken at the OTA output by a probe that keeps the real load on it: a
-* 0 V source (Vp_<case>, OTA side o_<case>, load side l_<case>) and a current source into the load side
-* (Ip_<case>). Middlebrook's double injection: run 1 injects voltage, T_v = -v(o)/v(l); run 2 injects current,
-* T_i = -i_o/(i_o + 1) with i_o = -i(Vp); T = (T_v T_i - 1)/(T_v + T_i + 2). A bench inductor (1 MH) across
-* each integrating capacitor gives vg its DC level and is open far below crossover.
-* Run 3 reads the pole of each inner node on five more OTAs (inputs and output at AGND): the -3 dB frequency
-* of the node's driving-point impedance, against the highest loop crossover. meas/stab.tcl (post) reads the loop
-* gains (stab_CASE.dat) and impedances (stab_pole_NODE.dat) and prints the margins and pole ratios.
 .include $ROOT/spice/cunsc_caps.sp
 .include $ROOT/spice/cunsc_loads.sp
 
-* The layout allowance c_side (na, nb), c_mirror (xa, xb) and c_pm (pm) comes from the deck that includes this
-* file: benches/stab.sp (schematic) or benches/stab_drawn.sp (extracted OTA, none).
-
-* The nodesets are a start near the tt state (the drawn core's operating point, 2026-12-25); gmin and source
-* stepping failed from the default start and ngspice then took an unsettled transient state as the operating
-* point, and from a start off the state Newton needs gmin stepping, which takes most of the bench's time.
+* OTA with the including deck's allowance (c_side, c_mirror, c_pm). The nodesets hold the drawn core's tt state,
+* because gmin and source stepping fail from the default start and take most of the bench's time from further off.
 .subckt stab_ota inp inm out vdd vss vbn vbp vcn vcp vcno
 Xo inp inm out vdd vss vbn vbp vcn vcp vcno cunsc_ota
 Cna xo.na vss {c_side}
@@ -29,7 +15,7 @@ Cpm xo.pm vss {c_pm}
 .nodeset v(xo.r6a)=0.63 v(xo.r6b)=0.63 v(xo.e6a)=0.3 v(xo.e6b)=0.3 v(out)={vdd/2}
 .ends stab_ota
 
-* ---- supplies and bias ----
+* SUPPLIES AND BIAS
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
 Vag agsrc 0 {vdd/2}
@@ -39,7 +25,9 @@ Xb vdd 0 vbn vbp vcn vcp vcno bias_ok bias_ok_lv vddd cunsc_bias
 .nodeset v(xb.det)={vdd-0.11} v(xb.sun)=0 v(xb.pa1)={vdd-0.24} v(xb.pb1)={vdd-0.24} v(xb.pd1)={vdd-0.1}
 .nodeset v(xb.na1)=0.38 v(xb.nb1)=0.45 v(xb.nr)=0.065 v(xb.nk)=0.064
 
-* ---- loops ----
+* LOOPS
+* Each loop is broken at the OTA output by Vp (OTA side o, load side l) and Ip into the load side. The 1 MH
+* inductor across the integrating capacitor sets vg's DC level and is open far below crossover.
 Xo_i1p1 agnd vg_i1p1 o_i1p1 vdd 0 vbn vbp vcn vcp vcno stab_ota
 Vp_i1p1 l_i1p1 o_i1p1 0 ac 1
 Ip_i1p1 0 l_i1p1 0 ac 0
@@ -100,7 +88,8 @@ Ip_i5p2 0 l_i5p2 0 ac 0
 Xl_i5p2 vg_i5p2 l_i5p2 agnd agnd vdd 0 cunsc_load_i5p2
 Ldc_i5p2 l_i5p2 vg_i5p2 1e6
 
-* ---- node poles ----
+* NODE POLES
+* inner nodes of five OTAs
 Xz_na agnd agnd oz_na vdd 0 vbn vbp vcn vcp vcno stab_ota
 Vz_na oz_na agnd 0
 Iz_na 0 xz_na.xo.na 0 ac 0
@@ -116,7 +105,7 @@ Iz_xb 0 xz_xb.xo.xb 0 ac 0
 Xz_pm agnd agnd oz_pm vdd 0 vbn vbp vcn vcp vcno stab_ota
 Vz_pm oz_pm agnd 0
 Iz_pm 0 xz_pm.xo.pm 0 ac 0
-* known answer for the pole reading: 100 kOhm parallel 10 pF, 159.15 kHz
+* known 159.15 kHz pole
 Rcal zcal 0 100k
 Ccal zcal 0 10p
 Izcal 0 zcal 0 ac 0
@@ -129,9 +118,8 @@ set cases = ( i1p1 i1p2 i2p1 i2p2 i3p1 i3p2 i4p1 i4p2 i5p1 i5p2 )
 set nodes = ( na nb xa xb pm )
 
 * OPERATING POINT
-* Each node must sit in its window at every corner, in every loop OTA; a start that failed (a dead bias
-* core, a transient left unsettled) lands outside. The node figures are the i4p1 OTA's; vos_<case>_mv is each
-* OTA's output less AGND, its input offset (every loop is a follower at DC).
+* Every node must sit in its window, so that a failed start (a dead bias core, an unsettled transient) stops
+* the bench. The op_ figures are the i4p1 OTA's. Each loop is a follower at DC, so vos is its input offset.
 op
 let bad = 0
 let lo = 0.45
@@ -247,7 +235,7 @@ if bad > 0
   quit 1
 end
 
-* LOOP GAIN, VOLTAGE AND CURRENT INJECTION
+* MIDDLEBROOK DOUBLE INJECTION, VOLTAGE THEN CURRENT
 ac dec 40 10 2g
 foreach c $cases
   alter @Vp_{$c}[acmag] = 0

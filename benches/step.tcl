@@ -1,19 +1,12 @@
-# step.tcl -- command bench 'step': the whole filter against the model for a 0.5 V input step (hand-written).
-#
-# Two whole-filter runs at the corner, identical but for a 0.5 V step on IN at t_step: their difference removes
-# the drift from the reset state and the offsets (R9). t_step lies 18.25 clock periods in (READY comes about 11 in), a quarter period after
-# CLK rises (mid phase 1), about 1 us from IN's sampling edges (falling p2e, near CLK's rising edges). Index 0 is
-# the first falling edge of p2e after t_step; OUT - AGND of both runs is read 5 ns before each of 100 edges and
-# their difference compared with the timed model's response to the same step at this corner (benches/modelrun.tcl:
-# its own block runs, then the model in Icarus) by meas/step.tcl, which prints err_max_mv.
-# With slow transistors both runs take reltol 3e-5, as every whole-filter run there (benches/wfrun.tcl).
-
 source [file join [file dirname [file normalize [info script]]] modelrun.tcl]
 
 proc step_main {} {
     set dir [::wf::env SIGNOFF_DIR]
     ::wf::spiceinit $dir
     set tclk 3.90625e-6
+    # Two runs that differ only in a 0.5 V step on IN, so that their difference is free of the drift from
+    # reset and of the offsets. The step lies a quarter period after CLK rises, about 1 us from IN's sampling
+    # edges.
     set tstep [expr {18.25*$tclk}]
     set tstop [expr {$tstep + 102*$tclk}]
     set specs {}
@@ -41,7 +34,7 @@ wrdata step_@NAME@.dat v(OUT) v(AGND) v(xdut.p2e)
         lappend specs [list step_$name "cunsc step bench, run $name the step" $body]
     }
 
-    # the timed model at this corner from its own block runs, from rest, for the same step
+    # timed model for the same step
     set mdir [file join $dir model]
     file mkdir $mdir
     set params [::mdl::block_runs $mdir]
@@ -52,6 +45,7 @@ wrdata step_@NAME@.dat v(OUT) v(AGND) v(xdut.p2e)
     puts $f [join $vout \n]
     close $f
 
+    # transistor runs against the model
     set runs [::wf::run_retry $dir $specs]
     set root $::wf::root
     set r [exec tclsh [file join $root meas step.tcl] --with [file join $dir step_with.dat] \

@@ -1,6 +1,5 @@
 cunsc_tg on-resistance over the signal range
-* The gate is on at the corner's supply; 10 uA is forced through the switch at each signal level
-* from AGND - 0.9 V to AGND + 0.9 V (AGND = VDD/2); prints the largest on-resistance.
+* switch on, 10 uA through
 X1 a b on onb vdd 0 cunsc_tg
 Vdd vdd 0 {vdd}
 Von on 0 {vdd}
@@ -12,6 +11,7 @@ set num_threads=1
 op
 let vlo = v(vdd)/2 - 0.9
 let vhi = v(vdd)/2 + 0.9
+* sweep over AGND +- 0.9 V
 dc Vb $&vlo $&vhi 0.02
 let r = (v(a) - v(b)) / 10u / 1000
 let rmax = vecmax(r)

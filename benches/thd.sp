@@ -1,16 +1,13 @@
 cunsc thd: whole filter on transistors, 0.8 V peak at 1 kHz (CI form)
-* A 0.8 V peak, 1 kHz tone on IN around VDD/2, faded in with a raised cosine over 0.2 ms from 56.25 us (after
-* READY); the last 256 output samples (1 ms, ending at 1.25625 ms: 322 clock cycles; a shorter window leaves the
-* harmonics and the modes too alike for a well-conditioned fit) are fitted by meas/fit.tcl with
-* DC, harmonics 1 to 5 and the ladder's natural modes (model/cunsc_modes.txt). Prints thd_db (schematic). A
-* full-length form is not built yet (signoff/pending).
 .include $ROOT/benches/wf_common.inc
 Vddt vdd_t 0 0
+* 1 kHz, 0.8 V peak
 .param t0 = 56.25u tr = 0.2m
 Bin in_s 0 V = {vdd/2} + (time < t0 ? 0 : (time < t0 + tr ? 0.5*(1 - cos(pi*(time - t0)/tr)) : 1)) * 0.8*sin(2*pi*1000*(time - t0))
 .control
 set num_threads=1
 save v(OUT) v(AGND) v(xdut.p2e) v(READY)
+* The fit takes the last 256 output samples: a shorter window leaves the harmonics and the modes too alike.
 tran 20n 1.25625m 0 60n
 meas tran t_ready when v(READY)=0.6 rise=1
 if t_ready > 54.25u

@@ -1,21 +1,9 @@
-# wfbench.tcl -- a whole-filter deck as a command bench, hand-written:
-#
-#   tclsh benches/wfbench.tcl [--logic gates|cosim] [--tstop T] DECK [-- MEAS ARGS...]
-#
-# DECK is a plain ngspice deck (title line, `.include $ROOT/benches/wf_common.inc`, sources, .control with one
-# 'tran TSTEP TSTOP 0 TMAX' line). It is written into $SIGNOFF_DIR with the corner's header and cells, the
-# control logic (default cosim: the gate netlist in Icarus; gates: the kit cells' transistors) and the harness,
-# and run by ::wf::run_retry (benches/wfrun.tcl): a run that stops with
-# 'timestep too small' runs again with a smaller maximum step. Prints the figures that the deck printed, the
-# attempts and the analysis seconds (wall time) a clock cycle, then runs the measurement script MEAS (in meas/)
-# with ARGS, where @DIR@ stands for $SIGNOFF_DIR, and prints its figures. Exits non-zero when a run or the
-# measurement fails. --tstop runs the deck's transient to T seconds in place of its own stop (the full-length
-# thd and psrr runs).
-
 source [file join [file dirname [info script]] wfrun.tcl]
 
 proc wfbench_main {argv} {
     set dir [::wf::env SIGNOFF_DIR]
+
+    # ARGUMENTS
     set form cosim
     set stop ""
     while {[lindex $argv 0] in {--logic --tstop}} {
@@ -28,6 +16,9 @@ proc wfbench_main {argv} {
     if {$deckpath eq "" || ($i >= 0 && $i != 1) || ($i < 0 && [llength $argv] != 1)} {
         error "usage: wfbench.tcl \[--logic gates|cosim\] \[--tstop T\] DECK \[-- MEAS ARGS...\]"
     }
+
+    # DECK BODY
+    # the harness line and .end come out, as ::wf::deck writes both
     set f [open $deckpath]; set text [read $f]; close $f
     set lines [split $text \n]
     set title [lindex $lines 0]
@@ -49,6 +40,8 @@ proc wfbench_main {argv} {
         set body [split [regsub -line {^(\s*tran\s+\S+\s+)\S+(\s+0\s+\S+\s*)$} [join $body \n] "\\1$stop\\2"] \n]
         set tstop $stop
     }
+
+    # RUN AND MEASUREMENT
     ::wf::spiceinit $dir
     set name [file rootname [file tail $deckpath]]
     set r [dict get [::wf::run_retry $dir [list [list $name $title [join $body \n]]] $form] $name]

@@ -1,10 +1,3 @@
-# wfrun.tcl -- runs whole-filter decks for the command benches, hand-written.
-#
-# A command bench gets the corner's model header ($SIGNOFF_HEADER) and the listed cells ($SIGNOFF_NETLIST) and
-# works in $SIGNOFF_DIR. ::wf::deck writes a deck there from those two, the control logic in one of its forms,
-# the whole-filter harness benches/wf_common.inc and a body; ::wf::run_all runs ngspice on decks, one thread
-# each, and fails on any ngspice error or a missing output.
-
 namespace eval ::wf {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 }
@@ -14,7 +7,7 @@ proc ::wf::env {name} {
     return $::env($name)
 }
 
-# the .spiceinit that the kit's OSDI models need, in the run folder
+# .spiceinit for the kit's OSDI models
 proc ::wf::spiceinit {dir} {
     set pdk [file join [env PDK_ROOT] ihp-sg13g2 libs.tech ngspice osdi]
     set f [open [file join $dir .spiceinit] w]
@@ -28,44 +21,36 @@ proc ::wf::spiceinit {dir} {
     close $f
 }
 
-# The control logic's two forms in a whole-filter deck. gates: the kit cells' transistors, the run from the
-# operating point with the supplies up, reltol 1e-5 (at 1e-4 and looser Newton fails now and then in the lv
-# cells at a clock edge; doc/failures.md) with trtol 50. cosim: the gate netlist in Icarus; the operating point
-# with the bridges in place failed, so the supplies ramp from 0 in 1 us and the run starts with uic; the
-# header's reltol (1e-4: at 3e-4 and 1e-3 the running filter stopped within 450 us in every trial) with trtol
-# 7 through xtrtol (XSPICE would force it to 1).
-# A chgtol over ngspice's default 1e-14 where it holds: the clock path's small charges then set fewer time steps
-# at each edge. tt: 1e-13 with reltol 3e-5 (at 1e-4 it stopped), about 600 timepoints a cycle for 720, tone
-# within 0.0004 dB and 0.02 dB of the default; the power run (gates) 1e-13, its total within 0.0001 mW. Fast
-# transistors: 5e-14, about 490 for 720 (drawn core: -0.0885 / 45.931 dB; schematic core at 1e-13: -0.0887 /
-# 45.929); 1e-13 ran on the schematic core but stopped at 0.3 us in the supply ramp with the drawn core, and
-# 2e-13 gave 45.870 dB there (doc/runs.md).
-# Slow transistors: 3e-14 with reltol 3e-5, about 800 for 1,070 with the drawn core; 1e-13 stopped at either
-# reltol, and 5e-14 stopped the step bench's run with the step twice (doc/runs.md).
+# LOGIC FORMS
 namespace eval ::wf {
     variable forms {gates cosim}
+    # gates at reltol 1e-5, because Newton fails now and then in the lv cells at a clock edge. rshunt 1e12 gives
+    # the nodes that only capacitors and open switches reach a DC path.
     variable options {gates "rshunt=1e12 klu reltol=1e-5 trtol=50 chgtol=1e-13" cosim "rshunt=1e12 klu"}
+    # cosim ramps the supplies and starts with uic, as its operating point fails with the bridges in place
     variable ramp {gates 0 cosim 1}
+    # trtol through xtrtol, which XSPICE would otherwise force to 1
     variable cosim_xtrtol 7
-    # cosim settings by process: chgtol on the .option line, reltol in .control before the tran line
+    # chgtol on .option and reltol before the tran line, by process. A chgtol over ngspice's 1e-14 lets the clock
+    # path's small charges set fewer time steps at each edge; doc/failures.md gives the settings that stopped.
     variable cosim_by_process {ff {chgtol 5e-14} tt {chgtol 1e-13 reltol 3e-5} ss {chgtol 3e-14 reltol 3e-5}}
 }
 
-# the cosim setting KEY for PROCESS, or "" where the header's value stands
+# cosim setting, "" for the header's
 proc ::wf::cosim_setting {process key} {
     variable cosim_by_process
     if {[dict exists $cosim_by_process $process $key]} { return [dict get $cosim_by_process $process $key] }
     return ""
 }
 
-# the kit's standard cells as SPICE (the control logic's gates as transistors); an error when missing
+# kit standard cells as SPICE
 proc ::wf::stdcell_spice {} {
     set std [file join [env PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
     if {![file exists $std]} { error "kit standard cells $std are missing" }
     return $std
 }
 
-# the lines that put the control logic of FORM into a deck in DIR; cosim compiles DIR/ctrl.vvp first
+# the logic's lines for a deck
 proc ::wf::logic {dir form process} {
     variable root
     variable forms
@@ -93,10 +78,7 @@ proc ::wf::logic {dir form process} {
     return [join [list $text $opt] \n]
 }
 
-# BODY for FORM: cosim sets xtrtol just before its one 'tran TSTEP TSTOP 0 TMAX' line and starts it with uic.
-# With slow and typical transistors (PROCESS ss, tt) cosim also sets reltol 3e-5 there: at slow, at 1e-4, five
-# of eight step runs and a tone run stopped with 'timestep too small' in every attempt; at tt 3e-5 is what lets
-# chgtol 1e-13 run (above). ff keeps the header's 1e-4 (doc/failures.md).
+# xtrtol, uic and the reltol of ss and tt at the tran line, as the runs with those transistors stop at 1e-4
 proc ::wf::for_form {body form process} {
     variable cosim_xtrtol
     if {$form ne "cosim"} { return $body }
@@ -108,9 +90,8 @@ proc ::wf::for_form {body form process} {
     return $b2
 }
 
-# write DIR/NAME.sp: title, header, cells, the control logic of FORM, the harness (with $ROOT resolved) and BODY.
-# HARNESS 0 leaves out the harness and the logic's lines; a body that brings its own then gets the kit's
-# standard cells alone with FORM gates, and nothing with FORM none.
+# write DIR/NAME.sp
+# Without the harness a body brings its own logic and gets the kit's standard cells with form gates.
 proc ::wf::deck {dir name title body {form cosim} {harness 1}} {
     variable root
     set f [open [file join $dir $name.sp] w]
@@ -135,16 +116,15 @@ proc ::wf::deck {dir name title body {form cosim} {harness 1}} {
     return [file join $dir $name.sp]
 }
 
-# BODY with ngspice's resource report right after its one 'tran' line (read back by ::wf::usage)
+# resource report after the tran line
 proc ::wf::with_usage {body} {
     set n [regsub -all -line {^(\s*)(tran\s.*)$} $body "\\1\\2\n\\1rusage all" b2]
     if {$n != 1} { error "the body needs exactly one 'tran' line ($n found)" }
     return $b2
 }
 
-# ngspice's resource report in LOG: a dict of analysis_s (transient analysis time, which ngspice counts in
-# seconds of wall time, not of CPU: 3,518 s of a run's 3,525 s elapsed in CI, at nice 5 among about 20), points
-# (accepted timepoints) and iterations (the total)
+# ngspice's resource report
+# Note that ngspice counts the transient analysis time in seconds of wall time, not of CPU.
 proc ::wf::usage {log} {
     set f [open $log]; set text [read $f]; close $f
     set out [dict create]
@@ -158,8 +138,7 @@ proc ::wf::usage {log} {
     return $out
 }
 
-# The cost figures of run R (a dict with log and seconds, from run_retry) over CYCLES clock cycles, as
-# "NAME_KEY = VALUE" lines: wall seconds, ngspice's analysis seconds and timepoints a cycle, iterations a point
+# cost figures a clock cycle
 proc ::wf::cost_lines {name r cycles} {
     if {![string is double -strict $cycles] || $cycles <= 0} { error "cycles must be a positive number ($cycles)" }
     set u [usage [dict get $r log]]
@@ -170,7 +149,7 @@ proc ::wf::cost_lines {name r cycles} {
                                               [expr {double([dict get $u iterations]) / [dict get $u points]}]]"]
 }
 
-# run each deck (in parallel, one thread each); returns when all are done, error if any failed
+# decks in parallel
 proc ::wf::run_all {dir decks} {
     dict for {d st} [run_status $dir $decks] {
         lassign $st ok why
@@ -178,7 +157,7 @@ proc ::wf::run_all {dir decks} {
     }
 }
 
-# the value printed as 'name = number' in a log; error if absent
+# one logged figure
 proc ::wf::logval {log name} {
     set f [open $log]; set text [read $f]; close $f
     if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $text -> v] || ![string is double -strict $v]} {
@@ -187,16 +166,11 @@ proc ::wf::logval {log name} {
     return $v
 }
 
-# The maximum steps of successive attempts. A whole-filter run can stop with 'timestep too small' at a clock edge:
-# with the logic as transistors Newton fails in the kit's lv cells (their gate-current model; doc/failures.md);
-# with the logic in Icarus ngspice records no cause; either way the point moves with any small change of the
-# time steps. A run that stops so is run again from the start with the next maximum step;
-# any other error, or a stop in every attempt, fails the bench. The attempts are reported.
+# A run that stops with 'timestep too small' runs again from the start at the next maximum step, because the
+# stop moves with any change of the time steps. Any other error, or a stop in every attempt, fails the bench.
 namespace eval ::wf { variable tmax_attempts {gates {60n 53n 47n} cosim {60n 53n 47n}} }
 
-# SPECS: a list of {name title body}; each BODY holds one 'tran TSTEP TSTOP 0 TMAX' line, whose TMAX is set per
-# attempt. Runs the decks in parallel, again where one stopped with 'timestep too small'. Returns a dict
-# name -> {log LOG attempts N seconds S} for the successful attempt of each.
+# retried runs of SPECS
 proc ::wf::run_retry {dir specs {form cosim}} {
     variable tmax_attempts
     set pending $specs
@@ -238,16 +212,15 @@ proc ::wf::run_retry {dir specs {form cosim}} {
     return $done
 }
 
-# BODY with the TMAX of its one 'tran TSTEP TSTOP 0 TMAX' line set to TMAX; error unless exactly one such line
+# TMAX into the one tran line
 proc ::wf::with_tmax {body tmax {name deck}} {
     set n [regsub -all -line {^(\s*tran\s+\S+\s+\S+\s+0\s+)\S+\s*$} $body "\\1$tmax" b2]
     if {$n != 1} { error "$name: the body needs exactly one 'tran TSTEP TSTOP 0 TMAX' line ($n found)" }
     return $b2
 }
 
-# The niceness of a whole-filter run by its name and process: the two longest runs in CI (thd, 322 cycles, and
-# the tone at slow, 194 cycles at about 1,090 timepoints a cycle) keep normal priority, so that they hold a core
-# each from the start; the other runs yield to them and to the block benches. Changes no deck.
+# The two longest runs in CI (thd, and the tone at slow) keep normal priority, so that each holds a core from
+# the start. The others yield to them and to the block benches.
 namespace eval ::wf { variable nice_by_run {thd {tt 0} tone {ss 0}} nice_default 5 }
 proc ::wf::niceness {name process} {
     variable nice_by_run
@@ -256,8 +229,7 @@ proc ::wf::niceness {name process} {
     return $nice_default
 }
 
-# run each deck (in parallel, one thread each, at niceness NICE); returns a dict deck -> {ok reason} once all are
-# done
+# decks in parallel, with status
 proc ::wf::run_status {dir decks {nice 0}} {
     foreach d $decks {
         set log [file rootname $d].log
@@ -290,7 +262,7 @@ proc ::wf::run_status {dir decks {nice 0}} {
     return $st
 }
 
-# the figures a log printed as 'name = number' (echo and meas lines), as 'name = number' lines
+# every logged figure
 proc ::wf::logfigs {log} {
     set f [open $log]; set text [read $f]; close $f
     set out {}
@@ -302,7 +274,7 @@ proc ::wf::logfigs {log} {
     return $out
 }
 
-# a SPICE number with an optional scale suffix (f p n u m k meg g)
+# SPICE number with scale suffix
 proc ::wf::spicenum {s} {
     if {![regexp -nocase {^([-+0-9.eE]+)(meg|[fpnumkg])?$} $s -> v u]} { error "not a number: $s" }
     set m [dict create f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9]

@@ -1,22 +1,11 @@
-# elliptic.tcl -- elliptic (Cauer) approximation and doubly terminated LC ladder analysis (hand-written).
-#
-# Used by design/protogen.tcl (which computes the C05 element table) and design/capgen.tcl (which checks the
-# table against the approximation before it builds the switched-capacitor ladder). Frequencies are normalised
-# to the passband edge (Omega = 1); the ladder is terminated in Rs = RL = 1.
-#
-# The elliptic functions follow the Landen-transformation formulation (descending moduli k_n, functions of the
-# normalised argument u, so that cde(u,k) = cd(u K, k)): see S. J. Orfanidis, "Lecture Notes on Elliptic Filter
-# Design" (2006), sections 3-6. For odd order N, with L = (N-1)/2 and u_i = (2i-1)/N:
-#   transmission zeros   Omega_z,i = 1 / (k cde(u_i, k))
-#   reflection zeros     0 and cde(u_i, k)
-#   poles                p_i = j cde(u_i - j v0, k),  p_0 = j sne(j v0, k),  v0 = -j asne(j/eps_p, k1) / N
-#   degree equation      k1 = k^N prod sne(u_i, k)^4,  eps_s = eps_p / k1
+# Elliptic functions after S. J. Orfanidis, "Lecture Notes on Elliptic Filter Design" (2006), sections 3-6,
+# in the Landen formulation (descending moduli, cde(u,k) = cd(u K, k)).
 
 namespace eval ::ell {
     variable pi [expr {acos(-1.0)}]
 }
 
-# ---- complex arithmetic on {re im} pairs -----------------------------------------------------------------
+# ---- COMPLEX ARITHMETIC ----
 proc ::ell::c {re {im 0.0}} { list [expr {double($re)}] [expr {double($im)}] }
 proc ::ell::cadd {a b} { list [expr {[lindex $a 0]+[lindex $b 0]}] [expr {[lindex $a 1]+[lindex $b 1]}] }
 proc ::ell::csub {a b} { list [expr {[lindex $a 0]-[lindex $b 0]}] [expr {[lindex $a 1]-[lindex $b 1]}] }
@@ -59,7 +48,7 @@ proc ::ell::casin {w} {
     cmul [c 0 -1] $l
 }
 
-# ---- Landen moduli and the elliptic functions ------------------------------------------------------------
+# ---- LANDEN MODULI AND ELLIPTIC FUNCTIONS ----
 proc ::ell::landen {k {m 12}} {
     set v {}
     for {set n 0} {$n < $m} {incr n} {
@@ -102,7 +91,7 @@ proc ::ell::sne {u k} {
     }
     return $w
 }
-# asne(w,k): the u with sne(u,k) = w (complex w)
+# inverse of sne
 proc ::ell::asne {w k} {
     variable pi
     set v [landen $k]
@@ -116,9 +105,12 @@ proc ::ell::asne {w k} {
     cscale [casin $w] [expr {2.0/$pi}]
 }
 
-# ---- the approximation ------------------------------------------------------------------------------------
-# Returns a dict: n, k, eps_p, eps_s, ap_db, as_db, ws, zeros (transmission, Omega), rzeros (reflection, Omega
-# > 0), poles (list of complex).
+# ---- APPROXIMATION ----
+# Frequencies are normalised to the passband edge. For odd order N, with L = (N-1)/2 and u_i = (2i-1)/N:
+#   transmission zeros   Omega_z,i = 1 / (k cde(u_i, k))
+#   reflection zeros     0 and cde(u_i, k)
+#   poles                p_i = j cde(u_i - j v0, k),  p_0 = j sne(j v0, k),  v0 = -j asne(j/eps_p, k1) / N
+#   degree equation      k1 = k^N prod sne(u_i, k)^4,  eps_s = eps_p / k1
 proc ::ell::approx {n rho theta_deg} {
     variable pi
     if {$n % 2 != 1} { error "only odd orders are handled" }
@@ -138,7 +130,7 @@ proc ::ell::approx {n rho theta_deg} {
     }
     set k1 [expr {pow($k, $n)*$prod}]
     set eps_s [expr {$eps_p/$k1}]
-    # v0 from the passband ripple (k1 is the modulus of the degree equation)
+    # v0 from the passband ripple
     set a [asne [c 0 [expr {1.0/$eps_p}]] $k1]
     set v0 [cscale [cmul [c 0 -1] $a] [expr {1.0/$n}]]
     set poles {}
@@ -154,7 +146,8 @@ proc ::ell::approx {n rho theta_deg} {
         ws [expr {1.0/$k}] zeros $zeros rzeros $rzeros poles $poles
 }
 
-# ---- real polynomials (coefficient lists, lowest power first) ---------------------------------------------
+# ---- REAL POLYNOMIALS ----
+# coefficient lists, lowest power first
 proc ::ell::pmul {a b} {
     set r [lrepeat [expr {[llength $a]+[llength $b]-1}] 0.0]
     set i 0
@@ -168,7 +161,7 @@ proc ::ell::pmul {a b} {
     }
     return $r
 }
-# polynomial from roots (complex roots in conjugate pairs), leading coefficient 1
+# monic polynomial from roots
 proc ::ell::pfromroots {roots} {
     set re {1.0}; set im {0.0}
     foreach r $roots {
@@ -196,11 +189,12 @@ proc ::ell::peval {p s} {
     return $r
 }
 
-# ---- the C05 ladder: shunt C1, series L2||C2, shunt C3, series L4||C4, shunt C5, Rs = RL = 1 -------------
-# Voltage gain V5/Vs at complex frequency s (DC value 1/2).
+# ---- C05 LADDER ----
+# shunt C1, series L2||C2, shunt C3, series L4||C4, shunt C5, Rs = RL = 1
+# V5/Vs at s, 1/2 at DC
 proc ::ell::ladder_h {el s} {
     dict with el {}
-    # walk from the load: admittance at node 5, current and voltages by ABCD steps with V5 = 1
+    # from the load, V5 = 1
     set V5 [c 1]
     set I5 [cadd [c 1] [cmul $s [c $c5]]]
     # series tank 4: Z = 1 / (s C4 + 1/(s L4))
@@ -213,9 +207,9 @@ proc ::ell::ladder_h {el s} {
     set Vs [cadd $V1 $I1]
     cdiv $V5 $Vs
 }
-# transducer loss in dB (0 dB where all power reaches the load): -20 log |2 H|
+# transducer loss, -20 log |2 H|
 proc ::ell::ladder_loss_db {el w} {
-    # at DC the capacitors and inductors drop out: 0 dB; at a tank's resonance no power passes (taken as 400 dB)
+    # A tank's resonance passes no power and reads 400 dB.
     if {$w == 0.0} { return 0.0 }
     if {[catch {ladder_h $el [c 0 $w]} h]} { return 400.0 }
     set m [cabs $h]
@@ -223,8 +217,7 @@ proc ::ell::ladder_loss_db {el w} {
     expr {-20.0*log10(2.0*$m)}
 }
 
-# Analyse a ladder: passband ripple (largest loss over 0..1), the smallest loss from ws on, the loss at ws,
-# and the transmission zeros (from the tanks).
+# ladder ripple, loss and zeros
 proc ::ell::analyse {el ws} {
     set rip 0.0
     for {set i 0} {$i <= 4000} {incr i} {
@@ -235,7 +228,7 @@ proc ::ell::analyse {el ws} {
     dict with el {}
     set z1 [expr {1.0/sqrt($l2*$c2)}]
     set z2 [expr {1.0/sqrt($l4*$c4)}]
-    # smallest stopband loss: dense log grid from ws to 100 ws, refined by golden search around minima
+    # log grid from ws to 100 ws
     set amin 1e9
     set n 6000
     set prev {}
@@ -244,7 +237,7 @@ proc ::ell::analyse {el ws} {
         set a [ladder_loss_db $el $w]
         if {$a < $amin} { set amin $a }
     }
-    # local minima between the zeros and above the last zero (refined)
+    # refined local minima
     foreach {lo hi} [list $z1 $z2 $z2 [expr {100.0*$ws}] $ws $z1] {
         set amin [expr {min($amin, [golden_min $el $lo $hi])}]
     }

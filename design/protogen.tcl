@@ -1,16 +1,6 @@
 #!/usr/bin/env tclsh
-# protogen.tcl -- computes the element values of the C05 elliptic prototype (hand-written generator).
-#
-# Usage: tclsh design/protogen.tcl RHO_PERCENT THETA_DEG > design/c05_20_51.tbl
-#
-# The catalogue name C05-20-51 (fifth order, reflection coefficient rho = 20 %, modular angle theta = 51 deg)
-# follows R. Saal, "The Design of Filters with the Catalogue of Normalized Low-Pass Filters" (title translated
-# from German, Telefunken, 1963). The values are not typed in from that catalogue: this script computes them
-# from the elliptic approximation (design/elliptic.tcl) and synthesises the doubly terminated ladder
-#   Rs - C1 - (L2 || C2) - C3 - (L4 || C4) - C5 - RL,   Rs = RL = 1 Ohm, passband edge 1 rad/s,
-# by zero shifting: the input admittance Y = (D - P) / (D + P), with D the poles' polynomial and P the
-# reflection polynomial s (s^2 + r1^2)(s^2 + r2^2), loses a shunt capacitor that leaves a zero at the first
-# transmission zero, whose pole is then removed as a parallel tank, and so on to the load.
+# The C05 table's name follows R. Saal, "The Design of Filters with the Catalogue of Normalized Low-Pass Filters"
+# (title translated from German, Telefunken, 1963). Its values are computed here, not taken from the catalogue.
 
 source [file join [file dirname [info script]] elliptic.tcl]
 
@@ -18,6 +8,8 @@ proc ::ell::yin_from {D P} {
     return [list $D $P]
 }
 
+# Zero shifting: Y = (D - P) / (D + P) loses a shunt capacitor that leaves a zero at the next transmission zero,
+# whose pole then comes off as a parallel tank, on to the load.
 proc ::ell::synthesise {n rho theta} {
     set a [approx $n $rho $theta]
     lassign [dict get $a zeros] z1 z2
@@ -63,7 +55,7 @@ proc ::ell::synthesise {n rho theta} {
     set rl [expr {1.0/[lindex $y 0]}]
     dict create c1 $c1 c2 $c2 l2 $l2 c3 $c3 c4 $c4 l4 $l4 c5 $c5 rl $rl approx $a
 }
-# derivative of an analytic function by a central difference along the real axis
+# central-difference derivative along the real axis
 proc ::ell::deriv {f s} {
     set h 1e-6
     set a [{*}$f [cadd $s [c $h]]]

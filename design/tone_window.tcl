@@ -1,18 +1,8 @@
-# tone_window.tcl -- what the tone bench's timing costs in accuracy, on capgen's ideal ladder (hand-written).
-#
-#   tclsh design/tone_window.tcl [--ready 180e-6] [--t0 200e-6] [--fade 1.2e-3] [--stop 3.8e-3] [--n 512]
-#
-# The ideal SC ladder (drawn capacitor values, design/capgen.tcl) runs from rest at READY with the tone bench's
-# input: two 0.4 V tones (1 kHz, 4.2 kHz) under a raised-cosine envelope from T0 over FADE, one input sample a
-# clock period. The last N output samples before STOP are fitted like meas/tone.tcl fits the transistor run
-# (DC and both tones, by meas/lib.tcl's least squares). Prints the fitted gain_1k_db and atten_4k2_db, the
-# exact figures of the same ladder (its z-domain response), and their differences: the error that the window's
-# leftover transient adds to the bench's figures.
-
 set here [file dirname [file normalize [info script]]]
 source [file join $here capgen.tcl]
 source [file join $here .. meas lib.tcl]
 
+# ideal ladder, fitted as tone.tcl
 proc tw_main {argv} {
     set o [::meas::options $argv {--ready 180e-6 --t0 200e-6 --fade 1.2e-3 --stop 3.8e-3 --n 512
         --table "" --modes 1 --detune 0}]
@@ -41,7 +31,7 @@ proc tw_main {argv} {
     set tw [lrange $ts end-[expr {$n-1}] end]
     set modes {}
     if {[dict get $o --modes]} {
-        # the ladder's natural modes, each detuned by DETUNE (relative, in frequency and in decay rate)
+        # natural modes detuned by DETUNE
         set dt [::meas::num [dict get $o --detune] --detune]
         foreach m [::capgen::modes $lad] {
             lassign $m r th

@@ -48,7 +48,7 @@ proc rect {layer x0 y0 x1 y1} {
         [grid [expr {max($x0,$x1)}]]um [grid [expr {max($y0,$y1)}]]um
     paint $layer
 }
-# wires 0.38 um wide stay under the 0.39 um where the wide-line spacing starts; track ends cover a via
+# Wires are 0.38 um wide, under the 0.39 um where the wide-line spacing starts.
 proc hwire {layer x0 x1 y {width 0.38}} {
     set h [expr {$width / 2.0}]
     rect $layer [expr {min($x0,$x1) - 0.2}] [expr {$y - $h}] [expr {max($x0,$x1) + 0.2}] [expr {$y + $h}]
@@ -78,7 +78,7 @@ proc stack {x y top} {
     }
 }
 
-# tap ring on its centre line: 0.6 um of diffusion and Metal1, contacts all the way round (LU.c)
+# centre-line tap ring (LU.c)
 proc ring {x0 y0 x1 y1 diff cont} {
     foreach {layer h} [list $diff 0.3 m1 0.3 $cont 0.1] {
         rect $layer [expr {$x0-$h}] [expr {$y0-$h}] [expr {$x1+$h}] [expr {$y0+$h}]
@@ -92,7 +92,7 @@ proc tap_strip {x0 x1 y diff cont} {
         rect $layer [expr {$x0-$h}] [expr {$y-$h}] [expr {$x1+$h}] [expr {$y+$h}]
     }
 }
-# one generator cell for each set of parameters
+# one generator cell a parameter set
 proc generated {device args} {
     if {![info exists ::generated($device,$args)]} {
         set ::generated($device,$args) [magic::gencell_makecell sg13g2::$device {*}$args]
@@ -112,14 +112,14 @@ proc fingers {name {n ""}} {
     lrepeat $n $name
 }
 
-# n fingers of two devices as ABBA ABBA ...
+# ABBA fingers
 proc abba {a b n} {
     set seq {}
     for {set i 0} {$i < $n} {incr i} { lappend seq [expr {$i % 4 == 0 || $i % 4 == 3 ? $a : $b}] }
     return $seq
 }
 
-# one side of the mirror row: pairs spread symmetrically about the side's centre, an odd finger in the middle
+# mirror row side
 proc mirror_side {in out} {
     set pin [expr {[nfingers $in] / 2}]
     set n [expr {$pin + [nfingers $out] / 2}]
@@ -137,10 +137,8 @@ proc mirror_side {in out} {
 }
 
 # ---- ROWS ----
-# Strips (diffusion contacts) sit on one grid of pitch L + 0.38 um, gates halfway between. A row is a list of
-# strip nets and a list of gate nets; 'break' in the gate list ends an island of diffusion. The diffusion
-# runs on while the next finger has the last strip's net. A dummy at a row end takes its neighbour's net
-# on every terminal, so it is shorted (and off).
+# Strips sit on a grid of pitch L + 0.38 um with the gates halfway, and 'break' in a gate list ends a diffusion
+# island. An end dummy takes its neighbour's net on every terminal, so that LVS drops it as shorted.
 proc finger_nets {f} { lrange $::dev($f) 4 6 }
 proc solve {seq} {
     set lead 0; set trail 0
@@ -169,7 +167,7 @@ proc solve {seq} {
     set last [lrepeat $trail [lindex $strips end]]
     list [concat $first $strips $last] [concat $first $gates $last]
 }
-# gate nets of a solved row, each once
+# a row's gate nets
 proc gate_nets {solved} {
     set nets {}
     foreach net [lindex $solved 1] { if {$net ne "break" && $net ni $nets} { lappend nets $net } }
@@ -187,9 +185,7 @@ proc join_rows {a b} {
     list [concat $sa $sb] [concat $ga break $gb]
 }
 
-# row NAME TYPE W L X0 Y0 UP SOLVED OVER AWAY GATES
-#   X0 first strip, Y0 lower diffusion edge, UP gate contacts above the diffusion (else below);
-#   OVER strip nets on tracks over the diffusion, AWAY on tracks beyond it, GATES gate tracks, inner first
+# X0 first strip, Y0 lower diffusion edge, UP gate contacts above; OVER, AWAY and GATES nets on tracks
 proc row {name type w l x0 y0 up solved over away gates} {
     global pitch
     lassign $solved strips gates_of
@@ -223,7 +219,7 @@ proc row {name type w l x0 y0 up solved over away gates} {
     set ::row($name) [dict create type $type w $w l $l x0 $x0 y0 $y0 up $up p $p strips $strips \
         gates_of $gates_of islands $islands tracks $tracks gtracks $gtracks]
 }
-# the height a row takes above and below its diffusion
+# row height above and below
 proc row_height {w over away gates} {
     list [expr {$w + 1.02 + (max([llength $gates], 1) - 1) * $::pitch + 0.4}] \
          [expr {[llength $away] ? 0.75 + ([llength $away] - 1) * $::pitch + 0.4 : 0.4}]
@@ -249,8 +245,7 @@ proc row_top {name} {
 proc row_left {name} { expr {[strip_x $name 0] - 0.5} }
 proc row_right {name} { expr {[strip_x $name [expr {[llength [dict get $::row($name) strips]] - 1}]] + 0.5} }
 
-# A trunk joins the tracks of its net in the rows named: Metal3 at x (kind m3), or the Metal1 side of a
-# tap ring (kind m1). Each track reaches every trunk of its net that names its row.
+# Metal3 or tap-ring trunks
 set trunks {}
 proc trunk {net x rows {kind m3}} { lappend ::trunks [list $net $x $rows $kind] }
 
@@ -325,8 +320,8 @@ proc draw_row {name} {
 cellname create cunsc_ota
 load cunsc_ota
 
-# pmos: the input pair in its own well on s | tail and pmos mirror in the well on vdd. The pair is common
-# centroid in two rows, ABBA over BAAB, which face each other with s as one strap between them.
+# pmos: input pair in its own well on s, common centroid (ABBA over BAAB, s between the rows); tail and mirror
+# in the well on vdd
 set pair_top [abba M1 M2 [nfingers M1]]
 set pair_bottom [abba M2 M1 [nfingers M2]]
 set pair_w [finger_w M1]
@@ -338,7 +333,7 @@ set bottom_row [solve [list dummy {*}$pair_bottom dummy]]
 row IP1 p $pair_w [finger_l M1] $ip_x $ip_y 1 $top_row {na nb} {s} [gate_nets $top_row]
 row IP2 p $pair_w [finger_l M1] $ip_x $ip2_y 0 $bottom_row {nb na} {s} [gate_nets $bottom_row]
 
-# wells on different nets stay 1.8 um apart (NW.b1)
+# wells 1.8 um apart (NW.b1)
 set mt_x [expr {[row_right IP1] + 6.2}]
 set mt_half [expr {[nfingers MT] / 2}]
 row MT1 p [finger_w MT] [finger_l MT] $mt_x $ip_y 1 [solve [fingers MT $mt_half]] {vdd s} {} {vbp}
@@ -351,7 +346,7 @@ row PM p [finger_w M9] [finger_l M9] $pm_x $ip2_y 0 [solve $pm_seq] {p9 pm vdd p
 set p_top [tcl::mathfunc::max [row_top IP1] [row_top MT1] [row_top PM]]
 set p_bottom [tcl::mathfunc::min [row_bottom IP2] [row_bottom MT2] [row_bottom PM]]
 
-# nmos, left column under the pair: stacked diodes and followers (short na, nb), then their sinks
+# nmos under the pair
 set n_top [expr {$p_bottom - 4.0}]
 set over {na nb}; set away {xa r6a r6b xb}; set gates {na nb}
 lassign [row_height [finger_w M3TA] $over $away $gates] up down
@@ -367,16 +362,16 @@ set over {n10 out n8 pm}
 lassign [row_height [finger_w M10C] $over {} {vcno}] up down
 row CAS n [finger_w M10C] [finger_l M10C] $pm_x [expr {$n_top - $up}] 1 [solve [concat [fingers M10C] [fingers M8C]]] $over {} {vcno}
 
-# the mirror row: side b is side a mirrored about the row centre
+# mirror row
 set side_a [solve [list dummy {*}[mirror_side M3A M10]]]
 set mirror_nets [join_rows $side_a [mirror_row $side_a {xa xb n10 n8}]]
-# the gate buses xa and xb swing in antiphase: a grounded track runs between them
+# A grounded track runs between the gate buses xa and xb, which swing in antiphase.
 set over {vss}; set away {xa n10 n8 xb}; set gates {xa vss xb}
 lassign [row_height [finger_w M3A] $over $away $gates] up down
 set n_mid [expr {min([row_bottom MS6], [row_bottom CAS]) - 1.6}]
 row MIR n [finger_w M3A] [finger_l M3A] $ip_x [expr {$n_mid - $up}] 1 $mirror_nets $over $away $gates
 
-# the sink resistors, on their side, under the mirror row: the high ends at the left, under the sinks
+# sink resistors under the mirror row
 set r_y [expr {[row_bottom MIR] - 2.6}]
 set r_strip_y [expr {[row_bottom MIR] - 1.0}]
 set r_x [expr {$ip_x + 1.5}]
@@ -396,7 +391,7 @@ trunk inp [expr {$col + 0.0}] {IP1 IP2}
 trunk inm [expr {$col + 0.9}] {IP1 IP2}
 trunk na  [expr {$col + 2.7}] {IP1 IP2 M3T}
 trunk nb  [expr {$col + 3.6}] {IP1 IP2 M3T}
-# xa and xb come down in the middle of their own sides of the mirror row
+# xa and xb trunks mid-side
 set side_gates [expr {[llength [lindex $side_a 1]] / 2}]
 set mir_gates [llength [dict get $row(MIR) gates_of]]
 trunk xa  [gate_x MIR $side_gates] {M3T MIR}
@@ -426,7 +421,7 @@ trunk vss [lindex $n_ring 2] {MIR} m1
 foreach name [array names row] { draw_row $name }
 draw_trunks
 
-# sink resistors: high end to its trunk, vss end to the tap strip above (first) or the ring below
+# sink resistors
 set y $r_y
 set first 1
 foreach {name w l high} $resistors {
@@ -464,7 +459,7 @@ tap_strip $nx0 [expr {[row_right MS6] + 0.4}] [expr {([row_bottom M3T] + [row_to
 tap_strip $nx0 $nx1 [expr {([row_top MIR] + $n_mid + 1.6) / 2.0}] hvpsd hvpsc
 tap_strip $nx0 $nx1 $r_strip_y hvpsd hvpsc
 
-# straps: vdd over the top of its ring, vss under the bottom of the nmos ring
+# vdd and vss straps
 lassign $vdd_ring vx0 vy0 vx1 vy1
 rect m4 [expr {$vx0 - 0.3}] [expr {$vy1 - 1.5}] [expr {$vx1 + 0.3}] [expr {$vy1 + 1.5}]
 for {set x [expr {$vx0 + 0.5}]} {$x < $vx1 - 0.4} {set x [expr {$x + 2.0}]} { stack $x $vy1 via3 }
@@ -483,7 +478,7 @@ port_label vbp m2 [expr {[gate_x MT1 0] + 0.6}] [gate_y MT1 vbp]
 port_label vcn m2 [expr {$vcn_x - 0.6}] [gate_y MS6 vcn]
 port_label vcp m2 [expr {[gate_x PM 0] + 0.6}] [gate_y PM vcp]
 port_label vcno m2 [expr {[gate_x CAS 0] + 0.6}] [gate_y CAS vcno]
-# vbn is a port with no device in this block
+# vbn: port only, no device
 set bx [expr {[lindex $vdd_ring 2] - 2.0}]
 rect m3 [expr {$bx - 0.2}] [expr {$vy0 - 2.4}] [expr {$bx + 0.2}] [expr {$vy0 - 1.4}]
 port_label vbn m3 $bx [expr {$vy0 - 1.9}]

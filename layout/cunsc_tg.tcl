@@ -1,6 +1,5 @@
 # ---- DEVICES (as in spice/cunsc_tg.sp) ----
-# The nmos sits at the bottom with its gate contact below it, the pmos above it in its own well with its gate
-# contact on top, so the a and b strips of both devices line up and join in two straight Metal1 columns.
+# nmos below, pmos above, so that the a and b strips join in two straight Metal1 columns
 set nmos_w 1.0
 set pmos_w 2.0
 set gate_l 0.45
@@ -16,7 +15,7 @@ proc rect {layer x0 y0 x1 y1} {
         [grid [expr {max($x0,$x1)}]]um [grid [expr {max($y0,$y1)}]]um
     paint $layer
 }
-# 0.6 um of diffusion and Metal1 with contacts all along it, as the rings of cunsc_ota
+# tap strip as in cunsc_ota
 proc tap_strip {x0 x1 y diff cont} {
     foreach {layer h} [list $diff 0.3 m1 0.3 $cont 0.1] {
         rect $layer [expr {$x0-$h}] [expr {$y-$h}] [expr {$x1+$h}] [expr {$y+$h}]
@@ -39,8 +38,7 @@ cellname create cunsc_tg
 load cunsc_tg
 
 # ---- TRANSISTORS ----
-# Generator geometry (single finger, l = 0.45 um): strips at x = +-0.415, diffusion 0.095 um below the cell
-# centre, gate contact 0.22 um beyond the diffusion edge.
+# generator geometry: strips at x = +-0.415, diffusion 0.095 um below the cell centre, gate contact 0.22 um out
 device sg13_hv_nmos $nmos_w 1 0 0
 device sg13_hv_pmos $pmos_w 0 0 $pmos_y
 set n_bottom [expr {0.095 - $nmos_w / 2.0}]
@@ -49,19 +47,18 @@ set p_bottom [expr {$pmos_y - 0.095 - $pmos_w / 2.0}]
 set p_top [expr {$p_bottom + $pmos_w}]
 
 # ---- WIRING ----
-# a on the left strips, b on the right
+# a left, b right
 foreach x {-0.415 0.415} {
     rect m1 [expr {$x - 0.13}] [expr {$n_bottom + 0.07}] [expr {$x + 0.13}] [expr {$p_top - 0.07}]
 }
-# gate pads grown past the contact to meet M1.d (0.09 um2)
+# gate pads sized for M1.d
 set on_y [expr {$n_bottom - 0.45}]
 set onb_y [expr {$p_top + 0.37}]
 rect m1 -0.205 [expr {$n_bottom - 0.14}] 0.205 [expr {$on_y - 0.15}]
 rect m1 -0.205 [expr {$p_top + 0.14}] 0.205 [expr {$onb_y + 0.15}]
 
 # ---- TIES ----
-# Each tie keeps 0.3 um of Metal1 space to its gate pad. The well encloses the pmos and its tie by 0.62 um (NW.c1, NW.e1)
-# and keeps 0.69 um from the nmos diffusion.
+# ties 0.3 um from the gate pads; well enclosure 0.62 um (NW.c1, NW.e1)
 set vss_y [expr {$on_y - 0.75}]
 set vdd_y [expr {$onb_y + 0.75}]
 tap_strip -0.5 0.5 $vss_y hvpsd hvpsc

@@ -1,16 +1,6 @@
-"""Adds to a GDS written by Magic the layers that Magic leaves out (kit notes: drawn layouts, IHP).
+"""Layers that Magic leaves out of its GDS, added in place.
 
 usage: gds_post.py GDS [--thick-oxide] [--extblock-cells] [--extblock-bars] [--nsd-rhigh]
-
-  --thick-oxide     one ThickGateOx (44/0) over the whole top cell, grown by 0.5 um: Magic writes it only
-                    inside the device cells, and every device of the project's drawn cells is 3.3 V
-  --extblock-cells  EXTBlock (111/0) over each rppd cell's poly, grown by 0.18 um (Rppd.d)
-  --extblock-bars   EXTBlock over the pSD of every resistor bar (pSD touching the resistor body, 128/0),
-                    closed by 0.16 um so that bars side by side share one shape (EXTB.b)
-  --nsd-rhigh       nSD (7/0) equal to the pSD around every rhigh bar (Rhi.b); rhigh bars must not share
-                    their pSD with an rppd bar
-
-The file is rewritten in place.
 """
 import sys
 
@@ -29,16 +19,19 @@ def main(argv):
     layout = db.Layout()
     layout.read(path)
     top = layout.top_cell()
+    # EXTBlock on rppd poly (Rppd.d)
     if "--extblock-cells" in flags:
         poly, extblock = layout.layer(5, 0), layout.layer(111, 0)
         for cell in layout.each_cell():
             if cell.name.startswith("rppd"):
                 cell.shapes(extblock).insert(cell.bbox_per_layer(poly).enlarged(int(0.18 / layout.dbu)))
+    # EXTBlock over the pSD of every resistor bar, closed so that bars side by side share one shape (EXTB.b)
     if "--extblock-bars" in flags:
         psd = db.Region(top.begin_shapes_rec(layout.layer(14, 0)))
         body = db.Region(top.begin_shapes_rec(layout.layer(128, 0)))
         grow = int(0.16 / layout.dbu)
         top.shapes(layout.layer(111, 0)).insert(psd.interacting(body).sized(grow).sized(-grow))
+    # nSD over rhigh bars (Rhi.b)
     if "--nsd-rhigh" in flags:
         psd = db.Region(top.begin_shapes_rec(layout.layer(14, 0))).merged()
         bodies = {"rhigh": db.Region(), "rppd": db.Region()}
@@ -53,6 +46,7 @@ def main(argv):
             print(f"gds_post.py: {path}: an rhigh bar shares its pSD with an rppd bar", file=sys.stderr)
             return 1
         top.shapes(layout.layer(7, 0)).insert(nsd)
+    # Magic writes ThickGateOx only inside the device cells, and every drawn device is 3.3 V.
     if "--thick-oxide" in flags:
         top.shapes(layout.layer(44, 0)).insert(top.bbox().enlarged(int(0.5 / layout.dbu)))
     layout.write(path)

@@ -1,6 +1,3 @@
-# Renders a GDS to a PNG with the kit's layer colours, for the datasheet.
-#   klayout -zz -r layout/png.py -rd gds=build/layout/cunsc_bias.gds -rd png=doc/cunsc_bias_layout.png
-#   $PYTHON_EXE layout/png.py build/layout/cunsc_bias.gds doc/cunsc_bias_layout.png [width]
 import os
 import sys
 
@@ -31,7 +28,7 @@ def render(gds, png, width=800):
     index = view.load_layout(gds, True)
     view.active_cellview_index = index
 
-    # kit colours where the kit's layer file is found, else KLayout's defaults
+    # kit colours where found
     lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk/ihp-sg13g2"),
                        "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
     if os.path.isfile(lyp):

@@ -1,24 +1,3 @@
-"""Reduces Magic's extraction of a drawn cell for the whole-filter runs.
-
-usage: reduce_extracted.py --ground NET [--couple-min FARADS] [--resistor-lib KIT_LIB] EXTRACTED.spice
-
-1. Magic extracts every finger of a drawn transistor as its own device: the OTA's 21 schematic devices become
-   104. MOS devices of one model and length between the same gate, bulk and pair of source/drain nets are one
-   device to the simulator: they become one instance with w, ng, ad, as, pd and ps summed (the kit's model
-   takes the areas as given for all fingers together). A MOS with all four terminals on one net (a shorted
-   dummy) is left out.
-2. A wiring capacitance under --couple-min (default 1 fF) between two nets other than NET goes to NET at both
-   ends, so each net keeps its total capacitance and the matrix loses the coupling; then each net's
-   capacitances to NET become one capacitor. Couplings at or over the bound are kept as extracted.
-3. A net that is left touching only its capacitor to NET and Magic's 1e15 Ohm tie to 0 (a piece of a
-   resistor's body, which the resistor's own model loads already) is left out with both.
-4. (before 2) Segments of one kit resistor model, width and bulk joined by nets that touch nothing else become
-   one resistor of the summed length, with the contacts of the joints as a plain resistor (2 rzspec / w each,
-   tc1 = tc1rc, read from KIT_LIB); a joining net's capacitances go to the chain's ends, split by where the
-   net sits along it. The bias's operating point at 85 C with its chains joined was within 9 uV of Magic's
-   full extraction (doc/runs.md).
-Other resistors, kept couplings and ports are copied unchanged. The output is generated: its first line says so.
-"""
 import re
 import sys
 
@@ -39,6 +18,9 @@ def number(text):
     return float(m.group(1)) * SUFFIX.get(m.group(2) or "", 1.0)
 
 
+# Magic extracts every finger as its own device. Fingers of one model and length between the same nets become
+# one instance with w, ng and the junction areas summed, as the kit's model takes the areas of all fingers
+# together. A MOS with all four terminals on one net is a shorted dummy and is left out.
 def merge(lines):
     out, groups, order = [], {}, []
     subckt = False
@@ -107,7 +89,11 @@ def is_float_tie(words):
 
 
 def reduce_caps(lines, ground, couple_min):
-    """Steps 2 and 3 on the merged lines of one subcircuit."""
+    """Couplings under COUPLE_MIN go to GROUND at both ends, and each net's capacitances to GROUND become one.
+
+    A net left with only its capacitor and Magic's 1e15 Ohm tie (a piece of a resistor body, which the resistor's
+    model loads already) is left out with both.
+    """
     header = [w for w in lines[0].split()[2:]] if lines and lines[0].lower().startswith(".subckt") else []
     if ground not in header:
         raise NetlistError(f"the ground net {ground!r} is not a port of the subcircuit")
@@ -179,10 +165,11 @@ def resistor(words):
 
 
 def merge_series(lines, contacts):
-    """Step 4 on one subcircuit: chains of one kit resistor model, width and bulk, joined by nets that touch
-    nothing else, become one resistor of the summed length and a plain resistor for the contacts of the joints
-    (2 rzspec / w each, with the kit's tc1rc); a joining net's capacitances go to the chain's two ends,
-    split by where the net sits along it."""
+    """Resistor chains joined by nets that touch nothing else become one kit resistor and a plain one.
+
+    The plain resistor holds the joints' contacts (2 rzspec / w each, with the kit's tc1rc). A joining net's
+    capacitances go to the chain's two ends, split by where the net sits along it.
+    """
     ports = set(lines[0].split()[2:])
     res, terminals = {}, {}
     for i, line in enumerate(lines):

@@ -1,10 +1,3 @@
-# meas/biasok.tcl -- bias_ok and bias_ok_lv levels with VDD missing and with both supplies up (hand-written).
-#
-#   tclsh meas/biasok.tcl FILE [--at 20e-6]
-#
-# FILE: wrdata output of benches/biasok.sp with time, v(oklv1) (copy 1, VDD missing), v(oklv2) and v(ok2)
-# (copy 2, both supplies up), read at AT. Prints lv_vdd_off_v, lv_up_v and ok_up_v.
-
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
 proc biasok_main {argv} {

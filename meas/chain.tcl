@@ -1,22 +1,6 @@
-# meas/chain.tcl -- reset count and phase timing of the clock chain (hand-written).
-#
-#   tclsh meas/chain.tcl FILE [--cycles 8] [--tclk 3.90625e-6]
-#
-# FILE: wrdata output with time, v(en), v(vdd), v(clk_run), v(rst), v(ready), v(reset) and the eight phase
-# lines v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p2e) v(p2eb). Logic signals cross at half their highest
-# value, the VDD-domain ones at half of v(vdd) at the end. Prints
-#   rst_edges        rising clk_run edges while rst is high, from EN's rise until READY rises
-#   reset_p1_cycles  rising edges of p1 while the VDD-domain reset is high, from EN's rise until it falls
-#   ready_cycles     clock periods from EN's rise to READY's
-#   nov12_ns         over CYCLES running cycles after the reset falls: the first turn-on of a phase-2 line
-#                    after the last turn-off of a phase-1 line, the smallest; nov21_ns the reverse
-#   lead_ns          each main line's turn-off after its early line's, the smallest
-# Error when an edge is missing or out of order, or fewer than CYCLES cycles follow the reset. Overlapping
-# phases read as a negative non-overlap.
-
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
-# the first time in LIST at or after T, error when none
+# first time at or after T
 proc chain_next {list t what} {
     foreach x $list { if {$x >= $t} { return $x } }
     error "no $what after [format %.6g $t] s"
@@ -28,9 +12,7 @@ proc chain_count {list t1 t2} {
     return $n
 }
 
-# The end of phase A (lines A, Ab, Ae, Aeb) after time T, from its early line's turn-off, and the start of
-# phase B: {non-overlap {main - early leads} B's first turn-on}. OFFV and ONV name the caller's arrays of
-# turn-off and turn-on times a line.
+# end of phase A
 proc chain_phase_end {offv onv a b t tclk k} {
     upvar 1 $offv off $onv on
     set e [chain_next $off(${a}e) $t "${a}e turn-off (cycle $k)"]
@@ -73,7 +55,7 @@ proc chain_main {argv} {
     set p1r [::meas::crossings $t $c(p1) $hv rising]
     set reset_p1 [chain_count $p1r $ten $tres]
 
-    # falling (turning off) and rising (turning on) times of each line; a complement turns off as it rises
+    # off and on times
     foreach n {p1 p1e p2 p2e} {
         set off($n) [::meas::crossings $t $c($n) $hv falling]
         set on($n) [::meas::crossings $t $c($n) $hv rising]

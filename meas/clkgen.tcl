@@ -1,19 +1,3 @@
-# meas/clkgen.tcl -- non-overlap, early lead, duty, edges and power of the clock generator (hand-written).
-#
-#   tclsh meas/clkgen.tcl FILE [--tclk 3.90625e-6] [--tstart 2.1e-6] [--cycles 2]
-#
-# FILE: wrdata output of benches/clkgen.sp with time, the eight phase lines v(p1) v(p1b) v(p1e) v(p1eb)
-# v(p2) v(p2b) v(p2e) v(p2eb), i(Vdd) and v(vdd). The clock starts at TSTART; the window opens at TSTART +
-# 3.25 TCLK (mid phase 1) and holds CYCLES cycles. Every crossing is at VDD/2 (VDD's last value); cycle k
-# takes the k-th edge of each kind after the window opens. Prints
-#   nov12_ns   phase 1 off to phase 2 on: the first turn-on of any phase-2 line (p2, p2e rising, p2b, p2eb
-#              falling) after the last turn-off of any phase-1 line, the smallest cycle; nov21_ns the reverse
-#   lead_ns    each main line's turn-off after its early line's at the end of a phase, the smallest
-#   duty_pct   the shortest high time of p1, p2, p1e, p2e, in % of TCLK
-#   edge_ns    the slowest 10-90 % edge of the eight lines (the first rise and fall after the window opens)
-#   power_uw   VDD times the mean supply current over the window, drawn current positive
-# Error when a crossing is missing or the supply current does not flow out of the source.
-
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
 proc clkgen_main {argv} {
@@ -35,7 +19,7 @@ proc clkgen_main {argv} {
     set tw1 [expr {$tw0 + $ncyc * $tclk}]
 
     # PHASE EDGES
-    # turning off: a main or early line falls, a complement rises; turning on the reverse
+    # off: a line falls, a complement rises
     set nov12 {}
     set nov21 {}
     set lead {}
@@ -59,7 +43,7 @@ proc clkgen_main {argv} {
         lappend nov21 [expr {$on1 - $off2}]
         lappend lead [expr {$e(a1) - $e(a3)}] [expr {$e(a2) - $e(a4)}] \
             [expr {$e(c1) - $e(c3)}] [expr {$e(c2) - $e(c4)}]
-        # p1 and p1e from this start of phase 1 to the next end; p2 and p2e within the cycle
+        # p1 and p1e end next cycle
         lappend duty [expr {($e1 - $e(d1)) / $tclk}] [expr {($e3 - $e(d3)) / $tclk}] \
             [expr {($e(c1) - $e(b1)) / $tclk}] [expr {($e(c3) - $e(b3)) / $tclk}]
     }

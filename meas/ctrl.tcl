@@ -1,19 +1,3 @@
-# meas/ctrl.tcl -- reset sequence of the control logic (hand-written).
-#
-#   tclsh meas/ctrl.tcl FILE [--tclk 3.90625e-6] [--tclock 2e-6] [--tail 191.75e-6]
-#
-# FILE: wrdata output of benches/ctrl.sp with time, v(bias1) (bias_ok_lv), v(clk_run), v(rst), v(READY) and
-# v(vddd). The clock runs from TCLOCK; bias_ok_lv rises once, then falls once. Crossings at VDDD/2 (its last
-# value). Prints
-#   ready_cycles   clock periods from bias_ok_lv rising to READY rising
-#   rst_edges      rising clk_run edges from bias_ok_lv rising until rst falls
-#   ready_fall_ns  bias_ok_lv falling to READY falling
-#   ready_low_v    the highest READY while bias_ok_lv is low: from TCLOCK until it rises, and from 20 ns after
-#                  READY fell to the end
-#   clk_run_low_v  the highest clk_run while bias_ok_lv is low: from TCLOCK until it rises, and from TAIL (after
-#                  the pulse in progress at the fall has ended) to the end
-# Error when a crossing is missing or out of order, or no clk_run edge follows rst's fall.
-
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
 proc ctrl_main {argv} {

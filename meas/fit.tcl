@@ -1,19 +1,3 @@
-# meas/fit.tcl -- harmonic fit of the output, for the thd and psrr benches
-# (hand-written).
-#
-#   tclsh meas/fit.tcl FILE --f0 1000 --harm 5 [--n 512] [--vref 0.05] [--modes M]
-#         [--guard 5e-9] [--time time] [--out v(out)] [--agnd v(agnd)] [--ph v(ph)]
-#
-# FILE: wrdata output with time, OUT, AGND and the phase signal PH whose
-# falling edge (at half its high level) ends the output-valid phase.
-# OUT - AGND is sampled GUARD before each falling edge of PH; the last N
-# samples are fitted with DC + harmonics 1..HARM of F0 (and, with --modes M, the
-# decaying natural modes listed in M, as meas/tone.tcl does). Prints
-#   thd_db = 20 log10(sqrt(sum of amplitudes 2..HARM squared) / amplitude 1)
-# and, with --vref V,
-#   rej_db = 20 log10(V / amplitude 1)
-# (the supply rejection when V is the amplitude of the tone on the supply).
-
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
 proc fit_main {argv} {

@@ -1,30 +1,13 @@
-# meas/lib.tcl -- measurement library for cunsc's benches (hand-written).
-#
-# Package-free: the scripts in meas/ `source` it. Everything lives in namespace
-# ::meas. Every reader and helper raises a Tcl error on anything it cannot use
-# (missing file, empty file, short row, non-number, missing column, data that do
-# not cover a requested time, an ill-conditioned fit): a figure is never made
-# from a default.
-#
-# Data files are written by ngspice `wrdata` after `set wr_singlescale` and
-# `set wr_vecnames` (checked against ngspice-45, tests/fixtures/wrdata_*.dat):
-#   line 1: the vector names, the scale first (time, frequency, v-sweep);
-#   then one row of numbers a point.
-# A complex vector gives two adjacent columns, real then imaginary, both headed
-# by the vector's name ("frequency t t"); the reader names them real(t) and
-# imag(t), which is also what `wrdata ... real(t) imag(t)` writes.
-
 namespace eval ::meas {
-    # Largest 1-norm condition number of a (column-scaled) least-squares fit.
+    # largest condition number of a fit
     variable max_cond 1e4
-    # One number as ngspice prints it; positive exponents stop at 299 so that
-    # nothing overflows to Inf, and nan/inf are not numbers.
+    # A number as ngspice prints it. Exponents stop at 299 so that nothing overflows to Inf.
     variable num_re {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE](?:-[0-9]{1,3}|\+?[0-2]?[0-9]?[0-9]))?}
 }
 
-# ---------------------------------------------------------------- numbers ---
+# ---- NUMBERS ----
 
-# A finite number, or an error naming WHAT.
+# finite number or error
 proc ::meas::num {value what} {
     variable num_re
     if {![regexp "^\\s*$num_re\\s*\$" $value]} {
@@ -44,10 +27,9 @@ proc ::meas::finite {x} {
     expr {[string is double -strict $x] && $x == $x && $x > -Inf && $x < Inf}
 }
 
-# ------------------------------------------------------------ data files ---
+# ---- DATA FILES ----
 
-# Read a wrdata file. Returns a dict: file, names (column keys in file order),
-# cols (key -> list of numbers), complex (names of complex vectors), nrows.
+# wrdata file as a dict
 proc ::meas::read_wrdata {path} {
     variable num_re
     if {![file exists $path]} { error "$path: no such file" }
@@ -56,8 +38,7 @@ proc ::meas::read_wrdata {path} {
     set text [read $fh]
     close $fh
     set lines [split $text \n]
-    # Trailing blank lines (the final newline) are not rows; blank lines
-    # anywhere else are an error below.
+    # trailing blank lines are no rows
     while {[llength $lines] > 0 && [string trim [lindex $lines end]] eq ""} {
         set lines [lrange $lines 0 end-1]
     }
@@ -70,7 +51,7 @@ proc ::meas::read_wrdata {path} {
             error "$path: line 1 holds numbers, not vector names (set wr_vecnames before wrdata)"
         }
     }
-    # Column keys: a name twice in a row is a complex vector (real, imaginary).
+    # repeated name: complex vector
     set keys {}
     set cplx {}
     set n [llength $words]
@@ -119,7 +100,7 @@ proc ::meas::read_wrdata {path} {
                 nrows [expr {[llength $lines] - 1}]]
 }
 
-# A wrdata file with its time column, which must rise: {data time}.
+# wrdata file and its rising time
 proc ::meas::read_timed {path} {
     set d [read_wrdata $path]
     set t [column $d time]
@@ -127,7 +108,7 @@ proc ::meas::read_timed {path} {
     list $d $t
 }
 
-# One column of a read file, by name.
+# one column by name
 proc ::meas::column {data name} {
     set cols [dict get $data cols]
     if {[dict exists $cols $name]} { return [dict get $cols $name] }
@@ -137,8 +118,7 @@ proc ::meas::column {data name} {
     error "[dict get $data file]: no column \"$name\" (columns: [join [dict get $data names] {, }])"
 }
 
-# A list of numbers from a text file, one a line; lines starting with # are
-# comments, blank lines are skipped.
+# numbers, one a line
 proc ::meas::read_numbers {path} {
     variable num_re
     if {![file exists $path]} { error "$path: no such file" }
@@ -161,7 +141,7 @@ proc ::meas::read_numbers {path} {
     return $out
 }
 
-# ----------------------------------------------------------- time series ---
+# ---- TIME SERIES ----
 
 proc ::meas::check_increasing {x what} {
     if {[llength $x] < 2} { error "$what: fewer than 2 points" }
@@ -173,9 +153,7 @@ proc ::meas::check_increasing {x what} {
     if {[lindex $x end] <= [lindex $x 0]} { error "$what: spans no range" }
 }
 
-# Times at which V crosses LEVEL, DIR falling or rising, by linear
-# interpolation. A point exactly at LEVEL counts as low, so each crossing is
-# found once.
+# Crossing times, interpolated. A point exactly at LEVEL counts as low, so that each crossing is found once.
 proc ::meas::crossings {t v level dir} {
     if {$dir ni {falling rising}} { error "crossings: direction must be falling or rising" }
     if {[llength $t] != [llength $v]} { error "crossings: lengths differ" }
@@ -196,8 +174,7 @@ proc ::meas::crossings {t v level dir} {
     return $out
 }
 
-# V at each of TIMES, by linear interpolation; T must be increasing and cover
-# every time asked for.
+# V at TIMES, interpolated
 proc ::meas::sample {t v times} {
     if {[llength $t] != [llength $v]} { error "sample: lengths differ" }
     check_increasing $t "sample: time"
@@ -223,7 +200,7 @@ proc ::meas::sample {t v times} {
     return $out
 }
 
-# Time-weighted (trapezoidal) mean of V over [T1, T2], inside the data.
+# trapezoidal mean over T1 to T2
 proc ::meas::window_mean {t v t1 t2} {
     if {$t2 <= $t1} { error "window_mean: empty window" }
     lassign [sample $t $v [list $t1 $t2]] v1 v2
@@ -249,10 +226,7 @@ proc ::meas::list_max {x} {
     return $m
 }
 
-# The time at which the series T, V (which may start outside) enters the band
-# |v - FINAL| <= BAND for the last time: the last point outside, interpolated
-# to the band's edge; T's first point when no point is outside. Error when the
-# last point is outside.
+# last entry into the band
 proc ::meas::last_entry {t v final band what} {
     set last -1
     set i 0
@@ -272,15 +246,14 @@ proc ::meas::last_entry {t v final band what} {
     expr {$t0 + ($target - $e0) / double($e1 - $e0) * ($t1 - $t0)}
 }
 
-# Falling (or rising) edges of a clock-like column at half its high level
-# (half its largest value).
+# edges at half the peak
 proc ::meas::edges {t ph dir} {
     set hi [list_max $ph]
     if {$hi <= 0} { error "edges: the phase signal never goes high" }
     return [crossings $t $ph [expr {0.5 * $hi}] $dir]
 }
 
-# Times GUARD before the last N falling edges of PH. Error when there are fewer.
+# times before the last edges
 proc ::meas::last_edge_times {t ph n guard} {
     set e [edges $t $ph falling]
     if {[llength $e] < $n} {
@@ -289,15 +262,14 @@ proc ::meas::last_edge_times {t ph n guard} {
     return [lmap x [lrange $e end-[expr {$n - 1}] end] {expr {$x - $guard}}]
 }
 
-# A - B sampled at TIMES.
+# A - B at TIMES
 proc ::meas::diff_at {t a b times} {
     lmap x [sample $t $a $times] y [sample $t $b $times] {expr {$x - $y}}
 }
 
-# -------------------------------------------------------- window measures ---
-# These read a record as ngspice's meas does: only the points inside the
-# window count and its ends are not interpolated, so an average divides by the
-# span of those points.
+# ---- WINDOW MEASURES ----
+# These read a record as ngspice's meas does. Only the points inside the window count and its ends are not
+# interpolated, so an average divides by the span of those points.
 
 proc ::meas::window_points {t from to what} {
     set out {}
@@ -338,8 +310,7 @@ proc ::meas::points_min {t v from to what} {
     worst_min [lmap i [window_points $t $from $to $what] {lindex $v $i}]
 }
 
-# Crossings of LEVEL by V among the points with FROM <= t <= TO, DIR rise,
-# fall or cross (either way), in time order.
+# crossings among the window's points
 proc ::meas::crossings_in {t v level dir from to} {
     set ts {}
     set vs {}
@@ -360,9 +331,7 @@ proc ::meas::crossings_in {t v level dir from to} {
     }
 }
 
-# The Nth crossing (N from 1, or last) of LEVEL by V at or after FROM and at
-# or before TO, as ngspice's 'meas when V=LEVEL rise=N td=FROM'. Error when
-# there is none.
+# Nth or last crossing
 proc ::meas::crossing {t v level dir n what {from -Inf} {to Inf}} {
     set c [crossings_in $t $v $level $dir $from $to]
     if {$n eq "last"} {
@@ -376,9 +345,8 @@ proc ::meas::crossing {t v level dir n what {from -Inf} {to Inf}} {
     return [lindex $c $n-1]
 }
 
-# V at time X, interpolated. An X past either end by less than 1e-9 of the
-# record's span reads the end point: a deck's "20u" (20 * 1e-6) and the run's
-# last time point may differ in the last bit from 20e-6.
+# V at X, interpolated. An X past either end by under 1e-9 of the span reads the end point, because a deck's
+# 20u and the run's last time point may differ in the last bit.
 proc ::meas::value_at {t v x} {
     set t0 [lindex $t 0]
     set tn [lindex $t end]
@@ -388,12 +356,9 @@ proc ::meas::value_at {t v x} {
     lindex [sample $t $v [list $x]] 0
 }
 
-# ---------------------------------------------------- least squares (QR) ---
+# ---- LEAST SQUARES ----
 
-# Least squares: COLS is a list of basis columns (each a list of M numbers),
-# Y the data. Columns are scaled to unit norm, then Householder QR. Returns a
-# dict: coef (one a column), rms (residual), cond (1-norm condition number of
-# the scaled problem). Error when cond > max_cond or the basis is singular.
+# Householder QR, condition checked
 proc ::meas::lsq {cols y} {
     variable max_cond
     set p [llength $cols]
@@ -448,7 +413,7 @@ proc ::meas::lsq {cols y} {
         }
         set zz($i) [expr {$s / $R($i,$i)}]
     }
-    # inverse of R for its condition number
+    # R inverse for the condition number
     for {set j 0} {$j < $p} {incr j} {
         for {set i $j} {$i >= 0} {incr i -1} {
             set s [expr {$i == $j ? 1.0 : 0.0}]
@@ -483,7 +448,7 @@ proc ::meas::lsq {cols y} {
     return [dict create coef $coef rms [expr {sqrt($r / $m)}] cond $cond]
 }
 
-# the modes file: "r theta" a line, # comments and blank lines skipped; at least one mode
+# modes file
 proc ::meas::read_modes {path} {
     if {![file readable $path]} { error "$path: cannot read the modes file" }
     set f [open $path]; set text [read $f]; close $f
@@ -503,12 +468,7 @@ proc ::meas::read_modes {path} {
     return $modes
 }
 
-# Fit Y(T) = dc + sum_k A_k sin(2 pi f_k t + phi_k) at the given frequencies,
-# times taken as they are (so fits of two signals on the same times compare
-# in phase). Returns a dict: dc, amp (list), phase_deg (list), rms, cond.
-# MODES, optional: decaying natural modes fitted alongside (their amplitudes
-# are not returned), each {r theta}: r^n cos(theta n) and r^n sin(theta n)
-# over the sample index n = 0, 1, ... (one column when theta = 0).
+# DC, sines and decaying modes
 proc ::meas::fit_sines {t y freqs {modes {}}} {
     if {[llength $t] != [llength $y]} { error "fit_sines: lengths differ" }
     if {[llength $freqs] == 0} { error "fit_sines: no frequencies" }
@@ -548,10 +508,9 @@ proc ::meas::fit_sines {t y freqs {modes {}}} {
                 rms [dict get $r rms] cond [dict get $r cond]]
 }
 
-# ------------------------------------------------------------- worst-of ---
+# ---- WORST OF ----
 
-# NAMED is a dict name -> value; MODE min or max. Returns {name value} of the
-# worst (the first of equal ones).
+# worst entry of a dict
 proc ::meas::worst {mode named} {
     if {$mode ni {min max}} { error "worst: mode must be min or max" }
     if {[dict size $named] == 0} { error "worst: nothing to choose from" }
@@ -573,11 +532,9 @@ proc ::meas::worst_max {values} {
     ::tcl::mathfunc::max {*}$values
 }
 
-# ----------------------------------------------------- script plumbing ---
+# ---- SCRIPTS ----
 
-# Parse ARGV against DEFAULTS (a dict --name -> default; a default of
-# "required" makes the option required). Options in MULTI collect every value
-# as a list. Returns the dict of options plus key "args" (positionals).
+# options against DEFAULTS, positionals under args
 proc ::meas::options {argv defaults {multi {}}} {
     set opts [dict create]
     foreach m $multi { dict set opts $m {} }
@@ -610,15 +567,14 @@ proc ::meas::options {argv defaults {multi {}}} {
     return $opts
 }
 
-# One "name = number" line; the number must be finite.
+# one finite 'name = number' line
 proc ::meas::figure {name value} {
     if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} { error "bad figure name \"$name\"" }
     if {![finite $value]} { error "$name: not a finite number ($value)" }
     return [format "%s = %.9g" $name $value]
 }
 
-# Run MAIN (a proc taking argv and returning figure lines): print the lines
-# only when all are made; on any error print the message on stderr, exit 1.
+# The lines are printed only when all are made, so that a failure leaves no figure.
 proc ::meas::run {prog main argv} {
     if {[catch {$main $argv} lines]} {
         puts stderr "$prog: $lines"
@@ -633,8 +589,7 @@ proc ::meas::db {ratio} {
     expr {20.0 * log10($ratio)}
 }
 
-# A figure-name piece from a file name: its tail, without a .dat ending and
-# an optional PREFIX; characters outside [A-Za-z0-9_] become _.
+# figure-name piece of a file name
 proc ::meas::stem {path {prefix ""}} {
     set s [file tail $path]
     regsub {\.dat$} $s "" s

@@ -1,10 +1,3 @@
-# meas/logic.tcl -- failures of the logic bench from its Icarus logs (hand-written).
-#
-#   tclsh meas/logic.tcl LOG...
-#
-# Each LOG is the output of tests/ctrl_tb.sv with vvp's exit code appended as "exit N" (syn/Makefile, target
-# logic). Prints "NAME: N passed, N failed" a log and failures, the sum of the failed counts.
-
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
 # {passed failed} of one log

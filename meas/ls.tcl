@@ -1,20 +1,3 @@
-# meas/ls.tcl -- level shifter delay, swing, rest current and the VDDD-missing levels (hand-written).
-#
-#   tclsh meas/ls.tcl FILE
-#
-# FILE: wrdata output of benches/ls.sp with time, v(in), v(out), v(outb), v(out2), v(outb2), v(out3),
-# v(outb3), v(x1.vdoff), v(x2.vdoff), v(x3.vdoff), i(Vdd), i(Vddd), v(vdd) and v(vddd). In rises at 5 us
-# and falls at 6 us; in crosses at VDDD/2, the outputs at VDD/2 (both the last values). Prints
-#   delay_ns          the worst of out and outb, rising and falling, after in
-#   swing_pct         the smaller of out's and outb's swing at rest (5.7-5.9 us high, 6.7-6.9 us low), % of VDD
-#   iq_na             X1's VDD plus VDDD current at rest, the larger state
-#   vdddoff_out_pct   the lower of out2 and out3 at 20 us, % of VDD
-#   vdddoff_outb_pct  the higher of outb2 and outb3 at 20 us, % of VDD
-#   det_on_v          the lower of X2's and X3's detector node at 20 us
-#   det_off_v         X1's detector node, the highest from 2 us to 20 us
-# Error when an edge is missing or out of order. Averages and extremes take the points inside their
-# windows, as ngspice's meas does.
-
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
 proc ls_main {argv} {
@@ -33,7 +16,7 @@ proc ls_main {argv} {
     if {!($vh > 0) || !($vl > 0)} { error "$path: VDD or VDDD is not up at the end" }
 
     # DELAY
-    # the second cycle's edges: in rises at 5 us and falls at 6 us
+    # second cycle, from 5 us
     set td 4.5e-6
     set tin_r [::meas::crossing $t $c(in) [expr {$vl / 2}] rise 1 "$path: in" $td]
     set tin_f [::meas::crossing $t $c(in) [expr {$vl / 2}] fall 1 "$path: in" $td]

@@ -1,6 +1,3 @@
-# meas/model.tcl -- the model bench's measurements: OTA and capacitor figures from the block runs, filter
-# figures from the model's output samples (hand-written).
-
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
 namespace eval ::mdlmeas {
@@ -9,8 +6,8 @@ namespace eval ::mdlmeas {
 
 # ---- BLOCK RUNS ----
 
-# Small-signal time constant (ns) of a step launched at TSTEP: the time to enter and stay within BAND (a share
-# of the step) of the value at TFINAL, over ln(1/BAND), so that an exponential with it settles as the OTA did.
+# Small-signal time constant (ns): the settling time into BAND over ln(1/BAND), so that an exponential with it
+# settles as the OTA did.
 proc ::mdlmeas::tau_ns {t v tstep tfinal {band 0.01}} {
     set v0 [::meas::value_at $t $v [expr {$tstep - 2e-9}]]
     set vf [::meas::value_at $t $v $tfinal]
@@ -22,8 +19,7 @@ proc ::mdlmeas::tau_ns {t v tstep tfinal {band 0.01}} {
     expr {($t1 - $tstep)/log(1.0/$band)*1e9}
 }
 
-# Peak output currents (uA): the largest sourced current after the rising edge at TUP and the largest sunk
-# current after the falling edge at TDN, GUARD after each edge so that the load's feedthrough is left out.
+# peak currents past the feedthrough
 proc ::mdlmeas::peaks_ua {t i tup tdn tend guard} {
     set src [::meas::points_max $t $i [expr {$tup + $guard}] $tdn "sourcing peak"]
     set snk [::meas::points_min $t $i [expr {$tdn + $guard}] $tend "sinking peak"]
@@ -31,16 +27,15 @@ proc ::mdlmeas::peaks_ua {t i tup tdn tend guard} {
     list [expr {$src*1e6}] [expr {-$snk*1e6}]
 }
 
-# Capacitance (pF) from the current of a 1 V AC source across it at frequency F: I = -j 2 pi f C.
+# capacitance (pF) from I = -j 2 pi f C
 proc ::mdlmeas::cap_pf {re im f} {
     set c [expr {-$im/(2.0*acos(-1.0)*$f)*1e12}]
     if {!($c > 0) || abs($re) > 0.01*abs($im)} { error "cap: current $re + j$im A is not a capacitor's" }
     return $c
 }
 
-# DC gain table from the output levels that the gain run reached (V from AGND) and the gains there (dB). An
-# OTA that cannot reach a level stops near its limit: the points whose level does not rise past the last one by
-# 1 mV are left out, the lower gain kept, so the table ends where the output does.
+# DC gain table. An OTA that cannot reach a level stops near its limit, so a point less than 1 mV past the last
+# is left out (its lower gain kept) and the table ends where the output does.
 proc ::mdlmeas::gain_table {levels gains} {
     if {[llength $levels] != [llength $gains]} { error "gain table: [llength $levels] levels, [llength $gains] gains" }
     set t {}
@@ -58,7 +53,7 @@ proc ::mdlmeas::gain_table {levels gains} {
 
 # ---- FILTER FIGURES ----
 
-# The model's output file: "n vin vout" lines, # comments. Returns {vin vout} lists.
+# model samples
 proc ::mdlmeas::read_samples {path} {
     if {![file readable $path]} { error "$path: no such file" }
     set f [open $path]; set text [read $f]; close $f
@@ -77,7 +72,7 @@ proc ::mdlmeas::read_samples {path} {
     list $vin $vout
 }
 
-# |H(f)| in dB of the impulse response H (per volt of the impulse AMP): the sum of h[n] exp(-j w n)
+# |H(f)| in dB
 proc ::mdlmeas::resp_db {h amp f} {
     variable fclk
     set w [expr {2.0*acos(-1.0)*$f/$fclk}]
@@ -95,7 +90,7 @@ proc ::mdlmeas::resp_db {h amp f} {
     expr {20.0*log10($m)}
 }
 
-# The extreme of |H| near F0 on [F1, F2] by golden section (SIGN 1: largest, -1: smallest); returns {f dB}
+# golden-section extreme of |H|
 proc ::mdlmeas::refine {h amp f1 f2 sign} {
     set g [expr {(sqrt(5.0) - 1.0)/2.0}]
     set a $f1; set b $f2
@@ -114,7 +109,7 @@ proc ::mdlmeas::refine {h amp f1 f2 sign} {
     list $f [resp_db $h $amp $f]
 }
 
-# The local extremes of |H| over the grid FREQS (ends included), each refined; returns {f dB} pairs
+# refined local extremes over FREQS
 proc ::mdlmeas::extremes {h amp freqs sign} {
     set db [lmap f $freqs {expr {$sign*[resp_db $h $amp $f]}}]
     set n [llength $freqs]
@@ -130,8 +125,7 @@ proc ::mdlmeas::extremes {h amp freqs sign} {
     return $r
 }
 
-# Ripple (0 to FP Hz) and the smallest stopband attenuation (FS Hz to fclk/2) relative to 1 kHz, from the
-# impulse response; the grids are fine enough that each lobe holds several points.
+# ripple and stopband attenuation
 proc ::mdlmeas::impulse_figures {h amp {fp 3200.0} {fs 4200.0}} {
     variable fclk
     if {[llength $h] < 256} { error "impulse: [llength $h] samples, 256 needed" }
@@ -152,8 +146,7 @@ proc ::mdlmeas::impulse_figures {h amp {fp 3200.0} {fs 4200.0}} {
     dict create ripple_db $ripple stop_min_db $worst stop_min_hz $at gain_1k_small_db $g1k
 }
 
-# Gain at F1 and F1 over F2 (dB) from a two-tone run: both tones and DC fitted to the last N samples of IN
-# and OUT, on the sample index as time; OUT's fit also holds the ladder's natural MODES when given.
+# two-tone gain figures
 proc ::mdlmeas::tone_figures {vin vout n {f1 1000.0} {f2 4200.0} {modes {}}} {
     variable fclk
     set m [llength $vout]

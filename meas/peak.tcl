@@ -1,15 +1,3 @@
-# meas/peak.tcl -- the OTA's peak output current against its output branch's quiescent current (hand-written).
-#
-#   tclsh meas/peak.tcl FILE
-#
-# FILE: wrdata output of benches/peak.sp with time, v(out), iout (out of the OTA, positive when sourcing) and
-# irep (the 10x replica of the output sink). OUT steps up at 1 us and down at 3 us; each peak leaves out the
-# 10 ns edge and 20 ns after it. Prints
-#   iq_ua       the replica's current at 0.95 us over 10
-#   ipk_src_ua  the largest iout from 1.03 to 3 us; ipk_snk_ua the largest sink current from 3.03 to 5 us
-#   ratio       the smaller peak over iq
-# Error when OUT moves less than 1 V between the steps (the OTA did not slew) or iq is below 1 uA.
-
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
 proc peak_main {argv} {

@@ -1,38 +1,6 @@
-# meas/pm.tcl -- phase margin of OTA loops (hand-written).
-#
-#   tclsh meas/pm.tcl [--re NAME --im NAME] [--freq frequency] FILE...
-#
-# Each FILE is wrdata output of an AC run (wr_singlescale, wr_vecnames):
-# frequency, then the loop gain T as a complex vector (two columns, real and
-# imaginary; by default the file's only complex vector, or the columns named
-# by --re and --im).
-#
-# Sign convention. T is the loop gain, positive at DC: for a loop broken at
-# the OTA output, with a test source V(inj) driving the broken loop's input
-# side and V(ret) the voltage coming back round the loop,
-#     T = -V(ret) / V(inj)
-# so that the closed loop divides its errors by 1 + T. A stable loop has T's
-# phase near 0 deg at low frequency, falling toward -180 deg at crossover, and
-#     PM = 180 + phase(T) at |T| = 1,
-# the phase unwrapped from the lowest frequency. Decks write T itself, e.g.
-#     let t = -v(ret)/v(inj)
-#     wrdata stab_NAME.dat t
-# (a Middlebrook or Tian double-injection deck writes its T the same way).
-#
-# Prints per file (NAME = the file name without stab_ and .dat)
-#   pm_NAME_deg  = the phase margin
-#   fc_NAME_mhz  = the frequency of |T| = 1, in MHz
-# and pm_min_deg, the smallest. Where |T| crosses 1 more than once, the
-# margin is the smallest over the crossings and fc is where it occurs.
-# Errors: |T| not above 1 at the first frequency (it would cross from below
-# first), |T| never crossing 1, the phase at the first frequency outside
-# -90..+90 deg (the wrong sign of T), a step of more than 90 deg in phase
-# between neighbouring points (too coarse to unwrap), frequencies not
-# increasing.
-
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
-# Margins at each crossing of |T| = 1: list of {pm_deg fc_hz}.
+# margins at each crossing
 proc pm_crossings {f re im what} {
     set rad2deg [expr {180.0 / acos(-1.0)}]
     set prev {}

@@ -1,12 +1,3 @@
-# meas/power.tcl -- supply power of the running filter (hand-written).
-#
-#   tclsh meas/power.tcl FILE [--from 62.5e-6] [--to 125e-6] [--ready 0.6]
-#
-# FILE: wrdata output of benches/power.sp with time, v(READY), v(vdd_s), i(Vdd), v(vddd_s) and i(Vddd) (each
-# supply's source node and the current into its source). Power is the source voltage times the current drawn,
-# averaged from FROM to TO. Prints vdd_mw, vddd_mw and total_mw.
-# Error when READY has not risen through READY volts by FROM (the filter was not running through the window).
-
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
 proc power_main {argv} {

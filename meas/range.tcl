@@ -1,20 +1,6 @@
-# meas/range.tcl -- the OTA's DC gain against its output level (hand-written).
-#
-#   tclsh meas/range.tcl FILE [--min 60] [--settle 5e-3] [--cal 0.05]
-#
-# FILE: wrdata output of benches/range.sp, one row a level: level (the output's set level against AGND, in
-# increasing order with 0 among them), gain (dB), cal (the 60 dB stand-in, dB) and out (the output reached,
-# against AGND). Prints
-#   a0_lo_db, a0_hi_db  the gain at -1.1 and +1.1 V;  a0_mid_db at 0 V;  a0_09_db the smallest over +-0.9 V
-#   range_lo_v, range_hi_v  how far the output goes below and above AGND with the gain still at MIN dB,
-#                           interpolated between levels (the last level where it never falls that low, 0 when
-#                           the gain at 0 V is below MIN already)
-# Error when a level was not reached to SETTLE volts (a point that did not converge, or an output stage that
-# cannot reach it), or the stand-in reads more than CAL dB off 60 dB.
-
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
-# the index of the level equal to X
+# index of level X
 proc range_index {levels x path} {
     set i 0
     foreach l $levels {

@@ -1,28 +1,3 @@
-"""Two of the kit's layout rules, measured by the project's own script (specification, 'On IHP').
-
-  LU.b   every part of an N+ area outside a well lies within 20 um of a substrate tie
-  wide   the space beside a wide line: Metal1 0.22 um (line wider than 0.3 um), Metal2 to Metal5 0.24 um (wider
-         than 0.39 um), each over a parallel run above 1 um; 0.6 um on Metal1 to Metal5 where width and run
-         pass 10 um; TopMetal2 5 um (wider than 5 um, run above 50 um)
-
-usage: rules.py [--netlist NETLIST] LAYOUT [LAYOUT ...]
-  NETLIST, where given, is the extracted netlist of the cells: each GDS layout's top cell must stand in it as a
-  .subckt, so that the figures are of the cells that the netlist simulates.
-  LAYOUT is a GDS file (its top cell, flattened) or a box list (.txt): one box a line, 'LAYER x0 y0 x1 y1' in um,
-  LAYER one of the names in LAYERS; '#' starts a comment.
-
-Prints, for each layout and then over all of them (the worst):
-  lub_max_um             the largest distance from a point of N+ outside a well to the nearest substrate tie
-                         (left out, with a comment, where there is N+ outside a well but no tie at all)
-  lub_violations         N+ pieces beyond 20 um of every tie (every piece where there is no tie)
-  wide_space_violations  places where a wide line's neighbour is nearer than its rule
-An unreadable, empty or garbled layout exits non-zero.
-
-Layers as the kit's rule deck derives them: N+ = Activ not (pSD or nSD.block); outside a well = not NWell and
-not PWell.block; a substrate tie = Activ and pSD outside a well, touching a contact. The tie region is grown by a
-32-gon drawn inside the circle of each distance (a vertex every 11.25 degrees from the x axis), so lub_max_um is
-an upper bound, at most 0.5 % above the true distance, and exact beside edges at multiples of 45 degrees.
-"""
 import math
 import os
 import sys
@@ -40,6 +15,8 @@ WIDE_RULES = [("Metal1", 0.3, 1.0, 0.22)] \
     + [(m, 0.39, 1.0, 0.24) for m in ("Metal2", "Metal3", "Metal4", "Metal5")] \
     + [(m, 10.0, 10.0, 0.6) for m in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")] \
     + [("TopMetal2", 5.0, 50.0, 5.0)]
+# The tie region grows by a 32-gon inside each distance's circle, so lub_max_um is an upper bound, at most
+# 0.5 % above the true distance and exact beside edges at multiples of 45 degrees.
 DISK_VERTICES = 32
 
 
@@ -48,7 +25,7 @@ class LayoutError(Exception):
 
 
 def read_boxes(path):
-    """A box list: one Region a layer, dbu 1 nm."""
+    """Box list, one Region a layer, dbu 1 nm."""
     dbu = 0.001
     regions = {name: db.Region() for name in LAYERS}
     with open(path) as f:
@@ -110,10 +87,11 @@ def read_layout(path, names=None):
 
 
 def lub(regions, dbu):
-    """(largest distance in um from N+ outside a well to a tie, or None with no tie; N+ pieces beyond LUB_MAX_UM)."""
+    """Largest distance from N+ outside a well to a tie (None without a tie) and the pieces beyond LUB_MAX_UM."""
     everything = db.Region()
     for r in regions.values():
         everything += r
+    # layers as the rule deck
     sub = db.Region(everything.bbox().enlarged(1)) - regions["NWell"] - regions["PWell_block"]
     nplus = (regions["Activ"] - regions["pSD"] - regions["nSD_block"]) & sub
     ties = ((regions["Activ"] & regions["pSD"]) & sub).interacting(regions["Cont"])
@@ -131,7 +109,7 @@ def lub(regions, dbu):
 
     beyond = nplus - grown(LUB_MAX_UM)
     beyond.merge()
-    # bisection on the distance that covers every piece of N+, to 1 nm
+    # bisection to 1 nm
     lo, hi = 0.0, LUB_MAX_UM
     while not (nplus - grown(hi)).is_empty():
         lo, hi = hi, 2 * hi
@@ -145,7 +123,7 @@ def lub(regions, dbu):
 
 
 def wide_space(regions, dbu):
-    """Violations per rule: merged places where a line's neighbour is nearer than the rule beside a wide line."""
+    """Merged places a rule where a wide line's neighbour is too near."""
     out = []
     for layer, width, run, space in WIDE_RULES:
         metal = regions[layer]

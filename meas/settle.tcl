@@ -1,13 +1,3 @@
-# meas/settle.tcl -- settling time of the OTA's output step (hand-written).
-#
-#   tclsh meas/settle.tcl FILE [--tstep 1e-6] [--before 0.99e-6] [--final 3e-6] [--step 0.8] [--tol 0.001]
-#         [--time time] [--out v(out)]
-#
-# FILE: wrdata output with columns time and OUT; the step is launched at TSTEP. The step is OUT at FINAL less
-# OUT at BEFORE and must lie within 10 % of STEP (sign included). Prints
-#   t_us = the last time from TSTEP to FINAL that |OUT - OUT(FINAL)| crosses TOL * STEP, less TSTEP, in us
-# Error when the step is off, or |OUT - OUT(FINAL)| never crosses the band in that window.
-
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
 proc settle_main {argv} {

@@ -1,22 +1,6 @@
-# meas/stab.tcl -- phase margins and node poles of the OTA's loops (hand-written).
-#
-#   tclsh meas/stab.tcl DIR [--cases "i1p1 i1p2 ... i5p2"] [--nodes "na nb xa xb pm"] [--cal 159.155e3]
-#
-# DIR: the run folder of benches/stab_body.inc. For each case, stab_CASE.dat holds the loop gain T (complex
-# column t_CASE over frequency); for each node, stab_pole_NODE.dat holds the node's driving-point impedance z,
-# and stab_pole_cal.dat the same reading of a known RC pole at CAL Hz. Prints
-#   pm_CASE_deg, fc_CASE_mhz   the margin 180 + phase(T) (phase unwrapped from the lowest frequency, the margin
-#                              folded into -180..180) at the last fall of |T| through 1, and that frequency
-#   pm_min_deg, fc_max_mhz     the smallest margin and the highest crossover
-#   fp_NODE_mhz, pole_ratio_NODE  the node's pole (the first fall of |z| through |z| at the lowest frequency over
-#                              sqrt 2) and its ratio to fc_max_mhz
-#   pole_ratio_min             the smallest ratio
-# Error when |T| never falls through 1, a node shows no pole, or the known pole reads more than 2 % off.
-# Crossings and the phase at fc are interpolated linearly in frequency, as ngspice's meas does.
-
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
-# {frequency magnitude phase_deg} of complex column NAME; phase unwrapped from the first point
+# magnitude and unwrapped phase
 proc stab_read {path name} {
     set d [::meas::read_wrdata $path]
     set f [::meas::column $d frequency]
@@ -35,7 +19,7 @@ proc stab_read {path name} {
     list $f $mag $ph
 }
 
-# the first fall of |z| through its value at the lowest frequency over sqrt 2
+# -3 dB point of |z|
 proc stab_pole {path} {
     lassign [stab_read $path z] f z
     ::meas::crossing $f $z [expr {[lindex $z 0] / sqrt(2)}] fall 1 "$path: |z|"

@@ -1,22 +1,3 @@
-# meas/step.tcl -- whole-filter step response against the model (hand-written).
-#
-#   tclsh meas/step.tcl --with A.dat --without B.dat --tstep T --model M.txt
-#         [--n 100] [--amp 0.5] [--guard 5e-9]
-#         [--time time] [--out v(out)] [--agnd v(agnd)] [--ph v(ph)]
-#
-# A and B: wrdata output of two runs, with and without an input step of AMP
-# volts launched at T, with columns time, OUT, AGND and PH, whose falling edge
-# (at half its high level) is the input-sampling edge and the end of the
-# output-valid phase. Index 0 is the first falling edge of PH after T; OUT -
-# AGND of each run is sampled GUARD before edges 0..N-1, and d[k] = A[k] - B[k]
-# is the transistor step response, free of whatever both runs share (settling
-# from reset, offsets). M.txt: the model's unit-step response y[k], one number
-# a line from k = 0, # comments. err[k] = d[k] - AMP * y[k]. Prints
-#   err_max_mv = max |err[k]| over k < N, in mV
-#   err_at     = the k of that maximum.
-# Error when either run has fewer than N edges after T, when the two runs'
-# edges differ by more than GUARD, or when M holds fewer than N values.
-
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
 proc step_samples {path o tstep n guard} {

@@ -1,20 +1,3 @@
-# meas/tone.tcl -- two-tone gain of the whole filter (hand-written).
-#
-#   tclsh meas/tone.tcl FILE [--n 512] [--f1 1000] [--f2 4200] [--guard 5e-9] [--modes M]
-#         [--time time] [--out v(out)] [--agnd v(agnd)] [--in v(in)] [--ph v(ph)]
-#
-# FILE: wrdata output (wr_singlescale, wr_vecnames) with time, OUT, AGND, IN
-# and the phase signal PH whose falling edge, at half its high level, ends the
-# output-valid phase. OUT - AGND and IN - AGND are sampled GUARD before each
-# falling edge of PH; the last N samples are each fitted with DC + sines at F1
-# and F2 (the given frequencies, at the actual sample times); with --modes, OUT's
-# fit also holds the decaying natural modes listed in M (lines "r theta", one
-# pole a clock period, # comments: model/cunsc_modes.txt), so that a transient
-# still ringing in the window is not read as tone. Prints
-#   gain_1k_db   = 20 log10(|OUT at F1| / |IN at F1|)
-#   atten_4k2_db = gain_1k_db - 20 log10(|OUT at F2| / |IN at F2|)
-# (positive for a low-pass). Any unreadable input is an error, exit 1.
-
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
 proc tone_main {argv} {

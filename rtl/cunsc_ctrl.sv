@@ -1,27 +1,4 @@
-// cunsc_ctrl: clock gating and reset sequence of cunsc (hand-written, synthesisable SystemVerilog).
-//
-// EN and bias_ok_lv together form the asynchronous reset: either low clears every flop at once, which
-// raises rst and drops READY without a clock edge, and stops clk_run after the CLK pulse in progress
-// (the gate's latch holds while CLK is high). The release passes a two-flop synchroniser on the
-// free-running CLK, so the count starts only once both are high, in whatever order the supplies and EN
-// come up. The clock gate is the kit's latch-based cell sg13g2_lgcp_1, instantiated here (not
-// inferred): its latch is transparent while CLK is low, so the enable, which changes just after a
-// rising CLK edge or at once on reset, never cuts or adds a clk_run pulse.
-//
-// Reset count: rst stays high for exactly 8 rising edges of clk_run, then READY sets and rst falls.
-// Eight is the fewest with a margin of four: with rst high each integrator's reset switch closes it to
-// unity gain, which takes the largest integrating capacitor (14.3 pF, reset switch at most 5.65 kOhm) from
-// 0.9 V of stray charge to below 1 uV in about 1.1 us, and one clock cycle sets every sampling capacitor
-// and the clock generator's phases, so two cycles do; every whole-filter run pays each cycle of the count.
-// A 3-bit shift register q with one feedback bit (x^3 + x^2 + 1 with the all-zero state inserted, a de
-// Bruijn sequence) passes through all 8 states from its reset state 000; the 8th state is 100, the only one
-// with q[2] = 1 and q[1:0] = 0, whose decode shares the zero detect z of the feedback. READY samples that
-// decode at the 8th edge.
-// The count's clock cclk = clk_run OR READY stops high once READY sets (READY rises just after a
-// rising edge, while clk_run is high, so cclk has no glitch), which holds the count and READY
-// without enable logic and keeps them quiet while the filter runs; the OR is a kit cell, instantiated
-// so that synthesis leaves the clock path alone. rst is READY's complement. The synchroniser's
-// constant 1 is arst_n, which is 1 whenever its flop is out of reset (no tie cell).
+// Clock gating and reset sequence of cunsc.
 `timescale 1ns / 1ps
 
 module cunsc_ctrl (
@@ -38,19 +15,28 @@ module cunsc_ctrl (
   logic [2:0] q;            // count state, 000 after reset
   logic       z;            // q[1:0] == 0
 
+  // EN or bias_ok_lv low clears every flop at once: rst rises and READY drops without a clock edge.
   assign arst_n = EN & bias_ok_lv;
 
+  // The release passes two flops on the free-running CLK, so that the count starts once both inputs are high,
+  // in whatever order they come. arst_n serves as the constant 1, as it is 1 whenever the flop is out of reset.
   always_ff @(posedge CLK or negedge arst_n)
     if (!arst_n) sync <= 2'b00;
     else         sync <= {sync[0], arst_n};
 
-  // kit clock gate: GCLK = CLK & (GATE latched while CLK is low)
+  // The kit's latch-based clock gate is instantiated, not inferred. Its latch is transparent while CLK is low,
+  // so the enable, which changes just after a rising edge or at reset, never cuts or adds a clk_run pulse.
   sg13g2_lgcp_1 u_cg (.GCLK(clk_run), .CLK(CLK), .GATE(sync[1]));
-  // the count's clock stops high once READY is set
+  // The count's clock stops high once READY sets, which holds the count without enable logic. READY rises while
+  // clk_run is high, so cclk has no glitch. The OR is a kit cell, so that synthesis leaves the clock path alone.
   sg13g2_or2_1 u_cc (.X(cclk), .A(clk_run), .B(READY));
 
-  // feedback q[2] ^ q[1] ^ (q[1:0] == 0): q[1] and the zero term never are 1 together, so
-  // q[1] ^ (q[1:0] == 0) = q[1] | z
+  // RESET COUNT
+  // rst stays high for exactly 8 clk_run edges. With rst high the integrators settle in about 1.1 us (14.3 pF
+  // through at most 5.65 kOhm) and a cycle sets the sampling capacitors and phases, so two cycles would do and 8
+  // leaves a margin of four. Every whole-filter run pays each cycle of the count.
+  // q is a 3-bit de Bruijn register (x^3 + x^2 + 1 with 000 inserted) through all 8 states from 000. The 8th,
+  // 100, is decoded with the feedback's zero detect z, and q[1] ^ z = q[1] | z as they are never 1 together.
   assign z = ~(q[0] | q[1]);
 
   always_ff @(posedge cclk or negedge arst_n)

@@ -1,22 +1,7 @@
 #!/usr/bin/env tclsh
-# gates2spice.tcl: the synthesised gate netlist of cunsc_ctrl as a SPICE subcircuit of kit cells
-# (hand-written generator).
-#   tclsh gates2spice.tcl NETLIST.v KIT_CELLS.spice > cunsc_ctrl_gates.sp
-# NETLIST.v is Yosys's write_verilog -noattr -noexpr output (one module, kit cells only, named port
-# connections). Each cell instance becomes an X line with its pins in the order of the kit's SPICE
-# subcircuit (KIT_CELLS.spice, $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice),
-# the kit's supply pins VDD and VSS on the subcircuit's VDDD and VSS. The subcircuit's ports are those
-# that the top level (spice/cunsc.sp) connects: CLK EN bias_ok_lv clk_run rst READY VDDD VSS.
-# Bus bits a[3] are written a_3. The header gives the cell and transistor counts. Each port gets an
-# estimated wire load (below).
-# Fails (exit 1, nothing on stdout) on: a missing or unreadable file, a module whose ports differ from
-# those above, an assign, a constant or an unconnected pin, a cell the kit lacks, a pin the cell lacks
-# or a cell pin left open.
-
 set ports {CLK EN bias_ok_lv clk_run rst READY}
-# estimated wire loads on the ports (kit cparasitic, which follows the corner's cap_cpara): CLK and EN come
-# across the chip from its logic, the others are short local nets. Besides realism, they give the port
-# nodes a time constant that ngspice's gear integration can follow behind a 100 Ohm source (doc/failures).
+# Wire loads on the ports, CLK and EN from across the chip. They also give the port nodes a time constant that
+# gear integration can follow behind a 100 Ohm source.
 set wireload {CLK 100f EN 100f bias_ok_lv 20f clk_run 20f rst 20f READY 20f}
 
 proc fail {msg} {
@@ -44,7 +29,7 @@ proc netname {n} {
 if {[llength $argv] != 2} { fail "usage: tclsh gates2spice.tcl NETLIST.v KIT_CELLS.spice" }
 lassign $argv vfile kfile
 
-# kit cells: pin order and transistor count of each subcircuit
+# kit cells' pins and transistors
 array set kpins {}
 array set kdev {}
 set cur ""
@@ -61,7 +46,7 @@ foreach line [split [readfile $kfile] "\n"] {
 }
 if {[array size kpins] == 0} { fail "no subcircuit in $kfile" }
 
-# the gate netlist
+# gate netlist
 set v [readfile $vfile]
 regsub -all {/\*.*?\*/} $v "" v
 regsub -all {//[^\n]*} $v "" v
@@ -74,6 +59,7 @@ set mports [regexp -all -inline {[^\s,]+} $mports]
 if {$mports ne $ports} { fail "$vfile: ports '$mports', expected '$ports'" }
 if {[regexp {\massign\M} $body]} { fail "$vfile: an assign (aliased nets) is not handled" }
 
+# one X line a cell
 set lines {}
 set ncell 0
 set ndev 0
@@ -103,10 +89,12 @@ foreach {- cell inst conns} [regexp -all -inline {\m(sg13g2_\w+)\s+(\S+)\s*\(((?
     incr ndev $kdev($cell)
     incr used($cell)
 }
-# every instance in the body must have been read
+# every instance read
 set ninst [regexp -all {\msg13g2_\w+\s+\S+\s*\(} $body]
 if {$ninst != $ncell || $ncell == 0} { fail "$vfile: read $ncell of $ninst cell instances" }
 
+
+# SUBCIRCUIT
 set tally {}
 foreach c [lsort [array names used]] { lappend tally "$used($c) $c" }
 puts "* cunsc_ctrl as kit standard cells (sg13g2_stdcell, whose SPICE the decks get from signoff)."

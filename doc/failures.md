@@ -135,6 +135,11 @@ Short notes, newest knowledge kept; each says what was seen, its cause and what 
   3e-14 (808 timepoints), under which the tone and both step runs at slow run in one attempt; at tt chgtol 5e-14
   with reltol 1e-4 stopped the step run too and was not adopted (doc/runs.md).
 
+- With the logic in Icarus, the bridges' output edges of 0.1 ns stopped a run at the level shifter's latch.
+  Fix: 0.3 ns edges in benches/ctrl_cosim.inc.
+- The psrr bench now fits 160 samples (226 cycles), as 128 left the fit ill-conditioned (above). On the data
+  of a 192-sample CI run the 160-sample window reads 63.81 dB against 63.53 dB.
+
 ## OTA and bias reference
 
 - Noise estimate 3.16 mV rms against the 220 uV limit (first cut, tt at 85 C). Cause: the input pair

@@ -875,6 +875,104 @@ The CI decks run to 1,000 clock cycles and fitted over the last 512 samples (ben
   0.356 ms (53 ns) and 0.889 ms (47 ns); started 21:14 UTC. The CI form (226 cycles) runs in one attempt and
   reads 57.76 dB.
 
+## The tone bench's window on the ideal ladder
+
+`tclsh design/tone_window.tcl --t0 56.25e-6 --fade 0.2e-3 --stop 0.75625e-3 --n 128`, the tone bench's schedule
+(194 clock cycles, the last 128 samples fitted) on capgen's ideal ladder: no error when the fit's modes equal
+the ladder's. With the modes detuned by 0.1 % the fit is 0.003 dB off on gain_1k_db and 0.05 dB on
+atten_4k2_db, by 1 % 0.03 dB and 1.1 dB. Without the modes in the fit the same window reads 3.5 dB and 27 dB
+off.
+
+## CI time and CPU by run (2026-12-25)
+
+One ngspice thread a run; CPU is user plus system time of all of `.ci/run`'s processes on a clean clone with an
+empty HOME.
+
+- ed851cb, on 8 cores of an AMD EPYC of family 23, model 49, at 2.25 GHz under KVM: 28.7 minutes and 193.2
+  CPU-minutes. For its first five minutes one more ngspice run (the slow-corner reference above) shared the
+  machine.
+- a537bab and 6c9a789, alone on the same machine: the same figures in 31.7 and 31.5 minutes and 213.8 and
+  211.4 CPU-minutes, every whole-filter run about 10 % slower a cycle. That is over the aims of 30 minutes and
+  200 CPU-minutes and inside the limit of 40 minutes. The wall time sits at the floor that the CPU sets (211
+  CPU-minutes over 8 cores is 26 minutes), and the longest run, thd, takes 27 minutes of it.
+
+Seconds of wall time a simulated clock cycle as the benches printed them in the run of ed851cb, all
+whole-filter runs started together beside the block benches:
+
+| bench | logic | clock cycles | runs | tt | slow | fast | timepoints a cycle (tt, slow, fast) |
+|---|---|---|---|---|---|---|---|
+| tone | Icarus | 194 | 3 | 7.95 | 6.28 | 7.35 | 599.5, 800.2, 491.7 |
+| step | Icarus | 120 | 6 | 10.6 | 11.5 | 9.84 | 604.6, 808.0, 495.8 |
+| psrr | Icarus | 226 | 1 | 7.27 | | | 573.7 |
+| thd | Icarus | 322 | 1 | 4.72 | | | 620.6 |
+| power | transistors | 32 | 1 | 25.7 | | | 413.8 |
+
+The solver settings of those runs differ by corner (benches/wfrun.tcl), each the loosest that ran: with fast
+transistors reltol 1e-4 and chgtol 5e-14, with typical ones 3e-5 and 1e-13, with slow ones 3e-5 and 3e-14
+(since ed851cb; 1,070 timepoints a cycle before, at the default chgtol). The power run takes reltol 1e-5 and
+chgtol 1e-13.
+
+| commit | machine | wall | CPU (user + system) | verdicts |
+|---|---|---|---|---|
+| d06c2a3 | first | 29.2 min | 196.7 min | cunsc OPEN |
+| 1f047e0 | 2.0 GHz | 59.6 min | 423.7 min | cunsc_ota PASS, cunsc_bias PASS, cunsc OPEN |
+| ed851cb | 2.25 GHz | 28.7 min | 193.2 min | cunsc_ota PASS, cunsc_bias PASS, cunsc OPEN (model, logic and flow benches added) |
+| a537bab | 2.25 GHz | 31.7 min | 213.8 min | the same verdicts and figures (a measurement reader shared, model input checks, docs) |
+| 6c9a789 | 2.25 GHz | 31.5 min | 211.4 min | the same verdicts and figures (the model's settling run at a 10 ns maximum step, plot tests) |
+
+The tone at tt alone on the 2.25 GHz machine took 3.67 s a cycle (599.5 timepoints, 11.9 minutes), so the aim
+of 3 s a cycle on one idle core is missed (signoff/pending, ci_time). The per-cycle figures of ed851cb match
+those of the first machine (tone at tt 7.95 against 8.31 s a cycle) and not the 2.0 GHz machine's (15.6). On a
+machine of that speed CI would take about 55 minutes, an estimate from 28.7 minutes times the ratio of the
+per-cycle figures (about 1.9).
+
+`make` (capacitors, then tone and power at tt side by side) took about 12 minutes on the first machine. On the
+2.0 GHz machine it was not timed; the tone run alone took 18.5 minutes there.
+
+## Output offset and its drift, an estimate (make offset; 2026-12-26, extracted OTA and bias, tt)
+
+This estimate takes OUT's offset from the OTAs' input offsets alone. We took 120 fixed-seed mismatch samples
+of one OTA as a unity-gain follower at AGND (benches/offset.sp), biased by cunsc_bias, both as the reduced
+extraction that signoff/cunsc.toml runs (build/reduced/ of 2026-12-25 20:44, not rebuilt). Each sample ran
+at -40, 27 and 85 C (tt, VDD 3.3 V):
+`signoff sim benches/offset.toml offset --corner tt --samples 120 -j 2 --out build/offset/signoff`, on b7e11a3
+with the files of this estimate added. The row in benches/offset.toml sets the three temperatures, which
+signoff gives the deck as `.temp`, and seeds 1 to 120 at each. A seed draws the same devices at every
+temperature. For seeds 1, 2, 7 and 120 the mismatch parameters (delvto, factuo, w, l) of the input pair, the
+nmos mirrors and a bias device printed the same at all three temperatures, and the offsets equal the runs'.
+
+meas/offset.tcl refers each OTA's offset to OUT through capgen's DC gains (design/capgen_report.txt). Filter
+sample j takes OTA sample (j + 23 k) mod 120 for OTA k = 0 to 4, so each filter sample has five different OTA
+samples and no two have the same five.
+
+| OTA | 1 | 2 | 3 | 4 | 5 |
+|---|---|---|---|---|---|
+| DC gain from its input offset to OUT | +3.841 | +1.743 | -2.933 | +1.333 | +1.511 |
+
+| Figure | -40 C | 27 C | 85 C |
+|---|---|---|---|
+| OTA input offset, mean | 179 uV | 206 uV | 249 uV |
+| OTA input offset, sigma | 2.05 mV | 2.15 mV | 2.22 mV |
+| OUT offset, mean (estimate) | 0.98 mV | 1.13 mV | 1.37 mV |
+| OUT offset, sigma (estimate) | 11.2 mV | 11.7 mV | 12.1 mV |
+
+The drift of OUT's offset is taken per filter sample from -40 to 85 C (125 K). Its mean is +3.08 uV/K, its
+sigma 12.2 uV/K, and the largest is -30.1 uV/K (filter sample 15). The steepest slope over either interval
+(-40 to 27 C, 27 to 85 C) is -32.9 uV/K, in the same filter sample. The OTA's own drift has a sigma of
+2.25 uV/K and reaches 5.38 uV/K.
+
+- The sigma agrees with sqrt(sum G^2) = 5.52 times the OTA's sigma (11.9 mV at 27 C). The mean is sum G = 5.50
+  times the OTA's mean, whose own standard error is about 0.2 mV (1.1 mV at OUT). Without mismatch the OTA
+  reads 66, 85 and 122 uV at -40, 27 and 85 C (0.36, 0.47 and 0.67 mV at OUT).
+- Left out: switch charge injection and clock feedthrough, the OTAs' finite gain, and the bias cell's share.
+  Each OTA sample draws its own bias cell here, while in the filter one bias cell feeds all five.
+- The earlier estimate in README.md (schematic, before the output-stage change) gave the same gain magnitudes
+  with the opposite signs (-3.84, -1.74, +2.93, -1.33, -1.51). With the offset taken as out - inp of the
+  follower, a positive offset raises virtual ground 5, and with v4 held its damped integrator settles at
+  (1 + c5v4/c5d) times the offset, the same sign. tests/capgen.test checks the gains against a hand-derived
+  case and a period-by-period run of the plate charges.
+- 360 operating points took 1 min 25.5 s wall and 159 s CPU (154.5 user, 4.7 system), two at a time.
+
 ## Not run
 
 - Power-up with the count of 8: both VDD-first cases at slow stopped (three maximum steps each), as did every
