@@ -1,9 +1,3 @@
-# cunsc: fifth-order elliptic SC low-pass filter on IHP SG13G2.
-#   make        the main job: capacitors from the prototype, then the whole filter at typical (tone, power),
-#               printing its figures
-#   make test   what CI runs: the project's own tests, then `signoff run` on every configuration
-# Other targets are listed by `make help`.
-
 SHELL := /bin/bash
 TCLSH ?= tclsh
 SIGNOFF ?= signoff
@@ -19,27 +13,44 @@ CELLS_DRAWN := cunsc_ota cunsc_bias cunsc_tg
 all: main
 
 help:
-	@echo "make            capacitors and the drawn core, then the whole filter at typical: tone and power"
-	@echo "make test       own tests (tcltest, RTL bench), then signoff run on every configuration in signoff/"
-	@echo "make layout     draw cunsc_ota, cunsc_bias and cunsc_tg (Magic) into build/layout/"
-	@echo "make reduced    the drawn OTA and bias extracted and reduced for the whole filter (build/reduced/)"
-	@echo "make caps       regenerate spice/cunsc_caps.sp, spice/cunsc_loads.sp, model/ and the capgen report"
-	@echo "make powerup    recorded run: power-up orders and ramps, EN low and high (outside CI)"
-	@echo "make fullstep   recorded run: full-range step at slow (outside CI)"
-	@echo "make stab-allowance  recorded run: the OTA's loop on the schematic with the layout allowance (CORNER=fast)"
-	@echo "make thd-full   recorded run: thd over 1,000 clock cycles, 512-sample fit (CORNER=tt)"
-	@echo "make psrr-full  recorded run: psrr over 1,000 clock cycles, 512-sample fit (CORNER=tt)"
-	@echo "make model      the ladder's timed model at CORNER (default tt) from its block runs, nominal only"
-	@echo "make flow       the control logic through the stock ORFS flow into build/flow/: slacks and DRC count"
+	@echo "make              capacitors and the drawn core, then the whole filter at typical: tone and power side by side"
+	@echo "make test         what CI runs: make unit, then signoff run on every configuration in signoff/"
+	@echo "make unit         own tests: generated files, tcltest suites, plot readers, the logic bench on RTL and gates"
+	@echo "make signoff      signoff run on signoff/cunsc.toml, cunsc_ota.toml and cunsc_bias.toml (needs layout, reduced)"
+	@echo "make layout       draw cunsc_ota, cunsc_bias and cunsc_tg (Magic) into build/layout/"
+	@echo "make reduced      the drawn OTA and bias extracted and reduced for the whole filter (build/reduced/)"
+	@echo "make caps         regenerate spice/cunsc_caps.sp, spice/cunsc_loads.sp, model/ and the capgen report"
+	@echo "make check-caps   the committed generated files against their generators"
+	@echo "make synth        make -C syn: syn/cunsc_ctrl.v (Yosys) and spice/cunsc_ctrl_gates.sp (syn/gates2spice.tcl)"
+	@echo "make rtl-test     make -C syn test: netlists against their generators, tests/ctrl_tb.sv on RTL and gates"
+	@echo "                  (make -C syn logic RUN=DIR: the sign-off's logic bench, prints failures = N)"
+	@echo "make model        the ladder's timed model at CORNER (default tt) from its block runs, nominal only"
+	@echo "make flow         the control logic through the stock ORFS flow into build/flow/: slacks and DRC count"
+	@echo "make clean        remove build/"
+	@echo ""
+	@echo "Recorded runs kept outside CI (benches/recorded.toml, results in doc/runs.md):"
+	@echo "make powerup      power-up cases at CORNER (default tt); POWERUP_CASES=\"NAME ...\" a subset,"
+	@echo "                  POWERUP_JOBS=1 one ngspice at a time, POWERUP_TMAX=20n the maximum step (default 60n)"
+	@echo "make fullstep     full-range step at CORNER (default slow)"
+	@echo "make stab-allowance  the OTA's loops on the schematic with the layout allowance at CORNER (default fast)"
+	@echo "make thd-full     thd over 1,000 clock cycles, 512-sample fit (CORNER=tt)"
+	@echo "make psrr-full    psrr over 1,000 clock cycles, 512-sample fit (CORNER=tt)"
+	@echo "signoff sim benches/crossings.toml BENCH --corner NAME   a block bench at one of five crossings"
+	@echo ""
+	@echo "Tools:"
+	@echo "tclsh design/protogen.tcl RHO_PERCENT THETA_DEG > design/c05_20_51.tbl   the C05 prototype table"
+	@echo "tclsh design/tone_window.tcl [--ready T] [--t0 T] [--fade T] [--stop T] [--n N]   the tone window's cost"
+	@echo "python3 layout/png.py GDS PNG [WIDTH]   a layout picture for doc/ (or klayout -zz -r layout/png.py -rd gds=.. -rd png=..)"
+	@echo "meas/README.md lists the measurement scripts and command benches with their options and figures."
 
-# ---- generated files ---------------------------------------------------------------------------------------
+# ---- GENERATED FILES ----
 design/c05_20_51.tbl: design/protogen.tcl design/elliptic.tcl
 	$(TCLSH) design/protogen.tcl 20 51 > $@.tmp && mv $@.tmp $@
 
 caps: design/c05_20_51.tbl
 	$(TCLSH) design/capgen.tcl design/c05_20_51.tbl
 
-# the committed generated files must equal what their generators give now
+# committed generated files against their generators
 check-caps:
 	@rm -rf build/regen && mkdir -p build/regen
 	$(TCLSH) design/protogen.tcl 20 51 > build/regen/c05_20_51.tbl
@@ -52,7 +63,7 @@ check-caps:
 synth:
 	$(MAKE) -C syn
 
-# ---- drawn core (never committed: build/layout/) -------------------------------------------------------------
+# ---- DRAWN CORE ----
 layout: $(CELLS_DRAWN:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl
@@ -62,14 +73,14 @@ build/layout/%.gds: layout/%.tcl
 	  || { tail -n 30 build/layout/$*.magic.log; exit 1; }
 	@test -s $@ || { tail -n 30 build/layout/$*.magic.log; echo "$@ was not written"; exit 1; }
 
-# ---- main job ----------------------------------------------------------------------------------------------
-# tone and power at tt side by side (two ngspice runs of one thread each)
+# ---- MAIN JOB ----
+# tone and power at tt side by side
 main: caps layout reduced
 	@mkdir -p build
 	$(SIGNOFF) sim $(CFG) power --corner tt > build/main_power.txt 2>&1 & pid=$$!; \
 	  $(SIGNOFF) sim $(CFG) tone --corner tt; rc=$$?; wait $$pid || rc=1; cat build/main_power.txt; exit $$rc
 
-# ---- the drawn core's netlists for whole-filter runs: Magic's extraction reduced (layout/reduce_extracted.py) ---
+# ---- REDUCED EXTRACTION ----
 CORE_REDUCED := cunsc_ota cunsc_bias
 RESISTOR_LIB := $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/ngspice/models/resistors_mod.lib
 PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -81,25 +92,28 @@ build/reduced/%.spice: build/layout/%.gds layout/reduce_extracted.py
 	$(PYTHON) layout/reduce_extracted.py --ground vss --resistor-lib $(RESISTOR_LIB) build/extracted/$*.spice \
 	  > $@.tmp && mv $@.tmp $@
 
-# ---- recorded runs kept outside CI (doc/runs.md; not part of make test) ----------------------------------------
-# power-up cases at CORNER (default tt); POWERUP_CASES=... runs a subset, POWERUP_JOBS=1 one ngspice at a time
+# ---- RECORDED RUNS OUTSIDE CI ----
 powerup:
 	$(SIGNOFF) sim benches/recorded.toml powerup --corner $(or $(CORNER),tt)
 
-# full-range step at slow (plan R5)
 fullstep:
 	$(SIGNOFF) sim benches/recorded.toml fullstep --corner $(or $(CORNER),slow)
 
-# the OTA's loop on the schematic with the layout allowance at CORNER (default fast; plan R14)
 stab-allowance:
 	$(SIGNOFF) sim benches/recorded.toml stab --corner $(or $(CORNER),fast)
 
-# full-length stretch runs at CORNER (default tt)
 thd-full:
 	$(SIGNOFF) sim benches/recorded.toml thd_full --corner $(or $(CORNER),tt)
 
 psrr-full:
 	$(SIGNOFF) sim benches/recorded.toml psrr_full --corner $(or $(CORNER),tt)
+
+# output offset estimate: OTA samples at -40, 27 and 85 C through capgen's DC gains
+.PHONY: offset
+OFFSET_SAMPLES ?= 120
+offset: layout reduced
+	$(SIGNOFF) sim benches/offset.toml offset --corner tt --samples $(OFFSET_SAMPLES) -j 2 --out build/offset/signoff
+	$(TCLSH) meas/offset.tcl build/offset/signoff/spec/values.csv --report design/capgen_report.txt
 
 model: layout reduced
 	$(SIGNOFF) sim $(CFG) model --corner $(or $(CORNER),tt) --samples 0
@@ -107,9 +121,10 @@ model: layout reduced
 flow:
 	sh flow/run.sh
 
-# ---- tests (CI) --------------------------------------------------------------------------------------------
+# ---- TESTS ----
 unit: check-caps
 	$(TCLSH) tests/capgen.test
+	$(TCLSH) tests/offset.test
 	$(TCLSH) tests/meas.test
 	$(TCLSH) tests/noise.test
 	$(TCLSH) tests/wfrun.test
@@ -126,10 +141,8 @@ unit: check-caps
 rtl-test:
 	$(MAKE) -C syn test
 
-# every configuration in signoff/: the whole filter's in the background with all its benches started at once (16
-# jobs on 8 cores: the block benches fill the cores beside the long whole-filter runs), the drawn blocks' beside
-# it at a lower priority and two simulations at a time; a failure in one still runs the others; the whole
-# filter's verdict last
+# The whole filter's configuration runs in the background with its 16 jobs at once, so that the block benches
+# fill the cores beside the long whole-filter runs. The drawn blocks' run beside it at a lower priority.
 signoff: layout reduced
 	@echo "signoff/pending:"; cat signoff/pending
 	@mkdir -p build; rc=0; \

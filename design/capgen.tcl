@@ -1,38 +1,4 @@
 #!/usr/bin/env tclsh
-# capgen.tcl -- from the C05 prototype table to the capacitors of the switched-capacitor ladder (hand-written).
-#
-#   tclsh design/capgen.tcl [design/c05_20_51.tbl] [--out DIR]   writes the generated files (below)
-#   tclsh design/capgen.tcl --check TABLE                          validates a table only (exit 1 on a fault)
-#
-# Steps, each a procedure below:
-#  1. read_table: the prototype element values (strict: a malformed line is an error).
-#  2. validate:   analyse the passive ladder and hold it to the elliptic approximation (design/elliptic.tcl):
-#                 ripple -10 log(1 - rho^2) = 0.1773 dB, stopband edge 1/sin(theta) = 1.28676 (loss there = As),
-#                 As 36.12 +- 0.05 dB, each transmission zero within 0.1 % of the approximation's.
-#  3. sc_ladder:  prewarp (passband edge f_p = 4.12 kHz / 1.28676 = 3.2018 kHz at 256 kHz) and map through the
-#                 bilinear transform to five LDI integrators: the bilinear ladder equals an LDI ladder whose tank
-#                 capacitors grow by T^2 / (4 L) and whose terminations become a damping switched capacitor 2 Cr
-#                 (Cr = T / 2R) with the integrating capacitor lowered by Cr (exact); the input branch samples IN
-#                 once a period, at the end of phase 2, which gives the bilinear response times 1/cos(pi f T)
-#                 (at most +0.007 dB to 3.2 kHz; a single-ended parasitic-insensitive input cannot give the
-#                 (1 + 1/z) pair of samples with one sign).
-#  4. response:   the SC ladder's own z-domain response from its charge equations (one linear system per
-#                 frequency), and its step response by running the same charge equations in time.
-#  5. scale:      voltage scaling (every integrator's sine peak equal to OUT's) and area scaling (the smallest
-#                 capacitor on each virtual ground 0.5 pF).
-#  6. write:      spice/cunsc_caps.sp, spice/cunsc_loads.sp, model/cunsc_caps.svh, model/cunsc_step_ideal.txt
-#                 and design/capgen_report.txt, each marked generated.
-#
-# Integrators (outputs v1..v5, v5 = OUT). Odd ones integrate in phase 1 and hold in phase 2; even ones the
-# reverse. Signs: v1 = V1, v3 = -V3, v5 = V5 (the unswitched couplings C2, C4 invert), v2 = R I2, v4 = R I4.
-# Branch kinds, as charge Q into the destination's virtual ground (C_I dv = -Q):
-#   uns  unswitched capacitor from a source output:          Q = C (v(n) - v(n-1))
-#   ndi  non-delayed inverting (source connected in the destination's integrating phase):  Q = +C v
-#   dni  delayed non-inverting (source sampled in the other phase, dumped in this one):     Q = -C v
-#   dmp  the termination: ndi from the integrator's own output
-# Each switched branch is one capacitor between a left plate (L: to its source or to AGND) and the integrator's
-# shared right node (R: to the virtual ground in the integrating phase, early; to AGND in the other, early).
-
 source [file join [file dirname [info script]] elliptic.tcl]
 
 namespace eval ::capgen {
@@ -51,7 +17,7 @@ namespace eval ::capgen {
     # crossed over at 18.4 MHz at fast, 3.5x below the side-node poles once the layout allowance is on them:
     # 3.0 pF there puts its crossover below INT2's. The total stays under 82 pF.
     variable floor {1 0.0 2 1.5 3 0.0 4 3.0 5 0.0}
-    # estimated wiring and plate parasitics for the load model and the ladder
+    # estimated wiring and plate parasitics
     variable wire_vg 0.03        ;# pF on each virtual ground net
     variable wire_out 0.06       ;# pF on each OTA output net
     variable bp_frac 0.02        ;# bottom-plate parasitic as a share of the capacitor (MIM bottom plate to substrate)
@@ -59,7 +25,7 @@ namespace eval ::capgen {
     variable next_wire 0.5
 }
 
-# ---- 1. table ----------------------------------------------------------------------------------------------
+# ---- PROTOTYPE TABLE ----
 proc ::capgen::read_table {path} {
     variable required
     if {![file readable $path]} { error "table $path: not readable" }
@@ -85,7 +51,7 @@ proc ::capgen::read_table {path} {
     return $t
 }
 
-# ---- 2. validation against the approximation ---------------------------------------------------------------
+# ---- VALIDATION AGAINST THE APPROXIMATION ----
 proc ::capgen::validate {t} {
     set rho [expr {[dict get $t rho_percent]/100.0}]
     set th [dict get $t theta_deg]
@@ -111,13 +77,28 @@ proc ::capgen::validate {t} {
     return $r
 }
 
-# ---- 3. the SC ladder in normalised units (clock period T = 1, R = 1) ----------------------------------------
-# Returns a dict: ci {k C_I}, branches {{dst src kind C name} ...}.
+# ---- SC LADDER ----
+# Normalised units (T = 1, R = 1). The bilinear ladder equals an LDI ladder whose tank capacitors grow by
+# T^2/(4 L) and whose terminations become a damping switched capacitor 2 Cr (Cr = T/2R), with the integrating
+# capacitor lowered by Cr. The input branch samples IN once a period, at the end of phase 2, which gives the
+# bilinear response times 1/cos(pi f T), at most +0.007 dB to 3.2 kHz. A single-ended stray-insensitive input
+# cannot take the (1 + 1/z) pair of samples with one sign.
+#
+# Outputs v1..v5 (v5 = OUT). Odd integrators integrate in phase 1 and hold in phase 2, even ones the reverse.
+# Signs: v1 = V1, v3 = -V3, v5 = V5 (the unswitched couplings C2, C4 invert), v2 = R I2, v4 = R I4.
+# Branch kinds, as the charge Q into the destination's virtual ground (C_I dv = -Q):
+#   uns  unswitched, from a source output                           Q = C (v(n) - v(n-1))
+#   ndi  non-delayed inverting, source on in the integrating phase  Q = +C v
+#   dni  delayed non-inverting, source sampled in the other phase   Q = -C v
+#   dmp  the termination, ndi from the integrator's own output
+# A switched branch is one capacitor from a left plate (to its source or AGND) to the integrator's shared right
+# node, which goes to the virtual ground in the integrating phase and to AGND in the other (early phases).
+# Returns ci {k C_I} and branches {{dst src kind C name} ...}.
 proc ::capgen::sc_ladder {t} {
     variable fclk; variable fstop; variable gain_db
     set ws [expr {1.0/sin([dict get $t theta_deg]*acos(-1)/180.0)}]
     set fp [expr {$fstop/$ws}]
-    # prewarped analog passband edge in rad per clock period
+    # prewarped passband edge, rad per period
     set wa [expr {2.0*tan(acos(-1)*$fp/$fclk)}]
     foreach e {c1 c2 l2 c3 c4 l4 c5} { set $e [expr {[dict get $t $e]/$wa}] }
     set d2 [expr {1.0/(4.0*$l2)}]
@@ -147,11 +128,10 @@ proc ::capgen::sc_ladder {t} {
     dict create ci $ci branches $br fp $fp wa $wa k $k
 }
 
-# ---- 4. response from the charge equations ----------------------------------------------------------------
-# Unknowns at a frequency: x1 = v1(n), x2 = v2 held during phase 1 of period n, x3, x4 likewise, x5 = v5(n).
-# Odd rows:  C_I (1 - 1/z) x_k + sum Q = 0 (transfer in phase 1); even rows: C_I (z - 1) x_k + sum Q = 0.
-# Input u(n) = IN sampled at the end of phase 2 before v_odd(n). A right-hand side 'charge' injects a unit
-# charge into one virtual ground (for the noise gains).
+# ---- RESPONSE FROM THE CHARGE EQUATIONS ----
+# Unknowns: x1 = v1(n), x2 = v2 as held in phase 1 of period n, x3 and x4 likewise, x5 = v5(n).
+# Odd rows C_I (1 - 1/z) x_k + sum Q = 0, even rows C_I (z - 1) x_k + sum Q = 0. The input u(n) is IN as
+# sampled at the end of phase 2 before v_odd(n).
 proc ::capgen::matrix {lad z} {
     set zi [::ell::cdiv [::ell::c 1] $z]
     set w [::ell::csub [::ell::c 1] $zi]
@@ -167,7 +147,7 @@ proc ::capgen::matrix {lad z} {
     foreach br [dict get $lad branches] {
         lassign $br dst src kind c
         if {$src eq "in"} {
-            # dni from the input: Q = -C u, moved to the right-hand side
+            # input branch, Q = -C u
             lset b [expr {$dst-1}] [::ell::cadd [lindex $b [expr {$dst-1}]] [::ell::c $c]]
             continue
         }
@@ -187,7 +167,7 @@ proc ::capgen::madd {Avar i j v} {
     set i [expr {$i-1}]; set j [expr {$j-1}]
     lset A $i $j [::ell::cadd [lindex $A $i $j] $v]
 }
-# complex Gaussian elimination with partial pivoting
+# Gaussian elimination, partial pivoting
 proc ::capgen::csolve {A b} {
     set n [llength $b]
     for {set c 0} {$c < $n} {incr c} {
@@ -220,7 +200,7 @@ proc ::capgen::csolve {A b} {
     }
     return $x
 }
-# all five outputs per unit input at frequency f (Hz)
+# every output per unit input at f (Hz), or per unit charge into virtual ground rhs
 proc ::capgen::resp {lad f {rhs input}} {
     variable fclk
     set th [expr {2.0*acos(-1)*$f/$fclk}]
@@ -235,7 +215,7 @@ proc ::capgen::resp {lad f {rhs input}} {
 proc ::capgen::gain_db {lad f {node 5}} {
     expr {20.0*log10([::ell::cabs [lindex [resp $lad $f] [expr {$node-1}]]])}
 }
-# the bilinear transform of the prewarped prototype, times the flat gain
+# bilinear transform of the prototype, with the flat gain
 proc ::capgen::bilinear_db {t lad f} {
     variable fclk
     set el [dict filter $t key c* l*]
@@ -243,13 +223,12 @@ proc ::capgen::bilinear_db {t lad f} {
     set h [::ell::ladder_h $el [::ell::c 0 $W]]
     expr {20.0*log10([::ell::cabs $h]*[dict get $lad k])}
 }
-# Step response by the same charge equations in time: u(n) = 1 for n >= 0, or the input samples U when given
-# (one a period; OUT's sample n follows input sample n). Odd integrators solve together (their unswitched
-# couplings act in the same phase); even ones follow from the odd values of that period.
+# Step response, or the response to input samples u (one a period), from the charge equations in time. The odd
+# integrators are solved together because their unswitched couplings act in the same phase.
 proc ::capgen::step {lad nsteps {u {}}} {
     if {$u ne {} && [llength $u] < $nsteps} { error "step: [llength $u] input samples, $nsteps needed" }
     set ci [dict get $lad ci]
-    # odd block: rows/cols 1,3,5 -> 0,1,2
+    # odd block, rows 1 3 5 as 0 1 2
     set idx {1 0 3 1 5 2}
     set A0 {{0 0 0} {0 0 0} {0 0 0}}   ;# multiplies x_odd(n)
     set A1 {{0 0 0} {0 0 0} {0 0 0}}   ;# multiplies x_odd(n-1)
@@ -320,7 +299,8 @@ proc ::capgen::rsolve {A b} {
     return $x
 }
 
-# ---- 5. scaling --------------------------------------------------------------------------------------------
+# ---- SCALING ----
+# voltage: every integrator's peak equal to OUT's; area: smallest capacitor on each virtual ground at cmin
 proc ::capgen::peaks {lad} {
     set pk {0 0 0 0 0}
     foreach f [fgrid 10.0 20000.0 1200] {
@@ -373,7 +353,8 @@ proc ::capgen::area_scale {lad} {
     return $lad
 }
 
-# ---- capacitor arrays: unit squares of 0.5 pF and one fractional cell --------------------------------------
+# ---- CAPACITOR ARRAYS ----
+# unit squares of 0.5 pF and one fractional cell
 proc ::capgen::side_for {c} {
     # square of side s with c = ca s^2 + cp 4 s, on the drawing grid
     variable ca; variable cp; variable grid
@@ -404,7 +385,7 @@ proc ::capgen::array_for {c} {
     list $n $us $fw $fl $v
 }
 
-# ---- the whole design --------------------------------------------------------------------------------------
+# ---- DESIGN ----
 proc ::capgen::design {tablepath} {
     set t [read_table $tablepath]
     set v [validate $t]
@@ -416,7 +397,7 @@ proc ::capgen::design {tablepath} {
     dict create table $t valid $v lad0 $lad0 lad $lad
 }
 
-# figures of a ladder over frequency
+# response figures
 proc ::capgen::figures {lad} {
     set g1k [gain_db $lad 1000.0]
     set stop 1e9
@@ -430,7 +411,7 @@ proc ::capgen::figures {lad} {
         stop_min_db $stop ripple_db [expr {$pmax - $pmin}] pass_max_db $pmax pass_min_db $pmin
 }
 
-# in-band rms gain from a white sampled disturbance (variance 1 per period) injected as unit charge at node k
+# in-band rms at OUT per unit white charge a period into virtual ground k
 proc ::capgen::charge_gain {lad k} {
     variable fclk
     set f0 20.0; set f1 3200.0; set n 400
@@ -442,11 +423,40 @@ proc ::capgen::charge_gain {lad k} {
         set wgt [expr {($i == 0 || $i == $n) ? 0.5 : 1.0}]
         set s [expr {$s + $wgt*$h*$h*$df}]
     }
-    # one-sided PSD of a unit-variance white sequence: 2 / fclk
+    # one-sided PSD of unit white samples, 2 / fclk
     expr {sqrt(2.0*$s/$fclk)}
 }
 
-# ---- loads: what hangs on each OTA in each phase -------------------------------------------------------------
+# every switched capacitor into virtual ground k, the input branch's included
+proc ::capgen::switched_cap {lad k} {
+    set csw 0.0
+    foreach br [dict get $lad branches] {
+        lassign $br dst src kind c
+        if {$dst == $k && $kind ne "uns"} { set csw [expr {$csw + $c}] }
+    }
+    return $csw
+}
+
+# ---- OFFSET GAINS ----
+# DC gain from each OTA's input offset (out - inp as a follower) to the output of integrator node.
+# An offset e_k holds virtual ground k at AGND + e_k in both phases. C_I and the unswitched couplings then carry
+# no charge at DC, but each switched right plate moves from AGND to e_k once a period and draws C e_k, whatever
+# its left plate does (IN at AGND). At rest the branches' own charges balance that: A(1) x = C_sw,k e_k, with
+# A(1) the rows of 'matrix' at z = 1.
+proc ::capgen::offset_gains {lad {node 5}} {
+    set n [dict size [dict get $lad ci]]
+    lassign [matrix $lad [::ell::c 1]] A b
+    set gains {}
+    for {set k 1} {$k <= $n} {incr k} {
+        set rhs [lrepeat $n [::ell::c 0]]
+        lset rhs [expr {$k-1}] [::ell::c [switched_cap $lad $k]]
+        lappend gains [lindex [csolve $A $rhs] [expr {$node-1}] 0]
+    }
+    return $gains
+}
+
+# ---- LOADS ----
+# what hangs on each OTA in each phase
 proc ::capgen::int_phase {k} { expr {$k % 2 ? "p1" : "p2"} }
 # is the left plate of branch b at its source (1) or at AGND (0) in phase ph?
 proc ::capgen::l_at_src {b ph} {
@@ -563,7 +573,7 @@ proc ::capgen::load_body {lad k ph} {
     return $L
 }
 
-# ---- writers -----------------------------------------------------------------------------------------------
+# ---- WRITERS ----
 proc ::capgen::all_caps {lad} {
     variable floor
     set caps {}
@@ -682,7 +692,7 @@ proc ::capgen::write_svh {lad path} {
     puts $f "endtask"
     close $f
 }
-# the drawn (rounded) ladder: every capacitor replaced by its array's value
+# every capacitor at its drawn array's value
 proc ::capgen::drawn {lad} {
     set ci {}
     dict for {k c} [dict get $lad ci] { dict set ci $k [lindex [array_for $c] 4] }
@@ -770,6 +780,12 @@ proc ::capgen::write_report {d path heavy light} {
         puts $f [format "  %-6s %.4f pF into %d: %.2f uV rms" $name $c $dst [expr {$vn*1e6}]]
     }
     puts $f [format "kT/C total (estimate): %.2f uV rms" [expr {sqrt($ktc2)*1e6}]]
+    puts $f "\n## DC gains from each OTA's input offset to OUT"
+    puts $f "The offset is out - inp of the OTA as a unity-gain follower, so a positive one holds its virtual ground"
+    puts $f "above AGND. Each switched capacitor into the integrator, the input branch's too, carries it once a period."
+    foreach k {1 2 3 4 5} g [offset_gains $lad] {
+        puts $f [format "ota %d: switched capacitors %.4f pF, gain %+.5f V/V" $k [switched_cap $lad $k] $g]
+    }
     close $f
     return [dict create cg $cg ktc_uv [expr {sqrt($ktc2)*1e6}]]
 }
@@ -798,23 +814,18 @@ proc ::capgen::main {argv} {
     write_report $d [file join $out design capgen_report.txt] $heavy $light
 }
 
-
-# ---- noise gains for the noise bench (benches/noise.tcl) -----------------------------------------------------
-# An OTA's input-referred noise e_k acts on the sampled ladder as the charge that its integrator's switched
-# capacitors (sum C_sw,k) carry on each transfer; referred to the OTA's output in the integrating phase it is
-# e_k / beta_k. So for the OTA's output noise v_k: g_white = charge_gain_k * C_sw,k * beta_k (in-band rms at OUT per
-# volt rms of noise that the sampling folds, white to fclk/2), g_peak = max in band |H_qk| * C_sw,k * beta_k (for
-# its 1/f part, already in band). ktc_uv: the folded kT/C of every switched capacitor at temperature temp_c.
+# ---- NOISE GAINS ----
+# An OTA's input noise e_k reaches the ladder as the charge that its integrator's switched capacitors (C_sw,k)
+# carry on each transfer, and e_k is v_k beta_k for its output noise v_k in the integrating phase. So
+# g_white = charge_gain_k C_sw,k beta_k (for noise the sampling folds, white to fclk/2) and
+# g_peak = max in band |H_qk| C_sw,k beta_k (for the 1/f part, already in band). ktc_uv is the folded kT/C of
+# every switched capacitor at temp_c. benches/noise.tcl reads them.
 proc ::capgen::noise_gains {lad temp_c} {
     variable fclk
     set kT [expr {1.380649e-23*(273.15 + $temp_c)}]
     set r {}
     foreach k {1 2 3 4 5} {
-        set csw 0.0
-        foreach b [dict get $lad branches] {
-            lassign $b dst src kind c
-            if {$dst == $k && $kind ne "uns"} { set csw [expr {$csw + $c}] }
-        }
+        set csw [switched_cap $lad $k]
         set beta [dict get [case_figures $lad $k [int_phase $k]] beta]
         set g [charge_gain $lad $k]
         set pk 0.0
@@ -838,11 +849,10 @@ proc ::capgen::noise_gains {lad temp_c} {
     return $r
 }
 
-# ---- 8. natural modes ----------------------------------------------------------------------------------------
-# The ladder's poles in z, one period a step: the roots of q(z) = z^m det A(z) (the m odd rows carry 1/z), a
-# polynomial of degree n (n integrators) whose coefficients come from its values at the 16th roots of unity
-# (inverse DFT). Roots by Durand-Kerner, each polished by the secant method on det A(z). Returns {r theta} for
-# each pole with theta >= 0 (one entry a complex pair), slowest first.
+# ---- NATURAL MODES ----
+# Poles in z, one period a step: the roots of q(z) = z^m det A(z) (the m odd rows carry 1/z), of degree n, with
+# coefficients by an inverse DFT of its values at the 16th roots of unity. Roots by Durand-Kerner, each polished
+# by the secant method on det A(z). Returns {r theta} a pole with theta >= 0 (a complex pair once), slowest first.
 proc ::capgen::det {A} {
     set n [llength $A]
     set d [::ell::c 1]
@@ -895,7 +905,7 @@ proc ::capgen::modes {lad} {
     for {set k [expr {$n+1}]} {$k < $N} {incr k} {
         if {[::ell::cabs [lindex $coef $k]] > 1e-9*$big} { error "modes: q(z) is not of degree $n" }
     }
-    # monic polynomial of degree n, Durand-Kerner
+    # Durand-Kerner on the monic polynomial
     set a {}
     for {set k 0} {$k <= $n} {incr k} { lappend a [::ell::cdiv [lindex $coef $k] [lindex $coef $n]] }
     set r {}
@@ -917,7 +927,7 @@ proc ::capgen::modes {lad} {
         if {$moved < 1e-14} break
     }
     if {$moved >= 1e-8} { error "modes: the roots did not converge (last move $moved)" }
-    # polish each root by the secant method on det A(z) itself (the coefficients lose digits near z = 1)
+    # Polish each root on det A(z) itself, because the coefficients lose digits near z = 1.
     set rp {}
     foreach z $r {
         set z0 [::ell::cadd $z [::ell::c 1e-7 1e-7]]

@@ -161,6 +161,64 @@ test modes-2 {the ideal step response is DC plus the modes; doubled angles are c
     list [llength $m] [expr {[modes_residual $y $m] < 1e-9}] [expr {[modes_residual $y $bad] > 1e-4}]
 } -result {3 1 1}
 
+# ---- offset gains ---------------------------------------------------------------------------------------------
+# Known answer for the two-integrator ladder: C_sw is 3 on integrator 1 (input, damping and v2 branches) and 1 on
+# integrator 2. At DC, row 1 gives v1 + v2 = 3 e1 and row 2 gives -v1 = e2, so the gains are {0 -1} to v1 and
+# {3 1} to v2.
+test offset-1 {two-integrator ladder: offset gains by hand} -body {
+    set lad [bp_sc 8.0 12.0]
+    lmap g [concat [::capgen::offset_gains $lad 1] [::capgen::offset_gains $lad 2]] {format %.9f $g}
+} -result {0.000000000 -1.000000000 3.000000000 1.000000000}
+
+# The drawn ladder run period by period from its plate voltages, each virtual ground held at its own offset:
+# the charge on every virtual ground is kept across each phase change, and a switched right plate joins it from
+# AGND. OUT at rest must be the sum of gain times offset.
+proc offset_run {lad offsets periods} {
+    set ci [dict get $lad ci]
+    set v {0.0 0.0 0.0 0.0 0.0}
+    for {set n 0} {$n < $periods} {incr n} {
+        foreach p {1 2} {
+            set M {}; set r {}
+            foreach k {1 2 3 4 5} {
+                set row [lrepeat 5 0.0]
+                set act [expr {($k % 2 == 1) == ($p == 1)}]
+                lset row [expr {$k-1}] [dict get $ci $k]
+                set rhs [expr {[dict get $ci $k]*[lindex $v [expr {$k-1}]]}]
+                foreach b [dict get $lad branches] {
+                    lassign $b dst src kind c
+                    if {$dst != $k} continue
+                    set j [expr {$src eq "in" ? -1 : $src-1}]
+                    if {$kind eq "uns"} {
+                        lset row $j [expr {[lindex $row $j] + $c}]
+                        set rhs [expr {$rhs + $c*[lindex $v $j]}]
+                    } elseif {$act} {
+                        # left plate at its source now (ndi, dmp) or there in the last phase (dni)
+                        if {$kind ne "dni" && $j >= 0} { lset row $j [expr {[lindex $row $j] + $c}] }
+                        set last [expr {$kind eq "dni" && $j >= 0 ? [lindex $v $j] : 0.0}]
+                        set rhs [expr {$rhs + $c*($last + [lindex $offsets [expr {$k-1}]])}]
+                    }
+                }
+                lappend M $row; lappend r $rhs
+            }
+            set v [::capgen::rsolve $M $r]
+        }
+    }
+    lindex $v 4
+}
+test offset-2 {drawn ladder: OUT at rest from plate voltages equals the offset gains} -body {
+    set d [::capgen::design design/c05_20_51.tbl]
+    set lad [::capgen::drawn [dict get $d lad]]
+    set e {1.0e-3 -2.0e-3 0.5e-3 3.0e-3 -1.5e-3}
+    set want 0.0
+    foreach g [::capgen::offset_gains $lad] x $e { set want [expr {$want + $g*$x}] }
+    set got [offset_run $lad $e 4000]
+    list [expr {abs($got - $want) < 1e-9}] [expr {abs($want) > 1e-4}]
+} -result {1 1}
+test offset-3 {drawn ladder: the figures in the report} -body {
+    set d [::capgen::design design/c05_20_51.tbl]
+    lmap g [::capgen::offset_gains [::capgen::drawn [dict get $d lad]]] {format %.3f $g}
+} -result {3.841 1.743 -2.933 1.333 1.511}
+
 set failed $::tcltest::numTests(Failed)
 set passed $::tcltest::numTests(Passed)
 cleanupTests

@@ -79,6 +79,7 @@ Margins are to the limit at the worst corner. Runs:
 | psrr (stretch, tt; the full-length run stopped in three attempts) | >= 45 dB | 57.8 dB | 12.8 dB | | extracted | CI |
 | thd (stretch, tt, 0.8 V peak) | <= -60 dB | -66.3 dB | 6.3 dB | | extracted | CI |
 | thd, full length (1,000 cycles, 512-sample fit) | <= -60 dB | -79.6 dB | 19.6 dB | | schematic | R |
+| output offset at OUT, an estimate (tt, 120 OTA mismatch samples, make offset) | | mean 1.13 mV, sigma 11.7 mV (27 C); drift -40 to 85 C: sigma 12.2 uV/K, largest -30.1 uV/K | | -40 C: 0.98, 11.2 mV; 85 C: 1.37, 12.1 mV | extracted OTA and bias through capgen's DC gains | R |
 
 The project's own block rows (OTA range and node poles, bias line sensitivity, switch, level shifter, clock
 generator, clock chain, logic as transistors) and the mismatch rows are listed with their figures in README.md
