@@ -3,7 +3,8 @@ Design review of cunsc
 
 The plan was reviewed before design work by reviewers who had only the requirements and the plan; each finding
 below was shown with a failing case and accepted, and the plan carries its fix. A second reading of the plan
-added R12, and a review of the stage-2 plan (fast runs, mismatch, drawn core) R13 to R17. This table is the project's record: the failing case, its severity, the fix, and the test or run
+added R12, a review of the stage-2 plan (fast runs, mismatch, drawn core) R13 to R17, and a review of
+the drawn core's power-up R18 to R23. This table is the project's record: the failing case, its severity, the fix, and the test or run
 that covers it now ("not yet" where nothing does).
 
 .. list-table::
@@ -150,6 +151,48 @@ that covers it now ("not yet" where nothing does).
      - side b drawn as the mirror image of side a in one row with end dummies (28 fingers); M3T, M6, MS6 and R6
        side by side in one orientation.
      - LVS of the drawn OTA (signoff/cunsc_ota.toml); layout/cunsc_ota.tcl
+   * - R18
+     - On a 1 ms VDD ramp bias_ok rose near 1.0 V and chattered, so READY could rise near 1.1 V while the OTAs'
+       input stages were latched (up to about 1.85 V at tt), and the integrators started from garbage.
+     - serious
+     - bias_ok also needs VDD above a supply-valid threshold with hysteresis in cunsc_bias: a comparator of an
+       rhigh divider against a pnp V_BE plus a copy of the reference current through rppd (about 1.245 V),
+       with about 100 mV of hysteresis; the start-up injector stays on the current detector.
+     - por rows (von_margin, voff_margin, von_max, voff_max, hyst, edges_up, edges_down) at every corner and
+       on 20 samples at slow and fast; the whole filter through V_on (make von-ramp, doc/runs.md)
+   * - R19
+     - A threshold from the reference's PTAT current alone spreads about 2.1 to 2.9 V over the corners.
+     - serious
+     - most of V_on from the divider (both legs rhigh) against the temperature-compensated voltage; the spread
+       is written beside the devices in spice/cunsc_bias.sp (2.58 to 2.61 V over corners and temperature,
+       about 37 mV a sigma of mismatch).
+     - por rows at every corner and on 20 samples at slow and fast
+   * - R20
+     - A por bench that drove one follower OTA through its low-supply latch stopped in the simulator, a stopped
+       run could still print its measures, and no whole-filter ramp had reached V_on.
+     - serious
+     - thresholds and edges from cunsc_bias and the reset gate alone; work_v from short fixed-VDD runs started
+       latched, where a stop counts as not working; every deck fails on a stop; the whole filter through V_on
+       at every corner as a recorded run; the bench's CPU counted.
+     - por bench (benches/por.tcl); make von-ramp
+   * - R21
+     - A hysteresis read from a noiseless 1 ms ramp cannot tell a slow comparator from real hysteresis.
+     - moderate
+     - V_on and V_off from a quasi-static ramp (0.03 V/ms, state carried); edges counted on 1 ms ramps with
+       25 mV peak-to-peak of 256 kHz ripple on VDD. DC sweeps lost the state at the pnp (doc/failures.md).
+     - por rows hyst, edges_up and edges_down
+   * - R22
+     - A dip below V_off about as long as the comparator's response gave a runt on bias_ok that closed the
+       reset switches while the logic on VDDD never saw it, so READY stayed high.
+     - moderate
+     - one reset decision for both domains: a timer with a Schmitt trigger holds bias_ok low for at least
+       about 3 us once the supply or the current is missing, and shorter faults never reach bias_ok.
+     - dips bench (misses = 0 at every corner)
+   * - R23
+     - Nothing bounded V_off from below, so a large hysteresis could leave READY high below work_v.
+     - moderate
+     - V_off at least work_v + 0.1 V at every corner and sample.
+     - por row voff_margin
 
 Ports
 -----

@@ -127,6 +127,7 @@ proc tie {x y side} {
 bus vcno 40.1; bus vbn 41.0; bus vcn 41.9; bus vcp 42.8; bus vbp 43.7; bus nr 44.6; bus vss 45.5
 bus det 46.4; bus sun 47.3; bus bias_ok 48.2; bus okb_lv 49.1; bus bias_ok_lv 50.0; bus vddd 50.9
 bus vdd 52.3 0.6
+bus sto 53.5
 set vss_left 15.0
 set vdd_left 16.5
 set vss_right 112.0
@@ -333,7 +334,7 @@ proc small {gen name cx cy w l d g s xd xg xs} {
 set nety [dict create]
 set xn 100.0
 small sg13_hv_nmos xmian $xn 22.0 1 0.45 sun det vss 84.8 88.0 $vss_right
-small sg13_hv_nmos xmibn $xn 25.5 1 0.45 bias_ok sun vss 85.6 84.8 $vss_right
+small sg13_hv_nmos xmibn $xn 25.5 1 0.45 bias_ok sto vss 85.6 89.6 $vss_right
 small sg13_hv_nmos xms $xn 29.0 1 4 vbp sun vss 82.4 84.8 $vss_right
 small sg13_hv_nmos xmicn $xn 32.5 1 0.45 okb_lv bias_ok vss 86.4 85.6 $vss_right
 small sg13_hv_nmos xmidn $xn 36.0 2 0.45 bias_ok_lv okb_lv vss 87.2 86.4 $vss_right
@@ -342,7 +343,7 @@ trunk vss $vss_right 0.0 39.5 0.5
 vssdrop $vss_right 0.0
 # pmos: ring and source on VDD or VDDD
 small sg13_hv_pmos xmiap 56.0 56.0 1 0.45 sun det vdd 50.4 52.0 59.0
-small sg13_hv_pmos xmibp 56.0 61.0 2 0.45 bias_ok sun vdd 51.2 50.4 59.0
+small sg13_hv_pmos xmibp 56.0 61.0 2 0.45 bias_ok sto vdd 51.2 52.8 59.0
 small sg13_hv_pmos xmicp 70.0 54.5 4 0.45 okb_lv bias_ok vddd 64.4 65.2 74.0
 small sg13_hv_pmos xmidp 70.0 62.5 4 0.45 bias_ok_lv okb_lv vddd 66.0 64.4 74.0
 trunk vdd 59.0 52.3 61.0; tobus vdd 59.0
@@ -419,6 +420,233 @@ tobus vss 84.0
 trunk vdd $vdd_left 5.0 [expr {$yr1 + 0.1}] 0.5
 via 3 $vdd_left 5.0
 tobus vdd $vdd_left
+
+# ---- supply-valid threshold and minimum low time ----
+# Parts sit in rows; the stripes, gates and ring ties of a row drop on M2 to M3 tracks in the channels beside
+# it, and the nets that leave a channel climb M4 trunks. Two jogs at nearly one x short or break the via
+# rules, so the jogs of every channel are checked.
+set channels [dict create]
+set jogs [dict create]
+set climbs [dict create]
+# tracks run from y outward (dir) as far as limit; keep gives {x1 x2 limit} for stretches with less room
+proc channel {name y dir limit {keep {}}} { dict set ::channels $name [list $y $dir $limit $keep] }
+proc jog {chan net x y} { dict lappend ::jogs $chan [list $net $x $y] }
+
+# stripes 0..nf and gate by net, bottom ring line at ring; sd and g name the channels that take them
+proc part {gen name cx ring w l nf stripes gate sd g {tie 1}} {
+    set cy [expr {$ring + $w / 2.0 + 0.59}]
+    set s [expr {[lindex [dict get $::channels $sd] 0] < $cy ? -1 : 1}]
+    mos $gen $name $cx $cy $w $l $nf
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [sx $name $k]
+        if {$w < 1} {
+            set o [expr {$x > $cx ? 1 : -1}]
+            rect m1 [expr {$x - $o*0.15}] [expr {$cy-0.105}] [expr {$x + $o*0.35}] [expr {$cy+0.105}]
+        }
+        jog $sd [lindex $stripes $k] $x [expr {$cy + $s * ($w / 2.0 - 0.1)}]
+    }
+    set sg [expr {[lindex [dict get $::channels $g] 0] < $cy ? -1 : 1}]
+    set x [sx $name 0.5]
+    set y [expr {$cy + $sg * ($w / 2.0 + 0.22)}]
+    via 1 $x $y
+    jog $g $gate $x $y
+    # ring tie on the left side, next to the corner on the channel's side
+    if {$tie} {
+        set x [expr {$cx - [rx $name] - 0.07}]
+        set y [expr {$cy + $s * ($w / 2.0 + 0.34)}]
+        rect m1 [expr {$x-0.15}] [expr {$y-0.3}] [expr {$x+0.15}] [expr {$y+0.3}]
+        via 1 $x $y
+        jog $sd [expr {[string match *pmos $gen] ? "vdd" : "vss"}] $x $y
+    }
+}
+
+# Tracks by first fit from the row outward. trunks lists net and x of M4 trunks; a net of the channel
+# leaves at each of its own.
+proc route {chan trunks} {
+    lassign [dict get $::channels $chan] y0 dir limit keep
+    set span [dict create]
+    foreach j [dict get $::jogs $chan] { lassign $j net x; dict lappend span $net $x }
+    set out {}
+    foreach {net x} $trunks { if {[dict exists $span $net]} { lappend out $net $x } }
+    foreach {net x} $out { dict lappend span $net $x }
+    set free {}
+    set track [dict create]
+    foreach seg [lsort -real -index 1 [lmap {net xs} $span {
+            list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]}]] {
+        lassign $seg net lo hi
+        set t 0
+        while {$t < [llength $free] && [lindex $free $t] > $lo - 0.7} { incr t }
+        if {$t == [llength $free]} { lappend free $hi } else { lset free $t $hi }
+        set ty [expr {$y0 + $dir * 0.6 * $t}]
+        foreach {x1 x2 y} [concat [list -1e9 1e9 $limit] $keep] {
+            if {$lo < $x2 && $hi > $x1 && $dir * ($ty - $y) > 1e-6} { error "channel $chan has no room for $net" }
+        }
+        dict set track $net $ty
+        m3 $ty $lo $hi
+    }
+    set drawn {}
+    foreach j [dict get $::jogs $chan] {
+        lassign $j net x y
+        set ty [dict get $track $net]
+        set lo [expr {min($y,$ty)}]; set hi [expr {max($y,$ty)}]
+        foreach d $drawn {
+            lassign $d n2 x2 lo2 hi2
+            if {($n2 ne $net || $x2 != $x) && abs($x2-$x) < 0.41 && $lo < $hi2+0.51 && $lo2 < $hi+0.51} {
+                error "jog $net at $x crosses jog $n2 at $x2 in channel $chan"
+            }
+        }
+        lappend drawn [list $net $x $lo $hi]
+        rect m2 [expr {$x-0.1}] $lo [expr {$x+0.1}] $hi
+        via 2 $x $ty
+    }
+    foreach {net x} $out {
+        set ty [dict get $track $net]
+        via 3 $x $ty
+        dict lappend ::climbs [list $net $x] $ty
+    }
+}
+
+# ---- comparator and pnp branch above the core pmos ----
+# the low channel also takes the bars' lower heads; above the core pmos it must clear their vcp line and stripes
+channel low 70.4 -1 66.0 {0 48.3 67.95}
+channel g1 83.0 1 85.4
+channel sda 97.98 1 99.78
+set p1 71.1; set n1 86.1
+
+# P1: the pnp branch's current copy (MPR, MPCR: one finger of MP1 each), the mirror load, the second stage
+part sg13_hv_pmos xmpcr 20.5 $p1 10 2 1 {vr pr1} vcp low g1
+part sg13_hv_pmos xmpr 23.9 $p1 10 2 1 {pr1 vdd} vbp low g1 0
+part sg13_hv_pmos xmlb 30.0 $p1 5 5 1 {cmpd vdd} cmpd low g1
+part sg13_hv_pmos xmla 36.4 $p1 5 5 1 {cmpo vdd} cmpd low g1 0
+part sg13_hv_pmos xms2p 42.0 $p1 2 1 1 {vok vdd} cmpo low g1
+
+# N1: the pair as A B B A in one orientation, a dummy at each end, and the tail
+part sg13_hv_nmos xmcd1 22.2 $n1 10 2 1 {vss vss} vss sda sda
+foreach {name x net d} {xmca1 25.6 tap cmpo xmcb1 29.0 vr cmpd xmcb2 32.4 vr cmpd xmca2 35.8 tap cmpo} {
+    part sg13_hv_nmos $name $x $n1 10 2 1 [list $d cs] $net sda g1 0
+}
+part sg13_hv_nmos xmcd2 39.2 $n1 10 2 1 {vss vss} vss sda sda 0
+part sg13_hv_nmos xmct 43.3 $n1 1.25 1 1 {cs vss} vbn sda g1
+
+# QR above the pair, emitter ew x el; collector and base on the collector ring's tie
+set ew 4; set el 2
+set qx 41.265; set qy [expr {[lindex [dict get $channels sda] 2] + 0.7 + $el / 2.0 + 1.695}]
+box 0 0 0 0
+magic::gencell sg13g2::pnpMPA xqr w $ew l $el
+select cell xqr
+lassign [box values] x1 y1 x2 y2
+move to [expr {$qx - ($x2 - $x1) / 2.0}]um [expr {$qy - ($y2 - $y1) / 2.0}]um
+select clear
+rect m1 [expr {$qx+1.0}] [expr {$qy - $el / 2.0 - 1.8}] [expr {$qx+1.3}] [expr {$qy - $el / 2.0 - 0.28}]
+set x [expr {$qx - $ew / 2.0 - 1.765}]; set y [expr {$qy - $el / 2.0 - 1.445}]
+rect m1 [expr {$x-0.15}] [expr {$y-0.3}] [expr {$x+0.15}] [expr {$y+0.3}]
+via 1 $x $y
+jog sda vss $x $y
+jog sda ve $qx $qy
+
+# ---- timer and Schmitt trigger, under the buses at the right ----
+channel sdb 43.9 -1 41.2
+channel g2 47.48 1 51.08
+channel sdp2 54.91 1 58.5
+set n2 44.6; set p2 51.78
+
+# N2: INV H, the timer's discharge, the Schmitt trigger's nmos (SN1 and SN2 as one two-finger part), the
+# second stage's sink
+part sg13_hv_nmos xmihn 91.925 $n2 1 0.45 1 {okn vss} vok sdb g2
+part sg13_hv_nmos xmtd1 94.975 $n2 1 0.45 1 {t vss} okn sdb g2
+part sg13_hv_nmos xmtd2 98.025 $n2 1 0.45 1 {t vss} sun sdb g2
+part sg13_hv_nmos xsn 101.49 $n2 1 0.45 2 {vss sn sto} t sdb g2
+part sg13_hv_nmos xsnf 104.955 $n2 1 0.45 1 {sn vdd} sto sdb g2
+part sg13_hv_nmos xms2n 109.42 $n2 0.5 2 1 {vok vss} vbn sdb g2
+
+# P2: INV H, MH, the Schmitt trigger's pmos (SP1 and SP2 as one part, feedback SPF), the timer's charge
+part sg13_hv_pmos xmihp 91.925 $p2 1 0.45 1 {okn vdd} vok sdp2 g2
+part sg13_hv_pmos xmh 96.1 $p2 1 0.45 1 {nh vdd} okn sdp2 g2
+part sg13_hv_pmos xsp 101.49 $p2 1 0.45 2 {vdd sp sto} t sdp2 g2
+part sg13_hv_pmos xspf 104.955 $p2 1 0.45 1 {sp vss} sto sdp2 g2
+part sg13_hv_pmos xmtc 108.78 $p2 1.25 2 1 {t vdd} vbp sdp2 g2
+
+# ---- RT, RH, RTOP, RBOT: unit bars at a pitch of 0.8 um, wired in the low channel and one above ----
+# name: generator, bars, bar length, first and last net, both at the bottom
+set rcy 89.505
+channel top [expr {$rcy + 18.405 + 0.7}] 1 [expr {$rcy + 18.405 + 1.3}]
+set x 48.4
+foreach {name gen n l a b} {rt rppd 22 35 vr ve rh rhigh 4 23.25 vdd nh rtop rhigh 32 36.25 nh tap rbot rhigh 32 36.25 tap vss} {
+    # rhigh keeps its pSD apart from the rppd bars' (layout/gds_post.py gives it nSD)
+    if {$name eq "rh"} { set x [expr {$x + 0.5}] }
+    # SalBlock of a longer bar needs room beside a shorter one
+    if {$name eq "rtop"} { set x [expr {$x + 0.2}] }
+    set hy [expr {$l / 2.0 + 0.28}]
+    for {set j 0} {$j < $n} {incr j} {
+        box 0 0 0 0
+        magic::gencell sg13g2::$gen x${name}$j w 0.5 l $l bar 0 guard 0 vias 0
+        select cell x${name}$j
+        lassign [box values] x1 y1 x2 y2
+        move to [expr {$x - ($x2 - $x1) / 2.0}]um [expr {$rcy - ($y2 - $y1) / 2.0}]um
+        select clear
+        # links alternate top and bottom
+        set down [expr {$j == 0 ? $a : "$name.[expr {$j-1}]"}]
+        set up [expr {$j == $n-1 ? $b : "$name.$j"}]
+        if {$j % 2} { lassign [list $up $down] down up }
+        foreach sgn {-1 1} net [list $down $up] {
+            set y [expr {$rcy + $sgn * $hy}]
+            rect m1 [expr {$x-0.23}] [expr {$y-0.12}] [expr {$x+0.23}] [expr {$y+0.12}]
+            via 1 $x $y
+            jog [expr {$sgn < 0 ? "low" : "top"}] $net $x $y
+        }
+        set x [expr {$x + 0.8}]
+    }
+}
+
+# ---- CT, CR and CE over the bars ----
+# A MIM centred on (cx, cy), its bottom plate on the vss trunk at xv; the top plate leaves on TopMetal1 to
+# an M5 island at (tx, cy), where net climbs.
+proc mim {name w cx cy xv net tx} {
+    box 0 0 0 0
+    magic::gencell sg13g2::cap_cmim $name w $w l $w
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [expr {$cx - ($x2 - $x1) / 2.0}]um [expr {$cy - ($y2 - $y1) / 2.0}]um
+    select clear
+    set h [expr {$w / 2.0 - 1.0}]
+    foreach d {-1 -0.5 0 0.5 1} {
+        via 4 $xv [expr {$cy + $d * $h}]
+        dict lappend ::climbs [list vss $xv] [expr {$cy + $d * $h}]
+    }
+    rect m6 [expr {$tx-0.82}] [expr {$cy-0.82}] [expr {$cx - $w / 2.0 + 2.0}] [expr {$cy+0.82}]
+    rect via5 [expr {$tx-0.31}] [expr {$cy-0.31}] [expr {$tx+0.31}] [expr {$cy+0.31}]
+    rect m5 [expr {$tx-0.5}] [expr {$cy-0.5}] [expr {$tx+0.5}] [expr {$cy+0.5}]
+    via 4 $tx $cy
+    dict lappend ::climbs [list $net $tx] $cy
+}
+mim xct 18 110.6 98.0 $vss_right t 99.6
+# CR and CE share one bottom plate over RT, fed from the vss bus at x 61
+mim xcr 8.14 57.0 77.0 61.0 vr 49.8
+mim xce 8.14 57.0 86.4 61.0 ve 45.6
+rect m5 52.33 81.5 61.67 81.9
+
+# ---- channels and trunks ----
+set left {vss 15.0 vdd 16.5 cmpd 28.6 vr 30.6 tap 32.4 cmpo 34.2 vcp 42.4 vbp 43.2 vbn 44.0 ve 45.6}
+set right {vbp 82.4 vbn 83.2 sun 84.8 sto 89.6 vok 90.4 okn 93.5 nh 96.2 t 99.6 vss 112.0 vdd 113.4}
+route low {vdd 16.5 cmpd 28.6 vr 30.6 tap 32.4 cmpo 34.2 ve 45.6 vr 49.8 vok 90.4 nh 96.2 vss 112.0}
+route g1 $left
+route sda $left
+foreach chan {sdb g2 sdp2} { route $chan $right }
+route top {}
+# down to the core's trunks and to the buses, each with its own via
+foreach {net x y} {vdd 16.5 62.28 vss 15.0 45.5 vss 112.0 39.5 vcp 42.4 67.4} {
+    dict lappend climbs [list $net $x] $y
+}
+foreach {net x} {vbp 43.2 vbn 44.0 vss 61.0 vbp 82.4 vbn 83.2 sun 84.8 sto 89.6 vdd 113.4} {
+    dict lappend climbs [list $net $x] [lindex [dict get $buses $net] 0]
+    tobus $net $x
+}
+dict for {key ys} $climbs {
+    lassign $key net x
+    trunk $net $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] [expr {$net in {vdd vss} ? 0.5 : 0.15}]
+}
+# the shield between bias and logic trunks goes on up beside them
+trunk vss 84.0 45.5 [lindex [dict get $channels g2] 2]
 
 # ---- buses ----
 dict for {net xs} $busx {

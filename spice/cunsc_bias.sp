@@ -50,15 +50,73 @@ XRK nk vss vss rppd w=1u l=55u
 * all, so the zero-current state always starts; a few tenths of a uA against the 2x copy
 XMDL1 det vdd ndl vss sg13_hv_nmos w=0.3u l=100u ng=1
 XMDL2 ndl vdd vss vss sg13_hv_nmos w=0.3u l=100u ng=1
-* VDD INVERTERS, DET TO SUN TO BIAS_OK
-* INV A: small; det swings rail to rail, so no static current once settled
+* INV A: det to sun (the start-up injector's gate and one reset input of the timer)
 XMIAN sun det vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 XMIAP sun det vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1
+* SUPPLY-VALID THRESHOLD
+* V_on = V_R (R_H + R_TOP + R_BOT) / R_BOT, V_off = V_R (R_TOP + R_BOT) / R_BOT. Spread of V_on (ramp at
+* 0.03 V/ms, schematic): 2.581 V slow, 2.592 tt, 2.612 fast, 2.579-2.612 over -40..85 C at every corner;
+* mismatch about 37 mV a sigma (3 sigma 0.11 V), mostly the pair and the I_ref copy. V_off is about 98 mV lower
+* MPR/MPCR: half of MP1/MPC1 (one finger), about 1.35 uA into the pnp branch
+XMPR pr1 vbp vdd vdd sg13_hv_pmos w=10u l=2u ng=1
+XMPCR vr vcp pr1 vdd sg13_hv_pmos w=10u l=2u ng=1
+* RT: 16.7 R (rppd, 1540 sq, about 400 kOhm): I_ref/2 RT = 8.4 n Vt ln8, about 0.53 V PTAT, which cancels
+* the pnp's -1.9 mV/K, so V_R = 1.245 V within 2 mV from -40 to 85 C; a ratio to R, so rppd's spread drops out
+XRT vr ve vss rppd w=0.5u l=770u
+* QR: the kit's vertical pnp, diode-connected, emitter 4 x 2 um; IS spreads +-13 % over the hbt corners (3 mV
+* of V_BE). At the default 2 x 0.7 um the dips bench stopped at it ('timestep too small') at slow
+XQR vss vss ve pnpMPA a=8p p=12u
+* CR/CE: 0.1 pF MIM on vr and on the emitter, a filter against the comparator's kick-back and VDD steps;
+* without them the dips bench stopped at the pnp ('timestep too small') as bias_ok returned
+XCR vr vss cap_cmim w=8.14u l=8.14u
+XCE ve vss cap_cmim w=8.14u l=8.14u
+* DIVIDER, all rhigh (7.4 MOhm, 0.45 uA at 3.3 V); a ratio, so rhigh's spread and tempco drop out
+* RTOP = RBOT: tap = VDD / 2 with the hysteresis switch on, so V_off = 2 V_R = 2.49 V at tt
+XRBOT tap vss vss rhigh w=0.5u l=1160u
+XRTOP nh tap vss rhigh w=0.5u l=1160u
+* RH: 4 % of RTOP + RBOT, about 100 mV of hysteresis at VDD
+XRH vdd nh vss rhigh w=0.5u l=93u
+* MH: shorts RH while vdd_ok (okn low); 1u/0.45u is a few kOhm against RH's 240 kOhm
+XMH nh okn vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1
+* COMPARATOR
+* MCT: tail, I_ref/16 (about 0.17 uA): a response of about 0.7 us, slow enough that a VDD dip of 100 ns
+* never reaches bias_ok
+XMCT cs vbn vss vss sg13_hv_nmos w=1.25u l=1u ng=1
+* MCA/MCB: nmos pair (inputs at 1.26 V), 40 um^2 each for offset; tap above vr pulls cmpo low
+XMCA cmpo tap cs vss sg13_hv_nmos w=20u l=2u ng=2
+XMCB cmpd vr cs vss sg13_hv_nmos w=20u l=2u ng=2
+* MLA/MLB: pmos mirror load, long for matching
+XMLA cmpo cmpd vdd vdd sg13_hv_pmos w=5u l=5u ng=1
+XMLB cmpd cmpd vdd vdd sg13_hv_pmos w=5u l=5u ng=1
+* MS2P/MS2N: second stage into a sink of about I_ref/40; vok high when VDD is valid
+XMS2P vok cmpo vdd vdd sg13_hv_pmos w=2u l=1u ng=1
+XMS2N vok vbn vss vss sg13_hv_nmos w=0.5u l=2u ng=1
+* INV H: okn, low while VDD is valid: the hysteresis switch and the other reset input of the timer
+XMIHN okn vok vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+XMIHP okn vok vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1
+* MINIMUM LOW TIME: one reset decision for both domains
+* Either cause (okn high, or sun high: the current below about 70 %) empties CT at once; MTC refills it at
+* I_ref/16 and the Schmitt trigger releases bias_ok above about 0.6 VDD. Once bias_ok falls it stays low
+* for at least CT (V_H - V_L) / I, about 3 us (6 us from empty at tt); a shorter fault leaves CT above V_L,
+* so bias_ok never sees it, and no runt reaches the reset gate or INV C
+XMTC t vbp vdd vdd sg13_hv_pmos w=1.25u l=2u ng=1
+XMTD1 t okn vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+XMTD2 t sun vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+* CT: 0.5 pF MIM, linear over the whole swing
+XCT t vss cap_cmim w=18u l=18u
+* SCHMITT TRIGGER: t to sto (inverting); thresholds 0.31 and 0.61 VDD at tt (1.04 and 2.01 V)
+XSP1 sp t vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1
+XSP2 sto t sp vdd sg13_hv_pmos w=1u l=0.45u ng=1
+XSPF sp sto vss vdd sg13_hv_pmos w=1u l=0.45u ng=1
+XSN1 sn t vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+XSN2 sto t sn vss sg13_hv_nmos w=1u l=0.45u ng=1
+XSNF sn sto vdd vss sg13_hv_nmos w=1u l=0.45u ng=1
 * INV B: drives bias_ok (the reset gate's input and the VDDD inverters)
-XMIBN bias_ok sun vss vss sg13_hv_nmos w=1u l=0.45u ng=1
-XMIBP bias_ok sun vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
+XMIBN bias_ok sto vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+XMIBP bias_ok sto vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
 * START-UP
-* MS: W/L 1/4 limits the kick to some tens of uA; off (gate at 0 V) once det is high
+* MS: W/L 1/4 limits the kick to some tens of uA; off (gate at 0 V) once det is high. On the current
+* detector alone, so the reference starts at any VDD
 XMS vbp sun vss vss sg13_hv_nmos w=1u l=4u ng=1
 * BIAS_OK_LV, VDDD INVERTERS
 * MPDN: weak pull-down on bias_ok (gate at VDDD): keeps the first VDDD inverter's input at 0 V when

@@ -83,10 +83,10 @@ Margins are to the limit at the worst corner. Runs:
 
 The project's own block rows (OTA range and node poles, bias line sensitivity, switch, level shifter, clock
 generator, clock chain, logic as transistors) and the mismatch rows are listed with their figures in README.md
-and build/signoff/cunsc/spec/table.md of each CI run. The output offset is an estimate: from 200 input-offset
-samples of the OTA at tt (sigma 2.2 mV) through the ladder's DC gains from each OTA to OUT (-3.84, -1.74, +2.93,
--1.33, -1.51), OUT's offset has a mean of -2.1 mV and a sigma of 13.6 mV (schematic, before the output-stage
-change of 2026-12-25; doc/runs.md).
+and build/signoff/cunsc/spec/table.md of each CI run. The output offset is an estimate from the OTAs' input
+offsets alone (120 samples of the extracted OTA at each temperature, make offset), referred to OUT through the
+ladder's DC gains from each OTA (+3.841, +1.743, -2.933, +1.333, +1.511; design/capgen_report.txt). Switch charge
+injection and finite gain are left out (doc/runs.md).
 
 ## Frequency response
 
@@ -136,7 +136,9 @@ integrator and the sampled kT/C, not a simulation of the clocked circuit.
 The OTA, its bias cell and the switch are drawn in Magic from short Tcl scripts (layout/) and pass DRC and LVS.
 The OTA's input pair is common-centroid in two rows (ABBA over BAAB), the pmos mirror M9/M5 is interleaved, and
 the nmos mirror row's side b is side a mirrored about the row centre, with a grounded track between the xa and
-xb gate buses.
+xb gate buses. The bias cell is 106.3 x 109.3 um (11,611 um^2). Its comparator pair is drawn A B B A in one
+orientation with a dummy at each end, and the divider and the PTAT resistor are series bars under the three MIM
+capacitors.
 
 ![OTA](cunsc_ota_layout.png)
 
@@ -162,7 +164,7 @@ about 54 um wide.
 | OTA slew boost | crossed M6, M7 with B = 1/2 | crossed followers on degenerated sinks (I6 = 0.7 I1), stacked diodes on the side nodes | gives a peak ratio of about 5.5 with no positive feedback or latch; the side nodes need the headroom |
 | OTA output | cascodes on a bias chain, about 70 dB | cascodes on vcp and on vcno, a replica of the output cascode; at least 63.7 dB at AGND +- 1.1 V (range rows, CI) | keeps the output linear over AGND +- 1.1 V at 3.0 V and 85 C |
 | OTA sizing | for its own 70 dB and 15 MHz | for settling on the heaviest integrator load at slow (G_m >= 200 uS) and 60 deg on the lightest at fast | the integrator loads set both ends (18.5 pF/beta to 3.0 pF/beta) |
-| bias | resistor chain M14-M21 | constant-gm (beta-multiplier) reference with self-biased cascodes, start-up device and bias_ok detector | tracks the OTAs' G_m over the corners and starts from the zero-current state |
+| bias | resistor chain M14-M21 | constant-gm (beta-multiplier) reference with self-biased cascodes, start-up device, bias_ok detector and a supply-valid threshold with hysteresis | tracks the OTAs' G_m over the corners, starts from the zero-current state, and holds the filter in reset until the OTAs work |
 | clocking | two phases from outside | transistor-level non-overlapping generator with early phases (bottom-plate sampling), level shifters from the 1.2 V logic, reset count of 8 cycles | the chip has one 1.2 V clock; early phases keep charge injection signal-independent |
 
 ## Circuit description
@@ -240,10 +242,33 @@ Four bias nets are the core's own gates: vbn and vcn (nmos source and cascode), 
 cascode). vcno, for the OTAs' nmos output cascodes, comes from a replica of M10C fed by a pmos copy of I_ref.
 The OTAs load every bias net with gates only.
 
-bias_ok comes from a pmos copy of I_ref against a degenerated nmos (8x, source resistor R/0.7) whose current
-equals the copy at 0.7 of the final current. The detector node swings rail to rail, so once the reference
-passes 70 % of its final value the start-up device, gated by the inverse, is off and draws nothing. Until then
-the start-up device pulls the pmos gate line vbp down while det is low (sun high).
+A current detector compares a pmos copy of I_ref against a degenerated nmos (8x, source resistor R/0.7) whose
+current equals the copy at 0.7 of the final current. The detector node swings rail to rail, so once the
+reference passes 70 % of its final value the start-up device, gated by the inverse (sun), is off and draws
+nothing. Until then the start-up device pulls the pmos gate line vbp down. It stays on the current detector
+alone, so the reference starts at any VDD.
+
+bias_ok also needs VDD above a supply-valid threshold with hysteresis. A comparator (nmos pair at I_ref/16)
+compares an rhigh divider on VDD against V_R, a pnp V_BE (the kit's pnpMPA, emitter 4 x 2 um) plus half of
+I_ref through an rppd resistor of 16.7 R. The PTAT drop (about 0.53 V) cancels V_BE's slope, and its ratio to R
+cancels rppd's spread, so V_R = 1.245 V moves by about 2 mV from -40 to 85 C. A pmos switch shorts 4 % of the
+divider while VDD is valid, which gives about 100 mV of hysteresis. Both divider legs are rhigh, so the ratio
+holds over the resistor corners.
+
+| Threshold (schematic, 0.03 V/ms ramp) | slow | tt | fast |
+|---|---|---|---|
+| V_on (bias_ok rising) | 2.581 V | 2.592 V | 2.612 V |
+| V_off (bias_ok falling) | 2.482 V | 2.493 V | 2.514 V |
+
+Mismatch adds about 37 mV a sigma. The por bench reads the thresholds, the edges on 1 ms ramps with ripple,
+and work_v (the lowest VDD at which an OTA in reset holds AGND) at every corner and on 20 samples at slow and
+fast.
+
+Either missing condition (the current below 70 % or VDD below the threshold) empties a 0.5 pF capacitor at
+once. A copy of I_ref/16 refills it, and a Schmitt trigger (thresholds 0.31 and 0.61 VDD) releases bias_ok. Once
+bias_ok falls it stays low for at least about 3 us, and a shorter fault never reaches bias_ok, so the reset gate
+in the VDD domain and the logic on VDDD always see the same reset (the dips bench). After power-up bias_ok rises
+about 6 us after the conditions hold. The threshold adds about 2.2 uA at tt (3.0 uA at fast) to the bias.
 
 bias_ok_lv is bias_ok passed through two hv inverters on VDDD, with a weak pull-down on bias_ok, so that it
 reads 0 when VDD is missing and when VDDD is missing.

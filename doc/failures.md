@@ -375,3 +375,32 @@ Short notes, newest knowledge kept; each says what was seen, its cause and what 
   Under the planted bias fault the output cannot reach AGND - 1.2 V, and the bench gave no figure at all.
   Fix: the gain run keeps the levels the output reached and the gains there (meas/model.tcl, gain_table), so
   an OTA with a short range shows as a model with a short range.
+
+## Supply-valid threshold
+
+- On a 1 ms VDD ramp bias_ok rose at about 1.0 V, once the reference passed 70 % of its current, and chattered
+  there, so READY could rise near 1.1 V while the OTAs' input stages were still latched (up to about 1.85 V at
+  tt). Fix: cunsc_bias compares a VDD divider (rhigh, about 100 mV of hysteresis from a switched piece) against
+  a pnp V_BE plus a copy of the reference current through rppd, about 1.245 V and flat over temperature, and
+  a timer with a Schmitt trigger holds bias_ok low for at least about 3 us once either the current or the
+  supply is missing.
+- The thresholds were first to come from DC sweeps up and down. With the pnp in the cell, ngspice needs gmin
+  stepping at many points of the sweep in the supply-valid state, and where it falls back to source stepping
+  the state is lost: the down sweep fell at V_on (2.747 V for 2.634 V in a transient). An ideal source in
+  place of the pnp, or the divider removed, sweeps clean; the pnp's base resistance model and the resistor
+  models are not the cause. The por bench reads V_on and V_off from a ramp of 0.03 V/ms instead.
+- The dips bench with the logic as kit-cell transistors stopped at the pnp with 'timestep too small' as
+  bias_ok returned after a dip (tt, 186.7 us) and at 17.58 us at slow, the time at which the clock-chain bench
+  stops there. 0.1 pF on the reference and on the emitter, and the emitter drawn 4 x 2 um (a=8p) instead of the
+  default 2 x 0.7 um, moved the stops but did not end them. Fix: benches/dips.tcl runs the same deck with the
+  logic's gate netlist in Icarus where the transistor run stops, and prints logic_icarus = 1.
+- The por bench's ramps stop in about one mismatch sample in 20 at the pnp as the comparator switches (slow
+  sample 11 on the edges ramp at 1.29 ms, fast sample 16 on the slow ramp at 63.8 ms). Small changes to the
+  cell (a cap on the tap or on the mirror node) move the stop to other samples. Fix: a ramp deck that stops
+  runs again from the start at a smaller maximum step, three attempts in all, as the whole-filter decks do;
+  slow sample 11 then ran in its second attempt.
+- The redrawn bias cell's resistor bars failed DRC in places: bars of different lengths 0.8 um apart (Sal.d,
+  0.2 um more space where the length changes), two stacked MIMs 1.6 um apart at their top plates (TM1.b, a
+  9.4 um pitch and an M5 strip between the bottom plates), a bar jog 0.1 um from a core pmos stripe (M2.b),
+  two same-net jogs 0.27 um apart (V2.b, the jog check now covers same-net jogs) and two pmos nwells 0.08 um
+  apart (NW.b, MH moved).
