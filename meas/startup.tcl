@@ -8,7 +8,7 @@
 #   settle_STEM_us  the last time |iref / ifinal - 1| crosses TOL, less t90, in us (0 when before t90)
 # and settle_us, the largest. A copy whose ifinal stays below IMIN did not start: its figure is the whole run
 # after t90, a lower bound, and a note says so.
-# LINE FILE: wrdata output of a DC sweep of VDD (v-sweep) with column iref. Prints
+# LINE FILE: wrdata output of a DC sweep of VDD (v-sweep, rising or falling) with column iref. Prints
 #   line_pct_per_v  (iref(3.6 V) - iref(2.7 V)) / 0.9 V / iref(3.3 V) * 100
 # Error when VDD never reaches 90 %, the band is never crossed, or the sweep does not cover 2.7 to 3.6 V.
 
@@ -36,6 +36,10 @@ proc startup_line {path} {
     set d [::meas::read_wrdata $path]
     set v [::meas::column $d v-sweep]
     set i [::meas::column $d iref]
+    if {[lindex $v 0] > [lindex $v end]} {
+        set v [lreverse $v]
+        set i [lreverse $i]
+    }
     ::meas::check_increasing $v "$path: v-sweep"
     if {[catch {::meas::sample $v $i {2.7 3.3 3.6}} r]} { error "$path: $r" }
     lassign $r i27 i33 i36

@@ -1,9 +1,3 @@
-# blockmeas.test -- tcltest cases for the block benches' measurement scripts (meas/ls.tcl, clkgen.tcl, ctrl.tcl,
-# biasok.tcl, settle.tcl, peak.tcl, startup.tcl, power.tcl, range.tcl, stab.tcl) and the window helpers of
-# meas/lib.tcl. Run: tclsh tests/blockmeas.test (exits non-zero on a failure; the last line is 'N passed, N failed').
-package require tcltest
-namespace import ::tcltest::*
-configure -verbose {error}
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root meas lib.tcl]
 set cases [file join $root tests cases blockmeas]
@@ -12,71 +6,7 @@ file delete -force $dir
 file mkdir $dir
 
 # ---------------------------------------------------------------- helpers ---
-
-proc case {name} { file join $::cases $name }
-
-# Run meas/SCRIPT; returns {exit-code figures-dict stdout+stderr}.
-proc run {script args} {
-    set code [catch {exec tclsh [file join $::root meas $script] {*}$args 2>@1} out]
-    set d [dict create]
-    foreach l [split $out \n] {
-        if {[regexp {^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$} $l -> k v]} { dict set d $k $v }
-    }
-    list $code $d $out
-}
-
-proc figures {script args} {
-    lassign [run $script {*}$args] code d out
-    if {$code} { error "$script failed: $out" }
-    return $d
-}
-
-# a run that must fail: non-zero exit, no figure
-proc fails {script args} {
-    lassign [run $script {*}$args] code d
-    expr {$code != 0 && [dict size $d] == 0}
-}
-
-proc near {a b tol} { expr {abs($a - $b) <= $tol} }
-
-# A record from piecewise-linear columns: COLS is a dict name -> list of corners {t v ...}, constant beyond the
-# first and last corner; the rows are every corner's time. Written as wrdata writes (line of names, rows).
-proc pwl_file {name cols} {
-    set times {}
-    dict for {n c} $cols { foreach {t v} $c { lappend times $t } }
-    set times [lsort -real -unique $times]
-    set f [open [file join $::dir $name] w]
-    puts $f " [join [concat time [dict keys $cols]] {  }]"
-    foreach t $times {
-        set row [list [format %.17e $t]]
-        dict for {n c} $cols { lappend row [format %.17e [pwl_at $c $t]] }
-        puts $f " [join $row {  }]"
-    }
-    close $f
-    return [file join $::dir $name]
-}
-
-proc pwl_at {c t} {
-    if {$t <= [lindex $c 0]} { return [lindex $c 1] }
-    foreach {t0 v0} [lrange $c 0 end-2] {t1 v1} [lrange $c 2 end] {
-        if {$t1 eq ""} break
-        if {$t <= $t1} { return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}] }
-    }
-    lindex $c end
-}
-
-# corners of a logic line: starts at LOW or HIGH (INIT 0 or 1) and toggles at each time of EDGES, each edge a
-# ramp of RAMP seconds centred on that time (so it crosses the half level exactly there)
-proc line {init edges low high {ramp 2e-9}} {
-    set v [expr {$init ? $high : $low}]
-    set c [list 0.0 $v]
-    foreach e $edges {
-        set w [expr {$v == $high ? $low : $high}]
-        lappend c [expr {$e - $ramp / 2}] $v [expr {$e + $ramp / 2}] $w
-        set v $w
-    }
-    return $c
-}
+source [file join $root tests measlib.tcl]
 
 # a copy of a file with line LINE (1 = the names) replaced by TEXT
 proc mangle {src name line text} {
@@ -456,6 +386,21 @@ test startup-4 {a current settled from the start, VDD up from the start, a short
         [fails startup.tcl --ramp [case startup_1us.dat] --line [case line_short.dat]] \
         [fails startup.tcl --ramp [case nosuch.dat]] [fails startup.tcl]
 } -result {1 1 1 1 1}
+
+# line_down: line.dat swept from the top
+test startup-5 {a falling sweep gives the rising sweep's line sensitivity} -body {
+    set up [figures startup.tcl --ramp [case startup_1us.dat] --line [case line.dat]]
+    set down [figures startup.tcl --ramp [case startup_1us.dat] --line [case line_down.dat]]
+    list [near [dict get $down line_pct_per_v] [expr {0.18 / 0.9 / 2.7 * 100}] 1e-6] \
+        [near [dict get $down line_pct_per_v] [dict get $up line_pct_per_v] 1e-9]
+} -result {1 1}
+
+test startup-6 {a falling sweep short of 2.7 V, out of order, garbled, without iref: each fails} -body {
+    list [fails startup.tcl --ramp [case startup_1us.dat] --line [case line_down_short.dat]] \
+        [fails startup.tcl --ramp [case startup_1us.dat] --line [case line_zigzag.dat]] \
+        [fails startup.tcl --ramp [case startup_1us.dat] --line [case line_garbled.dat]] \
+        [fails startup.tcl --ramp [case startup_1us.dat] --line [rename_column [case line_down.dat] ld.dat iref i1]]
+} -result {1 1 1 1}
 
 # ----------------------------------------------------------------- power ---
 # 1 mA from 3.3 V and 0.5 mA from 1.2 V inside 62.5-125 us; 9 mA at 60 us and 125.25 us, outside it

@@ -125,6 +125,14 @@ Short notes, newest knowledge kept; each says what was seen, its cause and what 
   mended: the nodesets are tt's state at VDD = {vdd} while the sweep starts at 2.65 V. With the sweep
   reversed (from 3.65 V down) sample 2 converged by gmin stepping and read 0.1733 %/V (doc/runs.md); one
   sample, not in the bench yet. Open (signoff/pending, startup_line_samples).
+- The line sweep's fallback points were solved at the wrong supply. Inside `dc Vdd1`, ngspice's transient
+  fallback runs Vdd1's PWL instead of the swept value, so tt sample 12 solved its 2.65 V point with VDD at 0
+  (23 pA) and its 2.7 V point with VDD at 3.3 V. Swept upwards, the first point at 2.65 V starts far from the
+  started state and needed that fallback in most samples. Fix: benches/startup.sp sweeps from 3.65 V down,
+  where gmin stepping finds the started state without nodesets, and raises itl2 from 50 to 100 for the sweep,
+  because fast sample 1 still fell back once at 2.70 V with 50. The nodesets are gone. The upward sweep with
+  itl2 100 alone still fell back in 11 of 20 tt samples. No sample at tt, slow or fast falls back now, and the
+  samples read 0.173 to 0.222 %/V (doc/runs.md).
 
 - The full-length psrr run (make psrr-full: the CI deck to 1,000 cycles at tt, schematic) stopped with
   'timestep too small' (cause unrecorded) in all three attempts, at 1.811, 0.356 and 0.889 ms, where the CI form

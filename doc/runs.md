@@ -973,6 +973,59 @@ sigma 12.2 uV/K, and the largest is -30.1 uV/K (filter sample 15). The steepest 
   case and a period-by-period run of the plate charges.
 - 360 operating points took 1 min 25.5 s wall and 159 s CPU (154.5 user, 4.7 system), two at a time.
 
+## Startup bench, line sweep from the top (2026-12-26, extracted OTA and bias)
+
+benches/startup.sp sweeps VDD for the line sensitivity from 3.65 V down to 2.65 V, with itl2 = 100 for the
+sweep and no nodesets. We ran it against the committed extraction (build/reduced/ of b7e11a3, the same files
+as the 2026-12-25 20:44 build) and, for comparison, the deck before the change:
+`signoff sim signoff/cunsc.toml startup --corner tt --samples 20 -j 2`, then the same with `--corner slow,fast`.
+The bias was being redrawn in the working copy at the time, so the runs after the change ran in an export of
+b7e11a3 with the new deck and meas/startup.tcl, whose rebuilt extraction matched the committed one byte for byte.
+
+| sample | tt before | tt after | slow after | fast before | fast after | settle_us after, tt / slow / fast |
+|---|---|---|---|---|---|---|
+| nominal | 0.193 | 0.193 | 0.205 | 0.207 | 0.206 | 2.981 / 4.732 / 3.392 |
+| 1 | 0.191 | 0.190 | 0.201 | 0.206 (fallback) | 0.206 | 2.885 / 5.043 / 3.467 |
+| 2 | 0.178 (fallback) | 0.173 | 0.180 | 0.194 | 0.191 | 2.813 / 4.296 / 3.282 |
+| 3 | 0.207 | 0.205 | 0.220 | 0.069 (fallback) | 0.222 | 2.906 / 5.223 / 3.369 |
+| 4 | 0.171 (fallback) | 0.201 | 0.217 | 0.221 | 0.217 | 3.174 / 5.127 / 3.316 |
+| 5 | 0.194 | 0.194 | 0.207 | 0.210 | 0.210 | 2.959 / 4.993 / 3.516 |
+| 6 | 0.195 (fallback) | 0.195 | 0.209 | 0.211 | 0.211 | 3.128 / 5.397 / 3.369 |
+| 7 | 0.185 | 0.183 | 0.194 | 0.200 | 0.200 | 2.826 / 4.791 / 3.498 |
+| 8 | 0.249 (fallback) | 0.190 | 0.202 | 0.024 (fallback) | 0.207 | 3.069 / 4.947 / 3.300 |
+| 9 | 0.101 (fallback) | 0.205 | 0.219 | 0.222 | 0.222 | 3.140 / 5.033 / 3.318 |
+| 10 | 0.181 | 0.181 | 0.190 | stopped (0.203) | 0.199 | 2.671 / 4.380 / 3.485 |
+| 11 | 1.261 (fallback) | 0.183 | 0.193 | 0.204 | 0.200 | 2.865 / 4.600 / 3.451 |
+| 12 | 1.644 (fallback) | 0.199 | 0.212 | 0.513 (fallback) | stopped (0.216) | 3.039 / 5.291 / stopped |
+| 13 | 0.442 (fallback) | 0.181 | 0.190 | 0.201 | 0.198 | 2.817 / 4.202 / 3.464 |
+| 14 | 0.194 (fallback) | 0.189 | 0.201 | 0.205 | 0.205 | 3.115 / 4.786 / 3.233 |
+| 15 | 0.067 (fallback) | 0.197 | 0.209 | 0.214 | 0.214 | 3.042 / 4.814 / 3.388 |
+| 16 | -0.027 (fallback) | 0.181 | 0.190 | -0.017 (fallback) | 0.199 | 3.043 / 5.120 / 3.267 |
+| 17 | 0.186 | 0.184 | 0.196 | 0.204 | 0.200 | 2.913 / 5.491 / 3.548 |
+| 18 | 0.190 (fallback) | 0.179 | 0.188 | 0.200 | 0.196 | 2.774 / 4.768 / 3.461 |
+| 19 | 0.190 (fallback) | 0.190 | 0.202 | 0.210 | 0.206 | 3.121 / 4.836 / 3.346 |
+| 20 | 0.169 (fallback) | 0.188 | 0.199 | 0.204 | 0.204 | 2.956 / 4.903 / 3.405 |
+
+line_pct_per_v in %/V. "fallback" marks a run whose log holds ngspice's transient fallback, and "stopped" a
+run that stopped in the transient, which signoff gives no figure. ngspice went on to the sweep in such a run,
+and the figure in parentheses is meas/startup.tcl's on its line.dat (neither fell back).
+
+- Before the change 14 of 20 samples fell back at tt, none at slow and 5 of 19 at fast. After it no log holds
+  the fallback, and the sweep's first point converged by dynamic gmin stepping in every run.
+- After the change the samples read 0.173 to 0.205 %/V at tt (sigma 0.009), 0.180 to 0.220 at slow and 0.191
+  to 0.222 at fast, around the nominal 0.193, 0.205 and 0.206. At slow, where nothing fell back before, the
+  figures are unchanged to six digits.
+- The nominal line figure at fast moved from 0.2070 to 0.2064 %/V. The two sweeps end in states whose
+  currents differ by up to 6 ppm from 3.05 to 3.6 V, and the difference over 0.9 V magnifies that.
+- settle_us at tt, slow and fast (2.981, 4.732 and 3.392 us) is unchanged to eight digits, and the rows
+  startup and line_sensitivity are met. Without the nodesets the operating point at t = 0 converges without
+  gmin stepping, which moves the samples' transients slightly (settle_us by at most 23 ps).
+- Fast sample 12 stopped with 'timestep too small' at 0.489 ms of the 1 ms ramp (node vcn2). Before the
+  change sample 10 stopped the same way at 0.481 ms and sample 12 ran, so the stop moved with the transient's
+  start. The startup_mismatch row runs at tt only.
+- Wall and CPU time (user + system): tt 8.5 and 16.2 minutes (12.1 and 23.0 before, when each fallback cost
+  about 20 s), slow and fast 25.2 and 50.2 minutes (25.5 and 50.5 before), two runs at a time.
+
 ## Not run
 
 - Power-up with the count of 8: both VDD-first cases at slow stopped (three maximum steps each), as did every
