@@ -412,3 +412,10 @@ Short notes, newest knowledge kept; each says what was seen, its cause and what 
   9.4 um pitch and an M5 strip between the bottom plates), a bar jog 0.1 um from a core pmos stripe (M2.b),
   two same-net jogs 0.27 um apart (V2.b, the jog check now covers same-net jogs) and two pmos nwells 0.08 um
   apart (NW.b, MH moved).
+- The bias cell's pnp stops a transient with 'timestep too small' at random, about one run in 30, whenever
+  the cell is disturbed (the comparator switching, the filter starting to clock): tt startup sample 20 at
+  0.56 ms, the tone at slow at 54.7 us in its first attempt. Over 40 mismatch samples of the threshold ramp, no
+  option (vntol 1e-7, abstol 1e-13, trtol 1, reltol 1e-5, rshunt 1e14) gave a rate clearly below the default's,
+  and a stopped run goes through with any change of the time steps. Fix: benches/retry.tcl runs the start-up and
+  bias_ok decks again at a smaller maximum step after such a stop, as the whole-filter decks and the por and
+  dips benches do.
