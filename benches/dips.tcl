@@ -95,7 +95,7 @@ proc ::dips::main {} {
     set out {}
     set title "cunsc VDD dips below V_off: bias, reset gate, level shifters and logic"
     set d [::wf::deck $dir dips_gates "$title (kit-cell transistors)" [body gates] gates 0]
-    lassign [dict get [::wf::run_status $dir [list $d]] $d] ok why
+    lassign [dict get [::wf::run_status $dir [list $d] $::wf::nice_default] $d] ok why
     if {$ok} {
         lappend out "logic_icarus = 0"
     } elseif {[string match -nocase "*timestep too small*" $why]} {
@@ -104,7 +104,8 @@ proc ::dips::main {} {
         close $f
         lappend out "logic_icarus = 1"
         set d [::wf::deck $dir dips_cosim "$title (gate netlist in Icarus)" [body cosim] none 0]
-        ::wf::run_all $dir [list $d]
+        lassign [dict get [::wf::run_status $dir [list $d] $::wf::nice_default] $d] ok why
+        if {!$ok} { error $why }
     } else {
         error $why
     }

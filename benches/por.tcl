@@ -102,7 +102,7 @@ proc ::porb::start {dir vdd polarity} {
     file delete -force [file join $dir $name.dat]
     set deck [::wf::deck $dir $name "cunsc por: follower at VDD = $vdd V, started latched ($polarity)" \
                   [follower_body $vdd $polarity $name] none 0]
-    lassign [dict get [::wf::run_status $dir [list $deck]] $deck] ran why
+    lassign [dict get [::wf::run_status $dir [list $deck] $::wf::nice_default] $deck] ran why
     incr runs
     if {!$ran} {
         # noted in the run folder, as signoff takes a line on stderr for a failed run
@@ -136,7 +136,7 @@ proc ::porb::ramp_decks {dir} {
                                  edges "cunsc por: bias_ok on 1 ms ramps with ripple"} $which]
             lappend decks [::wf::deck $dir por_$which $title [${which}_body $tmax] none 0]
         }
-        set st [::wf::run_status $dir $decks]
+        set st [::wf::run_status $dir $decks $::wf::nice_default]
         set next {}
         foreach which $pending d $decks {
             lassign [dict get $st $d] ok why

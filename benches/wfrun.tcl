@@ -220,7 +220,7 @@ proc ::wf::with_tmax {body tmax {name deck}} {
 }
 
 # The two longest runs in CI (thd, and the tone at slow) keep normal priority, so that each holds a core from
-# the start. The others yield to them and to the block benches.
+# the start. The others yield to them and to the block benches, as do the por and dips benches.
 namespace eval ::wf { variable nice_by_run {thd {tt 0} tone {ss 0}} nice_default 5 }
 proc ::wf::niceness {name process} {
     variable nice_by_run
