@@ -26,6 +26,7 @@ help:
 	@echo "                  (make -C syn logic RUN=DIR: the sign-off's logic bench, prints failures = N)"
 	@echo "make model        the ladder's timed model at CORNER (default tt) from its block runs, nominal only"
 	@echo "make flow         the control logic through the stock ORFS flow into build/flow/: slacks and DRC count"
+	@echo "signoff sim $(CFG) por --corner NAME --samples 0   V_on, V_off, bias_ok's edges and work_v at one corner"
 	@echo "make clean        remove build/"
 	@echo ""
 	@echo "Recorded runs kept outside CI (benches/recorded.toml, results in doc/runs.md):"
@@ -35,6 +36,8 @@ help:
 	@echo "make stab-allowance  the OTA's loops on the schematic with the layout allowance at CORNER (default fast)"
 	@echo "make thd-full     thd over 1,000 clock cycles, 512-sample fit (CORNER=tt)"
 	@echo "make psrr-full    psrr over 1,000 clock cycles, 512-sample fit (CORNER=tt)"
+	@echo "make von-ramp     the whole filter from VDD = 2.1 V through V_on at 3 V/ms against a clean start (CORNER=tt, OUT=DIR)"
+	@echo "make power-corner power at CORNER (default slow, OUT=DIR); LOGIC=icarus the logic in Icarus, VDDD's figure then not the chip's"
 	@echo "signoff sim benches/crossings.toml BENCH --corner NAME   a block bench at one of five crossings"
 	@echo ""
 	@echo "Tools:"
@@ -108,6 +111,13 @@ thd-full:
 psrr-full:
 	$(SIGNOFF) sim benches/recorded.toml psrr_full --corner $(or $(CORNER),tt)
 
+.PHONY: von-ramp power-corner
+von-ramp:
+	$(SIGNOFF) sim benches/recorded.toml von_ramp --corner $(or $(CORNER),tt) $(if $(OUT),--out $(OUT))
+
+power-corner:
+	$(SIGNOFF) sim benches/recorded.toml $(if $(filter icarus,$(LOGIC)),power_icarus,power) --corner $(or $(CORNER),slow) $(if $(OUT),--out $(OUT))
+
 # output offset estimate: OTA samples at -40, 27 and 85 C through capgen's DC gains
 .PHONY: offset
 OFFSET_SAMPLES ?= 120
@@ -130,11 +140,14 @@ unit: check-caps
 	$(TCLSH) tests/wfrun.test
 	$(TCLSH) tests/chain.test
 	$(TCLSH) tests/blockmeas.test
+	$(TCLSH) tests/por.test
+	$(TCLSH) tests/dips.test
 	$(TCLSH) tests/rules.test
 	$(TCLSH) tests/reduce.test
 	$(TCLSH) tests/logic.test
 	$(TCLSH) tests/flow.test
 	$(TCLSH) tests/model.test
+	$(TCLSH) tests/von_ramp.test
 	python3 -m unittest tests/test_plots.py
 	$(MAKE) rtl-test
 

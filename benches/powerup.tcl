@@ -21,40 +21,35 @@ proc ::pu::pwl {t0 tr level} {
     return "PWL(0 0 $t0 0 [expr {$t0 + $tr}] $level)"
 }
 
-proc ::pu::body {name vt0 vtr dt0 dtr en tstop tmax} {
+# Supplies, sources, the filter and the next stage. The sources are PWL strings, LOGIC the deck's logic and
+# option lines.
+# The harness of benches/wf_common.inc, written out because that file starts with both supplies up. Every
+# source follows the supply that feeds it on the board, as a source held up while its supply is at 0 V would
+# feed the chip through its junctions.
+proc ::pu::harness {vdd vddd agnd in en logic} {
     variable tclk
     set root $::wf::root
-    set vup [expr {$vt0 + $vtr}]
-    set dup [expr {$dt0 < 0 ? 0 : $dt0 + $dtr}]
-    set vddd_ramps [expr {$dt0 >= 0}]
     set b ""
-
-    # The harness of benches/wf_common.inc, written out because that file starts with both supplies up. Every
-    # source follows the supply that feeds it on the board, as a source held up while its supply is at 0 V would
-    # feed the chip through its junctions.
-    append b "* case $name: VDD [expr {$vt0 < 0 ? {up} : "from $vt0 s in $vtr s"}],\
-        VDDD [expr {$dt0 < 0 ? {up} : "from $dt0 s in $dtr s"}], EN [expr {$en ? {high} : {low}}]\n"
     append b ".include $root/spice/cunsc.sp\n"
     append b ".include $root/spice/cunsc_caps.sp\n"
-    append b ".include $root/spice/cunsc_ctrl_gates.sp\n"
-    # reltol 1e-5, because the ramps from 0 V stop at 1e-4; rshunt 1e10 as in the clock-chain bench
-    append b ".option rshunt=1e10 klu reltol=1e-5 trtol=50\n"
+    append b "$logic\n"
     append b ".param tclk = $tclk\n"
     append b "* supplies: VDD through 1 Ohm, VDDD through 5 Ohm, 1 nF at each pin (as benches/wf_common.inc)\n"
-    append b "Vdd vdd_s 0 [pwl $vt0 $vtr {{vdd}}]\n"
+    append b "Vdd vdd_s 0 $vdd\n"
     append b "Rdd vdd_s VDD 1\nCdd VDD 0 1n\n"
-    append b "Vddd vddd_s 0 [pwl $dt0 $dtr {{vddd}}]\n"
+    append b "Vddd vddd_s 0 $vddd\n"
     append b "Rddd vddd_s VDDD 5\nCddd VDDD 0 1n\n"
-    append b "* AGND from its own source at half the VDD source, through 100 Ohm; IN at AGND's level through 1 kOhm\n"
-    append b "Vag ag_s 0 [pwl $vt0 $vtr {{vdd/2}}]\n"
+    append b "* AGND from its own source at half the VDD source, through 100 Ohm; IN through 1 kOhm\n"
+    append b "Vag ag_s 0 $agnd\n"
     append b "Rag ag_s AGND 100\n"
-    append b "Vin in_s 0 [pwl $vt0 $vtr {{vdd/2}}]\n"
+    append b "Vin in_s 0 $in\n"
     append b "Rin in_s IN 1k\n"
     append b "* CLK (256 kHz) and EN from drivers on the VDDD source, through 100 Ohm, 2 ns edges\n"
     append b "Vclku clk_u 0 PULSE(0 1 0 2n 2n {tclk/2 - 2n} {tclk})\n"
     append b "Bclk clk_s 0 V = v(vddd_s) * v(clk_u)\n"
     append b "Rclk clk_s CLK 100\n"
-    append b "Ben en_s 0 V = v(vddd_s) * $en\n"
+    append b "Venu en_u 0 $en\n"
+    append b "Ben en_s 0 V = v(vddd_s) * v(en_u)\n"
     append b "Ren en_s EN 100\n"
     append b "Xdut VDD 0 VDDD AGND IN OUT CLK EN READY cunsc\n"
     append b "* next stage (as benches/wf_common.inc), its switch drives swinging to the VDD source\n"
@@ -69,6 +64,22 @@ proc ::pu::body {name vt0 vtr dt0 dtr en tstop tmax} {
     append b "Xnr nsc AGND nr_on_d nr_onb_d VDD 0 cunsc_tg\n"
     append b "Xnsc nsc AGND cap_cmim w=36.45u l=36.45u\n"
     append b "Xnsw OUT 0 cparasitic c=0.5p\n"
+    return $b
+}
+
+# the logic as kit-cell transistors, with the power-up decks' options
+# reltol 1e-5, because the ramps from 0 V stop at 1e-4; rshunt 1e10 as in the clock-chain bench
+proc ::pu::gates {} {
+    return ".include $::wf::root/spice/cunsc_ctrl_gates.sp\n.option rshunt=1e10 klu reltol=1e-5 trtol=50"
+}
+
+proc ::pu::body {name vt0 vtr dt0 dtr en tstop tmax} {
+    set vddd_ramps [expr {$dt0 >= 0}]
+    set b ""
+    append b "* case $name: VDD [expr {$vt0 < 0 ? {up} : "from $vt0 s in $vtr s"}],\
+        VDDD [expr {$dt0 < 0 ? {up} : "from $dt0 s in $dtr s"}], EN [expr {$en ? {high} : {low}}]\n"
+    append b [harness [pwl $vt0 $vtr {{vdd}}] [pwl $dt0 $dtr {{vddd}}] [pwl $vt0 $vtr {{vdd/2}}] \
+                  [pwl $vt0 $vtr {{vdd/2}}] $en [gates]]
 
     # FIGURES
     append b [string map [list @TSTOP@ $tstop @TMAX@ $tmax @VT0@ [expr {$vt0 < 0 ? 0 : $vt0}] @EN@ $en \
@@ -256,7 +267,10 @@ proc ::pu::main {} {
     if {[llength $failed]} { error "cases that did not run to the end: $failed" }
 }
 
-if {[catch ::pu::main msg]} {
-    puts stderr "powerup: $msg"
-    exit 1
+# benches/von_ramp.tcl sources this file for its harness
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    if {[catch ::pu::main msg]} {
+        puts stderr "powerup: $msg"
+        exit 1
+    }
 }

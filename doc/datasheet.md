@@ -116,7 +116,7 @@ d06c2a3), so the model's finite gain and settling account for about half of the 
 | Power at tt | Plan | Figure | Source |
 |---|---|---|---|
 | five OTAs | 5 x 60 uA | about 59 uA each (tail 41, output branch 9, M8 branch 9) | schematic |
-| bias | 25 uA | | |
+| bias | 25 uA | 15.7 uA (11.6 at slow, 20.6 at fast), 2.2 uA of it the supply-valid threshold | schematic, operating point |
 | clock generator | <= 10 uA | 6.0 to 10.7 uW over the corners | schematic (clkgen bench) |
 | logic at 1.2 V | <= 10 uW | | |
 | total, both supplies | <= 1.15 mW | 1.017 mW | extracted, logic as transistors (CI) |

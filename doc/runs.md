@@ -1026,6 +1026,51 @@ and the figure in parentheses is meas/startup.tcl's on its line.dat (neither fel
 - Wall and CPU time (user + system): tt 8.5 and 16.2 minutes (12.1 and 23.0 before, when each fallback cost
   about 20 s), slow and fast 25.2 and 50.2 minutes (25.5 and 50.5 before), two runs at a time.
 
+## Supply-valid threshold: por and dips benches (2026-12-26)
+
+The threshold was sized on the schematic cell with quasi-static ramps (0.03 V/ms, bias cell alone, nominal):
+
+| | -40 C | 27 C | 85 C |
+|---|---|---|---|
+| V_on, tt | 2.5955 V | 2.5917 V | 2.5947 V |
+| V_on, slow (ss, wcs) | 2.5805 V | | 2.5793 V |
+| V_on, fast (ff, bcs) | 2.6108 V | | 2.6119 V |
+
+V_off sits 97 to 99 mV lower in each. Ten tt mismatch samples spread V_on from 2.540 to 2.659 V (about 37 mV a
+sigma). The supply-valid parts add 2.24 uA at tt, 3.0 uA at fast and 1.6 uA at slow to the bias cell's supply
+current (operating point at the corner's VDD, schematic).
+
+`signoff sim signoff/cunsc.toml por --corner C --samples 0 -j 1` on commit 5bf96e8 with the extracted cells
+(make layout reduced), CPU of all processes (a child-subreaper wrapper, as /usr/bin/time misses the ngspice
+runs that the command starts in the background):
+
+| corner | V_on | V_off | hyst | edges up, down | work_v | V_on margin | V_off margin | follower runs | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.5917 V | 2.4933 V | 98.4 mV | 1, 1 | 1.875 V | 0.717 V | 0.618 V | 10 | 36 s |
+| slow | 2.5802 V | 2.4820 V | 98.2 mV | 1, 1 | 2.000 V | 0.580 V | 0.482 V | 9 | 31 s |
+| fast | 2.6123 V | 2.5143 V | 98.1 mV | 1, 1 | 1.825 V | 0.787 V | 0.689 V | 14 | 35 s |
+
+With 20 us follower runs (the bench's first form, schematic) work_v read the same at tt and 1.800 V at fast, so
+the 6 us runs read 25 mV high at fast at most, which only lowers the margins. 20 samples each at slow and fast
+(extracted, before the ramp decks had their retries): every row met in 19 of 20, and slow sample 11 and fast
+sample 16 stopped at the pnp ('timestep too small'). Slow sample 11 then ran in its second attempt: V_on 2.5562
+V, V_off 2.4592 V, work_v 1.975 V.
+
+The planted fault tests/faults/bias_hyst_gate.patch (the hysteresis switch's gate on vdd), on a patched clone
+with its bias cell redrawn and extracted: V_on = V_off = 2.5917 V, hyst 0.07 mV, so the hyst row fails at tt.
+The edges rows still read 1 and 1, because the timer filters the ripple.
+
+The dips bench (`signoff sim ... dips --corner C --schematic`, the cell as committed in 104a964):
+
+| corner | logic | misses | recounts | dips with a recount | CPU |
+|---|---|---|---|---|---|
+| tt | gate netlist in Icarus (the transistor run stopped at 186.7 us, at the pnp) | 0 | 3 | 2.0 V for 1 us and 10 us, 1.2 V for 1 us | 103 s |
+| slow | gate netlist in Icarus (the transistor run stopped at 17.58 us, node vdd) | 0 | 3 | the same | about 60 s |
+| fast | kit-cell transistors | 0 | 3 | the same | 180 s |
+
+The 10 ns and 100 ns dips leave bias_ok high (the comparator takes about 0.7 us), and after a 1 us or 10 us
+dip bias_ok stays low for 6 to 15 us and READY returns after a full count of 8.
+
 ## Not run
 
 - Power-up with the count of 8: both VDD-first cases at slow stopped (three maximum steps each), as did every
@@ -1037,3 +1082,113 @@ and the figure in parentheses is meas/startup.tcl's on its line.dat (neither fel
   POWERUP_CASES.
 - The full-range step at tt and fast, and from a settled -0.8 V start (the ideal ladder's figure only).
 
+
+## The whole filter through V_on (make von-ramp; 2026-12-26, schematic)
+
+Review row R18 asks for the whole filter taken through the supply-valid threshold at every corner. The bench
+(benches/von_ramp.tcl, with the harness of benches/powerup.tcl) starts at VDD = 2.1 V, just above work_v, with
+VDDD, EN and CLK up and IN at AGND + 0.3 V. Each integrating capacitor starts at 0.9 V, with the sign
+alternating from stage to stage (`.ic` on xdut.v1..v4 and OUT against xdut.vg1..vg5). After 10 us VDD ramps at
+3 V/ms to the corner's value, with AGND (VDD/2) and IN following. A second run has VDD at the corner's value from
+t = 0 and EN up at 5 us, with the same input. meas/von_ramp.tcl reads bias_ok and READY, the five integrators at
+READY's rise, and OUT - AGND of both runs at the end of each output phase (20 ns before p2e falls), aligned on
+READY. The window is the first 16 output phases after VDD is final.
+
+    make von-ramp CORNER=C OUT=build/recorded/von_C
+
+The spice/ files are those of commit 104a964 (the runs used the working tree just before that commit, and
+the same files). Each run used one ngspice thread, two runs at a time beside up to four other ngspice runs
+(load 5 to 7 on 8 cores).
+
+| figure | tt | fast | slow |
+|---|---|---|---|
+| V_on (por bench), V | 2.59 | 2.61 | 2.58 |
+| VDD at bias_ok's rise, V | 2.619 | 2.632 | stopped |
+| VDD at READY's rise, V | 2.726 | 2.749 | |
+| READY's rises, all above V_on | 1, yes | 1, yes | |
+| largest \|output - AGND\| at READY (stage) | 0.044 mV (1) | 0.188 mV (5) | |
+| largest capacitor voltage at READY (stage) | 0.024 mV (3) | 0.023 mV (3) | |
+| window after VDD is final | 410.1 to 468.7 us | 511.7 to 570.3 us | |
+| largest OUT difference in the window | 2.43 mV | 7.44 mV | |
+| largest OUT difference from READY until VDD is final | 3.76 mV | 7.82 mV | |
+| OUT - AGND of the clean run at the window's end | 379 mV | 419 mV | |
+
+- The reset clears the 0.9 V on every capacitor within a few microseconds of the start (at 1 us the largest
+  reads 3.9 mV at tt and 0.25 mV at fast), and every integrator is within 0.19 mV of AGND at READY. READY rises once, 0.13 to 0.14 V
+  above V_on.
+- OUT does not meet the 1 mV against the clean start at tt or fast. The difference is 0.04 to 0.23 mV at
+  READY. It then grows while VDD is still ramping and the filter runs (to -3.7 mV at tt and -7.8 mV at fast,
+  always negative), and only starts to decay after VDD is final (at fast -7.5 mV at 508 us, -3.8 mV at
+  578 us). It is therefore built up while AGND and VDD move under the running filter, not left by the reset.
+  Which path carries it (the parasitics of the virtual grounds to VSS against the AGND ramp, or the OTAs'
+  offset against VDD) was not separated by these runs.
+- At slow no run reached bias_ok's release. A clean run at slow ran to the end (639.6 s analysis, 51,635
+  timepoints) but has nothing to compare with.
+
+Attempts (each stop is ngspice's 'timestep too small'; the stop is the last point of the run's record):
+
+| corner | run | attempt | result |
+|---|---|---|---|
+| tt | ramp | transistor logic, 60 ns | ran, 768.2 s analysis, 67,700 timepoints |
+| tt | clean | transistor logic, 60 ns | ran, 814.2 s, 71,207 timepoints |
+| fast | ramp | transistor logic, 60 ns | stopped at 208.99 us, VDD 2.697 V, bias_ok up, READY low (trouble with the pnp xdut.xbias.xqr), 133 s wall |
+| fast | ramp | transistor logic, 20 ns | ran, 1150.9 s, 103,780 timepoints |
+| fast | clean | transistor logic, 60 ns | ran, 982.2 s, 88,476 timepoints |
+| slow | ramp | transistor logic, 60 ns | stopped at 182.74 us, VDD 2.618 V (the pnp xdut.xbias.xqr), 83 s wall |
+| slow | ramp | transistor logic, 20 ns | stopped at 182.75 us, VDD 2.618 V (node vdd), 121 s wall |
+| slow | ramp | logic in Icarus, 60 ns | stopped at 1.56 us, VDD 2.100 V at the end of the supplies' 1 us ramp from 0 V (the pnp xdut.xbias.xqr), 10 s wall |
+
+The first run at fast stopped 65 mV above bias_ok's rise (2.632 V in the run that ended), before READY. Both
+transistor runs at slow stopped 38 mV above slow's V_on, about where bias_ok is due. The stops fall in the
+threshold's pnp branch or on VDD, as in the 1 ms power-up cases below.
+`signoff sim` took 13 min 48 s wall and 1,585 CPU-s at tt, 35 min 56 s and 2,287 CPU-s at fast (the second
+attempt waited for the clean run), and 12 min 57 s and 850 CPU-s at slow.
+
+## The 1 ms power-up cases with the supply-valid threshold (2026-12-26, tt, schematic)
+
+The four 1 ms cases of benches/powerup.tcl ran again with the new bias cell (spice/ as in 104a964), one at a
+time:
+
+    POWERUP_CASES="CASE ..." POWERUP_JOBS=1 [POWERUP_TMAX=20n] signoff sim benches/recorded.toml powerup \
+        --corner tt --out build/recorded/DIR
+
+| case | maximum step | stop (us) | VDD at the stop (V) | VDDD (V) | largest READY (V) | wall (s) |
+|---|---|---|---|---|---|---|
+| ddfirst_1ms_en1 | 60 ns | 525.79 | 1.570 | 1.20 | 1.4e-7 | 242 |
+| ddfirst_1ms_en1 | 20 ns | 526.35 | 1.572 | 1.20 | | 328 |
+| ddfirst_1ms_en0 | 60 ns | 513.52 | 1.530 | 1.20 | 1.4e-7 | 224 |
+| vddfirst_1ms_en1 | 60 ns | 477.12 | 1.558 | 0 | 1.4e-5 | 98 |
+| vddfirst_1ms_en1 | 20 ns | 481.37 | 1.572 | 0 | | 186 |
+| vddfirst_1ms_en0 | 60 ns | 477.12 | 1.558 | 0 | 1.4e-5 | 110 |
+
+Every case still stops with 'timestep too small' near VDD = 1.55 V, which is the region of the earlier
+records (1.50 to 1.58 V). Now the trouble is at the threshold's pnp (xdut.xbias.xqr), where it used to be at
+node vdd. So no 1 ms ramp reaches V_on, and READY against VDD on a 1 ms ramp has no figure. What the runs do
+show: with VDDD up and EN high (ddfirst_1ms_en1), READY stays below 0.2 uV up to 1.57 V. Before the
+threshold, bias_ok rose near 1.0 V and READY followed near 1.1 V (R18). The reference is within 0.5 % of
+its final value at the stop (0.0643 V across xdut.xbias.nr), and OUT stands 0.25 to 0.30 V above AGND there,
+as in the earlier records. The whole filter from 2.1 V through V_on is the section above.
+
+## Power over the corners (2026-12-26, schematic)
+
+The power bench of signoff/cunsc.toml (benches/power.sp with meas/power.tcl, 62.5 to 125 us averaged, IN at
+AGND) as recorded runs, spice/ as in 104a964:
+
+    make power-corner CORNER=C OUT=build/recorded/power_C [LOGIC=icarus]
+
+| corner | logic | VDD (mW) | VDDD (uW) | total (mW) | I(VDD) (mA) | I(VDDD) (uA) | wall |
+|---|---|---|---|---|---|---|---|
+| tt (3.3 V, 1.2 V) | transistors | 1.0378 | 0.048 | 1.0379 | 0.314 | 0.040 | 2 min 58 s |
+| fast (3.6 V, 1.32 V) | transistors | 1.5129 | 0.360 | 1.5133 | 0.420 | 0.273 | 3 min 4 s |
+| slow (3.0 V, 1.08 V) | Icarus | 0.6780 | | 0.678 | 0.226 | (fast's 0.273 at most) | 3 min 18 s |
+
+- At slow the transistor logic stopped in all three attempts (19.53 us at 60 ns and 53 ns, 7.81 us at 47 ns;
+  node vdd or the pnp xdut.xbias.xqr), so the logic ran in Icarus (`power_icarus` in benches/recorded.toml).
+  There VDDD feeds only the bridges, so its 3.2 nW is not the chip's. We count VDDD at slow as at most the
+  fast run's figure, since leakage is highest at ff and 85 C.
+- The tt figure is 7 uW above the earlier 1.031 mW (chgtol run of 2026-12-25, old bias cell), which is about
+  what the threshold's divider, pnp branch and comparator draw.
+- At fast the total of 1.513 mW is over the 1.5 mW of the power row. The row is checked at tt only.
+
+Supply current for the datasheet (filter running at 256 kHz, schematic): I(VDD) 0.23 mA (slow, 3.0 V),
+0.31 mA (tt, 3.3 V), 0.42 mA (fast, 3.6 V); I(VDDD) 0.04 uA at tt, at most 0.27 uA (fast).

@@ -78,6 +78,35 @@ fails when READY has not risen through READY volts by FROM.
 | vdd_mw, vddd_mw | each supply's power |
 | total_mw | their sum |
 
+### von_ramp.tcl
+
+    tclsh meas/von_ramp.tcl RAMP CLEAN --von V --vdd-final-time T [--window 16] [--guard 20e-9]
+        [--limit 1e-3] [--align 100e-9]
+
+RAMP is the whole filter with VDD ramping through V_on, CLEAN the same filter and input with VDD at its final
+value from the start. Both hold v(VDD), v(VDDD), v(AGND), v(READY), v(xdut.bias_ok), v(xdut.p2e), the four
+integrator outputs v(xdut.v1)..v(xdut.v4) and v(OUT) with their virtual grounds v(xdut.vg1)..v(xdut.vg5).
+bias_ok and p2e are read at VDD/2, READY at VDDD/2. The integrators are read at READY's last rise, which
+releases the filter. OUT - AGND is sampled GUARD before each fall of p2e after READY in both runs, and the
+k-th samples are compared. A pair that lies more than ALIGN apart from its own READY fails, as does a clean
+run with more than one READY rise or too few output phases in the window.
+
+| figure | meaning |
+|---|---|
+| vdd_at_bias_ok_v | VDD at bias_ok's first rise |
+| vdd_at_ready_v | VDD at READY's first rise |
+| ready_rises | READY's rises in RAMP |
+| ready_above_von | 1 when every READY rise is at VDD >= V and follows bias_ok's rise |
+| t_ready_us, t_ready_clean_us | READY's last rise in RAMP and its rise in CLEAN |
+| reset_out_agnd_max_mv, reset_out_agnd_stage | the largest \|output - AGND\| of the five integrators at READY, and which |
+| reset_cap_max_mv, reset_cap_stage | the same for \|output - virtual ground\|, the integrating capacitor's voltage |
+| reset_clear | 1 when both are within LIMIT |
+| window_from_us, window_to_us | the first WINDOW output phases at or after T, when VDD is final |
+| out_diff_max_mv | the largest \|difference\| of OUT - AGND between the runs in that window |
+| out_diff_ramp_max_mv | the same from READY until T |
+| out_clean_last_mv | OUT - AGND of CLEAN at the window's last sample |
+| out_match | 1 when out_diff_max_mv is within LIMIT |
+
 ### model.tcl
 
 Procedures for benches/modelrun.tcl, not a script: the OTA's small-signal time constant, peak currents, the
@@ -200,6 +229,68 @@ supplies up.
 | lv_vdd_off_v | bias_ok_lv with VDD missing |
 | lv_up_v, ok_up_v | bias_ok_lv and bias_ok with both supplies up |
 
+### dips.tcl
+
+    tclsh meas/dips.tcl FILE [--first 60e-6] [--spacing 60e-6] [--dips 8] [--count 8] [--reset-level 0.3]
+
+benches/dips.tcl (a command bench) runs cunsc_bias, the reset gate, both level shifters and the logic with the
+logic running, and dips VDD from 60 us on, one dip every 60 us: to 2.0 V for 10 ns, 100 ns, 1 us and 10 us,
+and to 1.2 V for 100 ns and 1 us. The logic runs as kit-cell transistors first; where that run stops with
+'timestep too small', the same deck runs with the gate netlist in Icarus and `logic_icarus = 1` says so (the
+stop goes to attempts.log). FILE has the columns v(bias_ok_lv), v(reset), v(rst), v(clk_run) and v(READY).
+
+Each dip's window runs to the next dip. A dip gives no reset edge (reset stays below RESET_LEVEL and READY
+high), or a recount: READY falls once and rises once, and exactly COUNT clk_run edges come between
+bias_ok_lv's return and rst's fall (the edge that releases rst counts). Anything else, or READY low at the
+window's end, is a miss. READY must be high before the first dip, and the record must cover every window.
+
+| figure | meaning |
+|---|---|
+| misses | dips that reset without a full recount, or left READY low |
+| recounts | dips that gave READY low and a full recount |
+| dipN_recount | 1 when dip N gave a recount, 0 when nothing happened or it missed |
+
+### por.tcl
+
+    tclsh meas/por.tcl ramp FILE [--settle 1e-6] [--stop T]
+    tclsh meas/por.tcl edges FILE [--split 1.05e-3] [--stop T]
+    tclsh meas/por.tcl follower FILE... [--from 18e-6] [--to 20e-6] [--tol 0.01]
+
+The readings of the supply-valid threshold, which benches/por.tcl (a command bench) sources. The bench runs
+cunsc_bias with the reset gate alone (its rst_hvb input at VDD), so that no OTA latch enters the thresholds:
+
+- a ramp of VDD from 1.5 V to 3.0 V and back at 0.03 V/ms (`ramp`, columns v(vdd), v(ok), v(reset)),
+- a 1 ms ramp from 0 V to the corner's VDD, a 0.1 ms hold and a 1 ms ramp down, with 25 mV peak-to-peak of
+  256 kHz ripple throughout (`edges`, columns v(vdd), v(ok)),
+- one cunsc_ota as a follower at AGND = VDD/2 with 2 pF on its output, at fixed VDD for 6 us, started with
+  its side nodes latched each way (`follower`, columns v(out), v(ag)); the bench reads it from 4 to 6 us.
+
+A ramp deck that stops with 'timestep too small' runs again at a smaller maximum step, three attempts in all
+(attempts.log in the run folder).
+
+`ramp` takes bias_ok's crossings of VDD/2. It fails unless bias_ok starts low, rises once before the top of
+the ramp and falls once after it. The reset reading leaves out the points within SETTLE of either edge.
+`edges` reads bias_ok with hysteresis (high above 0.7 VDD, low below 0.3 VDD), starting from its state at the
+first point with VDD at 0.5 V or more, and leaves out every point below 0.5 V. Edges before SPLIT count on
+the ramp up. With `--stop` a record that ends before T fails.
+
+A VDD works when every start ran without an ngspice error and held \|out - AGND\| below TOL over the points
+from FROM to TO. The bench searches a 25 mV grid from 1.0 V, which must not work, to 3.0 V, which must. It
+bisects down to eight grid steps and then steps down from the working end, because a run just below work_v
+(where the follower oscillates) costs many times one that works. A start that fails skips the other, and
+work_v.txt in the run folder lists every VDD tried.
+
+| figure | meaning |
+|---|---|
+| von_v, voff_v | VDD where bias_ok rises and falls through VDD/2 on the slow ramp |
+| hyst_mv | von_v less voff_v |
+| reset_comp_pct | reset as bias_ok's complement: the lowest reset while bias_ok is low, or 100 less the highest reset while it is high, whichever is lower, % of VDD |
+| edges_up, edges_down | bias_ok's edges on the 1 ms ramp up and down |
+| works, err_mv | (`follower`) 1 when every FILE holds, and the largest error |
+| work_v | (bench) the lowest VDD on the grid where the follower works from both starts |
+| von_margin_v, voff_margin_v | (bench) von_v and voff_v less work_v |
+| work_runs | (bench) follower runs of the search |
+
 ## Switch, level shifter, clock generator and logic
 
 ### ls.tcl
@@ -302,9 +393,11 @@ A command bench runs from signoff with the corner's model header, cells and run 
 | script | what it does | prints |
 |---|---|---|
 | `wfbench.tcl [--logic gates\|cosim] [--tstop T] DECK [-- MEAS ARGS...]` | writes a whole-filter DECK (title, the harness include, sources, one `tran TSTEP TSTOP 0 TMAX` line) with the corner's header, the control logic (cosim: the gate netlist in Icarus; gates: the kit cells' transistors) and the harness, runs it again at a smaller maximum step after 'timestep too small', then runs MEAS from meas/ with ARGS (`@DIR@` is the run folder). `--tstop` runs the transient to T past the deck's own stop. | the deck's figures, NAME_attempts, NAME_cycles, seconds, analysis seconds and timepoints a cycle, iterations a point, then MEAS's figures |
+| `retry.tcl [--tmax "T1 T2 T3"] DECK -- MEAS ARGS...` | runs a plain block deck (startup, startup_bias, biasok) with the corner's header and cells, again from the start at a smaller maximum step after 'timestep too small' (the deck's own TMAX, then 0.7 and 0.45 of it), then MEAS from meas/ with ARGS (`@DIR@` is the run folder) | NAME_attempts, then MEAS's figures |
 | `step.tcl` | the two step runs and the timed model at the corner, then meas/step.tcl | err_max_mv, err_at, step_cycles, step_timepoints, step_attempts and the cost figures |
 | `model.tcl` | the model's block runs at the corner (benches/modelrun.tcl), then the model in Icarus for a two-tone run and an impulse | gain_1k_db, atten_4k2_db, stop_min_db, ripple_db, stop_min_hz, tau1..5_ns, isrc_ua, isnk_ua, a0_mid_db |
 | `noise.tcl` | .noise of each OTA in its integrating-phase load, then meas/noise.tcl | out_uvrms, ota_uvrms, ktc_uvrms |
+| `von_ramp.tcl` | sources powerup.tcl's harness and writes two decks: VDD held at 2.1 V for 10 us, then up at 3 V/ms to the corner's VDD with AGND and IN (AGND + 0.3 V) following, the integrating capacitors charged to +-0.9 V (`.ic`, alternating signs); and the same filter and input with VDD at the corner's value from t = 0 and EN up at 5 us. Both run at once, each through up to three attempts (transistor logic at 60 ns and 20 ns maximum step, then the logic in Icarus with every source ramped from 0 in 1 us, `uic`); stops go to attempts.log with the time and VDD, and each attempt's record stays as KIND_aN.dat (`make von-ramp`) | ramp_ and clean_attempts, _icarus, _analysis_s, _points, _iterations, then meas/von_ramp.tcl's figures with V_on from the por bench and a window of 16 output phases |
 | `powerup.tcl` | one deck a power-up case, two at a time (`make powerup`; doc/runs.md lists the cases) | the figures below, each prefixed with the case's name |
 
 The power-up figures read READY at VDDD/2 and the bias as the voltage across the core's source resistor
