@@ -12,8 +12,10 @@ Every block exists as a schematic, and the whole circuit is simulated at tt, slo
 cell and the switch are drawn in Magic and pass DRC, LVS and extraction, and every bench of signoff/cunsc.toml
 simulates the drawn OTA and bias as extracted. A timed model of the ladder (model/) takes the OTA and capacitor
 figures of its own block runs at each corner. The control logic has a self-checking bench and goes through the
-stock OpenROAD flow (flow/). doc/datasheet.md describes the design and gives every figure with its source, and
-what is not met yet stands in signoff/pending.
+stock OpenROAD flow (flow/). The bias cell holds the filter in reset until VDD passes a supply-valid threshold
+with hysteresis (about 2.59 V up, 2.49 V down), well above the lowest VDD at which the OTAs work.
+doc/datasheet.md describes the design and gives every figure with its source, and what is not met yet stands
+in signoff/pending.
 
 ## Block diagram
 
@@ -104,6 +106,7 @@ Planted faults are patches that signoff applies to a copy; each must fail a chec
 | tests/faults/bias_replica_source.patch | the output-cascode replica's source on vss in cunsc_bias, R_o hanging (schematic and layout) | gain_1k (model) |
 | tests/faults/ota_ring_ntap.patch | the OTA's nmos ring drawn with n-taps | latchup_ties (own LU.b) |
 | tests/faults/ctrl_count7.patch | the reset count's decode drops q[1], so READY sets after 7 edges | logic_bench |
+| tests/faults/bias_hyst_gate.patch | the hysteresis switch's gate in cunsc_bias on vdd, not okn (schematic and layout) | hyst (por) |
 
 The last clean-clone CI run (commit 6c9a789, 8 cores at 2.25 GHz) took 31.5 minutes of wall time and 211.4
 CPU-minutes; doc/runs.md keeps every run.

@@ -49,6 +49,19 @@ Every figure below names its source:
 The corners of sign-off are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V,
 85 C, passives bcs). There is no trim, so every gain figure is untrimmed.
 
+| Supply current, filter running at 256 kHz | slow (3.0 V) | tt (3.3 V) | fast (3.6 V) | Unit |
+|---|---|---|---|---|
+| I(VDD) | 0.23 | 0.31 | 0.42 | mA |
+| I(VDDD) | at most 0.27 | 0.04 | 0.27 | uA |
+| power, both supplies | 0.68 | 1.04 | 1.51 | mW |
+
+These are recorded runs of the power bench on the schematic (make power-corner, doc/runs.md). At slow the
+logic's transistors stopped the run, so it ran with the logic in Icarus, and its VDDD figure is bounded by the
+fast run's. The power row (at most 1.5 mW) is judged at tt only, and the fast corner reads 1.513 mW.
+
+The filter is held in reset until VDD passes V_on (2.58 to 2.61 V over the corners) and released again below
+V_off (about 98 mV lower), so it runs only where every OTA works (work_v 1.83 to 2.0 V, por bench).
+
 ## Performance
 
 Margins are to the limit at the worst corner. Runs:

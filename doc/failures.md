@@ -414,8 +414,13 @@ Short notes, newest knowledge kept; each says what was seen, its cause and what 
   apart (NW.b, MH moved).
 - The bias cell's pnp stops a transient with 'timestep too small' at random, about one run in 30, whenever
   the cell is disturbed (the comparator switching, the filter starting to clock): tt startup sample 20 at
-  0.56 ms, the tone at slow at 54.7 us in its first attempt. Over 40 mismatch samples of the threshold ramp, no
-  option (vntol 1e-7, abstol 1e-13, trtol 1, reltol 1e-5, rshunt 1e14) gave a rate clearly below the default's,
-  and a stopped run goes through with any change of the time steps. Fix: benches/retry.tcl runs the start-up and
-  bias_ok decks again at a smaller maximum step after such a stop, as the whole-filter decks and the por and
-  dips benches do.
+  0.56 ms, the tone at slow at 54.7 us in its first attempt. Fix, first part: benches/retry.tcl runs the
+  start-up and bias_ok decks again at a smaller maximum step after such a stop, as the whole-filter decks and
+  the por and dips benches do.
+- A clean-clone CI run of 0201f2e then failed: the tone at tt stopped at the pnp in all three attempts (257.8
+  us, then 4.92 us and 4.91 us), and the step and tone at slow needed a second attempt. The trouble is the
+  truncation error of the pnp's junction charge while the cell is quiet: Newton's residual noise on its
+  internal nodes, up to vntol (1 uV), reads as a charge current and shrinks the step without end. With vntol
+  1e-7 (or abstol 1e-13) the tt tone deck of the second attempt, the slow tone deck and tt startup sample 20 all
+  ran through, at about the same cost (78.8 s against 76 s for 70 us of the slow tone). Fix: vntol 1e-7 in the
+  [spice] options of every configuration.
