@@ -160,8 +160,9 @@ signoff: layout reduced
 	@echo "signoff/pending:"; cat signoff/pending
 	@mkdir -p build; rc=0; \
 	  $(SIGNOFF) run $(CFG) -j 16 > build/signoff_cunsc.txt 2>&1 & pid=$$!; \
-	  for c in signoff/cunsc_ota.toml signoff/cunsc_bias.toml; do \
-	    echo "==== signoff run $$c"; nice -n 5 $(SIGNOFF) run $$c -j 2 || rc=1; done; \
+	  $(SIGNOFF) run signoff/cunsc_bias.toml -j 2 > build/signoff_cunsc_bias.txt 2>&1 & pidb=$$!; \
+	  echo "==== signoff run signoff/cunsc_ota.toml"; nice -n 5 $(SIGNOFF) run signoff/cunsc_ota.toml -j 2 || rc=1; \
+	  wait $$pidb || rc=1; echo "==== signoff run signoff/cunsc_bias.toml"; cat build/signoff_cunsc_bias.txt; \
 	  wait $$pid || rc=1; echo "==== signoff run $(CFG)"; cat build/signoff_cunsc.txt; exit $$rc
 
 test: unit signoff
