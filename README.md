@@ -37,8 +37,8 @@ READY◄──│ (kit cells)│ rst ───►│cunsc_ls│─rst_hv──�
 
 ## Results
 
-The figures are from `signoff run` on each configuration in the clean-clone CI run of commit ed851cb on
-2026-12-25 (build/signoff/NAME/spec/table.md). "Model" is the timed model with the OTA and capacitor figures of
+The figures are from `signoff run` on each configuration in the clean-clone CI run of commit 55a249a on
+2026-12-26 (build/signoff/NAME/spec/table.md). "Model" is the timed model with the OTA and capacitor figures of
 its own block runs at the corner. "Extracted" is the drawn OTA and bias as Magic extracts them, reduced by
 layout/reduce_extracted.py, with the switches, level shifters and clock generator as schematics. "Full
 extraction" is signoff/cunsc_ota.toml and signoff/cunsc_bias.toml on Magic's extraction as it is. Whole-filter
@@ -49,15 +49,18 @@ Margins are to the limit at the worst corner.
 |---|---|---|---|---|---|
 | gain_1k, atten_4k2, stopband | -0.3 to 0.3 dB; >= 34; >= 34 dB | -0.0824 dB, 45.927 dB, 35.878 dB (fast; 0.218, 11.9, 1.88) | tt -0.0790, 45.935, 35.879; slow -0.0792, 45.966, 35.879 | model | met |
 | ripple (30 samples) | <= 0.3 dB | 0.1865 dB (sample 17; 0.114) | nominal 0.1782 | model | met |
-| step_match (against the timed model) | <= 5 mV | 0.553 mV (fast; 4.45) | tt 0.459, slow 0.400 | extracted | met |
-| tr_gain_1k, tr_atten_4k2 | -0.3 to 0.3 dB; >= 34 dB | -0.0885 dB (fast; 0.212); 45.508 dB (slow; 11.5) | tt -0.0855, 45.939; slow -0.0769; fast 45.931 | extracted | met |
-| psrr, thd (stretch, tt) | >= 45 dB; <= -60 dB | 57.76 dB; -66.29 dB | | extracted | printed |
-| power (tt, logic as transistors) | <= 1.5 mW | 1.017 mW (0.48) | | extracted | met |
+| step_match (against the timed model) | <= 5 mV | 0.554 mV (fast; 4.45) | tt 0.455, slow 0.390 | extracted | met |
+| tr_gain_1k, tr_atten_4k2 | -0.3 to 0.3 dB; >= 34 dB | -0.0935 dB (slow; 0.207); 45.917 dB (fast; 11.9) | tt -0.0850, 45.921; fast -0.0881; slow 46.096 | extracted | met |
+| psrr, thd (stretch, tt) | >= 45 dB; <= -60 dB | 56.64 dB; -66.40 dB | | extracted | printed |
+| power (tt, logic as transistors) | <= 1.5 mW | 1.024 mW (0.48) | | extracted | met |
 | settle (slow), peak_ratio, stability, pole_ratio | <= 1.0 us; >= 3; >= 60 deg; >= 4 | 0.848 us; 4.14; 62.0 deg; 4.47 (fast) | | full extraction | met |
 | noise (estimate, 85 C) | <= 220 uV rms | 188.8 uV rms (slow; 31.2) | | full extraction | met |
-| startup; line_sensitivity | <= 50 us; <= 3 %/V | 4.91 us (slow); 0.207 %/V (fast) | | full extraction; extracted | met |
+| startup; line_sensitivity | <= 50 us; <= 3 %/V | 4.81 us (slow); 0.210 %/V (fast) | | extracted | met |
 | range_gain_low, _high, _inner | >= 60, 60, 66 dB | 72.2, 63.7, 67.6 dB (fast each) | | extracted | met |
-| mismatch, 20 samples: stability, pole ratio, peak ratio (fast), settle (slow), startup (tt) | as the rows | 61.0 deg, 4.23, 3.96, 0.924 us, 3.17 us | | extracted | met |
+| mismatch, 20 samples: pole ratio, peak ratio (fast), settle (slow), startup (tt) | as the rows | 4.11, 4.02, 0.902 us, 8.62 us | | extracted | met |
+| stability_mismatch (fast, 20 samples) | >= 60 deg | 59.89 deg (sample 12; -0.11) | other samples 61.1 to 63.6 | extracted (met on the full extraction) | pending |
+| por: V_on - work_v, V_off - work_v, V_on, V_off, hysteresis, edges up and down (every corner and 20 samples at slow and fast) | >= 0.2 V; >= 0.1 V; <= 2.8 V; <= 2.75 V; >= 50 mV; 1 and 1 | 0.564 V (slow sample 15); 0.466 V (slow sample 15); 2.687 V (fast sample 16); 2.586 V (fast sample 16); 96.3 mV (fast sample 11); 1 and 1 | nominal V_on 2.581 / 2.592 / 2.612 V (slow / tt / fast), V_off 98 mV lower, work_v 2.000 / 1.875 / 1.825 V | extracted | met |
+| dips_misses (VDD dips to 2.0 and 1.2 V, 10 ns to 10 us) | 0 | 0 at every corner (the logic in Icarus where its transistor run stopped) | | extracted | met |
 | latchup_ties, latchup_tie_distance, wide_line_space (own rules) | 0; <= 20 um; 0 | 0; 11.72 um (OTA), 5.44 um (bias); 0 | | layout | met |
 | switch, level shifter, clock generator, bias_ok rows | see table.md | every corner | | schematic | met |
 | logic_bench | 0 | 0 (302 checks each on the RTL and the gate netlist) | | Icarus | met |
@@ -108,5 +111,6 @@ Planted faults are patches that signoff applies to a copy; each must fail a chec
 | tests/faults/ctrl_count7.patch | the reset count's decode drops q[1], so READY sets after 7 edges | logic_bench |
 | tests/faults/bias_hyst_gate.patch | the hysteresis switch's gate in cunsc_bias on vdd, not okn (schematic and layout) | hyst (por) |
 
-The last clean-clone CI run (commit 6c9a789, 8 cores at 2.25 GHz) took 31.5 minutes of wall time and 211.4
-CPU-minutes; doc/runs.md keeps every run.
+The por bench costs about 33 CPU-s a run (43 runs in CI, about 24 CPU-minutes) and the dips bench 1 to 3
+CPU-minutes a corner. The last clean-clone CI run (commit 55a249a, 8 cores at 2.25 GHz) took 41.4 minutes of
+wall time and 282.3 CPU-minutes; doc/runs.md keeps every run.

@@ -66,7 +66,7 @@ V_off (about 98 mV lower), so it runs only where every OTA works (work_v 1.83 to
 
 Margins are to the limit at the worst corner. Runs:
 
-- CI: `signoff run` on each configuration in `.ci/run`'s clean-clone run of 2026-12-25 on commit ed851cb
+- CI: `signoff run` on each configuration in `.ci/run`'s clean-clone run of 2026-12-26 on commit 55a249a
   (build/signoff/NAME/spec/table.md and values.csv of that run);
 - R: a recorded run outside CI (doc/runs.md).
 
@@ -76,21 +76,27 @@ Margins are to the limit at the worst corner. Runs:
 | atten_4k2 | >= 34 dB | 45.927 dB (fast) | 11.9 dB | tt 45.935, slow 45.966 | model | CI |
 | stopband (4.2 to 128 kHz) | >= 34 dB | 35.878 dB (fast), at 10.93 kHz | 1.88 dB | tt 35.879, slow 35.879 | model | CI |
 | ripple (0 to 3.2 kHz, 30 mismatch samples) | <= 0.3 dB | 0.1865 dB (sample 17) | 0.114 dB | nominal 0.1782 | model | CI |
-| step_match (against the timed model) | <= 5 mV | 0.553 mV (fast) | 4.45 mV | tt 0.459, slow 0.400 | extracted | CI |
-| tr_gain_1k | -0.3 to 0.3 dB | -0.0885 dB (fast) | 0.212 dB | tt -0.0855, slow -0.0769 | extracted | CI |
-| tr_atten_4k2 | >= 34 dB | 45.51 dB (slow) | 11.5 dB | tt 45.94, fast 45.93 | extracted | CI |
-| power (tt) | <= 1.5 mW | 1.017 mW | 0.48 mW | | extracted, logic as transistors | CI |
+| step_match (against the timed model) | <= 5 mV | 0.554 mV (fast) | 4.45 mV | tt 0.455, slow 0.390 | extracted | CI |
+| tr_gain_1k | -0.3 to 0.3 dB | -0.0935 dB (slow) | 0.207 dB | tt -0.0850, fast -0.0881 | extracted | CI |
+| tr_atten_4k2 | >= 34 dB | 45.92 dB (fast) | 11.9 dB | tt 45.92, slow 46.10 | extracted | CI |
+| power (tt) | <= 1.5 mW | 1.024 mW | 0.48 mW | slow 0.68, fast 1.51 (schematic, R) | extracted, logic as transistors | CI |
 | noise (85 C, estimate) | <= 220 uV rms | 188.8 uV rms (slow) | 31.2 uV | | full extraction | CI |
 | settle (slow, heaviest load) | <= 1.0 us | 0.848 us | 0.152 us | | full extraction | CI |
 | peak_ratio | >= 3 | 4.14 (fast) | 1.14 | | full extraction | CI |
 | stability | >= 60 deg | 62.0 deg (fast) | 2.0 deg | | full extraction | CI |
-| startup | <= 50 us | 4.91 us (slow) | 45.1 us | tt 2.97, fast 3.51 | full extraction | CI |
+| startup | <= 50 us | 4.81 us (slow) | 45.2 us | tt 2.85, fast 3.42 | extracted | CI |
+| V_on - work_v, V_off - work_v (every corner, 20 samples at slow and fast) | >= 0.2 V, >= 0.1 V | 0.564 V, 0.466 V (slow sample 15) | 0.364 V, 0.366 V | nominal 0.581 / 0.717 / 0.787 V and 0.482 / 0.619 / 0.689 V (slow / tt / fast) | extracted | CI |
+| V_on, V_off (the same runs) | <= 2.8 V, <= 2.75 V | 2.687 V, 2.586 V (fast sample 16) | 0.113 V, 0.164 V | nominal V_on 2.581 / 2.592 / 2.612 V | extracted | CI |
+| hysteresis; bias_ok edges on 1 ms ramps with ripple | >= 50 mV; 1 each way | 96.3 mV (fast sample 11); 1 and 1 | 46.3 mV | nominal 97.9 to 98.6 mV | extracted | CI |
+| dips (misses) | 0 | 0 at every corner | | | extracted, logic as transistors or in Icarus | CI |
+| stability_mismatch (fast, 20 samples) | >= 60 deg | 59.89 deg (sample 12), pending | -0.11 deg | 61.1 to 63.6 deg in the others; met on the full extraction | extracted | CI |
+| whole filter through V_on (3 V/ms from 2.1 V) | READY above V_on; integrators within 1 mV; OUT within 1 mV of a clean start | READY at 2.726 V (tt), 2.749 V (fast); 0.19 mV; OUT 2.43 mV (tt), 7.44 mV (fast), pending | | slow stopped in three attempts | schematic | R |
 | logic_bench | 0 failures | 0 (302 checks each on the RTL and the gate netlist) | | | Icarus | CI |
 | setup_slack (slow and fast Liberty, 5 % derate) | >= 0 ns | 3123.4 ns | | | ORFS flow | CI |
 | hold_slack | >= 0 ns | 0.108 ns (fast) | | | ORFS flow | CI |
 | route_violations | 0 | 0 | | | ORFS flow | CI |
-| psrr (stretch, tt; the full-length run stopped in three attempts) | >= 45 dB | 57.8 dB | 12.8 dB | | extracted | CI |
-| thd (stretch, tt, 0.8 V peak) | <= -60 dB | -66.3 dB | 6.3 dB | | extracted | CI |
+| psrr (stretch, tt; the full-length run stopped in three attempts) | >= 45 dB | 56.6 dB | 11.6 dB | | extracted | CI |
+| thd (stretch, tt, 0.8 V peak) | <= -60 dB | -66.4 dB | 6.4 dB | | extracted | CI |
 | thd, full length (1,000 cycles, 512-sample fit) | <= -60 dB | -79.6 dB | 19.6 dB | | schematic | R |
 | output offset at OUT, an estimate (tt, 120 OTA mismatch samples, make offset) | | mean 1.13 mV, sigma 11.7 mV (27 C); drift -40 to 85 C: sigma 12.2 uV/K, largest -30.1 uV/K | | -40 C: 0.98, 11.2 mV; 85 C: 1.37, 12.1 mV | extracted OTA and bias through capgen's DC gains | R |
 

@@ -1071,6 +1071,24 @@ The dips bench (`signoff sim ... dips --corner C --schematic`, the cell as commi
 The 10 ns and 100 ns dips leave bias_ok high (the comparator takes about 0.7 us), and after a 1 us or 10 us
 dip bias_ok stays low for 6 to 15 us and READY returns after a full count of 8.
 
+## Clean-clone CI runs of 2026-12-26
+
+Three clean-clone runs of `.ci/run` were made on the 2.25 GHz machine (8 cores), under a child-subreaper
+wrapper that counts the CPU of every process CI starts. The earlier CPU figures of this file came from
+/usr/bin/time, which misses the ngspice runs that the command benches start in the background, so they
+undercount.
+
+- 0201f2e: stopped by hand after 28 minutes. The tone at tt had stopped at the bias cell's pnp in all three
+  attempts (257.8 us, 4.92 us, 4.91 us), so the run could not be green. Its cunsc_bias configuration was not
+  stopped with it and ran on beside the next run for about 35 minutes.
+- 7863744 (vntol 1e-7 in every configuration): no whole-filter run needed more than its second attempt (step at
+  tt), the por bench retried one ramp (fast sample 3) and the dips bench ran the logic in Icarus at slow and
+  fast. cunsc_ota SIGNOFF PASS. cunsc failed on stability_mismatch alone (59.89 deg at fast sample 12), the
+  other failures standing in pending. The cunsc_bias configuration started only after cunsc_ota's, and its
+  slow start-up run on the full extraction was still running at 43 minutes, when the run was stopped. The
+  figures of the README and the datasheet are this run's cunsc figures, which 55a249a repeats.
+- 55a249a (pending stability_mismatch; cunsc_bias.toml beside cunsc.toml from the start): 41.4 minutes and 282.3 CPU-minutes. Green: cunsc_ota and cunsc_bias SIGNOFF PASS, cunsc SIGNOFF OPEN with only pending rows failing, 5 planted faults caught, the cunsc figures equal to 7863744's (531 values). The por and dips benches and the por samples ran beside every whole-filter run, so the machine held 20 or more runnable simulations for most of the run, and the cunsc_bias configuration's slow start-up run (about 24 minutes) ran beside them. This is over the aims of 30 minutes and 200 CPU-minutes, and over the limit of 40 minutes.
+
 ## Not run
 
 - Power-up with the count of 8: both VDD-first cases at slow stopped (three maximum steps each), as did every
