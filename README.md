@@ -3,10 +3,11 @@
 cunsc is a fifth-order elliptic switched-capacitor low-pass filter on IHP SG13G2 (sg13_hv devices, one 3.3 V
 supply, 1.2 V logic supply, 256 kHz clock): the anti-alias and smoothing stage behind the bridge amplifier of a
 strain-gauge load-cell sensor chip. It passes 0 to 3.2 kHz within 0.3 dB and is to attenuate at least 34 dB from
-4.2 kHz. It ports a published 3 um p-well design ("Design of a Switched-Capacitor Filter Using a High-Performance
-OP-AMP", Kim Young-Hwan and Park Song-Bae, KAIST) from a split 5 V supply to one 3.3 V supply. Its amplifier is
-a slew-boosted current-mirror OTA: crossed devices lift the peak output current to several times the quiescent
-current, a cascoded output gives the gain, and the load capacitance compensates it (no Miller capacitor).
+4.2 to 128 kHz. It ports a published 3 um p-well design ("Design of a Switched-Capacitor Filter Using a
+High-Performance OP-AMP", Kim Young-Hwan and Park Song-Bae, KAIST) from a split 5 V supply to one 3.3 V supply.
+Its amplifier is a slew-boosted current-mirror OTA: crossed devices lift the peak output current to several times
+its output branch's quiescent current, a cascoded output gives the gain, and the load capacitance compensates it
+(no Miller capacitor).
 
 Every block exists as a schematic, and the whole circuit is simulated at tt, slow and fast. The OTA, its bias
 cell and the switch are drawn in Magic and pass DRC, LVS and extraction, and every bench of signoff/cunsc.toml
@@ -53,7 +54,7 @@ Margins are to the limit at the worst corner.
 | tr_gain_1k, tr_atten_4k2 | -0.3 to 0.3 dB; >= 34 dB | -0.0935 dB (slow; 0.207); 45.917 dB (fast; 11.9) | tt -0.0850, 45.921; fast -0.0881; slow 46.096 | extracted | met |
 | psrr, thd (stretch, tt) | >= 45 dB; <= -60 dB | 56.64 dB; -66.40 dB | | extracted | printed |
 | power (tt, logic as transistors) | <= 1.5 mW | 1.024 mW (0.48) | | extracted | met |
-| settle (slow), peak_ratio, stability, pole_ratio | <= 1.0 us; >= 3; >= 60 deg; >= 4 | 0.848 us; 4.14; 62.0 deg; 4.47 (fast) | | full extraction | met |
+| settle (slow), peak_ratio (peak output current over the output branch's quiescent current), stability, pole_ratio | <= 1.0 us; >= 3; >= 60 deg; >= 4 | 0.848 us; 4.14; 62.0 deg; 4.47 (fast) | | full extraction | met |
 | noise (estimate, 85 C) | <= 220 uV rms | 188.8 uV rms (slow; 31.2) | | full extraction | met |
 | startup; line_sensitivity | <= 50 us; <= 3 %/V | 4.81 us (slow); 0.210 %/V (fast) | | extracted | met |
 | range_gain_low, _high, _inner | >= 60, 60, 66 dB | 72.2, 63.7, 67.6 dB (fast each) | | extracted | met |

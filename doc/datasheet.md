@@ -1,15 +1,15 @@
 # cunsc datasheet
 
 cunsc is a fifth-order elliptic switched-capacitor low-pass filter on IHP SG13G2, clocked at 256 kHz. It
-passes 0 to 3.2 kHz within 0.3 dB and attenuates at least 34 dB from 4.2 kHz. It is the anti-alias and
+passes 0 to 3.2 kHz within 0.3 dB and attenuates at least 34 dB from 4.2 to 128 kHz. It is the anti-alias and
 smoothing stage behind the bridge amplifier of a strain-gauge load-cell sensor chip. The analog blocks use
 sg13_hv devices on one 3.0-3.6 V supply, and the control logic uses the kit's 1.2 V standard cells.
 
 The ladder has five integrators, each on a slew-boosted current-mirror OTA. Crossed devices in the OTA lift its
-peak output current to several times the quiescent current, a cascoded output gives the DC gain, and the load
-capacitance compensates it, so there is no Miller capacitor. The design ports "Design of a Switched-Capacitor
-Filter Using a High-Performance OP-AMP" (title translated from Korean; Kim Young-Hwan and Park Song-Bae,
-KAIST), a 3 um p-well design on a split 5 V supply.
+peak output current to several times its output branch's quiescent current, a cascoded output gives the DC
+gain, and the load capacitance compensates it, so there is no Miller capacitor. The design ports "Design of a
+Switched-Capacitor Filter Using a High-Performance OP-AMP" (title translated from Korean; Kim Young-Hwan and
+Park Song-Bae, KAIST), a 3 um p-well design on a split 5 V supply.
 
 Every figure below names its source:
 
@@ -45,6 +45,9 @@ Every figure below names its source:
 | clock | | 256 | | kHz |
 | input swing about AGND (sum of all tones) | | | 0.8 | V peak |
 | next-stage load on OUT | | 2 pF sampled + 0.5 pF wire | | |
+
+IN is sampled at 256 kHz, so input content within 3.2 kHz of a multiple of 256 kHz passes like the passband,
+and the source must be band-limited ahead of IN.
 
 The corners of sign-off are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V,
 85 C, passives bcs). There is no trim, so every gain figure is untrimmed.
@@ -82,7 +85,7 @@ Margins are to the limit at the worst corner. Runs:
 | power (tt) | <= 1.5 mW | 1.024 mW | 0.48 mW | slow 0.68, fast 1.51 (schematic, R) | extracted, logic as transistors | CI |
 | noise (85 C, estimate) | <= 220 uV rms | 188.8 uV rms (slow) | 31.2 uV | | full extraction | CI |
 | settle (slow, heaviest load) | <= 1.0 us | 0.848 us | 0.152 us | | full extraction | CI |
-| peak_ratio | >= 3 | 4.14 (fast) | 1.14 | | full extraction | CI |
+| peak_ratio (peak output current over the output branch's quiescent current) | >= 3 | 4.14 (fast) | 1.14 | | full extraction | CI |
 | stability | >= 60 deg | 62.0 deg (fast) | 2.0 deg | | full extraction | CI |
 | startup | <= 50 us | 4.81 us (slow) | 45.2 us | tt 2.85, fast 3.42 | extracted | CI |
 | V_on - work_v, V_off - work_v (every corner, 20 samples at slow and fast) | >= 0.2 V, >= 0.1 V | 0.564 V, 0.466 V (slow sample 15) | 0.364 V, 0.366 V | nominal 0.581 / 0.717 / 0.787 V and 0.482 / 0.619 / 0.689 V (slow / tt / fast) | extracted | CI |
